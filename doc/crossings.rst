@@ -1,0 +1,49 @@
+Crossings of the unit bench
+===========================
+
+The unit bench ran once outside CI on the extracted unit and bias cells at the three corners of the
+specification and at the four crossings, which ``signoff/crossings.toml`` adds as corners of its own.
+The command, from the project's root, was::
+
+    signoff sim signoff/crossings.toml unit
+
+Resistors and capacitors are at the opposite extreme of the transistors in the last two columns: slow
+transistors with low resistors and capacitors (ss_fast_rc), and fast transistors with high ones
+(ff_slow_rc).
+
+==========  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+corner      tt        ss        ff        ss_cold     ff_hot_low   ss_fast_rc   ff_slow_rc   unit
+==========  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+process     tt        ss        ff        ss          ff           ss           ff
+supply      1.50      1.35      1.65      1.35        1.35         1.35         1.65         V
+temp        27        70        0         0           70           70           0            C
+passives    typical   typical   typical   typical     typical      low          high
+==========  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+
+======================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+row                     tt        ss        ff        ss_cold     ff_hot_low   ss_fast_rc   ff_slow_rc   unit
+======================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+unit_current            19.99     19.98     19.99     19.98       20.00        19.97        20.00        uA
+unit_src_margin         68.7      39.6      91.4      63.3        69.0         10.0         120.5        mV
+unit_casc_margin        135.8     93.7      160.8     116.3       142.0        108.7        154.8        mV
+unit_swcasc_margin      110.6     103.6     101.1     176.8       27.1         103.6        101.1        mV
+unit_high_margin        198.9     187.1     200.6     181.6       204.8        197.5        198.5        mV
+unit_tail_margin        24.7      28.4      22.6      43.2        34.0         26.7         23.5         mV
+unit_cross              1.147     1.203     1.116     1.185       1.151        1.165        1.151        V
+unit_cross_margin       -95.3     -32.5     -124.6    -45.4       -96.6        -54.9        -114.8       mV
+unit_tail_excursion     111.1     65.3      138.2     73.2        108.0        82.0         131.3        mV
+unit_switch_need        1.127     1.153     1.107     1.143       1.114        1.120        1.140        V
+bias_src_margin         71.2      42.9      93.4      66.8        70.5         13.3         122.2        mV
+bias_casc_margin        306.2     301.9     297.5     360.9       238.2        332.3        268.2        mV
+bias_vbn                0.742     0.765     0.719     0.768       0.714        0.767        0.718        V
+bias_res_drop           238.4     235.9     243.6     228.0       252.1        201.4        277.1        mV
+======================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+
+Every bound row is met at every crossing. The two thinnest margins are the source at ss_fast_rc
+(10 mV), where the low resistor drops only 201 mV and leaves the source close to V_dsat, and the
+switch cascode at ff_hot_low (27 mV), where fast and hot native cascodes sit higher under VSC at
+0.7 V. Both move with the bias lines that the reference block will make (the resistor drop tracks
+the reference resistor, and VSC comes from the reference), so the reference bench must repeat these
+two crossings. The tail margin stays between 23 and 43 mV at every crossing.
+
+The crossings of every other block are not run yet and stay in ``signoff/pending``.

@@ -1,0 +1,196 @@
+bigsteer unit and bias cells
+============================
+
+The unit cell sinks 20 uA from IOUT or IOUTB, chosen by its row and column lines and retimed by the
+falling CLK edge. The bias cell has the same devices and footprint and sets VBN and VBC for the eight
+unit cells of its row. Both are hand-written schematics in ``netlist/``, drawn by ``layout/cell.tcl``
+and signed off by ``signoff run signoff/dac6.toml``. The circuit follows the current cell and bias cell
+of *A 6-bit fully segmented current-steering DAC in a 2 um process* (sections Current Cell and Bias
+Cell), moved to a 1.5 V supply. The sizing step of the tool will replace the first-cut sizes below.
+
+Ports
+-----
+
+===========  =========  ==========================================================================
+port         direction  use
+===========  =========  ==========================================================================
+VDD          supply     1.5 V
+VSS          ground     the only ground, taps the substrate
+ROW          input      row line R(k)
+ROWP         input      row line of the row below, R(k-1); tied high in the first row
+COL          input      column line C(j)
+CLK          input      cell latches are transparent while CLK is low and hold on its rising edge
+VLIM         bias       gate of the native limiting devices, from the reference block
+VSC          bias       gate of the native switch cascodes, from the reference block
+VBN          bias       current-source gate, driven by the row's bias cell
+VBC          bias       source-cascode gate, driven by the row's bias cell
+IOUT         output     sinks the unit current while the cell is on
+IOUTB        output     sinks the unit current while the cell is off
+===========  =========  ==========================================================================
+
+In the bias cell ROW, ROWP, COL and CLK pass through without a connection, and the reference current
+enters at VBC.
+
+Unit cell
+---------
+
+The selector makes onb = not (ROW + ROWP COL) with a series-parallel PMOS network and its NMOS
+complement, so a cell is on when its own row is full or when the row below is full and its column is
+selected. A local inverter gives clkb. The latch is a transmission-gate latch, transparent while CLK
+is low, so the switches follow the code on the falling CLK edge, half a period after the decoder flops
+capture it. Its outputs are offl (the stored off level), on, and fb (the feedback inverter's output,
+one gate after on).
+
+The driver is the level-limited level shifter of the reference design: cross-coupled PMOS loads
+(xdpp, xdpn) and native limiting devices (xdlp, xdln) whose gates sit on VLIM, so each switch gate
+rises to about VLIM less the native threshold and the driver draws no static current. Its pull-downs
+are weak (0.42/8 um) and the gate of each switch is pulled up by its own PMOS (xdup, xdun) straight
+from the latch. The pull-ups are driven by offl and on and the pull-downs by on and fb, which is
+one gate later on either edge. The rising switch gate therefore starts before the falling one, and the
+slow fall holds the crossing near the high level. With the plain cross-coupled driver a gate could
+only rise after the other had fallen, the two switch gates crossed near 0.1 V and the tail collapsed
+by 300 to 490 mV at every edge (schematic runs at tt with the driver devices swept from 0.42 to 2 um).
+
+The analog stack from each output down to VSS is the native switch cascode (VSC), the steering switch,
+the source cascode (VBC) and the current source (VBN). The dummy poly resistor keeps the bias cell's
+resistor in every cell, so the matrix is uniform.
+
+Sizes
+-----
+
+==========  =================  =========  ====================================================
+device      type               W/L (um)   reason
+==========  =================  =========  ====================================================
+xms         nfet_01v8_lvt      5 / 2.6    source, W L = 13 um2 at about 0.3 V overdrive
+xmc         nfet_01v8_lvt      8 / 0.5    source cascode, V_dsat about 0.1 V
+xwp, xwn    nfet_01v8_lvt      4 / 0.35   switches, shortest allowed L
+xcp, xcn    nfet_03v3_nvt      4 / 0.5    switch cascodes, a model bin of the native device
+xdlp, xdln  nfet_03v3_nvt      10 / 0.5   limiters, wide so that the rising gate is fast
+xdnp, xdnn  nfet_01v8_lvt      0.42 / 8   slow pull-downs of the switch gates
+xdup, xdun  pfet_01v8_lvt      2 / 0.35   fast pull-ups of the switch gates
+xdpp, xdpn  pfet_01v8_lvt      0.42 / 1   cross-coupled keepers
+logic       lvt                0.5 to 1   selector, clock inverter and latch, L = 0.35 um
+xrb, xrd    res_high_po_0p35   0.35 / 11  bias resistor (bias cell) and its dummy (unit cell)
+==========  =================  =========  ====================================================
+
+Every nfet_01v8_lvt and pfet_01v8_lvt has L of at least 0.35 um. Note that the kit's sky130.lib.spice
+bins the native device only at widths of 0.42, 0.7, 1, 4 and 10 um (L = 0.5 um), so a 2 um finger has
+no model there. The model set that signoff simulates has no such gaps, and the drawn fingers (2 um for
+the limiters, 1 um for the cascodes) simulate in it.
+
+The source is sized by square law from an operating point of the kit at 20 uA and 27 C, where a
+5/2.6 device has V_GS = 0.732 V, V_th = 0.450 V (overdrive 0.28 V), V_dsat = 0.248 V and
+gm/ID = 6.7 /V. That gives k' = 2 I / ((W/L) V_ov^2) = 0.26 mA/V^2. With A_VT = 5.46 mV um taken for a
+pair, one device has sigma(V_th) = A_VT / sqrt(2 W L) = 1.07 mV and the unit current a sigma of
+gm/ID x 1.07 mV = 0.71 %, inside the 0.8 % of the mismatch budget.
+
+The bias cell's resistor carries the reference current from VBC to VBN. At 11 um it is 11.9 kohm at
+tt and 27 C (bench ``drift``), so VBC sits 238 mV above VBN. A 13 um resistor (14 kohm) left the source
+130 mV above its V_dsat and the source cascode only 14 mV above its own, so 2 um were taken off to move
+about 40 mV of headroom to the cascode.
+
+Headroom
+--------
+
+The unit bench (``benches/unit.sp``) runs one bias cell and one unit cell with bench sources for the
+reference current, VSC, VLIM, the clock and the lines, and 0.9 V on both outputs. VSC is 0.7 V. VLIM
+stands in for the reference block's replica line. The bench finds the switch need (the gate level at
+which a switch carries 20 uA with its source 100 mV above the source node, the source cascode's V_dsat
+within 20 mV at every corner) and sets VLIM to the need plus 0.1 V plus the V_GS of a native limiter at
+100 nA. The reference block must make the same line.
+
+V_DS minus V_dsat of each stack device is read through replica devices in the bench that copy the
+terminal voltages of the cell's devices, because the parameters of an extracted device cannot be
+probed by name. The rows are defined as follows.
+
+======================  ===================================================================  =========
+row                     figure                                                               bound
+======================  ===================================================================  =========
+unit_current            current into IOUT with the cell on, 140 to 145 ns                    19.6 to 20.4 uA
+unit_src_margin         V_DS - V_dsat of the source                                          >= 0 mV
+unit_casc_margin        V_DS - V_dsat of the source cascode                                  >= 0 mV
+unit_swcasc_margin      V_DS - V_dsat of the conducting switch cascode                       >= 0 mV
+unit_high_margin        switch gate high level minus the switch need                         >= 0 mV
+unit_tail_margin        source-cascode margin less the tail excursion                        >= 0 mV
+unit_cross              lower crossing level of the two switch gates (both edges)            printed
+unit_cross_margin       crossing minus the gate level for half the current on the tail       printed
+unit_tail_excursion     largest drop of the tail below its static level at an edge           printed
+bias_src_margin         V_DS - V_dsat of the bias cell's source                              >= 0 mV
+bias_casc_margin        V_DS - V_dsat of the bias cell's cascode                             >= 0 mV
+======================  ===================================================================  =========
+
+The tail row is the crossing criterion that matters: the tail may dip at an edge, but never so far
+that the source cascode leaves saturation, because the source's drain then moves and the cell's
+current is disturbed for longer than the edge. The reference design makes the same trade (section
+Current Cell): overlap spikes the tail, and a gap between the gates starves the source.
+
+The figures of the unit bench after extraction, from ``signoff run signoff/dac6.toml`` (the ss column
+is the worst of the three corners for every bound row but the tail margin, which is worst at ff):
+
+======================  ========  ========  ========  ======
+row                     tt        ss        ff        unit
+======================  ========  ========  ========  ======
+unit_current            19.99     19.98     19.99     uA
+unit_src_margin         68.7      39.6      91.4      mV
+unit_casc_margin        135.8     93.7      160.8     mV
+unit_swcasc_margin      110.6     103.6     101.1     mV
+unit_high_margin        198.9     187.1     200.6     mV
+unit_tail_margin        24.7      28.4      22.6      mV
+unit_cross              1.147     1.203     1.116     V
+unit_tail_excursion     111.1     65.3      138.2     mV
+bias_src_margin         71.2      42.9      93.4      mV
+bias_casc_margin        306.2     301.9     297.5     mV
+======================  ========  ========  ========  ======
+
+The extracted cell sits lower than the schematic at ss (source margin 39.6 mV against 54.0 mV),
+because the drawn source is two fingers whose diffusion geometry the schematic does not carry. The
+crossings are in ``doc/crossings.rst``.
+
+Layout
+------
+
+``layout/cell.tcl`` draws both cells with the kit's device generators and reads every device size from
+the schematic when it runs, so the layout follows a change of size without an edit. ``make`` runs it
+once for each cell (``CELL=unit_cell`` or ``CELL=bias_cell``), headless with the kit's magicrc, and
+writes ``build/gds/unit_cell.gds`` and ``build/gds/bias_cell.gds``.
+
+The cell is 16.0 um wide and 23.4 um tall (374.4 um2, signoff's ``unit_cell.area_um2``), 2 um wider
+than the 14 um of the area budget. An 8 by 9 matrix is then 128 by 210.6 um before its buses. With
+the decoder strips and the reference strip of the floorplan the box is about 150 by 275 um
+(41000 um2), still inside the area row. The p-channel row of logic sits at the top under VDD, the
+driver and the native limiters in the middle, and the analog stack at the bottom, mirrored about
+x = 8.0 um so that the two switches, the two cascodes and the tail are symmetric. The current source
+is drawn as two fingers and the source cascode, switches and switch cascodes as four each. The
+poly resistor is folded once with both heads at the bottom, and is the same in both cells. Wells and
+substrate are tied inside the cell, and the n-well reaches the top edge so that the wells of abutting
+rows merge.
+
+Every line that the tiler joins runs straight across the cell from edge to edge, at the same place
+in both cells, and carries its port label on the whole strip.
+
+======  =======  ===================  ==========
+line    layer    position (um)        width (um)
+======  =======  ===================  ==========
+VSS     met3     y 0.15 to 1.03       0.88
+VBN     met3     y 1.33 to 1.67       0.34
+VBC     met3     y 1.97 to 2.31       0.34
+VSC     met3     y 9.73 to 10.07      0.34
+VLIM    met3     y 11.755 to 12.095   0.34
+ROW     met3     y 17.39 to 17.73     0.34
+ROWP    met3     y 18.03 to 18.37     0.34
+CLK     met3     y 18.67 to 19.01     0.34
+VDD     met3     y 22.1 to 23.0       0.9
+IOUT    met4     x 5.2 to 5.7         0.5
+COL     met4     x 6.02 to 6.32       0.3
+IOUTB   met4     x 10.3 to 10.8       0.5
+======  =======  ===================  ==========
+
+The horizontal lines run the full 16 um width and join by abutment along a row. The vertical lines run
+the full 23.4 um height and join along a column. VBN and VBC run beside VSS at the bottom edge, as the
+source gate and cascode bias lines run under the supply rail in the reference design. Inside the cell
+the wiring uses li, met1 and met2 only. A 3 by 3 tile of unit and bias cells was drawn in a scratch
+run and gave no error in Magic's full rules or the kit's KLayout deck. No test of abutment is in the
+repository yet, and the tiler will need one.
+
+In the bias cell ROW, ROWP, COL and CLK cross the cell on their strips and connect to nothing, so a row
+line passes through the bias column. The bias cell's column line is not used by the matrix.

@@ -1,0 +1,86 @@
+Design review
+=============
+
+Every finding of the design review of the architecture is tracked here with the test or run that
+covers it. A finding whose test does not exist yet keeps its ``bigsteer:review`` row in
+``signoff/pending``. Severities are those of the review.
+
+Findings R1 to R12
+------------------
+
+=====  ========  ==========================================  ==========================================  ==========================================  =======
+id     severity  failing case                                fix                                         test or run                                 exists
+=====  ========  ==========================================  ==========================================  ==========================================  =======
+R1     high      a native source cascode cannot be biased    lvt source cascode and the self-biased      unit bench rows unit_src_margin,            yes
+                 by the self-biased bias cell, so the        resistor in the bias cell                   unit_casc_margin, unit_swcasc_margin and
+                 cascode sat in triode                                                                   the bias_ rows at tt, ss, ff and the
+                                                                                                         crossings
+R2     high      a limiter with its gate on VDD sets no      native limiters on VLIM, and a driver       unit bench rows unit_high_margin,           yes
+                 high level (native) or too low a level      whose pull-ups lead its pull-downs          unit_tail_margin, unit_current and the
+                 (lvt), and the current falls                                                            printed crossing level
+R3     high      row-wide mismatch dominates the             row sigma budget in the sizing step         sizing unit test with a 2 % row sigma,      no
+                 40-sample INL                                                                           Pelgrom proof, inl_mismatch row
+R4     high      the reference branch has no headroom at ss  native pass device, VREF at 0.3 V, the      opamp bench at ss and slow-cold             no
+                                                             1.25 V branch rule
+R5     high      the TIA clips at full scale at ss           rail-to-rail output stage, feedback         ota bench at ss, linearity and step         no
+                                                             capacitor
+R6     high      LVS compared the tiler with itself          netlister apart from the tiler              dropped_bias_cell fault fails lvs           no
+R7     high      CI did not fit 60 minutes on 2 cores        calibration folded into linearity, cost     CI's printed times held against the table   no
+                                                             table
+R8     medium    staircase windows did not fit the run       one lead-in period, windows before each     cargo test with a raw file cut short        no
+                                                             latching edge, error on a missing window
+R9     medium    the area row is a bounding box              strip floorplan                             area row on the first tiler output          no
+R10    medium    recompute ran before any raw file existed   recompute after signoff run                 remove one raw file, the recompute fails    no
+R11    medium    views written inside signoff's runs         views as a make target after a whole run    build the views twice and compare           no
+R12    medium    ngspice gives res_xhigh_po no temperature   reference resistor is res_high_po           own test that the reference current moves   part
+                 coefficient                                                                             between 0 and 70 C; the stretch row
+                                                                                                         bias_res shows the device's drift now
+=====  ========  ==========================================  ==========================================  ==========================================  =======
+
+Notes on R2 and R12 from this project's runs:
+
+- With the cross-coupled driver of the plan the two switch gates crossed near 0.1 V at tt, far below the
+  switch need, and the tail fell by 300 to 490 mV at every edge. No sizing of that driver (pull-downs
+  0.42 to 2 um, loads 0.42 to 1 um, limiters 0.42 to 1 um) lifted the crossing above 0.36 V, because
+  one gate can only rise once the other has fallen. The pull-ups that lead the pull-downs fix this at
+  the cause (``doc/design.rst``, section Unit cell).
+- R12 holds for the model set that signoff simulates: 0.3 V across a 14 um res_high_po_0p35 gave
+  20.39, 20.14 and 19.69 uA at 0, 27 and 70 C, and across a res_xhigh_po_0p35 16.46, 16.46 and
+  16.47 uA. The kit's sky130.lib.spice, which signoff does not use, does apply a coefficient to
+  res_xhigh_po (19.40, 20.17 and 21.37 uA), so a study run on that library would not see R12.
+
+Cases of the second review
+--------------------------
+
+=====  =========================================  ================================================  ================================
+case   finding                                    run or calculation                                state
+=====  =========================================  ================================================  ================================
+S1     a static trim code cannot hold full scale  the drift run above: the reference current       held for the plan; the reference
+       from 0 to 70 C, because the res_high_po    falls 2.2 % from 27 to 70 C, so a part trimmed   is not built, so the rule is
+       reference drifts 3.4 % over the range and  to 1.260 mA reads 1.232 mA hot, outside          below and the case is pending
+       the full-scale window is 2 % wide          1.2474 to 1.2726 mA                              under dac6:spec:full_scale
+S2     LVS and the mismatch samples cannot see a  ``doc/order_gradient.py``: end-point INL under   held for the plan; the tiler is
+       wrong switching order                      a linear row gradient g is 8.9 g LSB for the     not built, so the rule is below
+                                                  sequential order and 3.6 g LSB centre-out,       and the case is pending under
+                                                  0.53 against 0.21 LSB at 6 %                     bigsteer:step:tiler
+S3     the plan's own staircase time puts CI      arithmetic on the plan's probe: 43 runs of       held for the plan; not built,
+       past 60 minutes on 2 cores                 134 s are 96 CPU-minutes, not 65                 pending under bigsteer:review:R7
+                                                                                                   until the staircase is timed on
+                                                                                                   an extracted array
+=====  =========================================  ================================================  ================================
+
+Rules for parts not built yet
+-----------------------------
+
+Reference and trim. Full scale must stay within 1.2474 to 1.2726 mA from 0 to 70 C and from 1.35 to
+1.65 V under one trim code. The reference must compensate the resistor's drift (for example with a
+current of opposite coefficient in the op-amp's branch), and a bench must trim once at 27 C and 1.5 V
+for each process corner and then hold that code over temperature and supply against the full-scale
+limits.
+
+Tiler. A layout test reads each cell's position and its row and column lines from the tiled GDS,
+applies linear x and y gradients, and bounds the resulting INL. A sequential-order case must fail it.
+
+CI time. Before the linearity bench lands, a 64-code staircase on a full-size array of extracted unit
+cells is timed, the trim search runs on DC operating points, and the solver and time-step options are
+settled until the 43 runs fit the cost table with slack.

@@ -1,0 +1,659 @@
+drc off
+units internal
+snap internal
+
+set width 16.0
+set height 23.4
+
+proc unit {x} {
+    return [expr {int(round($x * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
+    paint $layer
+}
+
+proc read_sizes {path} {
+    set sizes [dict create]
+    set file [open $path]
+    foreach line [split [read $file] "\n"] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {![regexp {^x} [lindex $fields 0]]} {
+            continue
+        }
+        set model [lsearch -inline -glob $fields sky130_fd_pr__*]
+        set values [dict create model $model]
+        foreach field $fields {
+            if {[regexp {^(w|l)=([0-9.]+)$} $field -> key value]} {
+                dict set values $key $value
+            }
+        }
+        dict set sizes [lindex $fields 0] $values
+    }
+    close $file
+    return $sizes
+}
+
+# contacts and vias
+
+proc mcon {x y {dir h}} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$dir eq "h"} {
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    } else {
+        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    }
+}
+
+proc via1 {x y {dir h}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$dir eq "h"} {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    } else {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc stack2 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc hwire {layer x1 x2 y {half 0.13}} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {half 0.13}} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc strip {x y1 y2} {
+    vwire metal1 $x $y1 $y2 0.115
+}
+
+# devices
+
+set cache [dict create]
+
+proc device {name x y nf args} {
+    global sizes cache geometry
+    set size [dict get $sizes $name]
+    set model [dict get $size model]
+    set total [dict get $size w]
+    set l [dict get $size l]
+    set w [expr {round(200.0 * $total / $nf) / 200.0}]
+    set options [dict create orient 0 topc 0 botc 0 {*}$args]
+    set orient [dict get $options orient]
+    dict unset options orient
+    set params [list w $w l $l nf $nf m 1 guard 0 viagate 0 {*}$options]
+    set key [list $model $params]
+    if {[dict exists $cache $key]} {
+        set cell [dict get $cache $key]
+    } else {
+        set cell [magic::gencell_makecell sky130::$model {*}$params]
+        dict set cache $key $cell
+    }
+
+    # the generator centres its bounding box, so a gate contact on one side only
+    # moves the diffusion off the origin
+    set shift 0.0
+    set step [expr {[string match *pfet* $model] ? 0.18 : 0.155}]
+    if {[dict get $options topc] && ![dict get $options botc]} {set shift -$step}
+    if {[dict get $options botc] && ![dict get $options topc]} {set shift $step}
+    set pitch [expr {$l + 0.29}]
+    if {[dict get $options topc]} {
+        set gate [expr {$w / 2.0 + 0.275}]
+    } else {
+        set gate [expr {-$w / 2.0 - 0.275}]
+    }
+
+    box values 0 0 0 0
+    if {$orient == 0} {
+        set origin [list $x [expr {$y - $shift}]]
+    } elseif {$orient == 270} {
+        set origin [list [expr {$x + $shift}] $y]
+    } else {
+        set origin [list [expr {$x - $shift}] $y]
+    }
+    getcell $cell $orient child 0 0 parent [unit [lindex $origin 0]] [unit [lindex $origin 1]]
+    identify $name
+
+    select clear
+
+    set contacts {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend contacts [expr {($i - $nf / 2.0) * $pitch}]
+    }
+    set fingers {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend fingers [expr {($i - ($nf - 1) / 2.0) * $pitch}]
+    }
+    if {$orient == 0} {
+        set geometry($name) [dict create \
+            contacts [lmap c $contacts {expr {$x + $c}}] \
+            fingers [lmap c $fingers {expr {$x + $c}}] \
+            bottom [expr {$y - $w / 2.0}] top [expr {$y + $w / 2.0}] \
+            gate [expr {$y + $gate}] l $l w $w]
+    } elseif {$orient == 270} {
+        # child x runs up, child y runs to the left
+        set geometry($name) [dict create \
+            contacts [lmap c $contacts {expr {$y + $c}}] \
+            left [expr {$x - $w / 2.0}] right [expr {$x + $w / 2.0}] \
+            gate [expr {$x - $gate}] l $l w $w]
+    } else {
+        set geometry($name) [dict create \
+            contacts [lmap c $contacts {expr {$y - $c}}] \
+            left [expr {$x - $w / 2.0}] right [expr {$x + $w / 2.0}] \
+            gate [expr {$x + $gate}] l $l w $w]
+    }
+}
+
+proc sd {name i} {
+    global geometry
+    return [lindex [dict get $geometry($name) contacts] $i]
+}
+
+proc get {name key} {
+    global geometry
+    return [dict get $geometry($name) $key]
+}
+
+# gate pads joined
+proc gatebar {name {x1 {}} {x2 {}}} {
+    set fingers [get $name fingers]
+    set half [expr {[get $name l] / 2.0}]
+    set left [expr {[lindex $fingers 0] - $half}]
+    set right [expr {[lindex $fingers end] + $half}]
+    if {$x1 ne "" && $x1 - 0.085 < $left} {set left [expr {$x1 - 0.085}]}
+    if {$x2 ne "" && $x2 + 0.085 > $right} {set right [expr {$x2 + 0.085}]}
+    set y [get $name gate]
+    rect locali $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
+}
+
+# contact strip extension
+proc extend {name i y} {
+    set x [sd $name $i]
+    if {$y < [get $name bottom]} {
+        strip $x $y [get $name bottom]
+    } else {
+        strip $x [get $name top] $y
+    }
+}
+
+proc tap {type contact x1 y1 x2 y2 {metal 1}} {
+    rect $type [expr {$x1 - 0.125}] [expr {$y1 - 0.125}] [expr {$x2 + 0.125}] [expr {$y2 + 0.125}]
+    rect $contact $x1 $y1 $x2 $y2
+    if {$metal} {
+        rect mcon $x1 $y1 $x2 $y2
+        rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
+    }
+}
+
+proc build {cellname variant} {
+    global sizes width height geometry
+    set bias [expr {$variant eq "bias"}]
+    set sizes [read_sizes netlist/$cellname.spice]
+    array unset geometry
+    cellname create $cellname
+    load $cellname
+    box values 0 0 0 0
+
+    set x0 [expr {$width / 2.0}]
+    set mirror [expr {2 * $x0}]
+
+    # folded resistor
+    set resistor [expr {$bias ? "xrb" : "xrd"}]
+    # the extracted length is 2 l - 4.03 on a 10 nm grid of l, and 0.175 um longer off it
+    set length [expr {([dict get [dict get $sizes $resistor] l] + 4.03) / 2.0}]
+    set length [expr {round($length * 100.0) / 100.0}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+        w 0.35 l $length nx 2 snake 1 guard 0]
+    box values [unit 0.65] [unit 0.8] [unit 0.65] [unit 0.8]
+    getcell $cell
+    identify $resistor
+    select clear
+    set headleft 0.825
+    set headright 1.655
+    foreach x [list $headleft $headright] {
+        rect mcon [expr {$x - 0.085}] 0.9 [expr {$x + 0.085}] 2.86
+        rect metal1 [expr {$x - 0.115}] 0.84 [expr {$x + 0.115}] 2.92
+    }
+
+    # current stack
+    device xms $x0 2.75 2 botc 1
+    device xmc $x0 5.97 4 botc 1
+    device xwp [expr {$x0 - 1.58}] 8.39 4 botc 1
+    device xwn [expr {$x0 + 1.58}] 8.39 4 botc 1
+    device xcp [expr {$x0 - 1.9}] 9.95 4 topc 1
+    device xcn [expr {$x0 + 1.9}] 9.95 4 topc 1
+
+    # level limiters
+    foreach {name side} {xdlp -1 xdln 1} {
+        set w [dict get [dict get $sizes $name] w]
+        set nf [expr {max(1, int(ceil($w / 2.0 - 0.001)))}]
+        device $name [expr {$x0 + $side * 2.6}] [expr {12.2 + $w / $nf / 2.0}] $nf botc 1
+    }
+
+    # upright pull-downs
+    foreach {name orient edge} [list xdnp 270 2.945 xdnn 90 [expr {$mirror - 2.945}]] {
+        set size [dict get $sizes $name]
+        set w [dict get $size w]
+        set l [dict get $size l]
+        set x [expr {$orient == 270 ? $edge + $w / 2.0 : $edge - $w / 2.0}]
+        device $name $x [expr {1.205 + $l / 2.0 + 0.145}] 1 topc 1 orient $orient
+    }
+
+    # logic rows
+    set pitch 1.22
+    set columns {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend columns [expr {$x0 + ($k - 3.5) * $pitch}]
+    }
+    set nmos {xsn1 xsn2 xsn3 xkn xtfn xtin xlin xfin}
+    set pmos {xsp1 xsp2 xsp3 xkp xtip xtfp xlip xfip}
+    set nbottom 16.35
+    set pbottom 20.025
+    foreach x $columns n $nmos p $pmos {
+        set w [dict get [dict get $sizes $n] w]
+        device $n $x [expr {$nbottom + $w / 2.0}] 1 topc 1
+        set w [dict get [dict get $sizes $p] w]
+        device $p $x [expr {$pbottom + $w / 2.0}] 1 botc 1
+    }
+    lassign $columns c1 c2 c3 c4 c5 c6 c7 c8
+
+    # driver pull-ups
+    set edge [expr {$c1 - 0.465 - 0.27}]
+    foreach {pair up side} {xdpp xdup -1 xdpn xdun 1} {
+        set l [dict get [dict get $sizes $pair] l]
+        set half [expr {$l / 2.0 + 0.29}]
+        set x [expr {$x0 + $side * ($x0 - $edge + $half)}]
+        set w [dict get [dict get $sizes $pair] w]
+        device $pair $x [expr {$pbottom + $w / 2.0}] 1 botc 1
+        set l [dict get [dict get $sizes $up] l]
+        set x [expr {$x + $side * ($half + 0.27 + $l / 2.0 + 0.29)}]
+        set w [dict get [dict get $sizes $up] w]
+        device $up $x [expr {$pbottom + $w / 2.0}] 1 botc 1
+    }
+
+    # wells and taps
+    rect nwell 0 19.45 $width 23.1
+    tap nsubdiff nsubdiffcont 0.4 22.465 [expr {$width - 0.4}] 22.635
+    rect locali 0.3 22.35 [expr {$width - 0.3}] 22.75
+    rect metal1 0.3 22.4 [expr {$width - 0.3}] 22.7
+    tap psubdiff psubdiffcont 3.5 0.265 12.5 0.435
+    rect locali 3.4 0.22 12.6 0.48
+    rect metal1 0.16 0.2 [expr {$width - 0.16}] 0.5
+    tap psubdiff psubdiffcont 3.5 15.015 12.5 15.185 0
+    rect locali 0.16 14.9 [expr {$width - 0.16}] 15.3
+    rect metal1 0.16 0.2 0.44 15.2
+    mcon 0.3 15.1 v
+
+    # current source
+    gatebar xms
+    extend xms 0 0.35
+    extend xms 2 0.35
+    extend xms 1 4.6
+    set vbn [expr {$x0 - 1.2}]
+    mcon $vbn [get xms gate]
+    via1 $vbn [get xms gate] v
+    vwire metal2 $vbn [get xms gate] 1.5
+    via2 $vbn 1.5
+
+    # source cascode
+    set vbc [expr {$x0 - 2.4}]
+    gatebar xmc $vbc
+    foreach i {0 2 4} {extend xmc $i 4.58}
+    hwire metal1 [sd xmc 0] [sd xmc 4] 4.695 0.115
+    foreach i {1 3} {extend xmc $i 7.38}
+    mcon $vbc [get xmc gate]
+    via1 $vbc [get xmc gate] v
+    vwire metal2 $vbc [get xmc gate] 2.14
+    via2 $vbc 2.14
+
+    # tail
+    hwire metal1 [sd xwp 0] [sd xwn 4] 7.265 0.115
+    foreach name {xwp xwn} {
+        foreach i {0 2 4} {extend $name $i 7.15}
+        foreach i {1 3} {extend $name $i 9.27}
+    }
+    if {$bias} {
+        set tap [expr {$x0 + 0.94}]
+        vwire metal2 $tap 1.5 7.265
+        via1 $tap 7.265
+        via2 $tap 1.5
+    }
+
+    # switch cascodes
+    foreach name {xcp xcn} {
+        foreach i {0 2 4} {extend $name $i 9.04}
+        hwire metal1 [sd $name 0] [sd $name 4] 9.155 0.115
+        foreach i {1 3} {extend $name $i 11.28}
+        hwire metal1 [sd $name 1] [sd $name 3] 11.165 0.115
+    }
+    set iout [expr {$x0 - 2.55}]
+    set ioutb [expr {$x0 + 2.55}]
+    foreach x [list $iout $ioutb] {
+        via1 $x 11.165
+        via2 $x 11.165
+        via3 $x 11.165
+        rect metal3 [expr {$x - 0.4}] 11.0 [expr {$x + 0.4}] 11.33
+    }
+    rect locali [expr {[lindex [get xcp fingers] 0] - 0.25}] [expr {[get xcp gate] - 0.085}] \
+        [expr {[lindex [get xcn fingers] end] + 0.25}] [expr {[get xcp gate] + 0.085}]
+    mcon $x0 [get xcp gate]
+    via1 $x0 [get xcp gate]
+    vwire metal2 $x0 [get xcp gate] 9.9
+    via2 $x0 9.9
+
+    # limiter wiring
+    set gwire 3.75
+    foreach {name side} {xdlp -1 xdln 1} {
+        set count [llength [get $name contacts]]
+        set wire [expr {$side < 0 ? $gwire : $mirror - $gwire}]
+        set rail [expr {$side < 0 ? 2.9 : $mirror - 2.9}]
+        set stack [expr {$side < 0 ? 3.0 : $mirror - 3.0}]
+        set down {}
+        set up {}
+        for {set i 0} {$i < $count} {incr i} {
+            set j [expr {$side < 0 ? $i : $count - 1 - $i}]
+            if {$j % 2} {
+                extend $name $i 11.45
+                lappend down [sd $name $i]
+            } else {
+                extend $name $i 14.59
+                lappend up [sd $name $i]
+            }
+        }
+        set far [expr {$side < 0 ? "end" : 0}]
+        hwire metal1 $wire [lindex $down $far] 11.565 0.115
+        hwire metal1 $rail [lindex $up $far] 14.475 0.115
+        if {$side < 0} {gatebar $name $stack} else {gatebar $name {} $stack}
+        mcon $stack [get $name gate]
+        via1 $stack [get $name gate]
+        via2 $stack [get $name gate]
+        via1 $wire 11.565
+        vwire metal2 $wire 11.565 [get xwp gate]
+        set track [expr {$side < 0 ? 16.6 : 17.05}]
+        strip $rail 14.475 $track
+        via1 $rail $track
+    }
+
+    # pull-down wiring
+    foreach {name wire} [list xdnp $gwire xdnn [expr {$mirror - $gwire}]] {
+        set left [get $name left]
+        set right [get $name right]
+        set low [lindex [lsort -real [get $name contacts]] 0]
+        set high [lindex [lsort -real [get $name contacts]] end]
+        rect metal1 $left 0.35 $right [expr {$low + 0.115}]
+        hwire metal1 $left $wire $high 0.115
+        via1 $wire $high
+        vwire metal2 $wire $high [get xwp gate]
+    }
+
+    # switch gates
+    if {$bias} {
+        set left [expr {$x0 - 3.4}]
+        set right [expr {$x0 + 3.4}]
+        gatebar xwp $left
+        gatebar xwn {} $right
+        foreach {x to} [list $left [sd xms 0] $right [sd xms 2]] {
+            mcon $x [get xwp gate] v
+            via1 $x [get xwp gate]
+            vwire metal2 $x [get xwp gate] 3.5
+            hwire metal2 $x $to 3.5
+            via1 $to 3.5
+        }
+    } else {
+        gatebar xwp $gwire
+        gatebar xwn {} [expr {$mirror - $gwire}]
+        foreach x [list $gwire [expr {$mirror - $gwire}]] {
+            mcon $x [get xwp gate] v
+            via1 $x [get xwp gate]
+        }
+    }
+
+    # column gates
+    foreach x $columns n $nmos p $pmos {
+        vwire locali $x [get $n gate] [get $p gate] 0.085
+    }
+
+    # logic supplies
+    foreach {n i} {xsn1 0 xsn3 1 xkn 0 xlin 0 xfin 0} {
+        vwire locali [sd $n $i] 15.3 [get $n bottom] 0.085
+    }
+    foreach {p i} {xsp1 0 xkp 0 xlip 0 xfip 0 xdup 0 xdpp 1 xdpn 0 xdun 1} {
+        vwire locali [sd $p $i] [get $p top] 22.55 0.085
+    }
+
+    # facing contacts of one net
+    foreach {a b} {xsn1 xsn2 xsn2 xsn3 xsp1 xsp2 xsp2 xsp3 xtfn xtin xtip xtfp xdup xdpp xdpn xdun} {
+        set y1 [expr {max([get $a bottom], [get $b bottom])}]
+        set y2 [expr {min([get $a top], [get $b top])}]
+        rect metal1 [expr {[sd $a 1] - 0.115}] $y1 [expr {[sd $b 0] + 0.115}] $y2
+    }
+
+    # links through the gap
+    foreach {n p i} {xkn xkp 1 xtfn xtip 1 xlin xlip 1 xfin xfip 1} {
+        strip [sd $n $i] [get $n top] [get $p bottom]
+    }
+
+    # lower channel
+    set fbwire 2.1
+    extend xtfn 0 15.1
+    via1 [sd xtfn 0] 15.1
+    hwire metal2 $fbwire [sd xtfn 0] 15.1
+    set gate [get xdnp gate]
+    set middle [expr {([sd xdnp 0] + [sd xdnp 1]) / 2.0}]
+    vwire metal2 $fbwire 15.1 $middle
+    hwire metal2 $fbwire $gate $middle
+    via1 $gate $middle
+    mcon $gate $middle v
+    extend xtfn 1 15.55
+    via1 [sd xtfn 1] 15.55
+    set offlwire [lindex [get xdup fingers] 0]
+    hwire metal2 $offlwire [sd xtfn 1] 15.55
+    vwire metal2 $offlwire 15.55 19.0
+    via1 $offlwire 19.0
+    mcon $offlwire 19.0
+    extend xsn2 0 16.0
+    via1 [sd xsn2 0] 16.0
+    extend xtin 1 16.0
+    via1 [sd xtin 1] 16.0
+    hwire metal2 [sd xsn2 0] [sd xtin 1] 16.0
+    extend xlin 1 16.0
+    via1 [sd xlin 1] 16.0
+    set onwire [lindex [get xdun fingers] 0]
+    hwire metal2 [sd xlin 1] $onwire 16.0
+    vwire metal2 $onwire 16.0 19.0
+    via1 $onwire 19.0
+    mcon $onwire 19.0
+    set onrail [expr {$mirror - $fbwire}]
+    set gate [get xdnn gate]
+    set middle [expr {([sd xdnn 0] + [sd xdnn 1]) / 2.0}]
+    vwire metal2 $onrail 16.0 $middle
+    hwire metal2 $onrail $gate $middle
+    via1 $gate $middle
+    mcon $gate $middle v
+
+    # cross-coupled pair
+    foreach {pair track other} [list xdpp 16.6 xdpn xdpn 17.05 xdpp] {
+        set i [expr {$pair eq "xdpp" ? 0 : 1}]
+        extend $pair $i $track
+        via1 [sd $pair $i] $track
+    }
+    set reach [expr {max(0.0, 0.6 - [get xdpp l] / 2.0 - 0.145)}]
+    hwire metal2 [sd xdpp 0] [expr {[lindex [get xdpn fingers] 0] + $reach}] 16.6
+    set reach [expr {max(0.0, 0.6 - [get xdpn l] / 2.0 - 0.145)}]
+    hwire metal2 [expr {[lindex [get xdpp fingers] 0] + $reach}] [sd xdpn 1] 17.05
+    # both stacks step right, clear of the pp strip going down and of the pn rail
+    # coming up
+    foreach {name y} {xdpp 17.05 xdpn 16.6} {
+        set x [lindex [get $name fingers] 0]
+        set stack [expr {$x + max(0.0, 0.6 - [get $name l] / 2.0 - 0.145)}]
+        vwire locali $x [expr {$y - 0.085}] [get $name gate] 0.085
+        hwire locali [expr {min($x, $stack) - 0.085}] [expr {max($x, $stack) + 0.085}] $y 0.085
+        mcon $stack $y
+        via1 $stack $y
+    }
+    foreach name {xdup xdun} {
+        set x [lindex [get $name fingers] 0]
+        vwire locali $x 19.0 [get $name gate] 0.085
+    }
+
+    # upper channel
+    extend xsp1 1 21.3
+    via1 [sd xsp1 1] 21.3
+    extend xsp3 1 21.3
+    via1 [sd xsp3 1] 21.3
+    hwire metal2 [sd xsp1 1] [sd xsp3 1] 21.3
+    extend xsp2 1 21.75
+    via1 [sd xsp2 1] 21.75
+    extend xtip 0 21.75
+    via1 [sd xtip 0] 21.75
+    hwire metal2 [sd xsp2 1] [sd xtip 0] 21.75
+
+    # onb through the gap
+    set rise [expr {$c1 + $pitch / 2.0}]
+    strip $rise [expr {$nbottom + 0.25}] 18.8
+    via1 $rise 18.8
+    set drop [expr {$c2 + $pitch / 2.0}]
+    strip $drop 18.8 [expr {$pbottom + 0.5}]
+    via1 $drop 18.8
+    hwire metal2 $rise $drop 18.8
+
+    # fb through the gap
+    extend xtfn 0 17.6
+    via1 [sd xtfn 0] 17.6
+    extend xtfp 1 17.6
+    via1 [sd xtfp 1] 17.6
+    via1 [sd xfin 1] 17.6
+    hwire metal2 [sd xtfn 0] [sd xfin 1] 17.6
+
+    # clkb to column six
+    via1 [sd xkn 1] 18.2
+    set clkb [expr {$c6 - 0.15}]
+    hwire metal2 [sd xkn 1] $clkb 18.2
+    via1 $clkb 18.2
+    mcon $clkb 18.2
+    hwire locali $clkb $c6 18.2 0.085
+
+    # offl to column seven
+    via1 [sd xtfn 1] 18.8
+    set offl [expr {$c7 - 0.15}]
+    hwire metal2 [sd xtfn 1] $offl 18.8
+    via1 $offl 18.8
+    mcon $offl 18.8
+    hwire locali $offl $c7 18.8 0.085
+
+    # on to column eight
+    set on [expr {$c8 - 0.2}]
+    hwire metal1 [sd xlin 1] $on 17.6 0.115
+    mcon $on 17.6
+    hwire locali $on $c8 17.6 0.085
+
+    # clock gates joined
+    hwire locali [expr {$c4 - 0.2}] $c5 18.84 0.085
+
+    # inputs
+    if {$bias} {
+        extend xsn1 0 18.35
+        mcon [sd xsn1 0] 18.35 v
+        hwire locali [sd xsn1 0] $c5 18.35 0.085
+    } else {
+        foreach {x y} [list $c1 17.56 $c2 18.2 [expr {$c4 - 0.2}] 18.84] {
+            mcon $x $y
+            via1 $x $y
+            via2 $x $y
+        }
+        mcon $c3 19.5
+        via1 $c3 19.5
+        via2 $c3 19.5
+        via3 $c3 19.5
+        rect metal3 [expr {$c3 - 0.4}] 19.335 [expr {$c3 + 0.4}] 19.665
+    }
+
+    # resistor heads
+    if {$bias} {
+        stack2 $headleft 1.5
+        stack2 $headright 2.14
+    } else {
+        stack2 $headleft 0.85
+        stack2 $headright 0.85
+    }
+
+    # supply stacks
+    foreach x [list 3.8 7.4 10.2 12.3] {
+        stack2 $x 0.35
+    }
+    foreach x [list 2.5 6.0 10.0 13.5] {
+        stack2 $x 22.55
+    }
+
+    # shared lines
+    set lines [list VSS 0.15 1.03 VBN 1.33 1.67 VBC 1.97 2.31 VSC 9.73 10.07 \
+        VLIM 11.755 12.095 ROW 17.39 17.73 ROWP 18.03 18.37 CLK 18.67 19.01 VDD 22.1 23.0]
+    set columnlines [list COL $c3 0.3 IOUT $iout 0.5 IOUTB $ioutb 0.5]
+    set places [dict create]
+    foreach {name y1 y2} $lines {
+        rect metal3 0 $y1 $width $y2
+        dict set places $name [list 0 $y1 $width $y2]
+    }
+    foreach {name x size} $columnlines {
+        set half [expr {$size / 2.0}]
+        rect metal4 [expr {$x - $half}] 0 [expr {$x + $half}] $height
+        dict set places $name [list [expr {$x - $half}] 0 [expr {$x + $half}] $height]
+    }
+    set index 1
+    foreach name {VDD VSS ROW ROWP COL CLK VLIM VSC VBN VBC IOUT IOUTB} {
+        lassign [dict get $places $name] x1 y1 x2 y2
+        box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
+        label $name c [expr {$name in {COL IOUT IOUTB} ? "metal4" : "metal3"}]
+        port make $index
+        incr index
+    }
+
+    property FIXED_BBOX "0 0 [unit $width] [unit $height]"
+    box values 0 0 [unit $width] [unit $height]
+    select clear
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        incr count [llength $boxes]
+        puts "  $why: [llength $boxes]"
+    }
+    puts "drc $cellname: $count"
+    file mkdir build/gds
+    gds write build/gds/$cellname.gds
+}
+
+if {[info exists env(CELL)]} {
+    set cells [list $env(CELL)]
+} else {
+    set cells {unit_cell bias_cell}
+}
+# stop with an error status rather than wait at the prompt
+foreach cellname $cells {
+    if {[catch {build $cellname [expr {$cellname eq "bias_cell" ? "bias" : "unit"}]} message]} {
+        puts stderr "$cellname: $message"
+        exit 1
+    }
+}
+quit -noprompt

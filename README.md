@@ -1,0 +1,46 @@
+# bigsteer
+
+bigsteer sizes, tiles and trims a 6-bit segmented current-steering DAC on SKY130 (sky130A) at 1.5 V,
+and contains the DAC that it builds: leaf cells drawn by Magic Tcl scripts, their schematics, the
+benches and the sign-off configuration. The DAC is signed off after extraction at the tt, ss and ff
+corners and over mismatch.
+
+The unit cell and the bias cell of the current matrix are built so far. The rest of the design, and
+every row of the specification not met yet, is listed in `signoff/pending`.
+
+## Set-up
+
+    make          # builds the DAC views (build/gds/unit_cell.gds, build/gds/bias_cell.gds)
+    make test     # runs the tests and then the sign-off, signoff run signoff/dac6.toml
+
+`make clean` removes the build.
+
+## Tools
+
+| tool | use |
+|---|---|
+| sky130A under `$PDK_ROOT` (default /opt/pdk) | devices, models, Magic and KLayout rules |
+| Magic 8.3 | layout (run headless with the kit's magicrc) and extraction |
+| netgen 1.5 | LVS |
+| KLayout 0.30 | DRC with the kit's deck |
+| ngspice 45 | benches |
+| signoff | the sign-off tool |
+| GNU make, bash, python3 | the build and CI |
+
+## Sign-off
+
+`signoff` is the project's sign-off tool. `signoff run signoff/dac6.toml` runs DRC, LVS and extraction
+of every listed cell and the benches on the extracted netlists at every corner, against the locked
+specification in `signoff/dac6.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+The crossings (slow and cold, fast and hot at low supply, passives against transistors) are run outside
+CI with `signoff/crossings.toml`, and their results are kept in `doc/crossings.rst`.
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/design.rst` | the unit and bias cells, their sizes, headroom and layout |
+| `doc/design_review.rst` | the review findings and the test or run that covers each |
+| `doc/crossings.rst` | the unit bench at the crossings |
