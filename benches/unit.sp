@@ -74,7 +74,7 @@ ebc_b bc_b 0 0 xbias.src 1
 xrbc bc_d bc_g 0 bc_b sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 
 .save v(vbn) v(vbc) v(xunit.src) v(xunit.tail) v(xunit.dp) v(xunit.gp) v(xunit.gn)
-.save v(xbias.src) v(wh_g) v(need) v(vlim) i(vout) i(voutb)
+.save v(xbias.src) v(wh_g) v(need) v(vlim) v(iout) i(vout) i(voutb)
 .save @m.xrms.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrmc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xrcp.msky130_fd_pr__nfet_03v3_nvt[vdsat]
 .save @m.xrbs.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -89,6 +89,7 @@ meas tran ion avg i(vout) from=140n to=145n
 meas tran vsrc avg v(xunit.src) from=140n to=145n
 meas tran vtail avg v(xunit.tail) from=140n to=145n
 meas tran vdp avg v(xunit.dp) from=140n to=145n
+meas tran vio avg v(iout) from=140n to=145n
 meas tran vhigh avg v(xunit.gp) from=140n to=145n
 meas tran vhalf avg v(wh_g) from=140n to=145n
 meas tran vneed avg v(need) from=140n to=145n
@@ -115,20 +116,26 @@ meas tran dsat_bc avg @m.xrbc.msky130_fd_pr__nfet_01v8_lvt[vdsat] from=140n to=1
 let unit_current_ua = -ion*1e6
 let unit_src_margin_mv = (vsrc-dsat_ms)*1e3
 let unit_casc_margin_mv = (vtail-vsrc-dsat_mc)*1e3
-let unit_swcasc_margin_mv = (0.9-vdp-dsat_cp)*1e3
+let unit_swcasc_margin_mv = (vio-vdp-dsat_cp)*1e3
 let unit_switch_need_v = vneed
-let unit_high_margin_mv = (vhigh-unit_switch_need_v)*1e3
-let unit_cross_v = min(xoff, xon)
-let unit_cross_margin_mv = (unit_cross_v-vtail-vhalf)*1e3
-let unit_tail_excursion_mv = (vtail-min(tailoff, tailon))*1e3
-let unit_tail_margin_mv = unit_casc_margin_mv-unit_tail_excursion_mv
+let unit_vlim_v = vlimit
+let unit_high_margin_mv = (vhigh-vneed)*1e3
+let unit_cross_off_v = xoff
+let unit_cross_on_v = xon
+let unit_cross_margin_off_mv = (xoff-vtail-vhalf)*1e3
+let unit_cross_margin_on_mv = (xon-vtail-vhalf)*1e3
+let unit_tail_excursion_off_mv = (vtail-tailoff)*1e3
+let unit_tail_excursion_on_mv = (vtail-tailon)*1e3
+let unit_tail_margin_off_mv = unit_casc_margin_mv-unit_tail_excursion_off_mv
+let unit_tail_margin_on_mv = unit_casc_margin_mv-unit_tail_excursion_on_mv
 let bias_vbn_v = bvbn
 let bias_res_drop_mv = (bvbc-bvbn)*1e3
 let bias_src_margin_mv = (bsrc-dsat_bs)*1e3
 let bias_casc_margin_mv = (bvbn-bsrc-dsat_bc)*1e3
 print unit_current_ua unit_src_margin_mv unit_casc_margin_mv unit_swcasc_margin_mv
-print unit_switch_need_v unit_high_margin_mv unit_cross_v unit_cross_margin_mv
-print unit_tail_excursion_mv unit_tail_margin_mv
+print unit_switch_need_v unit_vlim_v unit_high_margin_mv
+print unit_cross_off_v unit_cross_on_v unit_cross_margin_off_mv unit_cross_margin_on_mv
+print unit_tail_excursion_off_mv unit_tail_excursion_on_mv unit_tail_margin_off_mv unit_tail_margin_on_mv
 print bias_vbn_v bias_res_drop_mv bias_src_margin_mv bias_casc_margin_mv
 .endc
 .end

@@ -111,38 +111,48 @@ unit_src_margin         V_DS - V_dsat of the source                             
 unit_casc_margin        V_DS - V_dsat of the source cascode                                  >= 0 mV
 unit_swcasc_margin      V_DS - V_dsat of the conducting switch cascode                       >= 0 mV
 unit_high_margin        switch gate high level minus the switch need                         >= 0 mV
-unit_tail_margin        source-cascode margin less the tail excursion                        >= 0 mV
-unit_cross              lower crossing level of the two switch gates (both edges)            printed
-unit_cross_margin       crossing minus the gate level for half the current on the tail       printed
-unit_tail_excursion     largest drop of the tail below its static level at an edge           printed
+unit_tail_margin_off    source-cascode margin less the tail excursion, on-to-off edge        >= 0 mV
+unit_tail_margin_on     source-cascode margin less the tail excursion, off-to-on edge        >= 0 mV
+unit_cross_off, _on     crossing level of the two switch gates at each edge                  printed
+unit_cross_margin_*     crossing minus the gate level for half the current on the tail       printed
+unit_tail_excursion_*   drop of the tail below its static level at each edge                 printed
+unit_vlim               the VLIM level that the bench's replica line sets                    printed
 bias_src_margin         V_DS - V_dsat of the bias cell's source                              >= 0 mV
 bias_casc_margin        V_DS - V_dsat of the bias cell's cascode                             >= 0 mV
 ======================  ===================================================================  =========
 
-The tail row is the crossing criterion that matters: the tail may dip at an edge, but never so far
+The tail rows are the crossing criterion that matters: the tail may dip at an edge, but never so far
 that the source cascode leaves saturation, because the source's drain then moves and the cell's
 current is disturbed for longer than the edge. The reference design makes the same trade (section
 Current Cell): overlap spikes the tail, and a gap between the gates starves the source.
 
-The figures of the unit bench after extraction, from ``signoff run signoff/dac6.toml`` (the ss column
-is the worst of the three corners for every bound row but the tail margin, which is worst at ff):
+The figures of the unit bench after extraction, from ``signoff run signoff/dac6.toml``:
 
-======================  ========  ========  ========  ======
-row                     tt        ss        ff        unit
-======================  ========  ========  ========  ======
-unit_current            19.99     19.98     19.99     uA
-unit_src_margin         68.7      39.6      91.4      mV
-unit_casc_margin        135.8     93.7      160.8     mV
-unit_swcasc_margin      110.6     103.6     101.1     mV
-unit_high_margin        198.9     187.1     200.6     mV
-unit_tail_margin        24.7      28.4      22.6      mV
-unit_cross              1.147     1.203     1.116     V
-unit_tail_excursion     111.1     65.3      138.2     mV
-bias_src_margin         71.2      42.9      93.4      mV
-bias_casc_margin        306.2     301.9     297.5     mV
-======================  ========  ========  ========  ======
+==========================  ===========  ===========  ===========  ======
+row                         tt           ss           ff           unit
+==========================  ===========  ===========  ===========  ======
+unit_current                19.99        19.98        19.99        uA
+unit_src_margin             68.7         39.6         91.4         mV
+unit_casc_margin            135.8        93.7         160.8        mV
+unit_swcasc_margin          110.6        103.6        101.1        mV
+unit_high_margin            198.9        187.1        200.6        mV
+unit_tail_margin_off        34.3         37.4         30.6         mV
+unit_tail_margin_on         24.7         28.4         22.6         mV
+unit_cross_off              1.161        1.219        1.128        V
+unit_cross_on               1.147        1.203        1.116        V
+unit_cross_margin_off       -82.1        -16.5        -111.9       mV
+unit_cross_margin_on        -95.2        -32.5        -124.6       mV
+unit_tail_excursion_off     101.5        56.3         130.2        mV
+unit_tail_excursion_on      111.1        65.3         138.2        mV
+unit_vlim                   1.021        1.069        0.971        V
+unit_switch_need            1.127        1.153        1.107        V
+bias_src_margin             71.2         42.9         93.3         mV
+bias_casc_margin            306.2        301.9        297.5        mV
+bias_vbn                    0.741        0.765        0.719        V
+bias_res_drop               238.4        235.9        243.6        mV
+==========================  ===========  ===========  ===========  ======
 
-The extracted cell sits lower than the schematic at ss (source margin 39.6 mV against 54.0 mV),
+The tail margin is the thinnest bound row (22.6 mV at ff on the off-to-on edge). The extracted cell sits lower than the schematic at ss (source margin 39.6 mV against 54.0 mV),
 because the drawn source is two fingers whose diffusion geometry the schematic does not carry. The
 crossings are in ``doc/crossings.rst``.
 
@@ -194,3 +204,8 @@ repository yet, and the tiler will need one.
 
 In the bias cell ROW, ROWP, COL and CLK cross the cell on their strips and connect to nothing, so a row
 line passes through the bias column. The bias cell's column line is not used by the matrix.
+
+Note that COL runs 0.32 um from IOUT on met4 over the whole cell height and has no twin beside
+IOUTB, so a column edge couples into IOUT alone (about 1 fF a cell, from the length and spacing). A
+later revision should place COL on the centre line at x = 8.0 um, and the glitch bench will show the
+effect until then.
