@@ -7,12 +7,16 @@ GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all test check clean
 
-all: $(GDS)
+all: $(GDS) build/bench/staircase_probe.sp
 
 build/gds/%.gds: layout/cell.tcl netlist/%.spice
 	@mkdir -p build/gds build/magic
 	CELL=$* $(MAGIC) layout/cell.tcl > build/magic/$*.out 2>&1 || { cat build/magic/$*.out; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; cat build/magic/$*.out; exit 1; }
+
+build/bench/staircase_probe.sp: benches/staircase_probe.py
+	@mkdir -p build/bench
+	python3 benches/staircase_probe.py $@
 
 check: all
 	signoff validate signoff/dac6.toml

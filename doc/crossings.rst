@@ -25,17 +25,17 @@ row                         tt           ss           ff           ss_cold      
 ==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 unit_current                19.99        19.98        19.99        19.98        20.00        19.97        20.00        uA
 unit_src_margin             68.7         39.6         91.4         63.3         69.0         10.0         120.5        mV
-unit_casc_margin            135.8        93.7         160.8        116.3        142.0        108.7        154.8        mV
+unit_casc_margin            135.8        93.7         160.8        116.3        142.1        108.7        154.8        mV
 unit_swcasc_margin          110.6        103.6        101.1        176.8        27.1         103.6        101.1        mV
 unit_high_margin            198.9        187.1        200.6        181.6        204.8        197.5        198.5        mV
-unit_tail_margin_off        34.3         37.4         30.6         54.4         39.2         36.2         32.4         mV
-unit_tail_margin_on         24.7         28.4         22.6         43.2         34.0         26.7         23.5         mV
+unit_tail_margin_off        34.3         37.3         30.6         54.4         39.2         36.2         32.4         mV
+unit_tail_margin_on         24.7         28.4         22.6         43.2         34.0         26.7         23.6         mV
 unit_cross_off              1.161        1.219        1.128        1.201        1.160        1.180        1.164        V
 unit_cross_on               1.147        1.203        1.116        1.185        1.151        1.165        1.151        V
-unit_cross_margin_off       -82.1        -16.5        -111.9       -28.7        -87.5        -40.4        -101.4       mV
-unit_cross_margin_on        -95.2        -32.5        -124.6       -45.4        -96.6        -54.9        -114.8       mV
+unit_cross_margin_off       -82.0        -16.5        -111.9       -28.7        -87.5        -40.4        -101.4       mV
+unit_cross_margin_on        -95.2        -32.4        -124.6       -45.3        -96.6        -54.8        -114.8       mV
 unit_tail_excursion_off     101.5        56.3         130.2        62.0         102.8        72.5         122.4        mV
-unit_tail_excursion_on      111.1        65.3         138.2        73.2         108.0        82.0         131.3        mV
+unit_tail_excursion_on      111.1        65.3         138.2        73.1         108.0        81.9         131.2        mV
 unit_vlim                   1.021        1.069        0.971        1.158        0.908        1.025        1.009        V
 unit_switch_need            1.127        1.153        1.107        1.143        1.114        1.120        1.140        V
 bias_src_margin             71.2         42.9         93.3         66.8         70.5         13.3         122.2        mV

@@ -136,12 +136,12 @@ unit_src_margin             68.7         39.6         91.4         mV
 unit_casc_margin            135.8        93.7         160.8        mV
 unit_swcasc_margin          110.6        103.6        101.1        mV
 unit_high_margin            198.9        187.1        200.6        mV
-unit_tail_margin_off        34.3         37.4         30.6         mV
+unit_tail_margin_off        34.3         37.3         30.6         mV
 unit_tail_margin_on         24.7         28.4         22.6         mV
 unit_cross_off              1.161        1.219        1.128        V
 unit_cross_on               1.147        1.203        1.116        V
-unit_cross_margin_off       -82.1        -16.5        -111.9       mV
-unit_cross_margin_on        -95.2        -32.5        -124.6       mV
+unit_cross_margin_off       -82.0        -16.5        -111.9       mV
+unit_cross_margin_on        -95.2        -32.4        -124.6       mV
 unit_tail_excursion_off     101.5        56.3         130.2        mV
 unit_tail_excursion_on      111.1        65.3         138.2        mV
 unit_vlim                   1.021        1.069        0.971        V
@@ -191,7 +191,7 @@ ROWP    met3     y 18.03 to 18.37     0.34
 CLK     met3     y 18.67 to 19.01     0.34
 VDD     met3     y 22.1 to 23.0       0.9
 IOUT    met4     x 5.2 to 5.7         0.5
-COL     met4     x 6.02 to 6.32       0.3
+COL     met4     x 7.85 to 8.15       0.3
 IOUTB   met4     x 10.3 to 10.8       0.5
 ======  =======  ===================  ==========
 
@@ -199,13 +199,12 @@ The horizontal lines run the full 16 um width and join by abutment along a row. 
 the full 23.4 um height and join along a column. VBN and VBC run beside VSS at the bottom edge, as the
 source gate and cascode bias lines run under the supply rail in the reference design. Inside the cell
 the wiring uses li, met1 and met2 only. A 3 by 3 tile of unit and bias cells was drawn in a scratch
-run and gave no error in Magic's full rules or the kit's KLayout deck. No test of abutment is in the
+run and gave no error in Magic's full rules or the kit's KLayout deck, and none in Magic's full rules
+again after COL was moved to the axis. No test of abutment is in the
 repository yet, and the tiler will need one.
 
 In the bias cell ROW, ROWP, COL and CLK cross the cell on their strips and connect to nothing, so a row
 line passes through the bias column. The bias cell's column line is not used by the matrix.
 
-Note that COL runs 0.32 um from IOUT on met4 over the whole cell height and has no twin beside
-IOUTB, so a column edge couples into IOUT alone (about 1 fF a cell, from the length and spacing). A
-later revision should place COL on the centre line at x = 8.0 um, and the glitch bench will show the
-effect until then.
+COL runs on the mirror axis (x = 8.0 um), halfway between IOUT and IOUTB, so a column edge couples
+alike into both outputs. Its via stack reaches the selector gates through a met3 jog at y = 19.5 um.

@@ -63,10 +63,9 @@ S2     LVS and the mismatch samples cannot see a  ``doc/order_gradient.py``: end
        wrong switching order                      a linear row gradient g is 8.9 g LSB for the     not built, so the rule is below
                                                   sequential order and 3.6 g LSB centre-out,       and the case is pending under
                                                   0.53 against 0.21 LSB at 6 %                     bigsteer:step:tiler
-S3     the plan's own staircase time puts CI      arithmetic on the plan's probe: 43 runs of       held for the plan; not built,
-       past 60 minutes on 2 cores                 134 s are 96 CPU-minutes, not 65                 pending under bigsteer:review:R7
-                                                                                                   until the staircase is timed on
-                                                                                                   an extracted array
+S3     the plan's own staircase time puts CI  the staircase probe (below) on the 8 by 9        held, and worse than the case
+       past 60 minutes on 2 cores                 matrix of extracted cells took 14.3 CPU-minutes  says; still open, pending under
+                                                  at tt, against 1.5 in the cost table            bigsteer:review:R7
 =====  =========================================  ================================================  ================================
 
 Rules for parts not built yet
@@ -84,3 +83,27 @@ applies linear x and y gradients, and bounds the resulting INL. A sequential-ord
 CI time. Before the linearity bench lands, a 64-code staircase on a full-size array of extracted unit
 cells is timed, the trim search runs on DC operating points, and the solver and time-step options are
 settled until the 43 runs fit the cost table with slack.
+
+Staircase time
+--------------
+
+``benches/staircase_probe.py`` writes ``benches/staircase_probe.sp``, the 8 by 9 matrix of unit and
+bias cells (64 unit cells, one of them the dummy, and 8 bias cells) stepped through the 64-code
+staircase at 20 MS/s by bench sources on the row and column lines, with one lead-in period and no
+decoder, reference or TIA. It ran with ``signoff sim signoff/probe.toml staircase --corner tt`` (and
+``--schematic`` for the schematic rows), one ngspice thread each.
+
+===================  =========  ======================  ===========
+netlists             time step  CPU time               full scale
+===================  =========  ======================  ===========
+schematic            0.1 ns     18.1 min               1.2597 mA
+schematic            1 ns       4.0 min                1.2597 mA
+extracted (c)        1 ns       14.3 min               1.2596 mA
+===================  =========  ======================  ===========
+
+The full scale agrees with 63 times the unit bench's 19.99 uA at tt (1.2594 mA) within 0.02 %.
+The cost table allows 1.5 CPU-minutes for a whole linearity run with its trim search, so the matrix
+alone is about ten times over at the coarser step, before the decoders, the reference and the TIA are
+added. Every cell's clock inverter and latch switch twice a period, which sets the step count. The
+linearity bench cannot land until the run fits, and the options to try first are a relaxed reltol, a
+time step held by the edges, and the trim search on DC operating points.

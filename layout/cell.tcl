@@ -585,8 +585,8 @@ proc build {cellname variant} {
         mcon $c3 19.5
         via1 $c3 19.5
         via2 $c3 19.5
-        via3 $c3 19.5
-        rect metal3 [expr {$c3 - 0.4}] 19.335 [expr {$c3 + 0.4}] 19.665
+        via3 $x0 19.5
+        rect metal3 [expr {$c3 - 0.4}] 19.335 [expr {$x0 + 0.4}] 19.665
     }
 
     # resistor heads
@@ -609,7 +609,8 @@ proc build {cellname variant} {
     # shared lines
     set lines [list VSS 0.15 1.03 VBN 1.33 1.67 VBC 1.97 2.31 VSC 9.73 10.07 \
         VLIM 11.755 12.095 ROW 17.39 17.73 ROWP 18.03 18.37 CLK 18.67 19.01 VDD 22.1 23.0]
-    set columnlines [list COL $c3 0.3 IOUT $iout 0.5 IOUTB $ioutb 0.5]
+    # COL on the mirror axis, so that a column edge couples alike into IOUT and IOUTB
+    set columnlines [list COL $x0 0.3 IOUT $iout 0.5 IOUTB $ioutb 0.5]
     set places [dict create]
     foreach {name y1 y2} $lines {
         rect metal3 0 $y1 $width $y2
