@@ -2,12 +2,33 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+BIGSTEER = target/release/bigsteer
 CELLS = unit_cell bias_cell
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all test check clean
+.PHONY: all test check clean tables sizes netlists
 
-all: $(GDS) build/bench/staircase_probe.sp
+all: $(GDS) build/bench/staircase_probe.sp build/design/sizes.toml build/netlist/unit_cell.spice
+
+$(BIGSTEER): Cargo.toml $(wildcard src/*.rs)
+	cargo build --release
+
+# committed design data: the tables take minutes, so they are rebuilt only on request
+tables: $(BIGSTEER)
+	$(BIGSTEER) tables
+
+sizes: $(BIGSTEER)
+	$(BIGSTEER) size unit
+
+netlists: $(BIGSTEER)
+	$(BIGSTEER) cells
+
+# fresh copies for the rebuilt check
+build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.toml
+	$(BIGSTEER) size unit --out $@ > /dev/null
+
+build/netlist/unit_cell.spice: $(BIGSTEER) build/design/sizes.toml netlist/unit_cell.template netlist/bias_cell.template benches/unit.template
+	$(BIGSTEER) cells --sizes build/design/sizes.toml --out build/netlist --benches build/benches
 
 build/gds/%.gds: layout/cell.tcl netlist/%.spice
 	@mkdir -p build/gds build/magic
@@ -19,6 +40,7 @@ build/bench/staircase_probe.sp: benches/staircase_probe.py
 	python3 benches/staircase_probe.py $@
 
 check: all
+	cargo test --release
 	signoff validate signoff/dac6.toml
 
 test: check

@@ -1,7 +1,8 @@
 bigsteer unit cell bench: one bias cell biasing one unit cell
+* written by bigsteer cells from the sizes file and benches/unit.template
 
 .param vdd=1.5
-.param iunit=20u vout=0.9 vsc=0.7 vlift=0.1
+.param iunit=20u vout=0.9 vsc=0.7 vlift=0.15
 .param tr=0.3n
 
 vdd vdd 0 {vdd}
@@ -35,7 +36,7 @@ bneed need 0 v=v(sw_g)+v(xunit.src)+0.1
 bnl_b nl_b 0 v=-v(need)-{vlift}
 bnl_d nl_d 0 v=max({vdd}-v(need)-{vlift}, 0.05)
 vnl_i nl_d nl_dd 0
-xrnl nl_dd nl_g 0 nl_b sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
+xrnl nl_dd nl_g 0 nl_b sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5
 inl 0 nl_g 100n
 fnl nl_g 0 vnl_i 1
 rnl nl_g 0 1g
@@ -48,7 +49,7 @@ xunit vdd 0 row rowp col clk vlim vsc vbn vbc iout ioutb unit_cell
 * because device parameters of the extracted cell cannot be probed by name
 ems_g ms_g 0 vbn 0 1
 ems_d ms_d 0 xunit.src 0 1
-xrms ms_d ms_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2.6
+xrms ms_d ms_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.45 l=3.2
 
 emc_g mc_g 0 vbc xunit.src 1
 emc_d mc_d 0 xunit.tail xunit.src 1
@@ -58,7 +59,7 @@ xrmc mc_d mc_g 0 mc_b sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 ecp_g cp_g 0 vsc xunit.dp 1
 ecp_d cp_d 0 iout xunit.dp 1
 ecp_b cp_b 0 0 xunit.dp 1
-xrcp cp_d cp_g 0 cp_b sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
+xrcp cp_d cp_g 0 cp_b sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5
 
 * a switch carrying half the unit current with its source on the static tail sets the
 * gate level that a crossing must reach to leave the tail in place
@@ -67,7 +68,7 @@ iwh 0 wh_g {iunit/2}
 xrwh wh_g wh_g 0 wh_b sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 
 ebs_d bs_d 0 xbias.src 0 1
-xrbs bs_d ms_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2.6
+xrbs bs_d ms_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.45 l=3.2
 ebc_g bc_g 0 vbc xbias.src 1
 ebc_d bc_d 0 vbn xbias.src 1
 ebc_b bc_b 0 0 xbias.src 1

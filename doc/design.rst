@@ -3,10 +3,11 @@ bigsteer unit and bias cells
 
 The unit cell sinks 20 uA from IOUT or IOUTB, chosen by its row and column lines and retimed by the
 falling CLK edge. The bias cell has the same devices and footprint and sets VBN and VBC for the eight
-unit cells of its row. Both are hand-written schematics in ``netlist/``, drawn by ``layout/cell.tcl``
-and signed off by ``signoff run signoff/dac6.toml``. The circuit follows the current cell and bias cell
+unit cells of its row. Their schematics in ``netlist/`` are typed out by ``bigsteer cells`` from
+hand-written templates and the sizes file, ``layout/cell.tcl`` draws them, and both are signed off by
+``signoff run signoff/dac6.toml``. The circuit follows the current cell and bias cell
 of *A 6-bit fully segmented current-steering DAC in a 2 um process* (sections Current Cell and Bias
-Cell), moved to a 1.5 V supply. The sizing step of the tool will replace the first-cut sizes below.
+Cell), moved to a 1.5 V supply. The stack sizes come from the sizing step of the tool.
 
 Ports
 -----
@@ -58,36 +59,61 @@ resistor in every cell, so the matrix is uniform.
 Sizes
 -----
 
-==========  =================  =========  ====================================================
-device      type               W/L (um)   reason
-==========  =================  =========  ====================================================
-xms         nfet_01v8_lvt      5 / 2.6    source, W L = 13 um2 at about 0.3 V overdrive
-xmc         nfet_01v8_lvt      8 / 0.5    source cascode, V_dsat about 0.1 V
-xwp, xwn    nfet_01v8_lvt      4 / 0.35   switches, shortest allowed L
-xcp, xcn    nfet_03v3_nvt      4 / 0.5    switch cascodes, a model bin of the native device
-xdlp, xdln  nfet_03v3_nvt      10 / 0.5   limiters, wide so that the rising gate is fast
-xdnp, xdnn  nfet_01v8_lvt      0.42 / 8   slow pull-downs of the switch gates
-xdup, xdun  pfet_01v8_lvt      2 / 0.35   fast pull-ups of the switch gates
-xdpp, xdpn  pfet_01v8_lvt      0.42 / 1   cross-coupled keepers
-logic       lvt                0.5 to 1   selector, clock inverter and latch, L = 0.35 um
-xrb, xrd    res_high_po_0p35   0.35 / 11  bias resistor (bias cell) and its dummy (unit cell)
-==========  =================  =========  ====================================================
+The stack sizes come from ``design/sizes.toml``, which ``bigsteer size unit`` writes from the gm/ID
+and Pelgrom tables in ``design/tables`` (``make sizes``), and ``bigsteer cells`` types them into the
+netlists from ``netlist/unit_cell.template`` and ``netlist/bias_cell.template`` (``make netlists``).
+The layout reads its sizes from the netlists. The logic and driver sizes are hand-written in the
+templates.
+
+==========  =================  ===========  ====================================================
+device      type               W/L (um)     reason
+==========  =================  ===========  ====================================================
+xms         nfet_01v8_lvt      5.45 / 3.2   source, 0.3 V overdrive, unit sigma 0.78 %
+xmc         nfet_01v8_lvt      8 / 0.5      source cascode, V_dsat 0.10 V
+xwp, xwn    nfet_01v8_lvt      4 / 0.35     switches, shortest allowed L, V_dsat 0.11 V
+xcp, xcn    nfet_03v3_nvt      3 / 0.5      switch cascodes, V_dsat 0.09 V
+xdlp, xdln  nfet_03v3_nvt      10 / 0.5     limiters, wide so that the rising gate is fast
+xdnp, xdnn  nfet_01v8_lvt      0.42 / 8     slow pull-downs of the switch gates
+xdup, xdun  pfet_01v8_lvt      2 / 0.35     fast pull-ups of the switch gates
+xdpp, xdpn  pfet_01v8_lvt      0.42 / 1     cross-coupled keepers
+logic       lvt                0.5 to 1     selector, clock inverter and latch, L = 0.35 um
+xrb, xrd    res_high_po_0p35   0.35 / 11.1  bias resistor (bias cell) and its dummy (unit cell)
+==========  =================  ===========  ====================================================
 
 Every nfet_01v8_lvt and pfet_01v8_lvt has L of at least 0.35 um. Note that the kit's sky130.lib.spice
 bins the native device only at widths of 0.42, 0.7, 1, 4 and 10 um (L = 0.5 um), so a 2 um finger has
-no model there. The model set that signoff simulates has no such gaps, and the drawn fingers (2 um for
-the limiters, 1 um for the cascodes) simulate in it.
+no model there. The model set that signoff simulates has no such gaps, and the drawn fingers simulate
+in it.
 
-The source is sized by square law from an operating point of the kit at 20 uA and 27 C, where a
-5/2.6 device has V_GS = 0.732 V, V_th = 0.450 V (overdrive 0.28 V), V_dsat = 0.248 V and
-gm/ID = 6.7 /V. That gives k' = 2 I / ((W/L) V_ov^2) = 0.26 mA/V^2. With A_VT = 5.46 mV um taken for a
-pair, one device has sigma(V_th) = A_VT / sqrt(2 W L) = 1.07 mV and the unit current a sigma of
-gm/ID x 1.07 mV = 0.71 %, inside the 0.8 % of the mismatch budget.
+The sizing step takes the source at the target overdrive from the table at every length and at 0.1 um
+steps between the table's lengths, and keeps the smallest area whose unit sigma is within 0.8 %. The
+cascode, switch and switch cascode are sized for V_dsat near 0.1 V at V_SB = 0.4 V, with their widths
+rounded up to 0.5 um and held to the 4 um (switch) and 8 um (cascode) that the cell's floorplan holds.
+The bias resistor is sized for a 240 mV drop at 20 uA from two operating points of the resistor. The
+mirror output that the reference must give each row is sized from the row budget,
+sigma_row^2 = sigma_bias^2 + sigma_mirror^2 with sigma_bias equal to the unit's sigma.
 
-The bias cell's resistor carries the reference current from VBC to VBN. At 11 um it is 11.9 kohm at
-tt and 27 C (bench ``drift``), so VBC sits 238 mV above VBN. A 13 um resistor (14 kohm) left the source
-130 mV above its V_dsat and the source cascode only 14 mV above its own, so 2 um were taken off to move
-about 40 mV of headroom to the cascode.
+========================  ==========  =====================================================
+figure                    value       source
+========================  ==========  =====================================================
+A_VT nfet_01v8_lvt        7.33 mV um  pairs at four areas, 500 pairs each, tt_mm, seed 1301
+A_VT pfet_01v8_lvt        14.62 mV um the same
+unit sigma, predicted     0.782 %     gm/ID 6.30 /V x 7.33 mV um / sqrt(2 x 5.45 x 3.2 um2)
+unit sigma, simulated     0.764 %     200 stacks, tt_mm, seed 11 (``cargo test``)
+mirror output             81.1 / 2.6  gm/ID 10 /V, 211 um2 (172 um2 needed)
+row sigma, predicted      1.197 %     unit, bias cell and mirror output
+row sigma, simulated      1.318 %     200 chains of mirror output, bias cell and unit stack
+40-sample yield           100 %       400 sets of 40 samples, seed 1
+median worst INL          0.286 LSB   of the 400 sets (0.348 LSB at the 90th percentile)
+========================  ==========  =====================================================
+
+A_VT is defined for the difference of a pair, so one device has sigma(V_th) = A_VT / sqrt(2 W L).
+The predicted unit sigma is the figure that the sizing step prints, and agrees with the hand
+calculation in the table. ``bigsteer tables`` took 84 s on one core (75 s of user time) and
+``bigsteer size unit`` 3.5 s, on this project's build machine.
+
+The bias cell's resistor carries the reference current from VBC to VBN. At 11.1 um it is 12.0 kohm at
+tt and 27 C (bench ``drift``), so VBC sits 240 mV above VBN.
 
 Headroom
 --------
@@ -96,8 +122,9 @@ The unit bench (``benches/unit.sp``) runs one bias cell and one unit cell with b
 reference current, VSC, VLIM, the clock and the lines, and 0.9 V on both outputs. VSC is 0.7 V. VLIM
 stands in for the reference block's replica line. The bench finds the switch need (the gate level at
 which a switch carries 20 uA with its source 100 mV above the source node, the source cascode's V_dsat
-within 20 mV at every corner) and sets VLIM to the need plus 0.1 V plus the V_GS of a native limiter at
-100 nA. The reference block must make the same line.
+within 20 mV at every corner) and sets VLIM to the need plus 0.15 V plus the V_GS of a native limiter
+of the cell's size (10/0.5 um) at 100 nA. The reference block must make the same line. With 0.1 V in
+place of 0.15 V the crossing fell far enough that the tail margin went 8 mV negative at ss.
 
 V_DS minus V_dsat of each stack device is read through replica devices in the bench that copy the
 terminal voltages of the cell's devices, because the parameters of an extracted device cannot be
@@ -132,28 +159,29 @@ The figures of the unit bench after extraction, from ``signoff run signoff/dac6.
 row                         tt           ss           ff           unit
 ==========================  ===========  ===========  ===========  ======
 unit_current                19.99        19.98        19.99        uA
-unit_src_margin             68.7         39.6         91.4         mV
-unit_casc_margin            135.8        93.7         160.8        mV
-unit_swcasc_margin          110.6        103.6        101.1        mV
-unit_high_margin            198.9        187.1        200.6        mV
-unit_tail_margin_off        34.3         37.3         30.6         mV
-unit_tail_margin_on         24.7         28.4         22.6         mV
-unit_cross_off              1.161        1.219        1.128        V
-unit_cross_on               1.147        1.203        1.116        V
-unit_cross_margin_off       -82.0        -16.5        -111.9       mV
-unit_cross_margin_on        -95.2        -32.4        -124.6       mV
-unit_tail_excursion_off     101.5        56.3         130.2        mV
-unit_tail_excursion_on      111.1        65.3         138.2        mV
-unit_vlim                   1.021        1.069        0.971        V
-unit_switch_need            1.127        1.153        1.107        V
-bias_src_margin             71.2         42.9         93.3         mV
-bias_casc_margin            306.2        301.9        297.5        mV
-bias_vbn                    0.741        0.765        0.719        V
-bias_res_drop               238.4        235.9        243.6        mV
+unit_src_margin             68.4         39.8         90.8         mV
+unit_casc_margin            125.0        63.4         165.1        mV
+unit_swcasc_margin          119.4        112.6        109.5        mV
+unit_high_margin            212.9        173.5        222.4        mV
+unit_tail_margin_off        57.9         32.6         59.7         mV
+unit_tail_margin_on         47.0         30.1         49.7         mV
+unit_cross_off              1.215        1.260        1.178        V
+unit_cross_on               1.196        1.244        1.165        V
+unit_cross_margin_off       -32.4        39.4         -83.5        mV
+unit_cross_margin_on        -51.9        23.1         -96.1        mV
+unit_tail_excursion_off     67.0         30.8         105.4        mV
+unit_tail_excursion_on      78.0         33.3         115.4        mV
+unit_vlim                   1.067        1.108        1.022        V
+unit_switch_need            1.147        1.175        1.124        V
+bias_src_margin             71.1         44.1         92.6         mV
+bias_casc_margin            306.5        302.4        297.5        mV
+bias_vbn                    0.757        0.783        0.733        V
+bias_res_drop               240.4        237.9        245.6        mV
 ==========================  ===========  ===========  ===========  ======
 
-The tail margin is the thinnest bound row (22.6 mV at ff on the off-to-on edge). The extracted cell sits lower than the schematic at ss (source margin 39.6 mV against 54.0 mV),
-because the drawn source is two fingers whose diffusion geometry the schematic does not carry. The
+The tail margin is the thinnest bound row (30.1 mV at ss on the off-to-on edge). The extracted cell
+has less headroom than the schematic at ss (source margin 39.8 mV against 54.2 mV, cascode 63.4 mV
+against 97.1 mV), because the drawn fingers carry diffusion geometry that the schematic does not. The
 crossings are in ``doc/crossings.rst``.
 
 Layout

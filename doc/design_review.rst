@@ -18,8 +18,9 @@ R1     high      a native source cascode cannot be biased    lvt source cascode 
 R2     high      a limiter with its gate on VDD sets no      native limiters on VLIM, and a driver       unit bench rows unit_high_margin,           yes
                  high level (native) or too low a level      whose pull-ups lead its pull-downs          unit_tail_margin, unit_current and the
                  (lvt), and the current falls                                                            printed crossing level
-R3     high      row-wide mismatch dominates the             row sigma budget in the sizing step         sizing unit test with a 2 % row sigma,      no
-                 40-sample INL                                                                           Pelgrom proof, inl_mismatch row
+R3     high      row-wide mismatch dominates the             row sigma budget in the sizing step         sizing unit test with a 2 % row sigma,      part
+                 40-sample INL                                                                           Pelgrom proof with a row current (both
+                                                                                                         in ``cargo test``), inl_mismatch row
 R4     high      the reference branch has no headroom at ss  native pass device, VREF at 0.3 V, the      opamp bench at ss and slow-cold             no
                                                              1.25 V branch rule
 R5     high      the TIA clips at full scale at ss           rail-to-rail output stage, feedback         ota bench at ss, linearity and step         no
@@ -90,7 +91,8 @@ Staircase time
 ``benches/staircase_probe.py`` writes ``benches/staircase_probe.sp``, the 8 by 9 matrix of unit and
 bias cells (64 unit cells, one of them the dummy, and 8 bias cells) stepped through the 64-code
 staircase at 20 MS/s by bench sources on the row and column lines, with one lead-in period and no
-decoder, reference or TIA. It ran with ``signoff sim signoff/probe.toml staircase --corner tt`` (and
+decoder, reference or TIA. It ran on the cells as first drawn (source 5/2.6 um, switch cascodes
+4/0.5 um), before the sizing step set the present sizes, with ``signoff sim signoff/probe.toml staircase --corner tt`` (and
 ``--schematic`` for the schematic rows), one ngspice thread each.
 
 ===================  =========  ======================  ===========

@@ -1,4 +1,5 @@
 * bias_cell: the unit cell with selector, latch, driver and switches tied off, and its
+* written by bigsteer cells from the sizes file and netlist/bias_cell.template
 * source and cascode wired as a self-biased wide-swing cascode (VBC - resistor - VBN)
 
 .subckt bias_cell VDD VSS ROW ROWP COL CLK VLIM VSC VBN VBC IOUT IOUTB
@@ -40,14 +41,14 @@ xdnn gn on VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
 * steering switches off, their sources on the cascode drain
 xwp dp VSS VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 xwn dn VSS VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
-xcp IOUT VSC dp VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
-xcn IOUTB VSC dn VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
+xcp IOUT VSC dp VSS sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5
+xcn IOUTB VSC dn VSS sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5
 
 * self-biased wide-swing cascode
 xmc VBN VBC src VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
-xms src VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.6
+xms src VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.45 l=3.2
 
 * bias resistor, the reference current enters at VBC
-xrb VBC VBN VSS sky130_fd_pr__res_high_po_0p35 l=11
+xrb VBC VBN VSS sky130_fd_pr__res_high_po_0p35 l=11.1
 
 .ends

@@ -1,4 +1,5 @@
 * unit_cell: one 20 uA current-steering cell of the dac6 matrix
+* written by bigsteer cells from the sizes file and netlist/unit_cell.template
 
 .subckt unit_cell VDD VSS ROW ROWP COL CLK VLIM VSC VBN VBC IOUT IOUTB
 
@@ -39,14 +40,14 @@ xdnn gn on VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
 * steering switches and their native cascodes
 xwp dp gp tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 xwn dn gn tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
-xcp IOUT VSC dp VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
-xcn IOUTB VSC dn VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
+xcp IOUT VSC dp VSS sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5
+xcn IOUTB VSC dn VSS sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5
 
 * wide-swing cascode source
 xmc tail VBC src VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
-xms src VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.6
+xms src VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.45 l=3.2
 
 * dummy of the bias cell's resistor
-xrd VSS VSS VSS sky130_fd_pr__res_high_po_0p35 l=11
+xrd VSS VSS VSS sky130_fd_pr__res_high_po_0p35 l=11.1
 
 .ends

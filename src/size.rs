@@ -1,0 +1,577 @@
+use crate::error::{Error, Result};
+use crate::spice;
+use crate::tables::{self, Point};
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+const CELLS: usize = 63;
+const ROW_CELLS: usize = 8;
+const ROWS: usize = 8;
+
+pub struct Options {
+    pub tables: PathBuf,
+    pub limits: PathBuf,
+    pub out: PathBuf,
+    pub current_a: f64,
+    pub source_vov_v: f64,
+    pub cascode_vdsat_v: f64,
+    pub switch_vdsat_v: f64,
+    pub bias_drop_v: f64,
+    pub mirror_gm_id: f64,
+    pub sigma_unit_max: f64,
+    pub sigma_row_max: f64,
+    pub min_yield: f64,
+    pub switch_w_max_um: f64,
+    pub cascode_w_max_um: f64,
+    pub sets: usize,
+    pub seed: u64,
+}
+
+impl Default for Options {
+    fn default() -> Self {
+        Options {
+            tables: PathBuf::from("design/tables"),
+            limits: PathBuf::from("signoff/dac6.limits.toml"),
+            out: PathBuf::from("design/sizes.toml"),
+            current_a: 20e-6,
+            source_vov_v: 0.3,
+            cascode_vdsat_v: 0.1,
+            switch_vdsat_v: 0.1,
+            bias_drop_v: 0.24,
+            mirror_gm_id: 10.0,
+            sigma_unit_max: 0.008,
+            sigma_row_max: 0.01,
+            min_yield: 0.9,
+            switch_w_max_um: 4.0,
+            cascode_w_max_um: 8.0,
+            sets: 400,
+            seed: 1,
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Limits {
+    pub inl_lsb: f64,
+    pub dnl_lsb: f64,
+    pub samples: usize,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub vgs_v: f64,
+    pub vdsat_v: f64,
+    pub gm_id_per_v: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Prediction {
+    pub yield_fraction: f64,
+    pub sets: usize,
+    pub worst_inl_median: f64,
+    pub worst_inl_p90: f64,
+    pub worst_dnl_median: f64,
+}
+
+pub fn run(args: &[String]) -> Result<()> {
+    if args.first().map(String::as_str) != Some("unit") {
+        return Err(Error::Usage("usage: bigsteer size unit [--tables DIR] [--limits FILE] [--out FILE]".into()));
+    }
+    let mut options = Options::default();
+    let mut rest = args[1..].iter();
+    while let Some(flag) = rest.next() {
+        let value = rest
+            .next()
+            .ok_or_else(|| Error::Usage(format!("{flag} needs a value")))?;
+        match flag.as_str() {
+            "--tables" => options.tables = PathBuf::from(value),
+            "--limits" => options.limits = PathBuf::from(value),
+            "--out" => options.out = PathBuf::from(value),
+            "--sets" => options.sets = parse_count(flag, value)?,
+            "--sigma-row" => options.sigma_row_max = parse_number(flag, value)?,
+            _ => return Err(Error::Usage(format!("unknown option {flag}"))),
+        }
+    }
+    let text = size_unit(&options)?;
+    if let Some(folder) = options.out.parent() {
+        fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
+    }
+    fs::write(&options.out, &text).map_err(|e| Error::Io(format!("{}: {e}", options.out.display())))?;
+    print!("{text}");
+    Ok(())
+}
+
+fn parse_count(flag: &str, value: &str) -> Result<usize> {
+    value
+        .parse()
+        .ok()
+        .filter(|count| *count > 0)
+        .ok_or_else(|| Error::Usage(format!("{flag} wants a positive count, not {value}")))
+}
+
+fn parse_number(flag: &str, value: &str) -> Result<f64> {
+    value
+        .parse::<f64>()
+        .ok()
+        .filter(|number| number.is_finite() && *number > 0.0)
+        .ok_or_else(|| Error::Usage(format!("{flag} wants a positive number, not {value}")))
+}
+
+pub fn size_unit(options: &Options) -> Result<String> {
+    let limits = read_limits(&options.limits)?;
+    let nfet = tables::load_table(&options.tables.join("nfet_01v8_lvt.csv"))?;
+    let pfet = tables::load_table(&options.tables.join("pfet_01v8_lvt.csv"))?;
+    let native = tables::load_table(&options.tables.join("nfet_03v3_nvt.csv"))?;
+    let pelgrom = tables::load_pelgrom(&options.tables.join("pelgrom.csv"))?;
+    let avt = |device: &str| {
+        pelgrom
+            .get(device)
+            .copied()
+            .ok_or_else(|| Error::Parse(format!("pelgrom.csv has no {device}")))
+    };
+    let avt_n = avt("nfet_01v8_lvt")?;
+    let avt_p = avt("pfet_01v8_lvt")?;
+
+    // current source
+    let source = smallest_source(&nfet, options, avt_n)?;
+    let sigma_unit = unit_sigma(&source, avt_n);
+
+    // mirror output, from the row budget
+    let sigma_mirror_max = (options.sigma_row_max.powi(2) - sigma_unit.powi(2)).max(0.0).sqrt();
+    if sigma_mirror_max <= 0.0 {
+        return Err(Error::Design(format!(
+            "unit sigma {:.3} % leaves nothing of the {:.3} % row budget",
+            100.0 * sigma_unit,
+            100.0 * options.sigma_row_max
+        )));
+    }
+    let mirror_area = (options.mirror_gm_id * avt_p * 1e-3 / sigma_mirror_max).powi(2) / 2.0;
+    let mirror = mirror_output(&pfet, options, mirror_area)?;
+    let sigma_mirror = mirror.gm_id_per_v * avt_p * 1e-3 / (2.0 * mirror.w_um * mirror.l_um).sqrt();
+    let sigma_row = (sigma_unit.powi(2) + sigma_mirror.powi(2)).sqrt();
+
+    // other stack devices
+    let cascode = at_vdsat(&nfet, 0.5, options.cascode_vdsat_v, options.current_a, options.cascode_w_max_um, "source cascode")?;
+    let switch = at_vdsat(&nfet, 0.35, options.switch_vdsat_v, options.current_a, options.switch_w_max_um, "switch")?;
+    let switch_cascode = at_vdsat(&native, 0.5, options.switch_vdsat_v, options.current_a, options.switch_w_max_um, "switch cascode")?;
+    let resistor_l = resistor_length(options.bias_drop_v / options.current_a)?;
+
+    let prediction = predict(sigma_unit, sigma_row, &limits, options.sets, options.seed);
+    judge(&prediction, options.min_yield)?;
+
+    let mut text = String::new();
+    let _ = writeln!(text, "# written by bigsteer size unit from {} and {}", options.tables.display(), options.limits.display());
+    let _ = writeln!(text, "# sizes in um, sigmas of the current as fractions");
+    let _ = writeln!(text);
+    for (name, device) in [("source", &source), ("cascode", &cascode), ("switch", &switch), ("switch_cascode", &switch_cascode)] {
+        let _ = writeln!(text, "[{name}]");
+        let _ = writeln!(text, "w = {:.2}", device.w_um);
+        let _ = writeln!(text, "l = {:.2}", device.l_um);
+        let _ = writeln!(text, "vgs = {:.3}", device.vgs_v);
+        let _ = writeln!(text, "vdsat = {:.3}", device.vdsat_v);
+        let _ = writeln!(text, "gm_id = {:.2}", device.gm_id_per_v);
+        let _ = writeln!(text);
+    }
+    let _ = writeln!(text, "[bias_resistor]\nw = 0.35\nl = {resistor_l:.1}\n");
+    let _ = writeln!(text, "[mirror_output]");
+    let _ = writeln!(text, "w = {:.2}\nl = {:.2}\nvgs = {:.3}\nvdsat = {:.3}\ngm_id = {:.2}", mirror.w_um, mirror.l_um, mirror.vgs_v, mirror.vdsat_v, mirror.gm_id_per_v);
+    let _ = writeln!(text, "area = {:.1}\nneeded_area = {mirror_area:.1}\n", mirror.w_um * mirror.l_um);
+    let _ = writeln!(text, "[mismatch]");
+    let _ = writeln!(text, "avt_nfet_mv_um = {avt_n:.3}\navt_pfet_mv_um = {avt_p:.3}");
+    let _ = writeln!(text, "sigma_unit = {sigma_unit:.5}\nsigma_mirror = {sigma_mirror:.5}\nsigma_row = {sigma_row:.5}");
+    let _ = writeln!(text, "\n[prediction]");
+    let _ = writeln!(text, "samples = {}\nsets = {}", limits.samples, prediction.sets);
+    let _ = writeln!(text, "yield = {:.4}", prediction.yield_fraction);
+    let _ = writeln!(text, "worst_inl_median_lsb = {:.4}\nworst_inl_p90_lsb = {:.4}", prediction.worst_inl_median, prediction.worst_inl_p90);
+    let _ = writeln!(text, "worst_dnl_median_lsb = {:.4}", prediction.worst_dnl_median);
+    Ok(text)
+}
+
+// specification limits
+
+pub fn read_limits(path: &Path) -> Result<Limits> {
+    let text = fs::read_to_string(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
+    let mut blocks: Vec<Vec<(String, String)>> = Vec::new();
+    for line in text.lines() {
+        let line = line.split('#').next().unwrap_or("").trim();
+        if line == "[[spec]]" {
+            blocks.push(Vec::new());
+        } else if line.starts_with('[') {
+            blocks.push(Vec::new());
+        } else if let (Some(block), Some((key, value))) = (blocks.last_mut(), line.split_once('=')) {
+            block.push((key.trim().to_string(), value.trim().trim_matches('"').to_string()));
+        }
+    }
+    let field = |name: &str, key: &str| -> Option<String> {
+        blocks
+            .iter()
+            .find(|block| block.iter().any(|(k, v)| k == "name" && v == name))
+            .and_then(|block| block.iter().find(|(k, _)| k == key).map(|(_, v)| v.clone()))
+    };
+    let number = |name: &str, key: &str| -> Result<f64> {
+        field(name, key)
+            .and_then(|value| value.parse::<f64>().ok())
+            .ok_or_else(|| Error::Parse(format!("{}: no number for {key} of row {name}", path.display())))
+    };
+    let samples = number("inl_mismatch", "samples")?;
+    if samples < 1.0 || samples.fract() != 0.0 {
+        return Err(Error::Parse(format!("{}: samples of inl_mismatch is {samples}", path.display())));
+    }
+    Ok(Limits {
+        inl_lsb: number("inl_mismatch", "max")?,
+        dnl_lsb: number("dnl_mismatch", "max")?,
+        samples: samples as usize,
+    })
+}
+
+// device choice from the tables
+
+fn saturated(points: &[Point], l_um: f64, vsb_v: f64) -> Vec<Point> {
+    let vds = points
+        .iter()
+        .filter(|p| (p.l_um - l_um).abs() < 1e-6)
+        .map(|p| p.vds_v)
+        .fold(f64::NEG_INFINITY, f64::max);
+    let mut curve: Vec<Point> = points
+        .iter()
+        .filter(|p| (p.l_um - l_um).abs() < 1e-6 && (p.vds_v - vds).abs() < 1e-9 && (p.vsb_v - vsb_v).abs() < 1e-9)
+        .cloned()
+        .collect();
+    curve.sort_by(|a, b| a.vgs_v.total_cmp(&b.vgs_v));
+    curve
+}
+
+fn lengths(points: &[Point]) -> Vec<f64> {
+    let mut found: Vec<f64> = Vec::new();
+    for point in points {
+        if !found.iter().any(|l| (l - point.l_um).abs() < 1e-6) {
+            found.push(point.l_um);
+        }
+    }
+    found.sort_by(f64::total_cmp);
+    found
+}
+
+/// The point of a V_GS curve where `key` crosses `target`, by linear interpolation.
+fn crossing(curve: &[Point], target: f64, key: impl Fn(&Point) -> f64) -> Option<Point> {
+    curve.windows(2).find_map(|pair| {
+        let (a, b) = (&pair[0], &pair[1]);
+        let (ka, kb) = (key(a), key(b));
+        if (ka - target) * (kb - target) > 0.0 || ka == kb {
+            return None;
+        }
+        let t = (target - ka) / (kb - ka);
+        let mix = |x: f64, y: f64| x + t * (y - x);
+        Some(Point {
+            l_um: a.l_um,
+            vds_v: a.vds_v,
+            vsb_v: a.vsb_v,
+            vgs_v: mix(a.vgs_v, b.vgs_v),
+            id_per_w_a_um: mix(a.id_per_w_a_um, b.id_per_w_a_um),
+            gm_id_per_v: mix(a.gm_id_per_v, b.gm_id_per_v),
+            gm_gds: mix(a.gm_gds, b.gm_gds),
+            vth_v: mix(a.vth_v, b.vth_v),
+            vdsat_v: mix(a.vdsat_v, b.vdsat_v),
+        })
+    })
+}
+
+fn width_for(current_a: f64, point: &Point) -> f64 {
+    (current_a / point.id_per_w_a_um / 0.05).ceil() * 0.05
+}
+
+pub fn unit_sigma(source: &Device, avt_mv_um: f64) -> f64 {
+    // A_VT is for the difference of a pair, so one device has 1 / sqrt(2) of it
+    source.gm_id_per_v * avt_mv_um * 1e-3 / (2.0 * source.w_um * source.l_um).sqrt()
+}
+
+/// Source candidates at the target overdrive, at every table length and at 0.1 um steps between
+/// them, where ID/W times L and the other figures are interpolated linearly in L.
+fn source_candidates(points: &[Point], options: &Options) -> Vec<Device> {
+    let mut found: Vec<(f64, Point)> = Vec::new();
+    for l_um in lengths(points) {
+        if let Some(point) = crossing(&saturated(points, l_um, 0.0), options.source_vov_v, |p| p.vgs_v - p.vth_v) {
+            found.push((l_um, point));
+        }
+    }
+    let mut candidates = Vec::new();
+    for pair in found.windows(2) {
+        let ((l1, a), (l2, b)) = (&pair[0], &pair[1]);
+        let steps = ((l2 - l1) / 0.1).round().max(1.0) as usize;
+        for step in 0..steps {
+            let l_um = ((l1 + (l2 - l1) * step as f64 / steps as f64) * 100.0).round() / 100.0;
+            let t = (l_um - l1) / (l2 - l1);
+            let mix = |x: f64, y: f64| x + t * (y - x);
+            let point = Point {
+                id_per_w_a_um: mix(a.id_per_w_a_um * l1, b.id_per_w_a_um * l2) / l_um,
+                vgs_v: mix(a.vgs_v, b.vgs_v),
+                gm_id_per_v: mix(a.gm_id_per_v, b.gm_id_per_v),
+                vdsat_v: mix(a.vdsat_v, b.vdsat_v),
+                ..a.clone()
+            };
+            candidates.push(Device {
+                w_um: width_for(options.current_a, &point),
+                l_um,
+                vgs_v: point.vgs_v,
+                vdsat_v: point.vdsat_v,
+                gm_id_per_v: point.gm_id_per_v,
+            });
+        }
+    }
+    if let Some((l_um, point)) = found.last() {
+        candidates.push(Device {
+            w_um: width_for(options.current_a, point),
+            l_um: *l_um,
+            vgs_v: point.vgs_v,
+            vdsat_v: point.vdsat_v,
+            gm_id_per_v: point.gm_id_per_v,
+        });
+    }
+    candidates
+}
+
+fn smallest_source(points: &[Point], options: &Options, avt_mv_um: f64) -> Result<Device> {
+    source_candidates(points, options)
+        .into_iter()
+        .filter(|device| unit_sigma(device, avt_mv_um) <= options.sigma_unit_max)
+        .min_by(|a, b| (a.w_um * a.l_um).total_cmp(&(b.w_um * b.l_um)))
+        .ok_or_else(|| {
+            Error::Design(format!(
+                "no source length gives {:.2} % sigma at {:.2} V overdrive",
+                100.0 * options.sigma_unit_max,
+                options.source_vov_v
+            ))
+        })
+}
+
+fn mirror_output(points: &[Point], options: &Options, area: f64) -> Result<Device> {
+    for l_um in lengths(points) {
+        let curve = saturated(points, l_um, 0.0);
+        let Some(point) = crossing(&curve, options.mirror_gm_id, |p| p.gm_id_per_v) else {
+            continue;
+        };
+        let w_um = width_for(options.current_a, &point);
+        if w_um * l_um >= area {
+            return Ok(Device { w_um, l_um, vgs_v: point.vgs_v, vdsat_v: point.vdsat_v, gm_id_per_v: point.gm_id_per_v });
+        }
+    }
+    Err(Error::Design(format!(
+        "no length in the pfet table gives a mirror output of {area:.0} um2 at gm/ID {}",
+        options.mirror_gm_id
+    )))
+}
+
+/// A stack device at the V_dsat target, its width rounded up to 0.5 um (the finger grid of the
+/// four-finger devices in the cell) and held to the width that the cell's floorplan holds.
+fn at_vdsat(points: &[Point], l_um: f64, vdsat_v: f64, current_a: f64, w_max_um: f64, what: &str) -> Result<Device> {
+    let vsb = points.iter().map(|p| p.vsb_v).fold(f64::NEG_INFINITY, f64::max);
+    let curve = saturated(points, l_um, vsb);
+    let point = crossing(&curve, vdsat_v, |p| p.vdsat_v)
+        .ok_or_else(|| Error::Design(format!("the {what} table at L = {l_um} um never reaches V_dsat = {vdsat_v} V")))?;
+    let w_um = ((current_a / point.id_per_w_a_um / 0.5).ceil() * 0.5).clamp(0.5, w_max_um);
+    let point = crossing(&curve, current_a / w_um, |p| p.id_per_w_a_um)
+        .ok_or_else(|| Error::Design(format!("the {what} table has no point at {} A/um", current_a / w_um)))?;
+    Ok(Device { w_um, l_um, vgs_v: point.vgs_v, vdsat_v: point.vdsat_v, gm_id_per_v: point.gm_id_per_v })
+}
+
+fn resistor_length(ohms: f64) -> Result<f64> {
+    let lib = spice::combined_lib()?;
+    let folder = spice::run_folder(Path::new("build/size"), "resistor")?;
+    let deck = format!(
+        "resistor length\n.lib {} tt\n.temp 27\nva a 0 1\nxa a 0 0 sky130_fd_pr__res_high_po_0p35 l=5\n\
+         vb b 0 1\nxb b 0 0 sky130_fd_pr__res_high_po_0p35 l=15\n.control\nop\n\
+         let short_ohm = -1/i(va)\nlet long_ohm = -1/i(vb)\nprint short_ohm long_ohm\n.endc\n.end\n",
+        lib.display()
+    );
+    let found = spice::values(&spice::run(&folder, &deck)?);
+    let (Some(short), Some(long)) = (found.get("short_ohm"), found.get("long_ohm")) else {
+        return Err(Error::Spice("the resistor run printed no resistance".into()));
+    };
+    let per_um = (long - short) / 10.0;
+    if !(per_um > 0.0) {
+        return Err(Error::Spice(format!("resistor of {short} and {long} ohm does not grow with length")));
+    }
+    Ok(((5.0 + (ohms - short) / per_um) * 10.0).round() / 10.0)
+}
+
+// mismatch prediction
+
+pub struct Random(u64);
+
+impl Random {
+    pub fn new(seed: u64) -> Self {
+        Random(seed.wrapping_mul(0x9E37_79B9_7F4A_7C15) | 1)
+    }
+
+    fn next(&mut self) -> u64 {
+        self.0 ^= self.0 >> 12;
+        self.0 ^= self.0 << 25;
+        self.0 ^= self.0 >> 27;
+        self.0.wrapping_mul(0x2545_F491_4F6C_DD1D)
+    }
+
+    fn uniform(&mut self) -> f64 {
+        ((self.next() >> 11) as f64 + 0.5) / (1u64 << 53) as f64
+    }
+
+    pub fn normal(&mut self) -> f64 {
+        let (a, b) = (self.uniform(), self.uniform());
+        (-2.0 * a.ln()).sqrt() * (2.0 * std::f64::consts::PI * b).cos()
+    }
+}
+
+/// Largest absolute end-point INL and DNL of the staircase that the cell currents build, in code order.
+pub fn linearity(currents: &[f64]) -> (f64, f64) {
+    let full: f64 = currents.iter().sum();
+    let lsb = full / currents.len() as f64;
+    let mut level = 0.0;
+    let mut inl: f64 = 0.0;
+    let mut dnl: f64 = 0.0;
+    for (code, current) in currents.iter().enumerate() {
+        dnl = dnl.max((current / lsb - 1.0).abs());
+        level += current;
+        inl = inl.max((level / lsb - (code + 1) as f64).abs());
+    }
+    (inl, dnl)
+}
+
+pub fn sample(random: &mut Random, sigma_unit: f64, sigma_row: f64) -> Vec<f64> {
+    let rows: Vec<f64> = (0..ROWS).map(|_| 1.0 + sigma_row * random.normal()).collect();
+    (0..CELLS)
+        .map(|cell| rows[cell / ROW_CELLS] * (1.0 + sigma_unit * random.normal()))
+        .collect()
+}
+
+fn percentile(values: &mut [f64], fraction: f64) -> f64 {
+    values.sort_by(f64::total_cmp);
+    let index = ((values.len() - 1) as f64 * fraction).round() as usize;
+    values[index]
+}
+
+pub fn predict(sigma_unit: f64, sigma_row: f64, limits: &Limits, sets: usize, seed: u64) -> Prediction {
+    let mut random = Random::new(seed);
+    let mut passed = 0;
+    let mut worst_inl = Vec::with_capacity(sets);
+    let mut worst_dnl = Vec::with_capacity(sets);
+    for _ in 0..sets {
+        let mut set_inl: f64 = 0.0;
+        let mut set_dnl: f64 = 0.0;
+        for _ in 0..limits.samples {
+            let (inl, dnl) = linearity(&sample(&mut random, sigma_unit, sigma_row));
+            set_inl = set_inl.max(inl);
+            set_dnl = set_dnl.max(dnl);
+        }
+        if set_inl <= limits.inl_lsb && set_dnl <= limits.dnl_lsb {
+            passed += 1;
+        }
+        worst_inl.push(set_inl);
+        worst_dnl.push(set_dnl);
+    }
+    Prediction {
+        yield_fraction: passed as f64 / sets as f64,
+        sets,
+        worst_inl_median: percentile(&mut worst_inl, 0.5),
+        worst_inl_p90: percentile(&mut worst_inl, 0.9),
+        worst_dnl_median: percentile(&mut worst_dnl, 0.5),
+    }
+}
+
+pub fn judge(prediction: &Prediction, min_yield: f64) -> Result<()> {
+    if prediction.yield_fraction < min_yield {
+        return Err(Error::Design(format!(
+            "40-sample yield {:.1} % is below {:.0} % (median worst INL {:.3} LSB)",
+            100.0 * prediction.yield_fraction,
+            100.0 * min_yield,
+            prediction.worst_inl_median
+        )));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LIMITS: Limits = Limits { inl_lsb: 0.5, dnl_lsb: 0.25, samples: 40 };
+
+    fn prediction(yield_fraction: f64) -> Prediction {
+        Prediction { yield_fraction, sets: 1000, worst_inl_median: 0.3, worst_inl_p90: 0.4, worst_dnl_median: 0.1 }
+    }
+
+    #[test]
+    fn yield_just_below_the_limit_is_refused() {
+        assert!(judge(&prediction(0.899), 0.9).is_err());
+        assert!(judge(&prediction(0.9), 0.9).is_ok());
+        let message = judge(&prediction(0.5), 0.9).unwrap_err().to_string();
+        assert!(message.contains("40-sample yield"), "{message}");
+    }
+
+    #[test]
+    fn row_sigma_of_two_percent_is_rejected() {
+        let report = predict(0.008, 0.02, &LIMITS, 200, 3);
+        assert!(judge(&report, 0.9).is_err(), "yield {}", report.yield_fraction);
+        let report = predict(0.008, 0.008, &LIMITS, 200, 3);
+        assert!(judge(&report, 0.9).is_ok(), "yield {}", report.yield_fraction);
+    }
+
+    #[test]
+    fn linearity_takes_the_largest_deviation_of_either_sign() {
+        // one cell high early and one low later, in both orders
+        let mut currents = vec![1.0; CELLS];
+        currents[10] = 1.3;
+        currents[40] = 0.9;
+        let (inl_a, dnl_a) = linearity(&currents);
+        let mut swapped = vec![1.0; CELLS];
+        swapped[10] = 0.9;
+        swapped[40] = 1.3;
+        let (inl_b, dnl_b) = linearity(&swapped);
+        // worked by hand: LSB = 63.2 / 63, the high cell sets DNL in both orders, INL peaks at
+        // code 11 (+0.2642) in the first order and at code 40 (-0.2263) in the second
+        assert!((dnl_a - 0.295886).abs() < 1e-5 && (dnl_b - 0.295886).abs() < 1e-5);
+        assert!((inl_a - 0.264241).abs() < 1e-5, "{inl_a}");
+        assert!((inl_b - 0.226266).abs() < 1e-5, "{inl_b}");
+    }
+
+    #[test]
+    fn ideal_staircase_is_linear() {
+        let (inl, dnl) = linearity(&vec![1.0; CELLS]);
+        assert!(inl < 1e-12 && dnl < 1e-12);
+    }
+
+    #[test]
+    fn percentile_is_independent_of_order() {
+        assert_eq!(percentile(&mut [3.0, 1.0, 2.0], 0.5), 2.0);
+        assert_eq!(percentile(&mut [1.0, 2.0, 3.0], 1.0), 3.0);
+        assert_eq!(percentile(&mut [3.0, 2.0, 1.0], 0.0), 1.0);
+    }
+
+    #[test]
+    fn limits_come_from_the_locked_file_and_fail_when_garbled() {
+        let limits = read_limits(Path::new("signoff/dac6.limits.toml")).unwrap();
+        assert_eq!(limits, LIMITS);
+        let folder = std::env::temp_dir().join(format!("bigsteer_limits_{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        let garbled = folder.join("garbled.toml");
+        fs::write(&garbled, "[[spec]]\nname = \"inl_mismatch\"\nmax = half\nsamples = 40\n").unwrap();
+        assert!(read_limits(&garbled).is_err());
+        assert!(read_limits(&folder.join("missing.toml")).is_err());
+    }
+
+    #[test]
+    fn crossing_finds_the_target_in_either_direction() {
+        let point = |vgs: f64, vdsat: f64| Point {
+            l_um: 1.0, vds_v: 0.6, vsb_v: 0.0, vgs_v: vgs, id_per_w_a_um: vgs, gm_id_per_v: 1.0,
+            gm_gds: 1.0, vth_v: 0.4, vdsat_v: vdsat,
+        };
+        let rising = vec![point(0.5, 0.1), point(0.7, 0.3)];
+        let found = crossing(&rising, 0.2, |p| p.vdsat_v).unwrap();
+        assert!((found.vgs_v - 0.6).abs() < 1e-12);
+        let falling = vec![point(0.5, 0.3), point(0.7, 0.1)];
+        let found = crossing(&falling, 0.2, |p| p.vdsat_v).unwrap();
+        assert!((found.vgs_v - 0.6).abs() < 1e-12);
+        assert!(crossing(&rising, 0.5, |p| p.vdsat_v).is_none());
+    }
+}

@@ -5,15 +5,24 @@ and contains the DAC that it builds: leaf cells drawn by Magic Tcl scripts, thei
 benches and the sign-off configuration. The DAC is signed off after extraction at the tt, ss and ff
 corners and over mismatch.
 
-The unit cell and the bias cell of the current matrix are built so far. The rest of the design, and
-every row of the specification not met yet, is listed in `signoff/pending`.
+The unit cell and the bias cell of the current matrix are built so far, with their sizes from the
+tool's first two steps. The rest of the design, and every row of the specification not met yet, is
+listed in `signoff/pending`.
 
 ## Set-up
 
     make          # builds the DAC views (build/gds/unit_cell.gds, build/gds/bias_cell.gds)
     make test     # runs the tests and then the sign-off, signoff run signoff/dac6.toml
 
-`make clean` removes the build.
+`make clean` removes the build. The committed design data is rebuilt on request:
+
+| command | writes |
+|---|---|
+| `make tables` | `design/tables/*.csv`: gm/ID tables and Pelgrom A_VT from ngspice (about 1.5 minutes on one core) |
+| `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits |
+| `make netlists` | `netlist/*.spice` and `benches/unit.sp` from their templates and the sizes |
+
+`make test` checks that the committed sizes, netlists and generated decks equal freshly built ones.
 
 ## Tools
 
@@ -25,6 +34,7 @@ every row of the specification not met yet, is listed in `signoff/pending`.
 | KLayout 0.30 | DRC with the kit's deck |
 | ngspice 45 | benches |
 | signoff | the sign-off tool |
+| Rust (cargo) | the bigsteer tool, which has no crate dependencies |
 | GNU make, bash, python3 | the build and CI |
 
 ## Sign-off
