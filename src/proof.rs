@@ -21,13 +21,8 @@ fn size(sizes: &HashMap<String, f64>, key: &str) -> Result<f64> {
 }
 
 fn relative_sigma(currents: &[f64]) -> Result<f64> {
-    if currents.len() < 2 || currents.iter().any(|current| !current.is_finite()) {
-        return Err(Error::Parse(format!("{} usable currents", currents.len())));
-    }
-    let count = currents.len() as f64;
-    let mean = currents.iter().sum::<f64>() / count;
-    let variance = currents.iter().map(|c| (c - mean).powi(2)).sum::<f64>() / (count - 1.0);
-    Ok(variance.sqrt() / mean.abs())
+    let sigma = crate::tables::sample_sigma(currents)?;
+    Ok(sigma / (currents.iter().sum::<f64>() / currents.len() as f64).abs())
 }
 
 /// One operating point of SAMPLES unit stacks at tt_mm, each drawing its own mismatch.

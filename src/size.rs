@@ -528,8 +528,9 @@ mod tests {
         swapped[10] = 0.9;
         swapped[40] = 1.3;
         let (inl_b, dnl_b) = linearity(&swapped);
-        // worked by hand: LSB = 63.2 / 63, the high cell sets DNL in both orders, INL peaks at
-        // code 11 (+0.2642) in the first order and at code 40 (-0.2263) in the second
+        // expected values from a separate numpy calculation: LSB = 63.2 / 63, the high cell sets
+        // DNL in both orders, INL peaks at code 11 (+0.2642) in the first order and at code 40
+        // (-0.2263) in the second
         assert!((dnl_a - 0.295886).abs() < 1e-5 && (dnl_b - 0.295886).abs() < 1e-5);
         assert!((inl_a - 0.264241).abs() < 1e-5, "{inl_a}");
         assert!((inl_b - 0.226266).abs() < 1e-5, "{inl_b}");

@@ -456,7 +456,7 @@ fn pairs(lib: &Path, base: &Path, device: &Device) -> Result<Vec<PairSet>> {
 
 // statistics
 
-fn sample_sigma(values: &[f64]) -> Result<f64> {
+pub fn sample_sigma(values: &[f64]) -> Result<f64> {
     if values.len() < 2 || values.iter().any(|value| !value.is_finite()) {
         return Err(Error::Spice(format!("{} usable mismatch samples", values.len())));
     }
