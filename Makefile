@@ -24,7 +24,9 @@ netlists: $(BIGSTEER)
 	$(BIGSTEER) cells
 
 # fresh copies for the rebuilt check
-build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.toml
+build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.toml design/sizes.toml
+	@mkdir -p build/design
+	cp design/sizes.toml $@
 	$(BIGSTEER) size unit --out $@ > /dev/null
 
 build/netlist/unit_cell.spice: $(BIGSTEER) build/design/sizes.toml netlist/unit_cell.template netlist/bias_cell.template benches/unit.template

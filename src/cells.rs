@@ -53,6 +53,41 @@ pub fn fill(template: &str, sizes: &HashMap<String, f64>) -> Result<String> {
     Ok(out)
 }
 
+/// Puts one step's chunk of the sizes file in place. A chunk starts at its "# written by bigsteer
+/// STEP" line, so each sizing step keeps the chunks of the others.
+pub fn merge_chunk(existing: &str, fresh: &str) -> String {
+    let step = |line: &str| line.split_whitespace().take(6).collect::<Vec<_>>().join(" ");
+    let own = step(fresh.lines().next().unwrap_or(""));
+    let mut chunks: Vec<String> = Vec::new();
+    for line in existing.lines() {
+        if line.starts_with("# written by bigsteer ") || chunks.is_empty() {
+            chunks.push(String::new());
+        }
+        let chunk = chunks.last_mut().unwrap();
+        chunk.push_str(line);
+        chunk.push('\n');
+    }
+    let mut placed = false;
+    let mut out = String::new();
+    for chunk in chunks.iter().filter(|chunk| !chunk.trim().is_empty()) {
+        if step(chunk.lines().next().unwrap_or("")) == own {
+            if !placed {
+                out.push_str(fresh.trim_end());
+                out.push_str("\n\n");
+                placed = true;
+            }
+        } else {
+            out.push_str(chunk.trim_end());
+            out.push_str("\n\n");
+        }
+    }
+    if !placed {
+        out.push_str(fresh.trim_end());
+        out.push('\n');
+    }
+    out.trim_end().to_string() + "\n"
+}
+
 pub fn run(args: &[String]) -> Result<()> {
     let mut sizes_path = PathBuf::from("design/sizes.toml");
     let mut out = PathBuf::from("netlist");
@@ -95,6 +130,18 @@ mod tests {
         assert_eq!(fill("x w=<source.w> l=<source.l> v={vdd}", &sizes).unwrap(), "x w=5 l=2.6 v={vdd}");
         assert!(fill("x w=<source.x>", &sizes).is_err());
         assert!(fill("x w=<source.w", &sizes).is_err());
+    }
+
+    #[test]
+    fn merge_keeps_the_other_steps_in_either_order() {
+        let unit = "# written by bigsteer size unit from a\n[source]\nw = 1\n";
+        let opamp = "# written by bigsteer size opamp from a\n[opamp_input]\nw = 2\n";
+        let both = merge_chunk(&merge_chunk("", unit), opamp);
+        assert_eq!(both, format!("{}\n{}", unit, opamp));
+        let fresh_unit = "# written by bigsteer size unit from b\n[source]\nw = 3\n";
+        assert_eq!(merge_chunk(&both, fresh_unit), format!("{}\n{}", fresh_unit, opamp));
+        let other_order = merge_chunk(&merge_chunk("", opamp), unit);
+        assert_eq!(other_order, format!("{}\n{}", opamp, unit));
     }
 
     #[test]

@@ -99,7 +99,9 @@ pub fn run(args: &[String]) -> Result<()> {
     if let Some(folder) = options.out.parent() {
         fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
     }
-    fs::write(&options.out, &text).map_err(|e| Error::Io(format!("{}: {e}", options.out.display())))?;
+    let existing = fs::read_to_string(&options.out).unwrap_or_default();
+    let merged = crate::cells::merge_chunk(&existing, &text);
+    fs::write(&options.out, &merged).map_err(|e| Error::Io(format!("{}: {e}", options.out.display())))?;
     print!("{text}");
     Ok(())
 }
