@@ -226,9 +226,8 @@ IOUTB   met4     x 10.3 to 10.8       0.5
 The horizontal lines run the full 16 um width and join by abutment along a row. The vertical lines run
 the full 23.4 um height and join along a column. VBN and VBC run beside VSS at the bottom edge, as the
 source gate and cascode bias lines run under the supply rail in the reference design. Inside the cell
-the wiring uses li, met1 and met2 only. A 3 by 3 tile of unit and bias cells was drawn in a scratch
-run and gave no error in Magic's full rules or the kit's KLayout deck, and none in Magic's full rules
-again after COL was moved to the axis. No test of abutment is in the
+the wiring uses li, met1 and met2 only. A 3 by 3 tile of unit and bias cells with their final sizes was
+drawn in a scratch run and gave no error in Magic's full rules or the kit's KLayout deck. No test of abutment is in the
 repository yet, and the tiler will need one.
 
 In the bias cell ROW, ROWP, COL and CLK cross the cell on their strips and connect to nothing, so a row
