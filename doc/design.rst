@@ -93,19 +93,19 @@ The bias resistor is sized for a 240 mV drop at 20 uA from two operating points 
 mirror output that the reference must give each row is sized from the row budget,
 sigma_row^2 = sigma_bias^2 + sigma_mirror^2 with sigma_bias equal to the unit's sigma.
 
-========================  ==========  =====================================================
-figure                    value       source
-========================  ==========  =====================================================
-A_VT nfet_01v8_lvt        7.33 mV um  pairs at four areas, 500 pairs each, tt_mm, seed 1301
-A_VT pfet_01v8_lvt        14.62 mV um the same
-unit sigma, predicted     0.782 %     gm/ID 6.30 /V x 7.33 mV um / sqrt(2 x 5.45 x 3.2 um2)
-unit sigma, simulated     0.764 %     200 stacks, tt_mm, seed 11 (``cargo test``)
-mirror output             81.1 / 2.6  gm/ID 10 /V, 211 um2 (172 um2 needed)
-row sigma, predicted      1.197 %     unit, bias cell and mirror output
-row sigma, simulated      1.318 %     200 chains of mirror output, bias cell and unit stack
-40-sample yield           100 %       400 sets of 40 samples, seed 1
-median worst INL          0.286 LSB   of the 400 sets (0.348 LSB at the 90th percentile)
-========================  ==========  =====================================================
+========================  ===========  =====================================================
+figure                    value        source
+========================  ===========  =====================================================
+A_VT nfet_01v8_lvt        7.33 mV um   pairs at four areas, 500 pairs each, tt_mm, seed 1301
+A_VT pfet_01v8_lvt        14.62 mV um  the same
+unit sigma, predicted     0.782 %      gm/ID 6.30 /V x 7.33 mV um / sqrt(2 x 5.45 x 3.2 um2)
+unit sigma, simulated     0.764 %      200 stacks, tt_mm, seed 11 (``cargo test``)
+mirror output             81.1 / 2.6   gm/ID 10 /V, 211 um2 (172 um2 needed)
+row sigma, predicted      1.197 %      unit, bias cell and mirror output
+row sigma, simulated      1.318 %      200 chains of mirror output, bias cell and unit stack
+40-sample yield           100 %        400 sets of 40 samples, seed 1
+median worst INL          0.286 LSB    of the 400 sets (0.348 LSB at the 90th percentile)
+========================  ===========  =====================================================
 
 A_VT is defined for the difference of a pair, so one device has sigma(V_th) = A_VT / sqrt(2 W L).
 The predicted unit sigma is the figure that the sizing step prints, and agrees with the hand

@@ -13,7 +13,7 @@ id     severity  failing case                                fix                
 =====  ========  ==========================================  ==========================================  ==========================================  =======
 R1     high      a native source cascode cannot be biased    lvt source cascode and the self-biased      unit bench rows unit_src_margin,            yes
                  by the self-biased bias cell, so the        resistor in the bias cell                   unit_casc_margin, unit_swcasc_margin and
-                 cascode sat in triode                                                                   the bias_ rows at tt, ss, ff and the
+                 cascode sat in triode                                                                   the bias rows at tt, ss, ff and the 
                                                                                                          crossings
 R2     high      a limiter with its gate on VDD sets no      native limiters on VLIM, and a driver       unit bench rows unit_high_margin,           yes
                  high level (native) or too low a level      whose pull-ups lead its pull-downs          unit_tail_margin, unit_current and the
@@ -53,21 +53,21 @@ Notes on R2 and R12 from this project's runs:
 Cases of the second review
 --------------------------
 
-=====  =========================================  ================================================  ================================
-case   finding                                    run or calculation                                state
-=====  =========================================  ================================================  ================================
-S1     a static trim code cannot hold full scale  the drift run above: the reference current       held for the plan; the reference
-       from 0 to 70 C, because the res_high_po    falls 2.2 % from 27 to 70 C, so a part trimmed   is not built, so the rule is
-       reference drifts 3.4 % over the range and  to 1.260 mA reads 1.232 mA hot, outside          below and the case is pending
-       the full-scale window is 2 % wide          1.2474 to 1.2726 mA                              under dac6:spec:full_scale
-S2     LVS and the mismatch samples cannot see a  ``doc/order_gradient.py``: end-point INL under   held for the plan; the tiler is
-       wrong switching order                      a linear row gradient g is 8.9 g LSB for the     not built, so the rule is below
-                                                  sequential order and 3.6 g LSB centre-out,       and the case is pending under
-                                                  0.53 against 0.21 LSB at 6 %                     bigsteer:step:tiler
-S3     the plan's own staircase time puts CI  the staircase probe (below) on the 8 by 9        held, and worse than the case
-       past 60 minutes on 2 cores                 matrix of extracted cells took 14.3 CPU-minutes  says; still open, pending under
-                                                  at tt, against 1.5 in the cost table            bigsteer:review:R7
-=====  =========================================  ================================================  ================================
+=====  ===========================================  ================================================  ================================
+case   finding                                      run or calculation                                state
+=====  ===========================================  ================================================  ================================
+S1     a static trim code cannot hold full scale    the drift run above: the reference current        held for the plan; the reference
+       from 0 to 70 C, because the res_high_po      falls 2.2 % from 27 to 70 C, so a part trimmed    is not built, so the rule is
+       reference drifts 3.4 % over the range and    to 1.260 mA reads 1.232 mA hot, outside           below and the case is pending
+       the full-scale window is 2 % wide            1.2474 to 1.2726 mA                               under dac6:spec:full_scale
+S2     LVS and the mismatch samples cannot see a    ``doc/order_gradient.py``: end-point INL under    held for the plan; the tiler is
+       wrong switching order                        a linear row gradient g is 8.9 g LSB for the      not built, so the rule is below
+                                                    sequential order and 3.6 g LSB centre-out,        and the case is pending under
+                                                    0.53 against 0.21 LSB at 6 %                      bigsteer:step:tiler
+S3     the plan's own staircase time puts CI        the staircase probe (below) on the 8 by 9         held, and worse than the case
+       past 60 minutes on 2 cores                   matrix of extracted cells took 14.3 CPU-minutes   says; still open, pending under
+                                                    at tt, against 1.5 in the cost table              bigsteer:review:R7
+=====  ===========================================  ================================================  ================================
 
 Rules for parts not built yet
 -----------------------------
@@ -95,17 +95,19 @@ decoder, reference or TIA. It ran on the cells as first drawn (source 5/2.6 um, 
 4/0.5 um), before the sizing step set the present sizes, with ``signoff sim signoff/probe.toml staircase --corner tt`` (and
 ``--schematic`` for the schematic rows), one ngspice thread each.
 
-===================  =========  ======================  ===========
-netlists             time step  CPU time               full scale
-===================  =========  ======================  ===========
-schematic            0.1 ns     18.1 min               1.2597 mA
-schematic            1 ns       4.0 min                1.2597 mA
-extracted (c)        1 ns       14.3 min               1.2596 mA
-===================  =========  ======================  ===========
+========================  =========  ========  ===========
+netlists                  time step  CPU time  full scale
+========================  =========  ========  ===========
+schematic                 0.1 ns     18.1 min  1.2597 mA
+schematic                 1 ns       4.0 min   1.2597 mA
+extracted (c)             1 ns       14.3 min  1.2596 mA
+extracted, reltol 1e-3    1 ns       13.9 min  1.2596 mA
+========================  =========  ========  ===========
 
 The full scale agrees with 63 times the unit bench's 19.99 uA at tt (1.2594 mA) within 0.02 %.
 The cost table allows 1.5 CPU-minutes for a whole linearity run with its trim search, so the matrix
 alone is about ten times over at the coarser step, before the decoders, the reference and the TIA are
-added. Every cell's clock inverter and latch switch twice a period, which sets the step count. The
-linearity bench cannot land until the run fits, and the options to try first are a relaxed reltol, a
-time step held by the edges, and the trim search on DC operating points.
+added. Every cell's clock inverter and latch switch twice a period, which sets the step count. A
+relaxed reltol (1e-3) saved only 3 %. The linearity bench cannot land until the run fits, and the
+options to try next are a time step held by the edges, fewer saved nodes, a clock that reaches only
+the cells whose code changes, and the trim search on DC operating points.
