@@ -3,6 +3,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 BIGSTEER = target/release/bigsteer
+PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS = unit_cell bias_cell
 GDS = $(CELLS:%=build/gds/%.gds)
 
@@ -43,6 +44,7 @@ build/bench/staircase_probe.sp: benches/staircase_probe.py
 
 check: all
 	cargo test --release
+	$(PYTHON_EXE) tests/guard_ring_test.py
 	signoff validate signoff/dac6.toml
 
 test: check
