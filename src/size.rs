@@ -78,7 +78,7 @@ pub struct Prediction {
 
 pub fn run(args: &[String]) -> Result<()> {
     if args.first().map(String::as_str) != Some("unit") {
-        return Err(Error::Usage("usage: bigsteer size unit [--tables DIR] [--limits FILE] [--out FILE]".into()));
+        return Err(Error::Usage("usage: bigsteer size unit [--tables DIR] [--limits FILE] [--out FILE] [--sets N] [--sigma-row F] [--source-vov V]".into()));
     }
     let mut options = Options::default();
     let mut rest = args[1..].iter();
@@ -92,6 +92,7 @@ pub fn run(args: &[String]) -> Result<()> {
             "--out" => options.out = PathBuf::from(value),
             "--sets" => options.sets = parse_count(flag, value)?,
             "--sigma-row" => options.sigma_row_max = parse_number(flag, value)?,
+            "--source-vov" => options.source_vov_v = parse_number(flag, value)?,
             _ => return Err(Error::Usage(format!("unknown option {flag}"))),
         }
     }
