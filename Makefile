@@ -20,6 +20,7 @@ tables: $(BIGSTEER)
 
 sizes: $(BIGSTEER)
 	$(BIGSTEER) size unit
+	$(BIGSTEER) size opamp
 
 netlists: $(BIGSTEER)
 	$(BIGSTEER) cells
@@ -29,6 +30,7 @@ build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.tom
 	@mkdir -p build/design
 	cp design/sizes.toml $@
 	$(BIGSTEER) size unit --out $@ > /dev/null
+	$(BIGSTEER) size opamp --out $@ > /dev/null
 
 build/netlist/unit_cell.spice: $(BIGSTEER) build/design/sizes.toml netlist/unit_cell.template netlist/bias_cell.template benches/unit.template
 	$(BIGSTEER) cells --sizes build/design/sizes.toml --out build/netlist --benches build/benches
@@ -43,7 +45,7 @@ build/bench/staircase_probe.sp: benches/staircase_probe.py
 	python3 benches/staircase_probe.py $@
 
 check: all
-	cargo test --release
+	cargo test --release -- --test-threads=2
 	$(PYTHON_EXE) tests/guard_ring_test.py
 	signoff validate signoff/dac6.toml
 

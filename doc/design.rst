@@ -87,11 +87,15 @@ in it.
 
 The sizing step takes the source at the target overdrive from the table at every length and at 0.1 um
 steps between the table's lengths, and keeps the smallest area whose unit sigma is within 0.8 %. The
+mirror output is found the same way at gm/ID 10 /V, as the smallest area that holds the row sigma
+within 1 %. The
 cascode, switch and switch cascode are sized for V_dsat near 0.1 V at V_SB = 0.4 V, with their widths
 rounded up to 0.5 um and held to the 4 um (switch) and 8 um (cascode) that the cell's floorplan holds.
 The bias resistor is sized for a 240 mV drop at 20 uA from two operating points of the resistor. The
 mirror output that the reference must give each row is sized from the row budget,
-sigma_row^2 = sigma_bias^2 + sigma_mirror^2 with sigma_bias equal to the unit's sigma.
+sigma_row^2 = sigma_bias^2 + sigma_mirror^2 with sigma_bias equal to the unit's sigma. The row
+figures below are for one unit cell fed by its own bias cell and mirror output, so they hold the unit
+term too (sqrt(0.782^2 + 0.995^2) = 1.266 %).
 
 ========================  ===========  =====================================================
 figure                    value        source
@@ -100,11 +104,11 @@ A_VT nfet_01v8_lvt        7.33 mV um   pairs at four areas, 500 pairs each, tt_m
 A_VT pfet_01v8_lvt        14.62 mV um  the same
 unit sigma, predicted     0.782 %      gm/ID 6.30 /V x 7.33 mV um / sqrt(2 x 5.45 x 3.2 um2)
 unit sigma, simulated     0.764 %      200 stacks, tt_mm, seed 11 (``cargo test``)
-mirror output             81.1 / 2.6   gm/ID 10 /V, 211 um2 (172 um2 needed)
-row sigma, predicted      1.197 %      unit, bias cell and mirror output
-row sigma, simulated      1.318 %      200 chains of mirror output, bias cell and unit stack
+mirror output             94 / 3       gm/ID 10 /V, 282 um2 (275 um2 needed)
+row sigma, predicted      1.266 %      unit with its bias cell and mirror output
+row sigma, simulated      1.373 %      200 chains of mirror output, bias cell and unit stack
 40-sample yield           100 %        400 sets of 40 samples, seed 1
-median worst INL          0.286 LSB    of the 400 sets (0.348 LSB at the 90th percentile)
+median worst INL          0.312 LSB    of the 400 sets (0.379 LSB at the 90th percentile)
 ========================  ===========  =====================================================
 
 A_VT is defined for the difference of a pair, so one device has sigma(V_th) = A_VT / sqrt(2 W L).
@@ -235,3 +239,25 @@ line passes through the bias column. The bias cell's column line is not used by 
 
 COL runs on the mirror axis (x = 8.0 um), halfway between IOUT and IOUTB, so a column edge couples
 alike into both outputs. Its via stack reaches the selector gates through a met3 jog at y = 19.5 um.
+
+Reference op-amp
+----------------
+
+``bigsteer size opamp`` sizes the reference block's PMOS-input folded-cascode op-amp by gm/ID from the
+same tables and writes its chunk of ``design/sizes.toml``. The input pair carries 10 uA a side from a
+20 uA PMOS tail, NMOS sinks fold into NMOS cascodes, and a wide-swing PMOS cascode mirror is the load.
+A MIM capacitor at the output compensates the loop. The step checks its result in the reference loop
+(op-amp, native pass device, res_high_po trim resistor and the mirror diode) with AC runs at tt, ss
+and ff, breaking the loop at the op-amp's inverting input with a large inductor and injecting through
+a large capacitor. Its bias currents are bench sources in that deck. The figures from its run are:
+
+======  ==============  ================  ============  ====================
+corner  loop gain (dB)  phase margin (°)  unity gain    least V_DS - V_dsat
+======  ==============  ================  ============  ====================
+tt      65.3            67.9              9.41 MHz      124 mV
+ss      62.2            69.5              8.36 MHz      94 mV
+ff      65.9            66.2              10.11 MHz     107 mV
+======  ==============  ================  ============  ====================
+
+The gain at ss has only 2.2 dB above the 60 dB target. The reference block itself, its start-up, trim
+multiplexer, mirror and bias lines are not built yet.

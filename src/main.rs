@@ -1,5 +1,6 @@
 mod cells;
 mod error;
+mod opamp;
 #[cfg(test)]
 mod proof;
 mod size;
@@ -10,12 +11,14 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage: bigsteer tables [--out design/tables] [--device NAME]... [--jobs 1|2]
        bigsteer size unit [--tables design/tables] [--out design/sizes.toml]
+       bigsteer size opamp [--tables design/tables] [--out design/sizes.toml]
        bigsteer cells [--sizes design/sizes.toml] [--out netlist]";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("tables") => tables::run(&args[1..]),
+        Some("size") if args.get(1).map(String::as_str) == Some("opamp") => opamp::run(&args[1..]),
         Some("size") => size::run(&args[1..]),
         Some("cells") => cells::run(&args[1..]),
         _ => Err(error::Error::Usage(USAGE.to_string())),

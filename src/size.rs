@@ -291,12 +291,12 @@ pub fn unit_sigma(source: &Device, avt_mv_um: f64) -> f64 {
     source.gm_id_per_v * avt_mv_um * 1e-3 / (2.0 * source.w_um * source.l_um).sqrt()
 }
 
-/// Source candidates at the target overdrive, at every table length and at 0.1 um steps between
-/// them, where ID/W times L and the other figures are interpolated linearly in L.
-fn source_candidates(points: &[Point], options: &Options) -> Vec<Device> {
+/// Devices at one operating target, at every table length and at 0.1 um steps between them, where
+/// ID/W times L and the other figures are interpolated linearly in L.
+fn candidates(points: &[Point], current_a: f64, target: f64, key: impl Fn(&Point) -> f64) -> Vec<Device> {
     let mut found: Vec<(f64, Point)> = Vec::new();
     for l_um in lengths(points) {
-        if let Some(point) = crossing(&saturated(points, l_um, 0.0), options.source_vov_v, |p| p.vgs_v - p.vth_v) {
+        if let Some(point) = crossing(&saturated(points, l_um, 0.0), target, &key) {
             found.push((l_um, point));
         }
     }
@@ -316,7 +316,7 @@ fn source_candidates(points: &[Point], options: &Options) -> Vec<Device> {
                 ..a.clone()
             };
             candidates.push(Device {
-                w_um: width_for(options.current_a, &point),
+                w_um: width_for(current_a, &point),
                 l_um,
                 vgs_v: point.vgs_v,
                 vdsat_v: point.vdsat_v,
@@ -326,7 +326,7 @@ fn source_candidates(points: &[Point], options: &Options) -> Vec<Device> {
     }
     if let Some((l_um, point)) = found.last() {
         candidates.push(Device {
-            w_um: width_for(options.current_a, point),
+            w_um: width_for(current_a, point),
             l_um: *l_um,
             vgs_v: point.vgs_v,
             vdsat_v: point.vdsat_v,
@@ -337,7 +337,7 @@ fn source_candidates(points: &[Point], options: &Options) -> Vec<Device> {
 }
 
 fn smallest_source(points: &[Point], options: &Options, avt_mv_um: f64) -> Result<Device> {
-    source_candidates(points, options)
+    candidates(points, options.current_a, options.source_vov_v, |p| p.vgs_v - p.vth_v)
         .into_iter()
         .filter(|device| unit_sigma(device, avt_mv_um) <= options.sigma_unit_max)
         .min_by(|a, b| (a.w_um * a.l_um).total_cmp(&(b.w_um * b.l_um)))
@@ -351,20 +351,16 @@ fn smallest_source(points: &[Point], options: &Options, avt_mv_um: f64) -> Resul
 }
 
 fn mirror_output(points: &[Point], options: &Options, area: f64) -> Result<Device> {
-    for l_um in lengths(points) {
-        let curve = saturated(points, l_um, 0.0);
-        let Some(point) = crossing(&curve, options.mirror_gm_id, |p| p.gm_id_per_v) else {
-            continue;
-        };
-        let w_um = width_for(options.current_a, &point);
-        if w_um * l_um >= area {
-            return Ok(Device { w_um, l_um, vgs_v: point.vgs_v, vdsat_v: point.vdsat_v, gm_id_per_v: point.gm_id_per_v });
-        }
-    }
-    Err(Error::Design(format!(
-        "no length in the pfet table gives a mirror output of {area:.0} um2 at gm/ID {}",
-        options.mirror_gm_id
-    )))
+    candidates(points, options.current_a, options.mirror_gm_id, |p| p.gm_id_per_v)
+        .into_iter()
+        .filter(|device| device.w_um * device.l_um >= area)
+        .min_by(|a, b| (a.w_um * a.l_um).total_cmp(&(b.w_um * b.l_um)))
+        .ok_or_else(|| {
+            Error::Design(format!(
+                "no length in the pfet table gives a mirror output of {area:.0} um2 at gm/ID {}",
+                options.mirror_gm_id
+            ))
+        })
 }
 
 /// A stack device at the V_dsat target, its width rounded up to 0.5 um (the finger grid of the

@@ -1,0 +1,1011 @@
+use crate::error::{Error, Result};
+use crate::spice;
+use crate::tables::{self, Point};
+use std::f64::consts::PI;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+const VREF_V: f64 = 0.3;
+const IREF_A: f64 = 20e-6;
+const BIAS_A: f64 = 10e-6;
+const LENGTHS_UM: [f64; 5] = [0.5, 1.0, 2.0, 2.6, 4.0];
+const INPUT_L_MAX_UM: f64 = 2.0;
+const PASS_L_UM: f64 = 0.9;
+const SINK_HEADROOM_V: f64 = 0.12;
+const LOAD_HEADROOM_V: f64 = 0.2;
+const W_MIN_UM: f64 = 0.42;
+
+// gm/ID of each role
+const INPUT_GM_ID: f64 = 14.0;
+const TAIL_GM_ID: f64 = 10.0;
+const SINK_GM_ID: f64 = 10.0;
+const NCASCODE_GM_ID: f64 = 14.0;
+const PCASCODE_GM_ID: f64 = 12.0;
+const PLOAD_GM_ID: f64 = 10.0;
+const PASS_GM_ID: f64 = 8.0;
+
+// rough parasitics for the phase margin estimate
+const COX_LV_F_UM2: f64 = 8.3e-15;
+const COX_NATIVE_F_UM2: f64 = 4.4e-15;
+const JUNCTION_F_UM: f64 = 0.8e-15;
+const MIM_F_UM2: f64 = 2e-15;
+const PM_MARGIN_DEG: f64 = 5.0;
+const CAP_GROWTH: f64 = 1.4;
+
+const RUN_BASE: &str = "build/opamp";
+const NFET: &str = "sky130_fd_pr__nfet_01v8_lvt";
+const PFET: &str = "sky130_fd_pr__pfet_01v8_lvt";
+const NATIVE: &str = "sky130_fd_pr__nfet_03v3_nvt";
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Corner {
+    pub name: &'static str,
+    pub vdd_v: f64,
+    pub temp_c: f64,
+}
+
+pub const CORNERS: [Corner; 3] = [
+    Corner {
+        name: "tt",
+        vdd_v: 1.5,
+        temp_c: 27.0,
+    },
+    Corner {
+        name: "ss",
+        vdd_v: 1.35,
+        temp_c: 70.0,
+    },
+    Corner {
+        name: "ff",
+        vdd_v: 1.65,
+        temp_c: 0.0,
+    },
+];
+
+pub struct Options {
+    pub tables: PathBuf,
+    pub out: PathBuf,
+    pub gain_db: f64,
+    pub phase_margin_deg: f64,
+    pub steps: usize,
+}
+
+impl Default for Options {
+    fn default() -> Self {
+        Options {
+            tables: PathBuf::from("design/tables"),
+            out: PathBuf::from("design/sizes.toml"),
+            gain_db: 60.0,
+            phase_margin_deg: 60.0,
+            steps: 8,
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub current_a: f64,
+    pub point: Point,
+}
+
+impl Device {
+    fn gm(&self) -> f64 {
+        self.point.gm_id_per_v * self.current_a
+    }
+
+    fn gds(&self) -> f64 {
+        self.gm() / self.point.gm_gds
+    }
+
+    fn gate_cap(&self, cox: f64) -> f64 {
+        2.0 / 3.0 * cox * self.w_um * self.l_um
+    }
+}
+
+pub struct Tables {
+    pub nfet: Vec<Point>,
+    pub pfet: Vec<Point>,
+    pub native: Vec<Point>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Design {
+    pub l_um: f64,
+    pub input: Device,
+    pub tail: Device,
+    pub sink: Device,
+    pub ncascode: Device,
+    pub pcascode: Device,
+    pub pload: Device,
+    pub pass: Device,
+    pub nbias: Device,
+    pub pbias: Device,
+    pub ncbias: Device,
+    pub pcbias: Device,
+    pub cap_pf: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Figures {
+    pub gain_db: f64,
+    pub phase_margin_deg: f64,
+    pub ugf_hz: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Simulated {
+    pub figures: Figures,
+    pub margins: Vec<(String, f64)>,
+    pub pass_margin_v: f64,
+    pub out_v: f64,
+}
+
+pub fn run(args: &[String]) -> Result<()> {
+    if args.first().map(String::as_str) != Some("opamp") {
+        return Err(Error::Usage(
+            "usage: bigsteer size opamp [--tables DIR] [--out FILE] [--gain-db DB] [--phase-margin DEG] [--steps N]"
+                .into(),
+        ));
+    }
+    let options = parse_options(&args[1..])?;
+    let text = size_opamp(&options)?;
+    if let Some(folder) = options.out.parent() {
+        fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
+    }
+    let existing = fs::read_to_string(&options.out).unwrap_or_default();
+    let merged = crate::cells::merge_chunk(&existing, &text);
+    fs::write(&options.out, &merged).map_err(|e| Error::Io(format!("{}: {e}", options.out.display())))?;
+    print!("{text}");
+    Ok(())
+}
+
+pub fn parse_options(args: &[String]) -> Result<Options> {
+    let mut options = Options::default();
+    let mut rest = args.iter();
+    while let Some(flag) = rest.next() {
+        let value = rest
+            .next()
+            .ok_or_else(|| Error::Usage(format!("{flag} needs a value")))?;
+        match flag.as_str() {
+            "--tables" => options.tables = PathBuf::from(value),
+            "--out" => options.out = PathBuf::from(value),
+            "--gain-db" => options.gain_db = parse_number(flag, value)?,
+            "--phase-margin" => options.phase_margin_deg = parse_number(flag, value)?,
+            "--steps" => {
+                options.steps = value
+                    .parse()
+                    .ok()
+                    .filter(|count| *count > 0)
+                    .ok_or_else(|| Error::Parse(format!("{flag} wants a positive count, not {value}")))?
+            }
+            _ => return Err(Error::Usage(format!("unknown option {flag}"))),
+        }
+    }
+    if options.phase_margin_deg >= 90.0 {
+        return Err(Error::Design(format!(
+            "a phase margin of {} degrees is beyond what a one-pole loop gives",
+            options.phase_margin_deg
+        )));
+    }
+    Ok(options)
+}
+
+fn parse_number(flag: &str, value: &str) -> Result<f64> {
+    value
+        .parse::<f64>()
+        .ok()
+        .filter(|number| number.is_finite() && *number > 0.0)
+        .ok_or_else(|| Error::Parse(format!("{flag} wants a positive number, not {value}")))
+}
+
+pub fn load_tables(folder: &Path) -> Result<Tables> {
+    Ok(Tables {
+        nfet: tables::load_table(&folder.join("nfet_01v8_lvt.csv"))?,
+        pfet: tables::load_table(&folder.join("pfet_01v8_lvt.csv"))?,
+        native: tables::load_table(&folder.join("nfet_03v3_nvt.csv"))?,
+    })
+}
+
+pub fn size_opamp(options: &Options) -> Result<String> {
+    let tables = load_tables(&options.tables)?;
+
+    // shortest length whose predicted gain holds at every corner
+    let mut index = None;
+    let mut best = f64::NEG_INFINITY;
+    for (position, l_um) in LENGTHS_UM.iter().enumerate() {
+        let design = design_at(&tables, *l_um)?;
+        let gain = least(&CORNERS.map(|corner| {
+            (
+                corner.name,
+                predict(&tables, &design, corner)
+                    .map(|f| f.gain_db)
+                    .unwrap_or(f64::NEG_INFINITY),
+            )
+        }))
+        .1;
+        best = best.max(gain);
+        if gain >= options.gain_db && index.is_none() {
+            index = Some(position);
+        }
+    }
+    let Some(mut index) = index else {
+        return Err(Error::Design(format!(
+            "loop gain target {} dB is beyond the {best:.1} dB that the tables give at L up to {} um",
+            options.gain_db,
+            LENGTHS_UM[LENGTHS_UM.len() - 1]
+        )));
+    };
+
+    let lib = spice::combined_lib()?;
+    let resistor_l = resistor_length(&lib, VREF_V / IREF_A)?;
+    let mirror = mirror_diode(&tables, &options.out)?;
+
+    let mut design = design_at(&tables, LENGTHS_UM[index])?;
+    design.cap_pf = compensation(&tables, &design, options.phase_margin_deg + PM_MARGIN_DEG)?;
+    let mut outcome = Vec::new();
+    for step in 0..options.steps {
+        outcome = CORNERS
+            .iter()
+            .map(|corner| simulate(&lib, &design, &mirror, resistor_l, *corner).map(|s| (*corner, s)))
+            .collect::<Result<Vec<_>>>()?;
+        let gains: Vec<(&str, f64)> = outcome.iter().map(|(c, s)| (c.name, s.figures.gain_db)).collect();
+        let margins: Vec<(&str, f64)> = outcome
+            .iter()
+            .map(|(c, s)| (c.name, s.figures.phase_margin_deg))
+            .collect();
+        let gain_short = least(&gains).1 < options.gain_db;
+        let phase_short = least(&margins).1 < options.phase_margin_deg;
+        eprintln!(
+            "step {step}: L = {} um, C = {:.2} pF, least gain {:.1} dB, least phase margin {:.1} degrees",
+            design.l_um,
+            design.cap_pf,
+            least(&gains).1,
+            least(&margins).1
+        );
+        if gain_short && index + 1 < LENGTHS_UM.len() {
+            index += 1;
+            let cap_pf = design.cap_pf;
+            design = design_at(&tables, LENGTHS_UM[index])?;
+            let needed = compensation(&tables, &design, options.phase_margin_deg + PM_MARGIN_DEG)?;
+            design.cap_pf = needed.max(cap_pf);
+        } else if phase_short {
+            design.cap_pf *= CAP_GROWTH;
+        } else {
+            break;
+        }
+    }
+    judge(&outcome, options)?;
+
+    let predicted = CORNERS
+        .iter()
+        .map(|corner| predict(&tables, &design, *corner))
+        .collect::<Result<Vec<_>>>()?;
+    Ok(report(options, &design, &predicted, &outcome))
+}
+
+/// Names the first figure and corner that misses its target.
+pub fn judge(outcome: &[(Corner, Simulated)], options: &Options) -> Result<()> {
+    let by = |key: fn(&Simulated) -> f64| outcome.iter().map(|(c, s)| (c.name, key(s))).collect::<Vec<_>>();
+    let (corner, gain) = least(&by(|s| s.figures.gain_db));
+    if !(gain >= options.gain_db) {
+        return Err(Error::Design(format!(
+            "loop gain {gain:.1} dB at {corner} is below {} dB",
+            options.gain_db
+        )));
+    }
+    let (corner, margin) = least(&by(|s| s.figures.phase_margin_deg));
+    if !(margin >= options.phase_margin_deg) {
+        return Err(Error::Design(format!(
+            "phase margin {margin:.1} degrees at {corner} is below {} degrees",
+            options.phase_margin_deg
+        )));
+    }
+    for (corner, simulated) in outcome {
+        let (device, margin) = least_named(&simulated.margins);
+        if !(margin > 0.0) {
+            return Err(Error::Design(format!(
+                "{device} leaves saturation at {} (V_DS - V_dsat = {margin:.3} V)",
+                corner.name
+            )));
+        }
+    }
+    Ok(())
+}
+
+/// The smallest value and its label. Ties keep the first, and a value that is not a number counts
+/// as the smallest so that a broken run can never pass.
+pub fn least<'a>(values: &[(&'a str, f64)]) -> (&'a str, f64) {
+    values.iter().copied().fold(("none", f64::INFINITY), |found, next| {
+        if next.1 < found.1 || (next.1.is_nan() && !found.1.is_nan()) {
+            next
+        } else {
+            found
+        }
+    })
+}
+
+pub fn least_named(values: &[(String, f64)]) -> (String, f64) {
+    let borrowed: Vec<(&str, f64)> = values.iter().map(|(name, value)| (name.as_str(), *value)).collect();
+    let (name, value) = least(&borrowed);
+    (name.to_string(), value)
+}
+
+// table lookup
+
+fn grid(points: &[Point], l_um: f64, key: fn(&Point) -> f64) -> Vec<f64> {
+    let mut found: Vec<f64> = Vec::new();
+    for point in points.iter().filter(|p| (p.l_um - l_um).abs() < 1e-6) {
+        if !found.iter().any(|v| (v - key(point)).abs() < 1e-9) {
+            found.push(key(point));
+        }
+    }
+    found.sort_by(f64::total_cmp);
+    found
+}
+
+fn mix(a: &Point, b: &Point, t: f64) -> Point {
+    let m = |x: f64, y: f64| x + t * (y - x);
+    Point {
+        l_um: a.l_um,
+        vds_v: m(a.vds_v, b.vds_v),
+        vsb_v: m(a.vsb_v, b.vsb_v),
+        vgs_v: m(a.vgs_v, b.vgs_v),
+        id_per_w_a_um: m(a.id_per_w_a_um, b.id_per_w_a_um),
+        gm_id_per_v: m(a.gm_id_per_v, b.gm_id_per_v),
+        gm_gds: m(a.gm_gds, b.gm_gds),
+        vth_v: m(a.vth_v, b.vth_v),
+        vdsat_v: m(a.vdsat_v, b.vdsat_v),
+    }
+}
+
+/// The first point of one V_GS curve where `key` reaches `target`.
+fn on_curve(points: &[Point], l_um: f64, vds_v: f64, vsb_v: f64, target: f64, key: fn(&Point) -> f64) -> Option<Point> {
+    let mut curve: Vec<&Point> = points
+        .iter()
+        .filter(|p| (p.l_um - l_um).abs() < 1e-6 && (p.vds_v - vds_v).abs() < 1e-9 && (p.vsb_v - vsb_v).abs() < 1e-9)
+        .collect();
+    curve.sort_by(|a, b| a.vgs_v.total_cmp(&b.vgs_v));
+    curve.windows(2).find_map(|pair| {
+        let (ka, kb) = (key(pair[0]), key(pair[1]));
+        if (ka - target) * (kb - target) > 0.0 || ka == kb {
+            return None;
+        }
+        Some(mix(pair[0], pair[1], (target - ka) / (kb - ka)))
+    })
+}
+
+/// The operating point where `key` reaches `target`, interpolated linearly in V_DS and V_SB
+/// between the table's bias points and held at the table's edges.
+pub fn lookup(
+    points: &[Point],
+    l_um: f64,
+    vds_v: f64,
+    vsb_v: f64,
+    target: f64,
+    key: fn(&Point) -> f64,
+) -> Result<Point> {
+    let bracket = |values: Vec<f64>, x: f64| -> Option<(f64, f64, f64)> {
+        let first = *values.first()?;
+        let last = *values.last()?;
+        let x = x.clamp(first, last);
+        let pair = values
+            .windows(2)
+            .find(|pair| x <= pair[1])
+            .map(|pair| (pair[0], pair[1]));
+        Some(match pair {
+            Some((a, b)) => (a, b, (x - a) / (b - a)),
+            None => (first, first, 0.0),
+        })
+    };
+    let missing = || {
+        Error::Design(format!(
+            "the table at L = {l_um} um has no point for {target:.4} (V_DS {vds_v:.3} V, V_SB {vsb_v:.3} V)"
+        ))
+    };
+    let (d0, d1, td) = bracket(grid(points, l_um, |p| p.vds_v), vds_v).ok_or_else(missing)?;
+    let (s0, s1, ts) = bracket(grid(points, l_um, |p| p.vsb_v), vsb_v).ok_or_else(missing)?;
+    let at = |d: f64, s: f64| on_curve(points, l_um, d, s, target, key).ok_or_else(missing);
+    let low = mix(&at(d0, s0)?, &at(d1, s0)?, td);
+    let high = mix(&at(d0, s1)?, &at(d1, s1)?, td);
+    Ok(mix(&low, &high, ts))
+}
+
+fn by_gm_id(points: &[Point], l_um: f64, vds_v: f64, vsb_v: f64, gm_id: f64, current_a: f64) -> Result<Device> {
+    let point = lookup(points, l_um, vds_v, vsb_v, gm_id, |p| p.gm_id_per_v)?;
+    let w_um = ((current_a / point.id_per_w_a_um / 0.05).ceil() * 0.05).max(W_MIN_UM);
+    let point = lookup(points, l_um, vds_v, vsb_v, current_a / w_um, |p| p.id_per_w_a_um)?;
+    Ok(Device {
+        w_um,
+        l_um,
+        current_a,
+        point,
+    })
+}
+
+fn rebias(points: &[Point], device: &Device, vds_v: f64, vsb_v: f64) -> Result<Device> {
+    let point = lookup(points, device.l_um, vds_v, vsb_v, device.current_a / device.w_um, |p| {
+        p.id_per_w_a_um
+    })?;
+    Ok(Device {
+        point,
+        ..device.clone()
+    })
+}
+
+/// A diode-connected bias device whose V_GS is `vgs_v` at `current_a`. Longer lengths are tried
+/// when the width would fall below the minimum.
+fn diode_at(points: &[Point], l_um: f64, vgs_v: f64, current_a: f64) -> Result<Device> {
+    let candidates = LENGTHS_UM.iter().filter(|l| **l >= l_um);
+    for l in candidates {
+        let Ok(point) = lookup(points, *l, vgs_v, 0.0, vgs_v, |p| p.vgs_v) else {
+            continue;
+        };
+        let w_um = (current_a / point.id_per_w_a_um / 0.05).round() * 0.05;
+        if w_um >= W_MIN_UM {
+            return Ok(Device {
+                w_um,
+                l_um: *l,
+                current_a,
+                point,
+            });
+        }
+    }
+    Err(Error::Design(format!(
+        "no bias diode from L = {l_um} um reaches V_GS = {vgs_v:.3} V at {:.0} uA",
+        current_a * 1e6
+    )))
+}
+
+fn scaled(device: &Device, current_a: f64) -> Device {
+    Device {
+        w_um: ((device.w_um * current_a / device.current_a) / 0.05).round() * 0.05,
+        current_a,
+        ..device.clone()
+    }
+}
+
+/// Sizes at nominal supply for one length of the signal devices.
+pub fn design_at(tables: &Tables, l_um: f64) -> Result<Design> {
+    let vdd = CORNERS[0].vdd_v;
+    let half = IREF_A / 2.0;
+    let input_l = l_um.min(INPUT_L_MAX_UM);
+
+    let pass = by_gm_id(&tables.native, PASS_L_UM, 0.4, VREF_V, PASS_GM_ID, IREF_A)?;
+    let out_v = VREF_V + pass.point.vgs_v;
+
+    let sink = by_gm_id(&tables.nfet, l_um, 0.2, 0.0, SINK_GM_ID, IREF_A)?;
+    let fold_v = sink.point.vdsat_v + SINK_HEADROOM_V;
+    let sink = rebias(&tables.nfet, &sink, fold_v, 0.0)?;
+    let ncascode = by_gm_id(&tables.nfet, l_um, out_v - fold_v, fold_v, NCASCODE_GM_ID, half)?;
+
+    let pload = by_gm_id(&tables.pfet, l_um, 0.2, 0.0, PLOAD_GM_ID, half)?;
+    let load_v = pload.point.vdsat_v + LOAD_HEADROOM_V;
+    let pload = rebias(&tables.pfet, &pload, load_v, 0.0)?;
+    let pcascode = by_gm_id(&tables.pfet, l_um, vdd - load_v - out_v, load_v, PCASCODE_GM_ID, half)?;
+
+    let input = by_gm_id(&tables.pfet, input_l, 0.4, 0.0, INPUT_GM_ID, half)?;
+    let input = rebias(&tables.pfet, &input, VREF_V + input.point.vgs_v - fold_v, 0.0)?;
+    let tail = by_gm_id(
+        &tables.pfet,
+        l_um,
+        vdd - VREF_V - input.point.vgs_v,
+        0.0,
+        TAIL_GM_ID,
+        IREF_A,
+    )?;
+
+    // bias from the reference current, at half of it
+    let nbias = scaled(&sink, BIAS_A);
+    let pbias = scaled(&tail, BIAS_A);
+    let ncbias = diode_at(&tables.nfet, l_um, ncascode.point.vgs_v + fold_v, BIAS_A)?;
+    let pcbias = diode_at(&tables.pfet, l_um, pcascode.point.vgs_v + load_v, BIAS_A)?;
+
+    Ok(Design {
+        l_um,
+        input,
+        tail,
+        sink,
+        ncascode,
+        pcascode,
+        pload,
+        pass,
+        nbias,
+        pbias,
+        ncbias,
+        pcbias,
+        cap_pf: 0.0,
+    })
+}
+
+/// Small-signal figures of the loop from the tables at one corner's supply. The tables hold tt at
+/// 27 C only, so ss and ff differ here by their supply alone.
+pub fn predict(tables: &Tables, design: &Design, corner: Corner) -> Result<Figures> {
+    let vdd = corner.vdd_v;
+    let pass = &design.pass;
+    let out_v = VREF_V + pass.point.vgs_v;
+    let fold_v = design.sink.point.vds_v;
+    let load_v = design.pload.point.vds_v;
+    let input = rebias(
+        &tables.pfet,
+        &design.input,
+        VREF_V + design.input.point.vgs_v - fold_v,
+        0.0,
+    )?;
+    let ncascode = rebias(&tables.nfet, &design.ncascode, out_v - fold_v, fold_v)?;
+    let pcascode = rebias(&tables.pfet, &design.pcascode, vdd - load_v - out_v, load_v)?;
+    let (sink, pload) = (&design.sink, &design.pload);
+
+    // output resistance and gain
+    let below = 1.0 / (sink.gds() + input.gds());
+    let r_down = (1.0 + ncascode.gm() / ncascode.gds()) * below + 1.0 / ncascode.gds();
+    let r_up = (1.0 + pcascode.gm() / pcascode.gds()) / pload.gds() + 1.0 / pcascode.gds();
+    let r_out = r_down * r_up / (r_down + r_up);
+    let amplifier = input.gm() * r_out;
+
+    // source follower into the resistor, body effect from the table's two bulk biases
+    let body = lookup(
+        &tables.native,
+        PASS_L_UM,
+        pass.point.vds_v,
+        0.4,
+        pass.current_a / pass.w_um,
+        |p| p.id_per_w_a_um,
+    )?;
+    let zero = lookup(
+        &tables.native,
+        PASS_L_UM,
+        pass.point.vds_v,
+        0.0,
+        pass.current_a / pass.w_um,
+        |p| p.id_per_w_a_um,
+    )?;
+    let eta = ((body.vth_v - zero.vth_v) / 0.4).max(0.0);
+    let resistor = VREF_V / IREF_A;
+    let follower = pass.gm() * resistor / (1.0 + (pass.gm() * (1.0 + eta) + pass.gds()) * resistor);
+    let loop_gain = amplifier * follower;
+
+    // poles
+    let c_fold = ncascode.gate_cap(COX_LV_F_UM2) + JUNCTION_F_UM * (sink.w_um + input.w_um + ncascode.w_um);
+    let c_mirror = 2.0 * pload.gate_cap(COX_LV_F_UM2) + JUNCTION_F_UM * (pcascode.w_um + ncascode.w_um);
+    let c_out = design.cap_pf * 1e-12
+        + (1.0 - follower) * pass.gate_cap(COX_NATIVE_F_UM2)
+        + JUNCTION_F_UM * (pass.w_um + ncascode.w_um + pcascode.w_um);
+    let fold = ncascode.gm() / c_fold;
+    let mirror = pload.gm() / c_mirror;
+    let dominant = 1.0 / (r_out * c_out);
+    let unity = dominant * (loop_gain * loop_gain - 1.0).max(0.0).sqrt();
+    let lag =
+        (unity / dominant).atan() + (unity / fold).atan() + (unity / mirror).atan() - (unity / (2.0 * mirror)).atan();
+    Ok(Figures {
+        gain_db: 20.0 * loop_gain.log10(),
+        phase_margin_deg: 180.0 - lag.to_degrees(),
+        ugf_hz: unity / (2.0 * PI),
+    })
+}
+
+/// The smallest capacitor, on a fixed geometric grid, whose predicted phase margin at tt reaches `target_deg`.
+fn compensation(tables: &Tables, design: &Design, target_deg: f64) -> Result<f64> {
+    let mut trial = design.clone();
+    for step in 0..60 {
+        trial.cap_pf = 0.1 * 1.1f64.powi(step);
+        if predict(tables, &trial, CORNERS[0])?.phase_margin_deg >= target_deg {
+            return Ok((trial.cap_pf * 100.0).round() / 100.0);
+        }
+    }
+    Err(Error::Design(format!(
+        "no capacitor up to {:.0} pF gives {target_deg} degrees",
+        trial.cap_pf
+    )))
+}
+
+fn mim_side_um(cap_pf: f64) -> f64 {
+    ((cap_pf * 1e-12 / MIM_F_UM2).sqrt() / 0.5).ceil() * 0.5
+}
+
+// kit runs
+
+fn resistor_length(lib: &Path, ohms: f64) -> Result<f64> {
+    let folder = spice::run_folder(Path::new(RUN_BASE), "resistor")?;
+    let deck = format!(
+        "trim resistor length\n.lib {} tt\n.temp 27\nva a 0 1\nxa a 0 0 sky130_fd_pr__res_high_po_0p35 l=5\n\
+         vb b 0 1\nxb b 0 0 sky130_fd_pr__res_high_po_0p35 l=20\n.control\nop\n\
+         let short_ohm = -1/i(va)\nlet long_ohm = -1/i(vb)\nprint short_ohm long_ohm\n.endc\n.end\n",
+        lib.display()
+    );
+    let found = spice::values(&spice::run(&folder, &deck)?);
+    let (Some(short), Some(long)) = (found.get("short_ohm"), found.get("long_ohm")) else {
+        return Err(Error::Spice("the resistor run printed no resistance".into()));
+    };
+    let per_um = (long - short) / 15.0;
+    if !(per_um > 0.0) {
+        return Err(Error::Spice(format!(
+            "resistor of {short} and {long} ohm does not grow with length"
+        )));
+    }
+    Ok(((5.0 + (ohms - short) / per_um) * 10.0).round() / 10.0)
+}
+
+/// The PMOS mirror diode above the pass device. It matches the mirror outputs of the unit step when
+/// those are in the sizes file, and otherwise a gm/ID of 10 at L = 4 um.
+fn mirror_diode(tables: &Tables, sizes: &Path) -> Result<(f64, f64)> {
+    if let Ok(found) = crate::cells::read_sizes(sizes) {
+        if let (Some(w), Some(l)) = (found.get("mirror_output.w"), found.get("mirror_output.l")) {
+            return Ok((*w, *l));
+        }
+    }
+    let device = by_gm_id(&tables.pfet, 4.0, 0.6, 0.0, 10.0, IREF_A)?;
+    Ok((device.w_um, device.l_um))
+}
+
+const MONITORED: [(&str, &str); 11] = [
+    ("tail", PFET),
+    ("input_p", PFET),
+    ("input_n", PFET),
+    ("sink_l", NFET),
+    ("sink_r", NFET),
+    ("ncascode_l", NFET),
+    ("ncascode_r", NFET),
+    ("pcascode_l", PFET),
+    ("pcascode_r", PFET),
+    ("pload_l", PFET),
+    ("pload_r", PFET),
+];
+
+pub fn loop_deck(lib: &Path, design: &Design, mirror: &(f64, f64), resistor_l: f64, corner: Corner) -> String {
+    let d = design;
+    let size = |device: &Device| format!("w={:.2} l={:.2}", device.w_um, device.l_um);
+    let side = mim_side_um(d.cap_pf);
+    let mut deck = format!(
+        "* reference loop gain, {} corner\n.lib {} {}\n.temp {}\n",
+        corner.name,
+        lib.display(),
+        corner.name,
+        corner.temp_c
+    );
+    let _ = write!(
+        deck,
+        "vdd vdd 0 {vdd}\nvref ref 0 {VREF_V}\n\
+         * bias currents, copies of the reference current\n\
+         ibn vdd nbias {BIAS_A}\nibc vdd ncbias {BIAS_A}\nibp pbias 0 {BIAS_A}\nipc pcbias 0 {BIAS_A}\n\
+         xnbias nbias nbias 0 0 {NFET} {}\nxncbias ncbias ncbias 0 0 {NFET} {}\n\
+         xpbias pbias pbias vdd vdd {PFET} {}\nxpcbias pcbias pcbias vdd vdd {PFET} {}\n\
+         * folded cascode\n\
+         xtail tail pbias vdd vdd {PFET} {}\n\
+         xinput_p fold_l ref tail tail {PFET} {}\nxinput_n fold_r inm tail tail {PFET} {}\n\
+         xsink_l fold_l nbias 0 0 {NFET} {}\nxsink_r fold_r nbias 0 0 {NFET} {}\n\
+         xncascode_l gate ncbias fold_l 0 {NFET} {}\nxncascode_r out ncbias fold_r 0 {NFET} {}\n\
+         xpcascode_l gate pcbias load_l vdd {PFET} {}\nxpcascode_r out pcbias load_r vdd {PFET} {}\n\
+         xpload_l load_l gate vdd vdd {PFET} {}\nxpload_r load_r gate vdd vdd {PFET} {}\n\
+         xcomp out 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}\n\
+         * reference branch\n\
+         xdiode diode diode vdd vdd {PFET} w={:.2} l={:.2}\n\
+         xpass diode out top 0 {NATIVE} {}\n\
+         xtrim top 0 0 sky130_fd_pr__res_high_po_0p35 l={resistor_l}\n\
+         * loop break at the inverting input, closed for the operating point\n\
+         lbreak top inm 1e9\ncbreak inm drive 1\nvdrive drive 0 dc 0 ac 1\n",
+        size(&d.nbias),
+        size(&d.ncbias),
+        size(&d.pbias),
+        size(&d.pcbias),
+        size(&d.tail),
+        size(&d.input),
+        size(&d.input),
+        size(&d.sink),
+        size(&d.sink),
+        size(&d.ncascode),
+        size(&d.ncascode),
+        size(&d.pcascode),
+        size(&d.pcascode),
+        size(&d.pload),
+        size(&d.pload),
+        mirror.0,
+        mirror.1,
+        size(&d.pass),
+        vdd = corner.vdd_v,
+    );
+    deck += ".control\nop\n";
+    for (name, model) in MONITORED.iter().chain([("pass", NATIVE)].iter()) {
+        let _ = writeln!(deck, "let vds_{name} = @m.x{name}.m{model}[vds]\nlet vdsat_{name} = @m.x{name}.m{model}[vdsat]\nprint vds_{name} vdsat_{name}");
+    }
+    deck += "let out_v = v(out)\nprint out_v\n";
+    deck += "ac dec 20 0.1 10g\nlet gain = -v(top)/v(inm)\nlet hz = real(frequency)\nlet re = real(gain)\nlet im = imag(gain)\n";
+    deck += "wrdata loop.txt hz re im\n.endc\n.end\n";
+    deck
+}
+
+fn simulate(lib: &Path, design: &Design, mirror: &(f64, f64), resistor_l: f64, corner: Corner) -> Result<Simulated> {
+    let folder = spice::run_folder(Path::new(RUN_BASE), &format!("loop_{}", corner.name))?;
+    let printed = spice::values(&spice::run(
+        &folder,
+        &loop_deck(lib, design, mirror, resistor_l, corner),
+    )?);
+    let value = |name: &str| {
+        printed
+            .get(name)
+            .copied()
+            .ok_or_else(|| Error::Spice(format!("the {} loop run printed no {name}", corner.name)))
+    };
+    let margin = |name: &str| -> Result<f64> {
+        Ok(value(&format!("vds_{name}"))?.abs() - value(&format!("vdsat_{name}"))?.abs())
+    };
+    let margins = MONITORED
+        .iter()
+        .map(|(name, _)| margin(name).map(|m| (name.to_string(), m)))
+        .collect::<Result<Vec<_>>>()?;
+    let rows = spice::read_wrdata(&folder.join("loop.txt"), 3)?;
+    let response: Vec<(f64, f64, f64)> = rows.iter().map(|row| (row[0], row[1], row[2])).collect();
+    let figures = loop_figures(&response).map_err(|reason| Error::Design(format!("{} loop: {reason}", corner.name)))?;
+    Ok(Simulated {
+        figures,
+        margins,
+        pass_margin_v: margin("pass")?,
+        out_v: value("out_v")?,
+    })
+}
+
+/// DC gain, unity-gain frequency and phase margin of a loop gain given as (hertz, real, imaginary)
+/// rows, with the phase unwrapped from the first row.
+pub fn loop_figures(response: &[(f64, f64, f64)]) -> std::result::Result<Figures, String> {
+    let first = response.first().ok_or("no frequency points")?;
+    let magnitude = |row: &(f64, f64, f64)| row.1.hypot(row.2);
+    let dc = magnitude(first);
+    if !(dc > 1.0) {
+        return Err(format!("loop gain {dc:.3} is below one at {} Hz", first.0));
+    }
+    let mut phase = first.2.atan2(first.1);
+    let mut previous = phase;
+    for pair in response.windows(2) {
+        let (a, b) = (&pair[0], &pair[1]);
+        let raw = b.2.atan2(b.1);
+        let mut step = raw - previous;
+        while step > PI {
+            step -= 2.0 * PI;
+        }
+        while step < -PI {
+            step += 2.0 * PI;
+        }
+        previous = raw;
+        let next = phase + step;
+        let (ma, mb) = (magnitude(a), magnitude(b));
+        if ma >= 1.0 && mb < 1.0 {
+            let t = ma.ln() / (ma.ln() - mb.ln());
+            let hz = (a.0.ln() + t * (b.0.ln() - a.0.ln())).exp();
+            let at = phase + t * (next - phase);
+            let start = first.2.atan2(first.1);
+            return Ok(Figures {
+                gain_db: 20.0 * dc.log10(),
+                phase_margin_deg: 180.0 + (at - start).to_degrees(),
+                ugf_hz: hz,
+            });
+        }
+        phase = next;
+    }
+    Err("the loop gain never falls below one".into())
+}
+
+// sizes file
+
+fn report(options: &Options, design: &Design, predicted: &[Figures], outcome: &[(Corner, Simulated)]) -> String {
+    let mut text = String::new();
+    let _ = writeln!(
+        text,
+        "# written by bigsteer size opamp from {}",
+        options.tables.display()
+    );
+    let _ = writeln!(
+        text,
+        "# sizes in um, currents in uA, capacitance in pF, frequencies in MHz"
+    );
+    let _ = writeln!(text);
+    let d = design;
+    let devices = [
+        ("opamp_input", &d.input),
+        ("opamp_tail", &d.tail),
+        ("opamp_sink", &d.sink),
+        ("opamp_ncascode", &d.ncascode),
+        ("opamp_pcascode", &d.pcascode),
+        ("opamp_pload", &d.pload),
+        ("opamp_nbias", &d.nbias),
+        ("opamp_pbias", &d.pbias),
+        ("opamp_ncbias", &d.ncbias),
+        ("opamp_pcbias", &d.pcbias),
+        ("opamp_pass", &d.pass),
+    ];
+    for (name, device) in devices {
+        let p = &device.point;
+        let _ = writeln!(text, "[{name}]");
+        let _ = writeln!(
+            text,
+            "w = {:.2}\nl = {:.2}\nid_ua = {:.1}",
+            device.w_um,
+            device.l_um,
+            device.current_a * 1e6
+        );
+        let _ = writeln!(
+            text,
+            "vgs = {:.3}\nvds = {:.3}\nvdsat = {:.3}",
+            p.vgs_v, p.vds_v, p.vdsat_v
+        );
+        let _ = writeln!(text, "gm_id = {:.2}\ngm_gds = {:.1}", p.gm_id_per_v, p.gm_gds);
+        let _ = writeln!(text);
+    }
+    let side = mim_side_um(d.cap_pf);
+    let _ = writeln!(
+        text,
+        "[opamp_comp]\nc_pf = {:.2}\nw = {side:.1}\nl = {side:.1}\n",
+        d.cap_pf
+    );
+    let _ = writeln!(text, "[opamp_result]");
+    for ((corner, simulated), prediction) in outcome.iter().zip(predicted) {
+        let n = corner.name;
+        let s = &simulated.figures;
+        let _ = writeln!(
+            text,
+            "gain_db_predicted_{n} = {:.1}\ngain_db_{n} = {:.1}",
+            prediction.gain_db, s.gain_db
+        );
+        let _ = writeln!(
+            text,
+            "phase_margin_deg_predicted_{n} = {:.1}\nphase_margin_deg_{n} = {:.1}",
+            prediction.phase_margin_deg, s.phase_margin_deg
+        );
+        let _ = writeln!(
+            text,
+            "ugf_mhz_predicted_{n} = {:.2}\nugf_mhz_{n} = {:.2}",
+            prediction.ugf_hz * 1e-6,
+            s.ugf_hz * 1e-6
+        );
+        let (_, margin) = least_named(&simulated.margins);
+        let _ = writeln!(
+            text,
+            "saturation_margin_v_{n} = {margin:.3}\npass_margin_v_{n} = {:.3}\nout_v_{n} = {:.3}",
+            simulated.pass_margin_v, simulated.out_v
+        );
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn strings(args: &[&str]) -> Vec<String> {
+        args.iter().map(|arg| arg.to_string()).collect()
+    }
+
+    #[test]
+    fn infeasible_gain_is_refused_by_name() {
+        let mut options = parse_options(&strings(&["--gain-db", "200"])).unwrap();
+        options.out = std::env::temp_dir().join(format!("bigsteer_opamp_{}.toml", std::process::id()));
+        let message = size_opamp(&options).unwrap_err().to_string();
+        assert!(message.contains("loop gain target 200 dB"), "{message}");
+        assert!(!options.out.exists());
+    }
+
+    #[test]
+    fn missing_table_is_refused() {
+        let options = parse_options(&strings(&["--tables", "design/no_tables"])).unwrap();
+        assert!(matches!(size_opamp(&options), Err(Error::Io(_))));
+    }
+
+    #[test]
+    fn garbled_options_are_refused() {
+        assert!(matches!(
+            parse_options(&strings(&["--gain-db", "sixty"])),
+            Err(Error::Parse(_))
+        ));
+        assert!(matches!(
+            parse_options(&strings(&["--phase-margin", "-5"])),
+            Err(Error::Parse(_))
+        ));
+        assert!(matches!(
+            parse_options(&strings(&["--steps", "0"])),
+            Err(Error::Parse(_))
+        ));
+        assert!(matches!(
+            parse_options(&strings(&["--phase-margin", "95"])),
+            Err(Error::Design(_))
+        ));
+        assert!(parse_options(&strings(&["--gain-db"])).is_err());
+    }
+
+    #[test]
+    fn least_takes_the_smaller_value_in_either_order() {
+        assert_eq!(least(&[("tt", 62.0), ("ss", 55.0)]), ("ss", 55.0));
+        assert_eq!(least(&[("ss", 55.0), ("tt", 62.0)]), ("ss", 55.0));
+        let named = vec![("sink_r".to_string(), 0.05), ("tail".to_string(), 0.3)];
+        assert_eq!(least_named(&named).0, "sink_r");
+        let reversed: Vec<_> = named.into_iter().rev().collect();
+        assert_eq!(least_named(&reversed).0, "sink_r");
+        assert!(least(&[("tt", 62.0), ("ff", f64::NAN)]).1.is_nan());
+        assert!(least(&[("ff", f64::NAN), ("tt", 62.0)]).1.is_nan());
+    }
+
+    fn simulated(gain_db: f64, phase_margin_deg: f64, margin: f64) -> Simulated {
+        Simulated {
+            figures: Figures {
+                gain_db,
+                phase_margin_deg,
+                ugf_hz: 1e6,
+            },
+            margins: vec![("tail".into(), 0.2), ("sink_r".into(), margin)],
+            pass_margin_v: 0.1,
+            out_v: 0.5,
+        }
+    }
+
+    #[test]
+    fn judge_names_the_worst_corner_in_either_order() {
+        let options = Options::default();
+        let tt = (CORNERS[0], simulated(70.0, 58.0, 0.1));
+        let ss = (CORNERS[1], simulated(65.0, 50.0, 0.1));
+        for outcome in [vec![tt.clone(), ss.clone()], vec![ss.clone(), tt.clone()]] {
+            let message = judge(&outcome, &options).unwrap_err().to_string();
+            assert!(message.contains("phase margin 50.0 degrees at ss"), "{message}");
+        }
+        let tt = (CORNERS[0], simulated(58.0, 65.0, 0.1));
+        let ss = (CORNERS[1], simulated(52.0, 70.0, 0.1));
+        for outcome in [vec![tt.clone(), ss.clone()], vec![ss.clone(), tt.clone()]] {
+            let message = judge(&outcome, &options).unwrap_err().to_string();
+            assert!(message.contains("loop gain 52.0 dB at ss"), "{message}");
+        }
+        let outcome = vec![
+            (CORNERS[0], simulated(70.0, 65.0, 0.1)),
+            (CORNERS[2], simulated(70.0, 65.0, -0.02)),
+        ];
+        let message = judge(&outcome, &options).unwrap_err().to_string();
+        assert!(message.contains("sink_r leaves saturation at ff"), "{message}");
+        assert!(judge(&[(CORNERS[0], simulated(70.0, 65.0, 0.1))], &options).is_ok());
+    }
+
+    #[test]
+    fn loop_figures_of_a_two_pole_loop() {
+        // 1000 / ((1 + s/p1)(1 + s/p2)) with p1 = 1 kHz and p2 = 1 MHz: unity near 786 kHz,
+        // phase margin 180 - atan(786) - atan(0.786) = 51.9 degrees
+        let response: Vec<(f64, f64, f64)> = (0..=200)
+            .map(|step| {
+                let hz = 10f64.powf(step as f64 / 25.0);
+                let (a, b) = (hz / 1e3, hz / 1e6);
+                let (re, im) = (1.0 - a * b, a + b);
+                let scale = 1000.0 / (re * re + im * im);
+                (hz, re * scale, -im * scale)
+            })
+            .collect();
+        let figures = loop_figures(&response).unwrap();
+        assert!((figures.gain_db - 60.0).abs() < 0.01, "{figures:?}");
+        assert!((figures.ugf_hz / 786e3 - 1.0).abs() < 0.02, "{figures:?}");
+        assert!((figures.phase_margin_deg - 51.9).abs() < 0.5, "{figures:?}");
+        assert!(loop_figures(&response[..10]).is_err());
+        assert!(loop_figures(&[(1.0, 0.5, 0.0), (10.0, 0.1, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn lookup_holds_the_table_edges() {
+        let tables = load_tables(Path::new("design/tables")).unwrap();
+        let inside = lookup(&tables.nfet, 1.0, 0.3, 0.2, 10.0, |p| p.gm_id_per_v).unwrap();
+        assert!((inside.gm_id_per_v - 10.0).abs() < 0.05 && (inside.vds_v - 0.3).abs() < 1e-9);
+        let beyond = lookup(&tables.nfet, 1.0, 0.9, 0.0, 10.0, |p| p.gm_id_per_v).unwrap();
+        assert!((beyond.vds_v - 0.6).abs() < 1e-9);
+        assert!(lookup(&tables.nfet, 1.5, 0.3, 0.0, 10.0, |p| p.gm_id_per_v).is_err());
+    }
+
+    #[test]
+    fn predicted_gain_matches_the_tt_simulation() {
+        let tables = load_tables(Path::new("design/tables")).unwrap();
+        let lib = spice::combined_lib().unwrap();
+        let mut design = design_at(&tables, 2.0).unwrap();
+        design.cap_pf = compensation(&tables, &design, 65.0).unwrap();
+        let predicted = predict(&tables, &design, CORNERS[0]).unwrap();
+        let simulated = simulate(&lib, &design, &(126.75, 4.0), 14.0, CORNERS[0]).unwrap();
+        let difference = predicted.gain_db - simulated.figures.gain_db;
+        // the two agree within about 1 dB, so 3 dB still fails a factor of 2 in either direction
+        assert!(
+            difference.abs() < 3.0,
+            "predicted {predicted:?}, simulated {:?}",
+            simulated.figures
+        );
+    }
+}
