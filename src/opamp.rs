@@ -240,7 +240,7 @@ pub fn size_opamp(options: &Options) -> Result<String> {
     };
 
     let lib = spice::combined_lib()?;
-    let resistor_l = resistor_length(&lib, VREF_V / IREF_A)?;
+    let resistor_l = crate::size::resistor_length(VREF_V / IREF_A, Path::new(RUN_BASE))?;
     let mirror = mirror_diode(&tables, &options.out)?;
 
     let mut design = design_at(&tables, LENGTHS_UM[index])?;
@@ -606,27 +606,6 @@ fn mim_side_um(cap_pf: f64) -> f64 {
 }
 
 // kit runs
-
-fn resistor_length(lib: &Path, ohms: f64) -> Result<f64> {
-    let folder = spice::run_folder(Path::new(RUN_BASE), "resistor")?;
-    let deck = format!(
-        "trim resistor length\n.lib {} tt\n.temp 27\nva a 0 1\nxa a 0 0 sky130_fd_pr__res_high_po_0p35 l=5\n\
-         vb b 0 1\nxb b 0 0 sky130_fd_pr__res_high_po_0p35 l=20\n.control\nop\n\
-         let short_ohm = -1/i(va)\nlet long_ohm = -1/i(vb)\nprint short_ohm long_ohm\n.endc\n.end\n",
-        lib.display()
-    );
-    let found = spice::values(&spice::run(&folder, &deck)?);
-    let (Some(short), Some(long)) = (found.get("short_ohm"), found.get("long_ohm")) else {
-        return Err(Error::Spice("the resistor run printed no resistance".into()));
-    };
-    let per_um = (long - short) / 15.0;
-    if !(per_um > 0.0) {
-        return Err(Error::Spice(format!(
-            "resistor of {short} and {long} ohm does not grow with length"
-        )));
-    }
-    Ok(((5.0 + (ohms - short) / per_um) * 10.0).round() / 10.0)
-}
 
 /// The PMOS mirror diode above the pass device. It matches the mirror outputs of the unit step when
 /// those are in the sizes file, and otherwise a gm/ID of 10 at L = 4 um.

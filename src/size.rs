@@ -160,7 +160,7 @@ pub fn size_unit(options: &Options) -> Result<String> {
     let cascode = at_vdsat(&nfet, 0.5, options.cascode_vdsat_v, options.current_a, options.cascode_w_max_um, "source cascode")?;
     let switch = at_vdsat(&nfet, 0.35, options.switch_vdsat_v, options.current_a, options.switch_w_max_um, "switch")?;
     let switch_cascode = at_vdsat(&native, 0.5, options.switch_vdsat_v, options.current_a, options.switch_w_max_um, "switch cascode")?;
-    let resistor_l = resistor_length(options.bias_drop_v / options.current_a)?;
+    let resistor_l = resistor_length(options.bias_drop_v / options.current_a, Path::new("build/size"))?;
 
     let prediction = predict(sigma_unit, sigma_row, &limits, options.sets, options.seed);
     judge(&prediction, options.min_yield)?;
@@ -376,9 +376,10 @@ fn at_vdsat(points: &[Point], l_um: f64, vdsat_v: f64, current_a: f64, w_max_um:
     Ok(Device { w_um, l_um, vgs_v: point.vgs_v, vdsat_v: point.vdsat_v, gm_id_per_v: point.gm_id_per_v })
 }
 
-fn resistor_length(ohms: f64) -> Result<f64> {
+/// Length of a res_high_po_0p35 of the given value at tt and 27 C, from two operating points.
+pub fn resistor_length(ohms: f64, run_base: &Path) -> Result<f64> {
     let lib = spice::combined_lib()?;
-    let folder = spice::run_folder(Path::new("build/size"), "resistor")?;
+    let folder = spice::run_folder(run_base, "resistor")?;
     let deck = format!(
         "resistor length\n.lib {} tt\n.temp 27\nva a 0 1\nxa a 0 0 sky130_fd_pr__res_high_po_0p35 l=5\n\
          vb b 0 1\nxb b 0 0 sky130_fd_pr__res_high_po_0p35 l=15\n.control\nop\n\
