@@ -19,7 +19,7 @@ listed in `signoff/pending`.
 | command | writes |
 |---|---|
 | `make tables` | `design/tables/*.csv`: gm/ID tables and Pelgrom A_VT from ngspice (about 1.5 minutes on one core) |
-| `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits |
+| `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits, and the reference op-amp |
 | `make netlists` | `netlist/*.spice` and `benches/unit.sp` from their templates and the sizes |
 
 `make test` checks that the committed sizes, netlists and generated decks equal freshly built ones.
