@@ -65,7 +65,7 @@ S2     LVS and the mismatch samples cannot see a    ``doc/order_gradient.py``: e
                                                     sequential order and 3.6 g LSB centre-out,        and the case is pending under
                                                     0.53 against 0.21 LSB at 6 %                      bigsteer:step:tiler
 S3     the plan's own staircase time puts CI        the staircase probe (below) on the 8 by 9         held, and worse than the case
-       past 60 minutes on 2 cores                   matrix of extracted cells took 14.3 CPU-minutes   says; still open, pending under
+       past 60 minutes on 2 cores                   matrix of extracted cells took 11.1 CPU-minutes   says; still open, pending under
                                                     at tt, against 1.5 in the cost table              bigsteer:review:R7
 =====  ===========================================  ================================================  ================================
 
@@ -91,8 +91,8 @@ Staircase time
 ``benches/staircase_probe.py`` writes ``benches/staircase_probe.sp``, the 8 by 9 matrix of unit and
 bias cells (64 unit cells, one of them the dummy, and 8 bias cells) stepped through the 64-code
 staircase at 20 MS/s by bench sources on the row and column lines, with one lead-in period and no
-decoder, reference or TIA. It ran on the cells as first drawn (source 5/2.6 um, switch cascodes
-4/0.5 um), before the sizing step set the present sizes, with ``signoff sim signoff/probe.toml staircase --corner tt`` (and
+decoder, reference or TIA. The first four runs used the cells as first drawn (source 5/2.6 um,
+switch cascodes 4/0.5 um) and the last the present sizes from the sizing step. It ran with ``signoff sim signoff/probe.toml staircase --corner tt`` (and
 ``--schematic`` for the schematic rows), one ngspice thread each.
 
 ========================  =========  ========  ===========
@@ -102,6 +102,7 @@ schematic                 0.1 ns     18.1 min  1.2597 mA
 schematic                 1 ns       4.0 min   1.2597 mA
 extracted (c)             1 ns       14.3 min  1.2596 mA
 extracted, reltol 1e-3    1 ns       13.9 min  1.2596 mA
+extracted, final sizes    1 ns       11.1 min  1.2594 mA
 ========================  =========  ========  ===========
 
 The full scale agrees with 63 times the unit bench's 19.99 uA at tt (1.2594 mA) within 0.02 %.
