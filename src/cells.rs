@@ -88,6 +88,23 @@ pub fn merge_chunk(existing: &str, fresh: &str) -> String {
     out.trim_end().to_string() + "\n"
 }
 
+/// Writes one sizing step's chunk into the sizes file, keeping the other steps' chunks.
+pub fn write_chunk(path: &Path, text: &str) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
+    }
+    let existing = fs::read_to_string(path).unwrap_or_default();
+    fs::write(path, merge_chunk(&existing, text)).map_err(|e| Error::Io(format!("{}: {e}", path.display())))
+}
+
+pub fn parse_number(flag: &str, value: &str) -> Result<f64> {
+    value
+        .parse::<f64>()
+        .ok()
+        .filter(|number| number.is_finite() && *number > 0.0)
+        .ok_or_else(|| Error::Parse(format!("{flag} wants a positive number, not {value}")))
+}
+
 pub fn run(args: &[String]) -> Result<()> {
     let mut sizes_path = PathBuf::from("design/sizes.toml");
     let mut out = PathBuf::from("netlist");

@@ -1,9 +1,9 @@
+use crate::cells::parse_number;
 use crate::error::{Error, Result};
 use crate::spice;
 use crate::tables::{self, Point};
 use std::f64::consts::PI;
 use std::fmt::Write as _;
-use std::fs;
 use std::path::{Path, PathBuf};
 
 const VREF_V: f64 = 0.3;
@@ -152,12 +152,7 @@ pub fn run(args: &[String]) -> Result<()> {
     }
     let options = parse_options(&args[1..])?;
     let text = size_opamp(&options)?;
-    if let Some(folder) = options.out.parent() {
-        fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
-    }
-    let existing = fs::read_to_string(&options.out).unwrap_or_default();
-    let merged = crate::cells::merge_chunk(&existing, &text);
-    fs::write(&options.out, &merged).map_err(|e| Error::Io(format!("{}: {e}", options.out.display())))?;
+    crate::cells::write_chunk(&options.out, &text)?;
     print!("{text}");
     Ok(())
 }
@@ -191,14 +186,6 @@ pub fn parse_options(args: &[String]) -> Result<Options> {
         )));
     }
     Ok(options)
-}
-
-fn parse_number(flag: &str, value: &str) -> Result<f64> {
-    value
-        .parse::<f64>()
-        .ok()
-        .filter(|number| number.is_finite() && *number > 0.0)
-        .ok_or_else(|| Error::Parse(format!("{flag} wants a positive number, not {value}")))
 }
 
 pub fn load_tables(folder: &Path) -> Result<Tables> {
@@ -346,35 +333,8 @@ fn grid(points: &[Point], l_um: f64, key: fn(&Point) -> f64) -> Vec<f64> {
     found
 }
 
-fn mix(a: &Point, b: &Point, t: f64) -> Point {
-    let m = |x: f64, y: f64| x + t * (y - x);
-    Point {
-        l_um: a.l_um,
-        vds_v: m(a.vds_v, b.vds_v),
-        vsb_v: m(a.vsb_v, b.vsb_v),
-        vgs_v: m(a.vgs_v, b.vgs_v),
-        id_per_w_a_um: m(a.id_per_w_a_um, b.id_per_w_a_um),
-        gm_id_per_v: m(a.gm_id_per_v, b.gm_id_per_v),
-        gm_gds: m(a.gm_gds, b.gm_gds),
-        vth_v: m(a.vth_v, b.vth_v),
-        vdsat_v: m(a.vdsat_v, b.vdsat_v),
-    }
-}
-
-/// The first point of one V_GS curve where `key` reaches `target`.
 fn on_curve(points: &[Point], l_um: f64, vds_v: f64, vsb_v: f64, target: f64, key: fn(&Point) -> f64) -> Option<Point> {
-    let mut curve: Vec<&Point> = points
-        .iter()
-        .filter(|p| (p.l_um - l_um).abs() < 1e-6 && (p.vds_v - vds_v).abs() < 1e-9 && (p.vsb_v - vsb_v).abs() < 1e-9)
-        .collect();
-    curve.sort_by(|a, b| a.vgs_v.total_cmp(&b.vgs_v));
-    curve.windows(2).find_map(|pair| {
-        let (ka, kb) = (key(pair[0]), key(pair[1]));
-        if (ka - target) * (kb - target) > 0.0 || ka == kb {
-            return None;
-        }
-        Some(mix(pair[0], pair[1], (target - ka) / (kb - ka)))
-    })
+    tables::crossing(&tables::curve(points, l_um, vds_v, vsb_v), target, key)
 }
 
 /// The operating point where `key` reaches `target`, interpolated linearly in V_DS and V_SB
@@ -408,9 +368,9 @@ pub fn lookup(
     let (d0, d1, td) = bracket(grid(points, l_um, |p| p.vds_v), vds_v).ok_or_else(missing)?;
     let (s0, s1, ts) = bracket(grid(points, l_um, |p| p.vsb_v), vsb_v).ok_or_else(missing)?;
     let at = |d: f64, s: f64| on_curve(points, l_um, d, s, target, key).ok_or_else(missing);
-    let low = mix(&at(d0, s0)?, &at(d1, s0)?, td);
-    let high = mix(&at(d0, s1)?, &at(d1, s1)?, td);
-    Ok(mix(&low, &high, ts))
+    let low = tables::mix(&at(d0, s0)?, &at(d1, s0)?, td);
+    let high = tables::mix(&at(d0, s1)?, &at(d1, s1)?, td);
+    Ok(tables::mix(&low, &high, ts))
 }
 
 fn by_gm_id(points: &[Point], l_um: f64, vds_v: f64, vsb_v: f64, gm_id: f64, current_a: f64) -> Result<Device> {

@@ -1,6 +1,7 @@
+use crate::cells::parse_number;
 use crate::error::{Error, Result};
 use crate::spice;
-use crate::tables::{self, Point};
+use crate::tables::{self, crossing, Point};
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -97,12 +98,7 @@ pub fn run(args: &[String]) -> Result<()> {
         }
     }
     let text = size_unit(&options)?;
-    if let Some(folder) = options.out.parent() {
-        fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
-    }
-    let existing = fs::read_to_string(&options.out).unwrap_or_default();
-    let merged = crate::cells::merge_chunk(&existing, &text);
-    fs::write(&options.out, &merged).map_err(|e| Error::Io(format!("{}: {e}", options.out.display())))?;
+    crate::cells::write_chunk(&options.out, &text)?;
     print!("{text}");
     Ok(())
 }
@@ -113,14 +109,6 @@ fn parse_count(flag: &str, value: &str) -> Result<usize> {
         .ok()
         .filter(|count| *count > 0)
         .ok_or_else(|| Error::Usage(format!("{flag} wants a positive count, not {value}")))
-}
-
-fn parse_number(flag: &str, value: &str) -> Result<f64> {
-    value
-        .parse::<f64>()
-        .ok()
-        .filter(|number| number.is_finite() && *number > 0.0)
-        .ok_or_else(|| Error::Usage(format!("{flag} wants a positive number, not {value}")))
 }
 
 pub fn size_unit(options: &Options) -> Result<String> {
@@ -238,13 +226,7 @@ fn saturated(points: &[Point], l_um: f64, vsb_v: f64) -> Vec<Point> {
         .filter(|p| (p.l_um - l_um).abs() < 1e-6)
         .map(|p| p.vds_v)
         .fold(f64::NEG_INFINITY, f64::max);
-    let mut curve: Vec<Point> = points
-        .iter()
-        .filter(|p| (p.l_um - l_um).abs() < 1e-6 && (p.vds_v - vds).abs() < 1e-9 && (p.vsb_v - vsb_v).abs() < 1e-9)
-        .cloned()
-        .collect();
-    curve.sort_by(|a, b| a.vgs_v.total_cmp(&b.vgs_v));
-    curve
+    tables::curve(points, l_um, vds, vsb_v)
 }
 
 fn lengths(points: &[Point]) -> Vec<f64> {
@@ -256,30 +238,6 @@ fn lengths(points: &[Point]) -> Vec<f64> {
     }
     found.sort_by(f64::total_cmp);
     found
-}
-
-/// The point of a V_GS curve where `key` crosses `target`, by linear interpolation.
-fn crossing(curve: &[Point], target: f64, key: impl Fn(&Point) -> f64) -> Option<Point> {
-    curve.windows(2).find_map(|pair| {
-        let (a, b) = (&pair[0], &pair[1]);
-        let (ka, kb) = (key(a), key(b));
-        if (ka - target) * (kb - target) > 0.0 || ka == kb {
-            return None;
-        }
-        let t = (target - ka) / (kb - ka);
-        let mix = |x: f64, y: f64| x + t * (y - x);
-        Some(Point {
-            l_um: a.l_um,
-            vds_v: a.vds_v,
-            vsb_v: a.vsb_v,
-            vgs_v: mix(a.vgs_v, b.vgs_v),
-            id_per_w_a_um: mix(a.id_per_w_a_um, b.id_per_w_a_um),
-            gm_id_per_v: mix(a.gm_id_per_v, b.gm_id_per_v),
-            gm_gds: mix(a.gm_gds, b.gm_gds),
-            vth_v: mix(a.vth_v, b.vth_v),
-            vdsat_v: mix(a.vdsat_v, b.vdsat_v),
-        })
-    })
 }
 
 fn width_for(current_a: f64, point: &Point) -> f64 {

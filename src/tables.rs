@@ -601,6 +601,45 @@ fn number(path: &Path, line: usize, field: &str) -> Result<f64> {
         .ok_or_else(|| Error::Parse(format!("{} line {line}: {field} is not a number", path.display())))
 }
 
+// interpolation of table points
+
+pub fn mix(a: &Point, b: &Point, t: f64) -> Point {
+    let m = |x: f64, y: f64| x + t * (y - x);
+    Point {
+        l_um: a.l_um,
+        vds_v: m(a.vds_v, b.vds_v),
+        vsb_v: m(a.vsb_v, b.vsb_v),
+        vgs_v: m(a.vgs_v, b.vgs_v),
+        id_per_w_a_um: m(a.id_per_w_a_um, b.id_per_w_a_um),
+        gm_id_per_v: m(a.gm_id_per_v, b.gm_id_per_v),
+        gm_gds: m(a.gm_gds, b.gm_gds),
+        vth_v: m(a.vth_v, b.vth_v),
+        vdsat_v: m(a.vdsat_v, b.vdsat_v),
+    }
+}
+
+/// One V_GS curve of the table, in rising V_GS.
+pub fn curve(points: &[Point], l_um: f64, vds_v: f64, vsb_v: f64) -> Vec<Point> {
+    let mut found: Vec<Point> = points
+        .iter()
+        .filter(|p| (p.l_um - l_um).abs() < 1e-6 && (p.vds_v - vds_v).abs() < 1e-9 && (p.vsb_v - vsb_v).abs() < 1e-9)
+        .cloned()
+        .collect();
+    found.sort_by(|a, b| a.vgs_v.total_cmp(&b.vgs_v));
+    found
+}
+
+/// The first point of a V_GS curve where `key` crosses `target`, by linear interpolation.
+pub fn crossing(curve: &[Point], target: f64, key: impl Fn(&Point) -> f64) -> Option<Point> {
+    curve.windows(2).find_map(|pair| {
+        let (ka, kb) = (key(&pair[0]), key(&pair[1]));
+        if (ka - target) * (kb - target) > 0.0 || ka == kb {
+            return None;
+        }
+        Some(mix(&pair[0], &pair[1], (target - ka) / (kb - ka)))
+    })
+}
+
 pub fn load_table(path: &Path) -> Result<Vec<Point>> {
     let mut points = Vec::new();
     for (line, fields) in csv_rows(path, HEADER)? {
