@@ -5,88 +5,7 @@ snap internal
 set width 16.0
 set height 23.4
 
-proc unit {x} {
-    return [expr {int(round($x * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
-    paint $layer
-}
-
-proc read_sizes {path} {
-    set sizes [dict create]
-    set file [open $path]
-    foreach line [split [read $file] "\n"] {
-        set fields [regexp -all -inline {\S+} [string tolower $line]]
-        if {![regexp {^x} [lindex $fields 0]]} {
-            continue
-        }
-        set model [lsearch -inline -glob $fields sky130_fd_pr__*]
-        set values [dict create model $model]
-        foreach field $fields {
-            if {[regexp {^(w|l)=([0-9.]+)$} $field -> key value]} {
-                dict set values $key $value
-            }
-        }
-        dict set sizes [lindex $fields 0] $values
-    }
-    close $file
-    return $sizes
-}
-
-# contacts and vias
-
-proc mcon {x y {dir h}} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$dir eq "h"} {
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    } else {
-        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    }
-}
-
-proc via1 {x y {dir h}} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    if {$dir eq "h"} {
-        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-}
-
-proc stack2 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-proc hwire {layer x1 x2 y {half 0.13}} {
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {half 0.13}} {
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc strip {x y1 y2} {
-    vwire metal1 $x $y1 $y2 0.115
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # devices
 
@@ -194,15 +113,6 @@ proc extend {name i y} {
         strip $x $y [get $name bottom]
     } else {
         strip $x [get $name top] $y
-    }
-}
-
-proc tap {type contact x1 y1 x2 y2 {metal 1}} {
-    rect $type [expr {$x1 - 0.125}] [expr {$y1 - 0.125}] [expr {$x2 + 0.125}] [expr {$y2 + 0.125}]
-    rect $contact $x1 $y1 $x2 $y2
-    if {$metal} {
-        rect mcon $x1 $y1 $x2 $y2
-        rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
     }
 }
 
