@@ -5,7 +5,8 @@ export PDK_ROOT
 BIGSTEER = target/release/bigsteer
 PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS = unit_cell bias_cell
-GDS = $(CELLS:%=build/gds/%.gds)
+LOGIC = cell_inv cell_nand2 cell_nor2 cell_dff therm3
+GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds)
 
 .PHONY: all test check clean tables sizes netlists
 
@@ -35,10 +36,16 @@ build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.tom
 build/netlist/unit_cell.spice: $(BIGSTEER) build/design/sizes.toml netlist/unit_cell.template netlist/bias_cell.template benches/unit.template
 	$(BIGSTEER) cells --sizes build/design/sizes.toml --out build/netlist --benches build/benches
 
-build/gds/%.gds: layout/cell.tcl netlist/%.spice
+build/gds/%.gds: layout/cell.tcl layout/common.tcl netlist/%.spice
 	@mkdir -p build/gds build/magic
 	CELL=$* $(MAGIC) layout/cell.tcl > build/magic/$*.out 2>&1 || { cat build/magic/$*.out; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; cat build/magic/$*.out; exit 1; }
+
+# the logic cells and the decoder strip come from one Magic run
+$(LOGIC:%=build/gds/%.gds) &: layout/logic.tcl layout/common.tcl $(LOGIC:%=netlist/%.spice)
+	@mkdir -p build/gds build/magic
+	$(MAGIC) layout/logic.tcl > build/magic/logic.out 2>&1 || { cat build/magic/logic.out; exit 1; }
+	@for cell in $(LOGIC); do test -s build/gds/$$cell.gds || { echo "build/gds/$$cell.gds was not written"; exit 1; }; done
 
 build/bench/staircase_probe.sp: benches/staircase_probe.py
 	@mkdir -p build/bench
@@ -47,6 +54,8 @@ build/bench/staircase_probe.sp: benches/staircase_probe.py
 check: all
 	cargo test --release -- --test-threads=2
 	$(PYTHON_EXE) tests/guard_ring_test.py
+	python3 tests/logic_layout_test.py
+	python3 tests/therm_bench_test.py
 	signoff validate signoff/dac6.toml
 
 test: check

@@ -1,12 +1,8 @@
-Crossings of the unit bench
-===========================
+Crossings
+=========
 
-The unit bench ran once outside CI on the extracted unit and bias cells at the three corners of the
+Each block's shortest bench runs once outside CI on its extracted cells at the three corners of the
 specification and at the four crossings, which ``signoff/crossings.toml`` adds as corners of its own.
-The command, from the project's root, was::
-
-    signoff sim signoff/crossings.toml unit
-
 Resistors and capacitors are at the opposite extreme of the transistors in the last two columns: slow
 transistors with low resistors and capacitors (ss_fast_rc), and fast transistors with high ones
 (ff_slow_rc).
@@ -19,6 +15,13 @@ supply      1.50      1.35      1.65      1.35        1.35         1.35         
 temp        27        70        0         0           70           70           0            C
 passives    typical   typical   typical   typical     typical      low          high
 ==========  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+
+Unit and bias cells
+-------------------
+
+The unit bench ran on the extracted unit and bias cells. The command, from the project's root, was::
+
+    signoff sim signoff/crossings.toml unit
 
 ==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 row                         tt           ss           ff           ss_cold      ff_hot_low   ss_fast_rc   ff_slow_rc   unit
@@ -51,5 +54,27 @@ switch cascode at ff_hot_low (34.8 mV), where fast and hot native cascodes sit h
 the reference resistor, and VSC comes from the reference), so the reference bench must repeat these
 two crossings. The tail margin stays between 30.1 and 67.2 mV at every corner and crossing, lowest
 on the off-to-on edge at ss.
+
+Decoder
+-------
+
+The decoder bench ran once outside CI on the extracted ``therm3`` at the same corners and crossings::
+
+    signoff sim signoff/crossings.toml therm
+
+==================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+row                 tt        ss        ff        ss_cold     ff_hot_low   ss_fast_rc   ff_slow_rc   unit
+==================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+therm_wrong         0         0         0         0           0            0            0
+therm_clk_q         1.48      2.19      1.08      2.04        1.60         2.19         1.08         ns
+therm_clk_q_min     1.41      2.04      1.02      1.95        1.42         2.04         1.02         ns
+therm_setup_margin  24.12     23.63     24.32     23.73       24.02        23.63        24.32        ns
+therm_supply        14.4      12.6      16.5      12.0        20.4         12.6         16.5         uA
+==================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+
+Every bound row is met at every crossing. The decoder holds no kit resistor or capacitor, and its
+wiring capacitance is extracted as fixed values, so the two crossings of the passives give exactly
+the figures of their process corners. The highest supply current is at ff_hot_low (20.4 uA), where
+the fast devices leak most.
 
 The crossings of every other block are not run yet and stay in ``signoff/pending``.

@@ -1,5 +1,5 @@
-bigsteer unit and bias cells
-============================
+bigsteer design
+===============
 
 The unit cell sinks 20 uA from IOUT or IOUTB, chosen by its row and column lines and retimed by the
 falling CLK edge. The bias cell has the same devices and footprint and sets VBN and VBC for the eight
@@ -261,3 +261,142 @@ ff      65.9            66.2              10.11 MHz     107 mV
 
 The gain at ss has only 2.2 dB above the 60 dB target. The reference block itself, its start-up, trim
 multiplexer, mirror and bias lines are not built yet.
+
+Logic cells and decoder
+-----------------------
+
+The thermometer decoders are built from four logic cells of the project's own. Like the standard
+cells of the reference design (section Layout, Standard Cells), they share one height and one rail
+width, with inputs on the left and outputs on the right. No kit standard cell is instanced or copied.
+Every device is an nfet_01v8_lvt of W = 0.65 um or a pfet_01v8_lvt of W = 1 um, with L = 0.35 um. The
+schematics in ``netlist/`` are hand-written, and ``layout/logic.tcl`` draws the cells and the decoder
+strip in one Magic run.
+
+==========  ===================================  =======  ==============
+cell        function                             devices  size (um)
+==========  ===================================  =======  ==============
+cell_inv    Y = not A                            2        2.0 x 5.76
+cell_nand2  Y = not (A B)                        4        2.8 x 5.76
+cell_nor2   Y = not (A + B)                      4        2.8 x 5.76
+cell_dff    Q takes D at the rising CLK edge     28       14.0 x 5.76
+therm3      3-bit binary to 7-line thermometer   232      124.4 x 5.76
+==========  ===================================  =======  ==============
+
+The flip-flop is a master-slave pair of clocked inverters with its own clock buffers (clkn and clkp).
+The master is transparent while CLK is low and the slave while it is high. The keepers are clocked
+inverters too, so no node is held against a driver. While the two buffered clocks are both low only
+pull-ups conduct, and while both are high only pull-downs, so the flop cannot race through both
+stages in the buffers' skew. The output inverter has two fingers to drive a matrix line.
+
+``therm3`` registers T(k) = (code >= k) for k = 1 to 7, with B2 the MSB. One instance decodes the rows
+from D5..D3 and another the columns from D2..D0. Shared terms come first (b2n, b1n, n10 = not (B1 +
+B0) and a10 = not (B1 B0)), and each output is one gate on them, so no path to a flop is longer than
+two gates:
+
+=======  ===================  =====================
+output   logic                gate
+=======  ===================  =====================
+T1       B2 + B1 + B0         nand2 (b2n, n10)
+T2       B2 + B1              nand2 (b2n, b1n)
+T3       B2 + B1 B0           nand2 (b2n, a10)
+T4       B2                   (the input itself)
+T5       B2 (B1 + B0)         nor2 (b2n, n10)
+T6       B2 B1                nor2 (b2n, b1n)
+T7       B2 B1 B0             nor2 (b2n, a10)
+=======  ===================  =====================
+
+The outputs are registered so that skewed code bits cannot decode falsely (reference design, section
+Decoder Block). The unit cells' latches then take the lines on the falling edge, half a period later.
+
+=====================  =========  ===============================================================
+port                   direction  use
+=====================  =========  ===============================================================
+VDD, VSS               supply     met1 rails along the whole strip
+CLK                    input      flops capture on the rising edge; met3 at the left end
+B0, B1, B2             input      code bits, B2 the MSB; met3 at the left end
+T1 to T7               output     thermometer lines; met2 at the bottom edge
+=====================  =========  ===============================================================
+
+Cell layout
+~~~~~~~~~~~
+
+Every cell is one row 5.76 um tall. The VSS and VDD rails are 0.48 um of met1 over li, with the
+substrate and well taps under them, so each cell ties its own wells. The n diffusion starts 0.70 um
+above the bottom edge and the p diffusion 4.0 um above it, and the n-well starts at 2.6 um. Gates sit
+on a 0.8 um pitch with a diffusion contact between each pair, and a break in the diffusion takes one
+empty gate slot. Between the rows run seven li tracks, 0.34 um apart. A gate is contacted on the track
+of its net. Where a flop's n and p gates take different clocks, the poly is split, the n gate is
+contacted on a low track and the p gate on a high one. Output contacts are joined by met1 columns
+that take an mcon onto each track of their net. Each input has a met1 pin pad on its gate. Each output
+is carried in met1 to a pin column to the right of the last contact, so that no two pins of a cell
+are less than 0.8 um apart.
+
+The script takes each device's terminals, W and L from the cell's schematic and checks them against
+its row description (the order of devices and the nets that they share in the diffusion). A device
+that does not fit its slot, a width that the row cannot hold or a net that runs into another on a
+track stops the build with a message.
+
+The strip places the cells by abutment in the order of the table above: the shared terms, then each
+output's gate beside its flop. Every net of two or more pins, and every input, gets a met3 track over
+the cells (eight tracks 0.63 um apart, taken left edge first), with a met2 stub from each pin to its
+track. At 124.4 by 5.76 um (716.5 um2) the strip is less than half the 12 um height that the
+floorplan budgets.
+
+Decoder bench
+~~~~~~~~~~~~~
+
+``benches/therm.sp`` runs the extracted ``therm3`` with a 20 MHz clock that first rises at 25 ns. The
+code bits count 0 to 7 and back to 0, each changing at a falling edge, so each code has half a period
+to reach the flops. Each output drives 0.2 pF. A row line reaches 16 selector inputs (about 80 fF of
+gate) and about 290 um of met3 (about 50 fF), so 0.2 pF covers a line with its route from the strip.
+Every output is read 24 ns after each rising edge, just before the cell latches open, and again 49 ns
+after it, just before the next edge. It must then be above 90 % of VDD where the code captured at
+that edge gives a 1, and below 10 % where it gives a 0.
+
+======================  ======================================================================  ============
+row                     figure                                                                  bound
+======================  ======================================================================  ============
+therm_wrong             wrong reads, 7 outputs x 9 codes x 2 reads                              0
+therm_clk_q             worst delay from the rising CLK edge to an output edge, both senses     <= 10 ns
+therm_clk_q_min         least such delay                                                        printed
+therm_setup_margin      how much later than the falling edge the code may change and still be   >= 20 ns
+                        captured
+therm_supply            average current from VDD over 25 to 475 ns, loads included              <= 100 uA
+======================  ======================================================================  ============
+
+The clock-to-output bound leaves 15 ns of the half period for the line and the cell selector, because
+the lines must settle before the falling edge opens the cell latches. The setup margin comes from a
+bisection that reruns the stepping with every code change delayed. It takes eight steps over 0 to
+25 ns, a resolution of 0.1 ns, and a bound of 20 ns means that the code must be at the pins 5 ns
+before the rising edge. The supply bound gives the two decoders 0.2 mA of the 2.0 mA supply row,
+which the full scale (1.26 mA) and the reference leave to the clock and the logic.
+
+The step is capped at 0.5 ns. At tt, against a run capped at 0.05 ns, the clock-to-output delays were
+within 0.02 ns, the setup margin was equal and the supply current was 1.5 % higher. The capped run took
+21 s of CPU time and the fine one about 125 s. ``tests/therm_bench_test.py`` (in ``make test``) runs
+the bench unchanged on a behavioural stand-in for ``therm3`` with set delays (XSPICE flops). It has
+six cases: the worst and least delays in the first outputs and in the last ones, an output that has
+just settled at the 24 ns read and one that has just not, an output that never moves (4 wrong reads
+and no delay printed), and no decoder at all (no figures).
+
+The figures after extraction, from ``signoff sim signoff/crossings.toml therm``, which runs the
+three corners of the specification with the crossings (``doc/crossings.rst``):
+
+==================  ===========  ===========  ===========  ======
+row                 tt           ss           ff           unit
+==================  ===========  ===========  ===========  ======
+therm_wrong         0            0            0
+therm_clk_q         1.48         2.19         1.08         ns
+therm_clk_q_min     1.41         2.04         1.02         ns
+therm_setup_margin  24.12        23.63        24.32        ns
+therm_supply        14.4         12.6         16.5         uA
+==================  ===========  ===========  ===========  ======
+
+The setup margin at ss leaves an input setup of 1.4 ns before the rising edge. About 4.7 uA of the
+supply current is the loads (seven 0.2 pF lines that each rise once in the 450 ns window at 1.5 V),
+and the rest is the clock buffers and the flops' inner nodes.
+
+The least clock-to-output delay (1.02 ns at ff) is the decoder's hold margin against the unit cells'
+latches, which close on the same rising edge within the delay of their local clock inverter. The
+matrix must hold that margin with its clock distribution included.
+

@@ -6,12 +6,12 @@ benches and the sign-off configuration. The DAC is signed off after extraction a
 corners and over mismatch.
 
 The unit cell and the bias cell of the current matrix are built so far, with their sizes from the
-tool's first two steps. The rest of the design, and every row of the specification not met yet, is
+tool's first two steps, and the thermometer decoder (`therm3`) with its own logic cells. The rest of the design, and every row of the specification not met yet, is
 listed in `signoff/pending`.
 
 ## Set-up
 
-    make          # builds the DAC views (build/gds/unit_cell.gds, build/gds/bias_cell.gds)
+    make          # builds the DAC views (build/gds/unit_cell.gds, bias_cell.gds, the logic cells and therm3.gds)
     make test     # runs the tests and then the sign-off, signoff run signoff/dac6.toml
 
 `make clean` removes the build. The committed design data is rebuilt on request:
@@ -51,6 +51,6 @@ CI with `signoff/crossings.toml`, and their results are kept in `doc/crossings.r
 
 | document | contents |
 |---|---|
-| `doc/design.rst` | the unit and bias cells, their sizes, headroom and layout |
+| `doc/design.rst` | the unit and bias cells, their sizes, headroom and layout, the reference op-amp's sizing, the logic cells and the decoder |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
-| `doc/crossings.rst` | the unit bench at the crossings |
+| `doc/crossings.rst` | the unit and decoder benches at the crossings |
