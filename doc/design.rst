@@ -164,17 +164,17 @@ row                         tt           ss           ff           unit
 ==========================  ===========  ===========  ===========  ======
 unit_current                19.99        19.98        19.99        uA
 unit_src_margin             68.4         39.8         90.8         mV
-unit_casc_margin            125.0        63.4         165.1        mV
+unit_casc_margin            125.0        63.4         165.0        mV
 unit_swcasc_margin          119.4        112.6        109.5        mV
-unit_high_margin            212.9        173.5        222.4        mV
+unit_high_margin            212.9        173.5        222.3        mV
 unit_tail_margin_off        57.9         32.6         59.7         mV
 unit_tail_margin_on         47.0         30.1         49.7         mV
 unit_cross_off              1.215        1.260        1.178        V
 unit_cross_on               1.196        1.244        1.165        V
-unit_cross_margin_off       -32.4        39.4         -83.5        mV
-unit_cross_margin_on        -51.9        23.1         -96.1        mV
-unit_tail_excursion_off     67.0         30.8         105.4        mV
-unit_tail_excursion_on      78.0         33.3         115.4        mV
+unit_cross_margin_off       -32.4        39.4         -83.4        mV
+unit_cross_margin_on        -51.9        23.1         -96.0        mV
+unit_tail_excursion_off     67.0         30.8         105.3        mV
+unit_tail_excursion_on      78.0         33.3         115.3        mV
 unit_vlim                   1.067        1.108        1.022        V
 unit_switch_need            1.147        1.175        1.124        V
 bias_src_margin             71.1         44.1         92.6         mV
@@ -379,8 +379,8 @@ six cases: the worst and least delays in the first outputs and in the last ones,
 just settled at the 24 ns read and one that has just not, an output that never moves (4 wrong reads
 and no delay printed), and no decoder at all (no figures).
 
-The figures after extraction, from ``signoff sim signoff/crossings.toml therm``, which runs the
-three corners of the specification with the crossings (``doc/crossings.rst``):
+The figures after extraction at the three corners of the specification, from ``signoff run
+signoff/dac6.toml`` in CI, are the same as those of the crossing run (``doc/crossings.rst``):
 
 ==================  ===========  ===========  ===========  ======
 row                 tt           ss           ff           unit
@@ -399,4 +399,3 @@ and the rest is the clock buffers and the flops' inner nodes.
 The least clock-to-output delay (1.02 ns at ff) is the decoder's hold margin against the unit cells'
 latches, which close on the same rising edge within the delay of their local clock inverter. The
 matrix must hold that margin with its clock distribution included.
-
