@@ -8,6 +8,7 @@ vout iout 0 0.9
 voutb ioutb 0 0.9
 xbias vdd 0 0 0 0 0 vlim vsc vbn vbc iout ioutb bias_cell
 
+.options klu
 .control
 op
 let bias_res_kohm = (v(vbc)-v(vbn))/20e-6/1e3

@@ -66,6 +66,7 @@ def main(path):
     lines += [
         "",
         ".save i(vout) i(voutb)",
+        ".options klu",
         f".tran 1n {stop * 1e9:.0f}n",
         "",
         ".control",

@@ -111,6 +111,7 @@ x7_7 vdd 0 row7 row6 col6 clk vlim vsc vbn7 vbc7 iout ioutb unit_cell
 x7_8 vdd 0 row7 row6 col7 clk vlim vsc 0 vbc7 iout ioutb unit_cell
 
 .save i(vout) i(voutb)
+.options klu
 .tran 1n 3300n
 
 .control

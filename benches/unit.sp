@@ -80,6 +80,7 @@ xrbc bc_d bc_g 0 bc_b sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 .save @m.xrcp.msky130_fd_pr__nfet_03v3_nvt[vdsat]
 .save @m.xrbs.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrbc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
+.options klu
 .tran 0.02n 330n
 
 .control

@@ -28,17 +28,17 @@ row                         tt           ss           ff           ss_cold      
 ==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 unit_current                19.99        19.98        19.99        19.98        19.99        19.96        19.99        uA
 unit_src_margin             68.4         39.8         90.8         61.7         70.2         10.4         120.0        mV
-unit_casc_margin            125.0        63.4         165.1        97.0         130.2        87.8         151.0        mV
+unit_casc_margin            125.0        63.4         165.0        97.0         130.2        87.8         151.0        mV
 unit_swcasc_margin          119.4        112.6        109.5        187.1        34.8         112.6        109.5        mV
-unit_high_margin            212.9        173.5        222.4        187.0        203.8        197.3        220.3        mV
+unit_high_margin            212.9        173.5        222.3        187.0        203.8        197.3        220.3        mV
 unit_tail_margin_off        57.9         32.6         59.7         67.2         52.1         42.3         64.1         mV
 unit_tail_margin_on         47.0         30.1         49.7         64.7         45.7         38.4         53.2         mV
 unit_cross_off              1.215        1.260        1.178        1.264        1.200        1.226        1.216        V
 unit_cross_on               1.196        1.244        1.165        1.247        1.189        1.207        1.202        V
-unit_cross_margin_off       -32.4        39.4         -83.5        40.8         -54.2        9.9          -61.5        mV
-unit_cross_margin_on        -51.9        23.1         -96.1        24.3         -65.8        -8.5         -76.1        mV
-unit_tail_excursion_off     67.0         30.8         105.4        29.8         78.1         45.5         86.9         mV
-unit_tail_excursion_on      78.0         33.3         115.4        32.4         84.5         49.4         97.8         mV
+unit_cross_margin_off       -32.4        39.4         -83.4        40.8         -54.2        9.9          -61.5        mV
+unit_cross_margin_on        -51.9        23.1         -96.0        24.3         -65.8        -8.5         -76.1        mV
+unit_tail_excursion_off     67.0         30.8         105.3        29.8         78.1         45.5         86.9         mV
+unit_tail_excursion_on      78.0         33.3         115.3        32.4         84.5         49.4         97.8         mV
 unit_vlim                   1.067        1.108        1.022        1.214        0.951        1.068        1.061        V
 unit_switch_need            1.147        1.175        1.124        1.161        1.136        1.141        1.158        V
 bias_src_margin             71.1         44.1         92.6         65.6         72.0         14.2         121.8        mV
