@@ -540,19 +540,7 @@ proc build {cellname variant} {
         incr index
     }
 
-    property FIXED_BBOX "0 0 [unit $width] [unit $height]"
-    box values 0 0 [unit $width] [unit $height]
-    select clear
-    drc check
-    drc catchup
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        incr count [llength $boxes]
-        puts "  $why: [llength $boxes]"
-    }
-    puts "drc $cellname: $count"
-    file mkdir build/gds
-    gds write build/gds/$cellname.gds
+    finish $cellname $width $height
 }
 
 if {[info exists env(CELL)]} {

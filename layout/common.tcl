@@ -107,3 +107,20 @@ proc tap {type contact x1 y1 x2 y2 {metal 1}} {
         rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
     }
 }
+
+# fixed box, Magic's full DRC count and the GDS
+proc finish {cellname width height} {
+    property FIXED_BBOX "0 0 [unit $width] [unit $height]"
+    box values 0 0 [unit $width] [unit $height]
+    select clear
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        incr count [llength $boxes]
+        puts "  $why: [llength $boxes]"
+    }
+    puts "drc $cellname: $count"
+    file mkdir build/gds
+    gds write build/gds/$cellname.gds
+}

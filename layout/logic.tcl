@@ -67,17 +67,6 @@ proc label_port {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-proc check_drc {cellname} {
-    drc check
-    drc catchup
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        incr count [llength $boxes]
-        puts "  $why: [llength $boxes]"
-    }
-    puts "drc $cellname: $count"
-}
-
 proc logic_cell {cellname} {
     global rows routes tracks half height rail gatelength nbottom pbottom ntop ptop wellbottom
     global pins widths
@@ -408,11 +397,7 @@ proc logic_cell {cellname} {
         incr index
     }
 
-    property FIXED_BBOX "0 0 [unit $width] [unit $height]"
-    box values 0 0 [unit $width] [unit $height]
-    select clear
-    check_drc $cellname
-    gds write build/gds/$cellname.gds
+    finish $cellname $width $height
 }
 
 # the strip: cells by abutment, each net on a met3 track over them, met2 down to the pins
@@ -522,15 +507,10 @@ proc decoder {cellname} {
         }
     }
 
-    property FIXED_BBOX "0 0 [unit $width] [unit $height]"
-    box values 0 0 [unit $width] [unit $height]
-    select clear
-    check_drc $cellname
     puts "$cellname: [format %.2f $width] x $height um"
-    gds write build/gds/$cellname.gds
+    finish $cellname $width $height
 }
 
-file mkdir build/gds
 # stop with an error status rather than wait at the prompt
 foreach cellname {cell_inv cell_nand2 cell_nor2 cell_dff} {
     if {[catch {logic_cell $cellname} message]} {
