@@ -103,11 +103,15 @@ schematic                 1 ns       4.0 min   1.2597 mA
 extracted (c)             1 ns       14.3 min  1.2596 mA
 extracted, reltol 1e-3    1 ns       13.9 min  1.2596 mA
 extracted, final sizes    1 ns       11.1 min  1.2594 mA
+the same with KLU         1 ns       7.1 min   1.2594 mA
 ========================  =========  ========  ===========
+
+The first five rows used ngspice's default Sparse 1.3 solver. The last row is the same deck with
+``.options klu``, which every bench now sets.
 
 The full scale agrees with 63 times the unit bench's 19.99 uA at tt (1.2594 mA) within 0.02 %.
 The cost table allows 1.5 CPU-minutes for a whole linearity run with its trim search, so the matrix
-alone is about ten times over at the coarser step, before the decoders, the reference and the TIA are
+alone is about five times over at the coarser step with KLU, before the decoders, the reference and the TIA are
 added. Every cell's clock inverter and latch switch twice a period, which sets the step count. A
 relaxed reltol (1e-3) saved only 3 %. The linearity bench cannot land until the run fits, and the
 options to try next are a time step held by the edges, fewer saved nodes, a clock that reaches only
