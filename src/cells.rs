@@ -105,6 +105,73 @@ pub fn parse_number(flag: &str, value: &str) -> Result<f64> {
         .ok_or_else(|| Error::Parse(format!("{flag} wants a positive number, not {value}")))
 }
 
+const TRIM_FILE: &str = "design/trim.toml";
+const TRIM_MARK: &str = "*@trim";
+const TAPS: usize = 16;
+const BASE_PARTS: usize = 4;
+const NFET: &str = "sky130_fd_pr__nfet_01v8_lvt";
+const PFET: &str = "sky130_fd_pr__pfet_01v8_lvt";
+
+fn size_of(sizes: &HashMap<String, f64>, key: &str) -> Result<f64> {
+    sizes
+        .get(key)
+        .copied()
+        .ok_or_else(|| Error::Parse(format!("no size {key} in the sizes file")))
+}
+
+/// Sizes of the reference that follow from others: the op-amp's bias copies at half the mirror
+/// output, and the nbias diode split into ten units so that one unit is a tenth of its current.
+pub fn derive_reference_sizes(sizes: &mut HashMap<String, f64>) -> Result<()> {
+    let half = size_of(sizes, "mirror_output.w")? / 2.0;
+    let unit = size_of(sizes, "opamp_nbias.w")? / 10.0;
+    sizes.insert("reference.mirror_half_w".into(), half);
+    sizes.insert("reference.nbias_unit_w".into(), unit);
+    Ok(())
+}
+
+/// The trim string and its multiplexer, which are regular: fifteen equal res_high_po_2p85
+/// segments from the pass device's source t0 down to t15, the base below t15 in four parts, and
+/// a tree of transmission gates that connects tap t(code) to the op-amp's sense input. Code 0
+/// senses the top of the string (the least current), code 15 the top of the base (the most).
+pub fn trim_block(segment_l: f64, base_l: f64, source: &str) -> String {
+    let round = |x: f64| (x * 100.0).round() / 100.0;
+    let mut text = String::new();
+    text.push_str(&format!("* trim string, segments from {source}\n"));
+    for k in 0..TAPS - 1 {
+        text.push_str(&format!(
+            "xseg{k} t{k} t{} VSS sky130_fd_pr__res_high_po_2p85 l={}\n",
+            k + 1,
+            round(segment_l)
+        ));
+    }
+    for k in 0..BASE_PARTS {
+        let top = if k == 0 { format!("t{}", TAPS - 1) } else { format!("b{k}") };
+        let bottom = if k + 1 == BASE_PARTS { "VSS".to_string() } else { format!("b{}", k + 1) };
+        text.push_str(&format!("xbase{k} {top} {bottom} VSS sky130_fd_pr__res_high_po_2p85 l={}\n", round(base_l)));
+    }
+    text.push_str("\n* trim bits and their complements\n");
+    for bit in 0..4 {
+        text.push_str(&format!("xip{bit} trimb{bit} TRIM{bit} VDD VDD {PFET} w=1 l=0.35\n"));
+        text.push_str(&format!("xin{bit} trimb{bit} TRIM{bit} VSS VSS {NFET} w=0.65 l=0.35\n"));
+    }
+    text.push_str("\n* multiplexer: TRIM0 picks between neighbouring taps, TRIM3 makes the last choice\n");
+    let mut names: Vec<String> = (0..TAPS).map(|k| format!("t{k}")).collect();
+    for bit in 0..4 {
+        let mut next = Vec::new();
+        for (j, pair) in names.chunks(2).enumerate() {
+            let out = if bit == 3 { "sense".to_string() } else { format!("m{bit}_{j}") };
+            let (even, odd) = (&pair[0], &pair[1]);
+            text.push_str(&format!("xtge{bit}_{j}n {even} trimb{bit} {out} VSS {NFET} w=0.65 l=0.35\n"));
+            text.push_str(&format!("xtge{bit}_{j}p {even} TRIM{bit} {out} VDD {PFET} w=1 l=0.35\n"));
+            text.push_str(&format!("xtgo{bit}_{j}n {odd} TRIM{bit} {out} VSS {NFET} w=0.65 l=0.35\n"));
+            text.push_str(&format!("xtgo{bit}_{j}p {odd} trimb{bit} {out} VDD {PFET} w=1 l=0.35\n"));
+            next.push(out);
+        }
+        names = next;
+    }
+    text.trim_end().to_string()
+}
+
 pub fn run(args: &[String]) -> Result<()> {
     let mut sizes_path = PathBuf::from("design/sizes.toml");
     let mut out = PathBuf::from("netlist");
@@ -119,16 +186,37 @@ pub fn run(args: &[String]) -> Result<()> {
             _ => return Err(Error::Usage(format!("unknown option {flag}"))),
         }
     }
-    let sizes = read_sizes(&sizes_path)?;
+    let mut sizes = read_sizes(&sizes_path)?;
+    // the trim step's segments, once it has written them, stand in place of the sizing default
+    let trim_path = Path::new(TRIM_FILE);
+    let trim_source = if trim_path.exists() {
+        for (key, value) in read_sizes(trim_path)? {
+            sizes.insert(key, value);
+        }
+        TRIM_FILE
+    } else {
+        "the sizes file's default range"
+    };
+    derive_reference_sizes(&mut sizes)?;
     let outputs = [
         ("netlist/unit_cell.template", out.join("unit_cell.spice")),
         ("netlist/bias_cell.template", out.join("bias_cell.spice")),
+        ("netlist/reference.template", out.join("reference.spice")),
         ("benches/unit.template", benches.join("unit.sp")),
+        ("benches/opamp.template", benches.join("opamp.sp")),
+        ("benches/held.template", benches.join("held.sp")),
+        ("benches/refunit.template", benches.join("refunit.sp")),
     ];
     for (template_path, path) in outputs {
         let template = fs::read_to_string(template_path).map_err(|e| Error::Io(format!("{template_path}: {e}")))?;
         let (title, body) = template.split_once('\n').unwrap_or((&template, ""));
-        let text = format!("{title}\n* written by bigsteer cells from the sizes file and {template_path}\n{}", fill(body, &sizes)?);
+        let mut body = fill(body, &sizes)?;
+        if body.contains(TRIM_MARK) {
+            let segment_l = size_of(&sizes, "trim.segment_l")?;
+            let base_l = size_of(&sizes, "trim.base_l")?;
+            body = body.replacen(TRIM_MARK, &trim_block(segment_l, base_l, trim_source), 1);
+        }
+        let text = format!("{title}\n* written by bigsteer cells from the sizes file and {template_path}\n{body}");
         if let Some(folder) = path.parent() {
             fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
         }
@@ -147,6 +235,70 @@ mod tests {
         assert_eq!(fill("x w=<source.w> l=<source.l> v={vdd}", &sizes).unwrap(), "x w=5 l=2.6 v={vdd}");
         assert!(fill("x w=<source.x>", &sizes).is_err());
         assert!(fill("x w=<source.w", &sizes).is_err());
+    }
+
+    /// Follows the multiplexer from sense back to the tap that conducts for a code, taking only
+    /// the gates whose n-device gate is high (its p-device gate is then low).
+    fn sensed_tap(block: &str, code: usize) -> Option<String> {
+        let high = |net: &str| {
+            let (name, bit) = if let Some(b) = net.strip_prefix("trimb") {
+                ("b", b)
+            } else if let Some(b) = net.strip_prefix("TRIM") {
+                ("t", b)
+            } else {
+                return None;
+            };
+            let bit: usize = bit.parse().ok()?;
+            let set = code >> bit & 1 == 1;
+            Some(if name == "t" { set } else { !set })
+        };
+        let gates: Vec<Vec<&str>> = block
+            .lines()
+            .filter(|line| line.starts_with("xtg") && line.contains(" VSS "))
+            .map(|line| line.split_whitespace().collect())
+            .collect();
+        let mut node = "sense".to_string();
+        for _ in 0..8 {
+            if node.starts_with('t') && !node.starts_with("trim") {
+                return Some(node);
+            }
+            let on: Vec<&Vec<&str>> = gates.iter().filter(|g| g[3] == node && high(g[2]) == Some(true)).collect();
+            if on.len() != 1 {
+                return None;
+            }
+            node = on[0][1].to_string();
+        }
+        None
+    }
+
+    #[test]
+    fn every_code_senses_its_own_tap() {
+        let block = trim_block(1.72, 36.37, "a test");
+        for code in 0..16 {
+            assert_eq!(sensed_tap(&block, code), Some(format!("t{code}")), "code {code}");
+        }
+        let segments = block.lines().filter(|line| line.starts_with("xseg")).count();
+        let base = block.lines().filter(|line| line.starts_with("xbase")).count();
+        assert_eq!((segments, base), (15, 4));
+        assert!(block.contains("xseg0 t0 t1 VSS sky130_fd_pr__res_high_po_2p85 l=1.72"));
+        assert!(block.contains("xbase3 b3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=36.37"));
+    }
+
+    #[test]
+    fn swapped_select_lines_are_seen_by_the_tap_walk() {
+        // the walk itself must tell a tree with TRIM and trimb swapped on one level
+        let block = trim_block(1.72, 36.37, "a test").replace("xtge0_3n t6 trimb0", "xtge0_3n t6 TRIM0");
+        assert_ne!(sensed_tap(&block, 6), Some("t6".to_string()));
+    }
+
+    #[test]
+    fn reference_sizes_need_the_mirror_and_the_bias() {
+        let mut sizes = HashMap::from([("mirror_output.w".to_string(), 94.0), ("opamp_nbias.w".to_string(), 6.4)]);
+        derive_reference_sizes(&mut sizes).unwrap();
+        assert_eq!(sizes["reference.mirror_half_w"], 47.0);
+        assert!((sizes["reference.nbias_unit_w"] - 0.64).abs() < 1e-9);
+        let mut missing = HashMap::from([("mirror_output.w".to_string(), 94.0)]);
+        assert!(derive_reference_sizes(&mut missing).is_err());
     }
 
     #[test]

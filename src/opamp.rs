@@ -34,6 +34,28 @@ const PM_MARGIN_DEG: f64 = 5.0;
 const CAP_GROWTH: f64 = 1.4;
 
 const RUN_BASE: &str = "build/opamp";
+
+// the reference block around the op-amp
+const I_FULL_A: f64 = 20e-6;
+const TRIM_RANGE: f64 = 0.10;
+const TRIM_SEGMENTS: f64 = 15.0;
+const TRIM_BASE_PARTS: f64 = 4.0;
+const CASCODE_SOURCE_V: f64 = 0.68;
+const SWITCH_LIFT_V: f64 = 0.1;
+const LIMIT_LIFT_V: f64 = 0.15;
+const LIMIT_A: f64 = 1e-6;
+const LIFT_PARTS: f64 = 4.0;
+
+// PTAT beta multiplier: unit device at L = 4 um against eight units, two units copied into the
+// mirror's input. The PTAT share of the full current is set so that its slope (about 1700 ppm/K
+// of itself in the held-code runs, n kT/q ln 8 over a res_high_po) cancels the string's 535 ppm/K.
+const PTAT_L_UM: f64 = 4.0;
+const PTAT_GM_ID: f64 = 16.0;
+const PTAT_RATIO: f64 = 8.0;
+const PTAT_A: f64 = 2.25e-6;
+const PTAT_COPIES: f64 = 2.0;
+const PTAT_VDS_V: f64 = 0.5;
+const PTAT_STEPS: usize = 20;
 const NFET: &str = "sky130_fd_pr__nfet_01v8_lvt";
 const PFET: &str = "sky130_fd_pr__pfet_01v8_lvt";
 const NATIVE: &str = "sky130_fd_pr__nfet_03v3_nvt";
@@ -270,7 +292,10 @@ pub fn size_opamp(options: &Options) -> Result<String> {
         .iter()
         .map(|corner| predict(&tables, &design, *corner))
         .collect::<Result<Vec<_>>>()?;
-    Ok(report(options, &design, &predicted, &outcome))
+    let mut text = report(options, &design, &predicted, &outcome);
+    text.push('\n');
+    text.push_str(&reference_chunk(&tables)?);
+    Ok(text)
 }
 
 /// Names the first figure and corner that misses its target.
@@ -563,6 +588,78 @@ fn compensation(tables: &Tables, design: &Design, target_deg: f64) -> Result<f64
 
 fn mim_side_um(cap_pf: f64) -> f64 {
     ((cap_pf * 1e-12 / MIM_F_UM2).sqrt() / 0.5).ceil() * 0.5
+}
+
+/// The PTAT source from the table: the unit device at the PTAT gm/ID, and the resistor that takes
+/// the V_GS difference between one unit and eight units at the same current, with the eight
+/// units' source raised by that drop (fixed-point steps, a count).
+pub struct Ptat {
+    pub unit: Device,
+    pub drop_v: f64,
+    pub resistor_ohm: f64,
+}
+
+pub fn ptat_design(tables: &Tables) -> Result<Ptat> {
+    let unit = by_gm_id(&tables.nfet, PTAT_L_UM, PTAT_VDS_V, 0.0, PTAT_GM_ID, PTAT_A)?;
+    let density = PTAT_A / (PTAT_RATIO * unit.w_um);
+    let mut drop_v = 0.0;
+    for _ in 0..PTAT_STEPS {
+        let eight = lookup(&tables.nfet, PTAT_L_UM, PTAT_VDS_V, drop_v, density, |p| p.id_per_w_a_um)?;
+        drop_v = unit.point.vgs_v - eight.vgs_v;
+    }
+    if !(drop_v > 0.0) {
+        return Err(Error::Design(format!("the PTAT pair gives no V_GS difference ({drop_v:.4} V)")));
+    }
+    Ok(Ptat {
+        unit,
+        drop_v,
+        resistor_ohm: drop_v / PTAT_A,
+    })
+}
+
+/// The reference block's resistors and the PTAT source, as a chunk of the sizes file: the trim
+/// string spans full scale +-10 % with the PTAT current added (until the trim step writes
+/// design/trim.toml), the level of the switch cascodes' sources for VSC, and the VLIM replica's lifts.
+fn reference_chunk(tables: &Tables) -> Result<String> {
+    let ptat = ptat_design(tables)?;
+    let ptat_total = PTAT_COPIES * PTAT_A;
+    let run_base = Path::new(RUN_BASE);
+    let narrow = crate::size::resistor_fit("sky130_fd_pr__res_high_po_0p35", run_base)?;
+    let wide = crate::size::resistor_fit("sky130_fd_pr__res_high_po_2p85", run_base)?;
+    let total = VREF_V / ((1.0 - TRIM_RANGE) * I_FULL_A - ptat_total);
+    let base = VREF_V / ((1.0 + TRIM_RANGE) * I_FULL_A - ptat_total);
+    let segment = (total - base) / TRIM_SEGMENTS;
+    let mut text = String::new();
+    let u = &ptat.unit;
+    let _ = writeln!(
+        text,
+        "[ptat]\nw = {:.2}\nl = {:.2}\nid_ua = {:.2}\ngm_id = {:.2}\nratio = {PTAT_RATIO:.0}\ncopies = {PTAT_COPIES:.0}\n\
+         drop_mv = {:.1}\nresistor_kohm = {:.2}\nrp_l = {:.2}\n",
+        u.w_um,
+        u.l_um,
+        PTAT_A * 1e6,
+        u.point.gm_id_per_v,
+        ptat.drop_v * 1e3,
+        ptat.resistor_ohm * 1e-3,
+        narrow.length_um(ptat.resistor_ohm)
+    );
+    let _ = writeln!(
+        text,
+        "[trim]\nrange = {TRIM_RANGE:.2}\nsegments = {TRIM_SEGMENTS:.0}\nbase_kohm = {:.3}\nsegment_ohm = {:.1}\n\
+         base_l = {:.2}\nsegment_l = {:.2}\n",
+        base * 1e-3,
+        segment,
+        wide.length_um(base / TRIM_BASE_PARTS),
+        wide.length_um(segment)
+    );
+    let _ = writeln!(
+        text,
+        "[reference]\nvsc_l = {:.2}\nrl_l = {:.2}\nlift_l = {:.2}",
+        narrow.length_um(CASCODE_SOURCE_V / (I_FULL_A - ptat_total) / 2.0),
+        narrow.length_um(SWITCH_LIFT_V / I_FULL_A),
+        narrow.length_um(LIMIT_LIFT_V / LIMIT_A / LIFT_PARTS)
+    );
+    Ok(text)
 }
 
 // kit runs
@@ -929,6 +1026,32 @@ mod tests {
         let beyond = lookup(&tables.nfet, 1.0, 0.9, 0.0, 10.0, |p| p.gm_id_per_v).unwrap();
         assert!((beyond.vds_v - 0.6).abs() < 1e-9);
         assert!(lookup(&tables.nfet, 1.5, 0.3, 0.0, 10.0, |p| p.gm_id_per_v).is_err());
+    }
+
+    #[test]
+    fn ptat_current_matches_a_simulation_of_the_pair() {
+        // the unit diode at the design current sets the gate; eight units over the resistor
+        // must then carry the same current, within 10 %, which a factor of 2 in the resistor
+        // or a swapped pair would break
+        let tables = load_tables(Path::new("design/tables")).unwrap();
+        let ptat = ptat_design(&tables).unwrap();
+        let lib = spice::combined_lib().unwrap();
+        let w = ptat.unit.w_um;
+        let mut deck = format!(
+            "ptat pair\n.lib {} tt\n.temp 27\nib 0 g {PTAT_A}\nxm1 g g 0 0 {NFET} w={w} l={PTAT_L_UM}\n\
+             vd d 0 {PTAT_VDS_V}\nrp s 0 {}\n",
+            lib.display(),
+            ptat.resistor_ohm
+        );
+        for k in 0..PTAT_RATIO as usize {
+            deck += &format!("xm2_{k} d g s 0 {NFET} w={w} l={PTAT_L_UM}\n");
+        }
+        deck += ".control\nop\nlet eight = -i(vd)\nprint eight\n.endc\n.end\n";
+        let folder = spice::run_folder(Path::new("build/tests"), "ptat_pair").unwrap();
+        let found = spice::values(&spice::run(&folder, &deck).unwrap());
+        let eight = found["eight"];
+        assert!((eight / PTAT_A - 1.0).abs() < 0.1, "eight units carry {eight} A against {PTAT_A} A");
+        assert!(ptat.resistor_ohm > 20e3 && ptat.resistor_ohm < 80e3, "{}", ptat.resistor_ohm);
     }
 
     #[test]

@@ -336,11 +336,28 @@ fn at_vdsat(points: &[Point], l_um: f64, vdsat_v: f64, current_a: f64, w_max_um:
 
 /// Length of a res_high_po_0p35 of the given value at tt and 27 C, from two operating points.
 pub fn resistor_length(ohms: f64, run_base: &Path) -> Result<f64> {
+    Ok((resistor_fit("sky130_fd_pr__res_high_po_0p35", run_base)?.length_um(ohms) * 10.0).round() / 10.0)
+}
+
+/// Resistance against length of one res_high_po width at tt and 27 C, from two operating points.
+pub struct ResistorFit {
+    pub short_ohm: f64,
+    pub per_um: f64,
+}
+
+impl ResistorFit {
+    /// The length that gives `ohms`, from the fit through 5 and 15 um.
+    pub fn length_um(&self, ohms: f64) -> f64 {
+        5.0 + (ohms - self.short_ohm) / self.per_um
+    }
+}
+
+pub fn resistor_fit(model: &str, run_base: &Path) -> Result<ResistorFit> {
     let lib = spice::combined_lib()?;
-    let folder = spice::run_folder(run_base, "resistor")?;
+    let folder = spice::run_folder(run_base, &format!("resistor_{}", model.rsplit('_').next().unwrap_or(model)))?;
     let deck = format!(
-        "resistor length\n.lib {} tt\n.temp 27\nva a 0 1\nxa a 0 0 sky130_fd_pr__res_high_po_0p35 l=5\n\
-         vb b 0 1\nxb b 0 0 sky130_fd_pr__res_high_po_0p35 l=15\n.control\nop\n\
+        "resistor length\n.lib {} tt\n.temp 27\nva a 0 1\nxa a 0 0 {model} l=5\n\
+         vb b 0 1\nxb b 0 0 {model} l=15\n.control\nop\n\
          let short_ohm = -1/i(va)\nlet long_ohm = -1/i(vb)\nprint short_ohm long_ohm\n.endc\n.end\n",
         lib.display()
     );
@@ -352,7 +369,7 @@ pub fn resistor_length(ohms: f64, run_base: &Path) -> Result<f64> {
     if !(per_um > 0.0) {
         return Err(Error::Spice(format!("resistor of {short} and {long} ohm does not grow with length")));
     }
-    Ok(((5.0 + (ohms - short) / per_um) * 10.0).round() / 10.0)
+    Ok(ResistorFit { short_ohm: *short, per_um })
 }
 
 // mismatch prediction
