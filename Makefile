@@ -6,7 +6,7 @@ BIGSTEER = target/release/bigsteer
 PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS = unit_cell bias_cell
 LOGIC = cell_inv cell_nand2 cell_nor2 cell_dff therm3
-GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds)
+GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) build/gds/reference.gds
 
 .PHONY: all test check clean tables sizes netlists
 
@@ -33,7 +33,7 @@ build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.tom
 	$(BIGSTEER) size unit --out $@ > /dev/null
 	$(BIGSTEER) size opamp --out $@ > /dev/null
 
-build/netlist/unit_cell.spice: $(BIGSTEER) build/design/sizes.toml netlist/unit_cell.template netlist/bias_cell.template benches/unit.template
+build/netlist/unit_cell.spice: $(BIGSTEER) build/design/sizes.toml netlist/unit_cell.template netlist/bias_cell.template netlist/reference.template benches/unit.template benches/opamp.template benches/held.template benches/refunit.template
 	$(BIGSTEER) cells --sizes build/design/sizes.toml --out build/netlist --benches build/benches
 
 build/gds/%.gds: layout/cell.tcl layout/common.tcl netlist/%.spice
@@ -47,6 +47,11 @@ $(LOGIC:%=build/gds/%.gds) &: layout/logic.tcl layout/common.tcl $(LOGIC:%=netli
 	$(MAGIC) layout/logic.tcl > build/magic/logic.out 2>&1 || { cat build/magic/logic.out; exit 1; }
 	@for cell in $(LOGIC); do test -s build/gds/$$cell.gds || { echo "build/gds/$$cell.gds was not written"; exit 1; }; done
 
+build/gds/reference.gds: layout/reference.tcl layout/common.tcl netlist/reference.spice
+	@mkdir -p build/gds build/magic
+	$(MAGIC) layout/reference.tcl > build/magic/reference.out 2>&1 || { cat build/magic/reference.out; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; cat build/magic/reference.out; exit 1; }
+
 build/bench/staircase_probe.sp: benches/staircase_probe.py
 	@mkdir -p build/bench
 	python3 benches/staircase_probe.py $@
@@ -54,8 +59,10 @@ build/bench/staircase_probe.sp: benches/staircase_probe.py
 check: all
 	cargo test --release -- --test-threads=2
 	$(PYTHON_EXE) tests/guard_ring_test.py
+	$(PYTHON_EXE) layout/guard_ring.py build/gds/reference.gds reference
 	python3 tests/logic_layout_test.py
 	python3 tests/therm_bench_test.py
+	python3 tests/reference_bench_test.py
 	signoff validate signoff/dac6.toml
 
 test: check
