@@ -77,4 +77,75 @@ wiring capacitance is extracted as fixed values, so the two crossings of the pas
 the figures of their process corners. The highest supply current is at ff_hot_low (20.4 uA), where
 the fast devices leak most.
 
+Reference block
+---------------
+
+The three reference benches ran once outside CI on the extracted ``reference`` and bias cells (and the
+unit cell for ``refunit``) at the same corners and crossings::
+
+    signoff sim signoff/crossings.toml opamp
+    signoff sim signoff/crossings.toml held
+    signoff sim signoff/crossings.toml refunit
+
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+row                           tt           ss           ff           ss_cold      ff_hot_low   ss_fast_rc   ff_slow_rc   unit
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+ref_current_code0             18.02        18.23        17.75        18.12        17.78        21.58        15.52        uA
+ref_current_code15            22.04        22.12        21.83        22.19        21.66        26.12        19.09        uA
+opamp_out_code0               0.506        0.512        0.490        0.556        0.445        0.528        0.480        V
+opamp_out_code15              0.638        0.646        0.620        0.687        0.578        0.665        0.608        V
+opamp_out_low_margin          98.6         47.8         122.4        162.6        12.9         26.2         133.0        mV
+opamp_out_high_margin         321.5        127.0        515.1        163.4        194.3        84.8         552.0        mV
+opamp_gain_code0              63.0         57.1         64.3         64.8         51.4         54.0         64.2         dB
+opamp_gain_code15             65.3         60.4         66.0         62.4         68.0         56.7         65.5         dB
+opamp_pm_code0                57.8         55.9         58.7         55.3         58.4         50.9         62.6         deg
+opamp_pm_code15               60.4         58.5         61.2         58.0         59.2         54.2         64.6         deg
+ref_settle_code0              0.96         1.08         0.91         0.92         1.09         0.88         1.14         us
+ref_settle_code15             1.04         1.00         1.12         0.80         0.98         0.77         0.91         us
+ref_startup_code0             9.68         11.47        10.27        10.69        13.01        11.14        10.46        us
+ref_startup_code15            9.90         11.62        10.15        10.88        13.24        10.12        10.29        us
+ref_branch                    1.194        1.232        1.141        1.308        1.065        1.266        1.119        V
+ref_pass_margin               462.2        463.7        456.7        483.4        434.2        484.9        444.2        mV
+ref_input_margin              309.1        123.0        484.8        164.9        146.2        73.9         514.8        mV
+ref_drain_match               -1.0         -1.1         -1.0         -1.2         -1.2         -1.3         -1.0         mV
+ref_held_code                 8            7            9            7            9            0            15
+ref_held                      19.90        19.87        19.94        19.87        19.94        21.57        19.05        uA
+ref_held_cold                 -0.117       -0.221       -0.042       -0.221       -0.042       -0.492       0.153        %
+ref_held_hot                  -0.171       -0.040       -0.231       -0.040       -0.231       0.352        -0.518       %
+ref_held_low                  -0.219       -0.310       -0.143       -0.310       -0.143       -0.344       -0.127       %
+ref_held_high                 0.081        0.155        0.056        0.155        0.056        0.216        0.047        %
+ref_held_cold_low             -0.361       -0.546       -0.192       -0.546       -0.192       -0.845       0.022        %
+ref_held_cold_high            -0.031       -0.038       0.014        -0.038       0.014        -0.250       0.201        %
+ref_held_hot_low              -0.364       -0.325       -0.370       -0.325       -0.370       0.022        -0.642       %
+ref_held_hot_high             -0.090       0.087        -0.173       0.087        -0.173       0.534        -0.471       %
+ref_string_cold               1.213        1.207        1.219        1.207        1.219        1.165        1.263        %
+ref_string_hot                -2.202       -2.191       -2.214       -2.191       -2.214       -2.119       -2.291       %
+ref_unit_current              19.89        20.04        19.65        20.01        19.59        23.67        17.18        uA
+ref_unit_src_margin           67.3         40.0         87.6         62.1         66.2         32.3         91.3         mV
+ref_unit_casc_margin          113.6        54.6         158.1        101.4        109.9        22.0         172.0        mV
+ref_unit_swcasc_margin        148.3        125.7        154.3        158.1        106.5        109.4        159.6        mV
+ref_unit_high_margin          217.8        168.4        244.8        170.8        210.4        150.2        235.9        mV
+ref_unit_tail_margin_off      76.5         29.8         112.3        60.4         72.7         11.0         112.2        mV
+ref_unit_tail_margin_on       72.8         26.4         105.1        55.4         70.1         9.2          104.6        mV
+ref_bias_src_margin           70.3         44.6         89.7         65.9         68.4         38.8         93.0         mV
+ref_bias_casc_margin          307.3        301.8        300.5        360.7        242.4        306.4        297.0        mV
+ref_vlim                      1.073        1.089        1.046        1.167        0.959        1.142        1.019        V
+ref_vlim_error                6.6          -20.8        29.0         -46.5        14.7         8.3          17.3         mV
+ref_vsc                       0.668        0.685        0.650        0.732        0.620        0.707        0.641        V
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+
+The held bench sets its own temperature and supply, so ss_cold and ff_hot_low repeat the figures of ss
+and ff. Four bound rows miss at the crossings, and each stands in ``signoff/pending``. The trim range of
++-10 % of full scale, the sizing step's default until the trim-range step sets it from the spread,
+does not reach the resistor crossings: code 0 still gives 21.58 uA with low resistors (ss_fast_rc) and
+code 15 only 19.09 uA with high ones (ff_slow_rc), so full scale misses there under any code, and
+the held code sits at the end of the range, where the drift reaches -0.49 % cold and -0.52 % hot.
+The branch rule's sum (design review R16) reads 1.308 V at ss_cold and 1.266 V at ss_fast_rc, where
+the mirror input's V_SG is largest, while the pass device keeps at least 434 mV above V_dsat. The
+unit cell's margins with the block's lines hold at every crossing. The source margin at ss_fast_rc
+(32.3 mV) and the switch cascode margin at ff_hot_low (106.5 mV), the two thin places of the unit
+bench's crossings, are both wider than with the unit bench's own sources, the second because VSC now
+follows the native cascodes. The thinnest is the tail margin on the off-to-on edge at ss_fast_rc
+(9.2 mV), where the bench's fixed code 8 gives the cell 23.7 uA with the low resistors.
+
 The crossings of every other block are not run yet and stay in ``signoff/pending``.

@@ -259,8 +259,245 @@ ss      62.2            69.5              8.36 MHz      94 mV
 ff      65.9            66.2              10.11 MHz     107 mV
 ======  ==============  ================  ============  ====================
 
-The gain at ss has only 2.2 dB above the 60 dB target. The reference block itself, its start-up, trim
-multiplexer, mirror and bias lines are not built yet.
+The gain at ss has only 2.2 dB above the 60 dB target.
+
+Reference block
+---------------
+
+The cell ``reference`` sets full scale and biases the matrix. The op-amp of the previous section holds
+VREF (0.3 V) at a tap of a res_high_po string through the native pass device, and the pass current,
+with a PTAT current added, is the input of a PMOS mirror whose eight outputs feed the rows' bias
+cells at their VBC. The block also makes VSC and VLIM. The schematic is typed by ``bigsteer cells``
+from ``netlist/reference.template`` and the sizes file. The string and the trim multiplexer, which
+are regular, are written by the tool itself.
+
+===========  =========  ==========================================================================
+port         direction  use
+===========  =========  ==========================================================================
+VDD          supply     1.5 V nominal
+VSS          ground     the only ground, also the guard ring
+VREF         input      0.3 V, the op-amp's non-inverting input
+TRIM0-TRIM3  input      static trim code, TRIM3 is the MSB
+IB0-IB7      output     20 uA each into a bias cell's VBC
+VSC          bias       gate of the native switch cascodes, about 0.7 V
+VLIM         bias       gate of the drivers' native limiters
+===========  =========  ==========================================================================
+
+Trim
+~~~~
+
+The string runs from the pass device's source (tap t0) through fifteen equal segments to tap t15 and
+then through the base to VSS. Code c connects tap t(c) to the op-amp's inverting input through a
+four-level tree of transmission gates, so the sensed resistance falls and the current rises with the
+code, and no switch carries the reference current. This is the Kelvin sensing of the reference design
+(A 6-bit fully segmented current-steering DAC in a 2 um process, section Reference Block), whose
+op-amp senses the resistor on a wire apart from the one that carries the current. Until the trim-range step writes
+``design/trim.toml``, the sizing step spans full scale +-10 %: the total current (pass plus PTAT) is
+0.9 of 20 uA at code 0 and 1.1 at code 15, so the 4.5 uA PTAT current is left out of the string's
+range. The segments are res_high_po_2p85 (338.6 ohm, L = 1.72 um) and the base four res_high_po_2p85
+in series (17.14 kohm, L = 36.37 um each), with lengths from two operating points of each width.
+The top of the string reaches 0.39 V at code 15. The sizing step writes these values to ``design/sizes.toml``
+(tables ``ptat``, ``trim`` and ``reference``).
+
+Mirror and drain loop
+~~~~~~~~~~~~~~~~~~~~~
+
+Every mirror device is the sizing step's output device (94 / 3 um, pfet_01v8_lvt). The outputs drive
+the bias cells' VBC, about 1.0 V, so their V_SD is VDD - VBC, which moves with the supply. A
+diode-connected input would keep its own V_SG and lose 0.65 to 0.97 % between 1.5 and 1.35 V
+(design review R15). The input's drain is therefore held at the VBC of a replica bias cell, fed by a
+mirror copy of its own, by a small OTA that drives the mirror gate. The loop is a two-stage amplifier (OTA,
+then the input device into the high-impedance drain node) and is compensated by a 3.2 pF MIM from
+the gate to the drain. The pass device now sits between that drain and the string with about 0.6 V
+across it.
+
+The outputs lie along the strip in common centroid about the input, so that a linear gradient along
+the strip cancels in the order in which the rows turn on. Output IBk feeds the row that turns on k-th.
+From left to right the mirror row is:
+
+======  =====  =====  =====  =====  =====  =====  ====  =====  =====  =====  =====  =====  =====
+slot    -6     -5     -4     -3     -2     -1     0     1      2      3      4      5      6
+device  xpnb   xpvsc  xpo3   xpo5   xpo1   xpo7   xp0   xpo0   xpo6   xpo2   xpo4   xprep  xpncb
+======  =====  =====  =====  =====  =====  =====  ====  =====  =====  =====  =====  =====  =====
+
+Under a gradient g per slot, row k's current is off by g times its slot, and the partial sums over the
+rows in turn-on order are 1, -1, 2, -2, 2, -1, 1 and 0 slots, against -4, -7, -9, -10, -9, -7, -4 and 0
+for the outputs in row order. The gradient test of the matrix issue reads these positions from the
+GDS.
+
+Temperature compensation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+res_high_po rises about 535 ppm/K, so the pass current VREF / R falls 2.2 % from 27 to 70 C. A
+cascoded beta multiplier in weak inversion (one unit of nfet_01v8_lvt against eight, with a
+res_high_po_0p35 between the eight units' source and VSS) makes a current of about n kT/q ln 8 / R.
+Two copies of it are sunk from the mirror's input, so they add to the pass current in every output
+while the sensed tap stays at VREF. The sizing step takes the unit device at gm/ID = 16 /V and
+L = 4 um from the table (W = 7.55 um at 2.25 uA) and the resistor from the table's V_GS difference
+between one unit and eight at the same current, with the eight units' source raised by that drop
+(88.6 mV, 39.4 kohm). A run of the pair alone, in ``cargo test``, carries the design current within
+10 %. The PTAT share (4.5 of 20 uA) was set from the held-code runs: its own slope is about
+1700 ppm/K in these runs, well short of the 2800 ppm/K of an ideal n kT/q over the same resistor,
+because the devices sit in moderate inversion.
+
+Each PMOS pair of the multiplier is cascoded, because an uncascoded mirror moved the PTAT current
+3 % between 1.35 and 1.65 V, which alone moved full scale 0.46 %.
+
+VSC and VLIM
+~~~~~~~~~~~~
+
+VSC holds the sources of the switch cascodes at one level. A native of the cascode's size carries a
+unit current from a replica source (gate on the replica's VBN), and an OTA drives its gate, which is
+VSC, until its source sits at dpref. That level is a mirror copy less two PTAT units, which leaves the
+pass current, in 45 kohm of res_high_po_0p35, so dpref is VREF times a resistor ratio, 0.68 V in the
+sizing step and 0.68 to 0.71 V in the runs (the copy's V_SD moves with the supply). A resistor-only
+VSC (the mirror copy in 35 kohm) read 0.735 V at ff_hot_low, where the fast, hot natives sit highest,
+and left the switch cascode 3.6 mV of margin there; with the replica the least margin at any corner
+or crossing is 106.5 mV.
+
+VLIM follows the unit bench's replica line: the switch need (the gate level at which a switch carries
+the unit current with its source 100 mV above the source node of the unit cell's source and cascode)
+plus 0.15 V plus the V_GS of a native limiter at 100 nA. In the block, a replica source and cascode
+(gates on the replica bias cell's VBN and VBC) set the source node, a switch with its gate on its
+drain sits 0.1 V above it (20 uA in 5 kohm), and its gate is the need. Ten 10 / 0.5 um natives at
+1 uA stand for one limiter at 100 nA. Their source is held 0.15 V above the need by an OTA that
+compares the need with the far end of a 150 kohm string carrying 1 uA, and VLIM is their gate. Both
+lines have a 10 / 10 um MOS capacitor to VSS, and each OTA's output node is its loop's dominant pole.
+
+Start-up
+~~~~~~~~
+
+The main loop (op-amp, pass device, mirror and drain loop all biased from the mirror) and the beta
+multiplier each have a zero-current state. Each has a detector held high by a 0.42 / 20 um PMOS and
+pulled low by a copy of the loop's current. While it is high it pulls the loop's PMOS gates low, and
+once the current flows it falls to a few millivolts and the pull-down is off.
+
+Branch headroom
+~~~~~~~~~~~~~~~
+
+The branch rule of the plan (design review R4 and R16) sums the mirror diode's V_SG, the pass device's
+V_DS and the highest tap, at most 1.25 V at ss, 0 C and 1.35 V. With the drain loop the input is not
+a diode, and its drain sits at VBC, so the pass device has about 0.6 V across it against a V_dsat of
+0.15 V. The bench prints the rule's sum with the pass device at its saturation edge (V_SG of the mirror
+input + V_dsat of the pass device + top of the string at code 15) and, separately, the margins that
+the branch needs with the drain loop (pass device and mirror input, V_DS - V_dsat).
+
+Benches
+~~~~~~~
+
+Three benches instantiate the block with each output into a bias cell. ``benches/opamp.sp`` runs
+the loop at trim codes 0 and 15: operating points, the loop gain, a 60 us transient in which the
+supply ramps from 0 to VDD in 10 us, and a 1 % step of VREF at 40 us. The loop gain of the extracted
+block cannot be broken open, so the bench takes it from the closed loop, L = T / (1 - T) with
+T = v(sense) / v(VREF). On the schematic at tt and code 15 that gave 64.98 dB, 8.2 MHz and 66.5
+degrees, against 65.06 dB, 10.8 MHz and 68.1 degrees with the loop broken at the op-amp's inverting
+input by an inductor and a capacitor. ``benches/held.sp`` trims at 27 C and 1.5 V to the code whose
+output is nearest 20 uA, holds it, and reads the output at 0 and 70 C and at 1.35 and 1.65 V. It sets
+its own temperature and supply, so each corner gives it only its process. Beside that it prints VREF
+over the held code's string resistance, from copies of the base and one segment, which shows the
+drift that the compensation cancels (design review R12). ``benches/refunit.sp`` is the unit bench with
+the block's output, VSC and VLIM in place of its sources, at code 8. The replicas in the benches copy
+terminal voltages to report V_dsat, because device parameters of an extracted block cannot be probed by
+name. ``tests/reference_bench_test.py`` checks the benches' measurements with behavioural stand-ins in
+``make check``: a two-pole loop against its analytic phase margin, a first-order lag against its
+settling time, each pick of a least or largest value in both orders, the held-code percentages against
+a hand calculation, and missing or garbled inputs.
+
+The rows of the project's own, from ``signoff sim signoff/dac6.toml BENCH --corner C`` on the extracted
+block at each corner:
+
+===========================  =========================================================================  ===========
+row                          figure                                                                     bound
+===========================  =========================================================================  ===========
+ref_current_code0            output at code 0                                                           10 to 19.6 uA
+ref_current_code15           output at code 15                                                          >= 20.4 uA
+opamp_out_low_margin         V_DS - V_dsat of the op-amp's output NMOS cascode, least of both codes     >= 0 mV
+opamp_out_high_margin        V_SD - V_dsat of the op-amp's output PMOS cascode, least of both codes     >= 0 mV
+opamp_gain_code0, 15         loop gain at 100 Hz                                                        >= 50 dB
+opamp_pm_code0, 15           loop phase margin                                                          >= 45 deg
+ref_settle_code0, 15         output within 1 % of a 1 % VREF step                                       <= 5 us
+ref_startup_code0, 15        output within 2 % of its final value, from the start of the supply ramp    <= 30 us
+ref_branch                   V_SG of the mirror input + V_dsat of the pass device + top of the string   <= 1.25 V
+ref_pass_margin              V_DS - V_dsat of the pass device, least of both codes                      >= 0 mV
+ref_input_margin             V_SD - V_dsat of the mirror input, least of both codes                     >= 0 mV
+ref_drain_match              mirror input's drain minus the replica's VBC, larger of both codes         +-10 mV
+ref_held_cold, hot           change at 0 and 70 C, 1.5 V, under the held code                           +-0.4 %
+ref_held_low, high           change at 1.35 and 1.65 V, 27 C, under the held code                       +-0.4 %
+ref_string_cold, hot         change of VREF over the held code's string resistance at 0 and 70 C        >= 0.5 %, <= -1.0 %
+ref_unit_*, ref_bias_*       the unit bench's margins with the block's lines                            >= 0 mV
+ref_vlim_error               the block's VLIM minus the unit bench's replica level on the same cell     +-50 mV
+===========================  =========================================================================  ===========
+
+============================  ===========  ===========  ===========  ======
+row                           tt           ss           ff           unit
+============================  ===========  ===========  ===========  ======
+ref_current_code0             18.02        18.23        17.75        uA
+ref_current_code15            22.04        22.12        21.83        uA
+opamp_out_code0               0.506        0.512        0.490        V
+opamp_out_code15              0.638        0.646        0.620        V
+opamp_out_low_margin          98.6         47.8         122.4        mV
+opamp_out_high_margin         321.5        127.0        515.1        mV
+opamp_gain_code0              63.0         57.1         64.3         dB
+opamp_gain_code15             65.3         60.4         66.0         dB
+opamp_pm_code0                57.8         55.9         58.7         deg
+opamp_pm_code15               60.4         58.5         61.2         deg
+ref_settle_code0              0.96         1.08         0.91         us
+ref_settle_code15             1.04         1.00         1.12         us
+ref_startup_code0             9.68         11.47        10.27        us
+ref_startup_code15            9.90         11.62        10.15        us
+ref_branch                    1.194        1.232        1.141        V
+ref_pass_margin               462.2        463.7        456.7        mV
+ref_input_margin              309.1        123.0        484.8        mV
+ref_drain_match               -1.0         -1.1         -1.0         mV
+ref_held_code                 8            7            9
+ref_held                      19.90        19.87        19.94        uA
+ref_held_cold                 -0.117       -0.221       -0.042       %
+ref_held_hot                  -0.171       -0.040       -0.231       %
+ref_held_low                  -0.219       -0.310       -0.143       %
+ref_held_high                 0.081        0.155        0.056        %
+ref_held_cold_low             -0.361       -0.546       -0.192       %
+ref_held_cold_high            -0.031       -0.038       0.014        %
+ref_held_hot_low              -0.364       -0.325       -0.370       %
+ref_held_hot_high             -0.090       0.087        -0.173       %
+ref_string_cold               1.213        1.207        1.219        %
+ref_string_hot                -2.202       -2.191       -2.214       %
+ref_unit_current              19.89        20.04        19.65        uA
+ref_unit_src_margin           67.3         40.0         87.6         mV
+ref_unit_casc_margin          113.6        54.6         158.1        mV
+ref_unit_swcasc_margin        148.3        125.7        154.3        mV
+ref_unit_high_margin          217.8        168.4        244.8        mV
+ref_unit_tail_margin_off      76.5         29.8         112.3        mV
+ref_unit_tail_margin_on       72.8         26.4         105.1        mV
+ref_bias_src_margin           70.3         44.6         89.7         mV
+ref_bias_casc_margin          307.3        301.8        300.5        mV
+ref_vlim                      1.073        1.089        1.046        V
+ref_vlim_error                6.6          -20.8        29.0         mV
+ref_vsc                       0.668        0.685        0.650        V
+============================  ===========  ===========  ===========  ======
+
+The compensation holds the output within 0.31 % at each single condition and within 0.55 % at the
+corners of the range (ss at 0 C and 1.35 V), where the drift of the uncompensated string is +1.2 % cold
+and -2.2 % hot. The residual is bowed, because the string current falls faster than linearly with
+temperature and the PTAT current rises slower than linearly. Most of the supply term is the PTAT current's own, which
+still falls 1.0 % from 1.5 to 1.35 V at ss on the schematic (0.23 % of full scale). The PTAT current (both copies) is 4.54,
+4.72 and 4.36 uA at 27 C and 1.5 V at tt, ss and ff on the schematic, so its spread over the corners is
+within 4 %, and the held code differs by one step between the corners.
+
+Layout
+~~~~~~
+
+``layout/reference.tcl`` draws the block in one Magic run of about 15 s and reads every size from the
+schematic. The block is 259.8 by 58.2 um (15120 um2). The mirror row runs along the top edge, each
+94 / 3 um device in six fingers on a 21 um pitch, with IB0 to IB7 leaving on met2 from each device's own
+drain straight up to the top edge, which will face the matrix. VSC and VLIM leave the top edge near
+the right end, VREF and TRIM0 to TRIM3 enter on met3 at the left. Below the mirror are one PMOS row and two NMOS
+rows, the natives in the middle one, and the input pair in its own well tied to its tail. The
+resistors lie flat, and the trim string sits under the multiplexer. Both MIM capacitors sit over the
+mirror, drawn in units of at most 25 um a side. The script routes every net itself on met2 to met4
+over a 0.7 um grid. A p+ guard ring tied to VSS surrounds the block, and ``layout/guard_ring.py``
+passes on it in ``make check``. The extraction has 334 devices against the schematic's 209, because
+every finger and capacitor unit is a device of its own, and LVS matches them once parallel and series
+parts are merged.
 
 Logic cells and decoder
 -----------------------

@@ -21,8 +21,9 @@ R2     high      a limiter with its gate on VDD sets no      native limiters on 
 R3     high      row-wide mismatch dominates the             row sigma budget in the sizing step         sizing unit test with a 2 % row sigma,      part
                  40-sample INL                                                                           Pelgrom proof with a row current (both
                                                                                                          in ``cargo test``), inl_mismatch row
-R4     high      the reference branch has no headroom at ss  native pass device, VREF at 0.3 V, the      opamp bench at ss and slow-cold             no
-                                                             1.25 V branch rule
+R4     high      the reference branch has no headroom at ss  native pass device, VREF at 0.3 V, the      opamp bench at ss (CI) and ss_cold          yes
+                                                             1.25 V branch rule                          (crossings): I_ref and the op-amp output
+                                                                                                         level at codes 0 and 15
 R5     high      the TIA clips at full scale at ss           rail-to-rail output stage, feedback         ota bench at ss, linearity and step         no
                                                              capacitor
 R6     high      LVS compared the tiler with itself          netlister apart from the tiler              dropped_bias_cell fault fails lvs           no
@@ -33,9 +34,9 @@ R8     medium    staircase windows did not fit the run       one lead-in period,
 R9     medium    the area row is a bounding box              strip floorplan                             area row on the first tiler output          no
 R10    medium    recompute ran before any raw file existed   recompute after signoff run                 remove one raw file, the recompute fails    no
 R11    medium    views written inside signoff's runs         views as a make target after a whole run    build the views twice and compare           no
-R12    medium    ngspice gives res_xhigh_po no temperature   reference resistor is res_high_po           own test that the reference current moves   part
-                 coefficient                                                                             between 0 and 70 C; the stretch row
-                                                                                                         bias_res shows the device's drift now
+R12    medium    ngspice gives res_xhigh_po no temperature   reference resistor is res_high_po           held bench rows ref_string_cold and         yes
+                 coefficient                                                                             ref_string_hot: VREF over the held code's
+                                                                                                         string resistance moves +1.2 and -2.2 %
 =====  ========  ==========================================  ==========================================  ==========================================  =======
 
 Notes on R2 and R12 from this project's runs:
@@ -50,16 +51,44 @@ Notes on R2 and R12 from this project's runs:
   16.47 uA. The kit's sky130.lib.spice, which signoff does not use, does apply a coefficient to
   res_xhigh_po (19.40, 20.17 and 21.37 uA), so a study run on that library would not see R12.
 
+Findings R13 to R17
+-------------------
+
+=====  ========  ==========================================  ==========================================  ==========================================  =======
+id     severity  failing case                                fix                                         test or run                                 exists
+=====  ========  ==========================================  ==========================================  ==========================================  =======
+R13    high      the SAR search ends on the last code below  after the four steps, measure the next      a calibration test with the target 0.9 of   no
+                 the target: with a 1.6 % step, code 7 at    code up and keep the smaller absolute       a step above a code, and the full_scale
+                 1.2420 mA (-1.43 %) is kept where code 8    error                                       rows
+                 reads +0.17 %
+R14    high      the DC trim search has no defined code:     a .nodeset of every latch and flop node     the run fails when the DC code-63 current   no
+                 cross-coupled lvt inverters settle at       at its code-63 state                        differs from the staircase's code 63 by
+                 0.803 V on both nodes under op                                                          more than 0.1 %
+R15    high      a diode-connected mirror input keeps its    the input's drain is held at the VBC of a   held bench rows ref_held_low and            yes
+                 V_SG while the outputs see VDD - VBC, so a  replica bias cell by a second loop          ref_held_high at tt, ss and ff, and the
+                 280 um2 output loses 0.65 to 0.97 % from                                                opamp bench's ref_drain_match
+                 1.5 to 1.35 V
+R16    medium    a PTAT offset at the op-amp's input lifts   the PTAT term is a current sunk from the    opamp bench's ref_branch at code 15, and    part
+                 the sensed tap, and the branch sum reaches  mirror's input, so the tap stays at VREF    the held bench's temperature rows
+                 1.386 V at ss, 0 C, 1.35 V
+R17    medium    the gradient test read the wrong places:    the mirror outputs in common centroid       the gradient test with a sequential         no
+                 outputs along the strip in row order give   about the input in ``reference``; the       column order and a sequential
+                 0.534 LSB at 6 %                            test reads them from dac6.gds               mirror-output order
+=====  ========  ==========================================  ==========================================  ==========================================  =======
+
 Cases of the second review
 --------------------------
 
 =====  ===========================================  ================================================  ================================
 case   finding                                      run or calculation                                state
 =====  ===========================================  ================================================  ================================
-S1     a static trim code cannot hold full scale    the drift run above: the reference current        held for the plan; the reference
-       from 0 to 70 C, because the res_high_po      falls 2.2 % from 27 to 70 C, so a part trimmed    is not built, so the rule is
-       reference drifts 3.4 % over the range and    to 1.260 mA reads 1.232 mA hot, outside           below and the case is pending
-       the full-scale window is 2 % wide            1.2474 to 1.2726 mA                               under dac6:spec:full_scale
+S1     a static trim code cannot hold full scale    the drift run above: the reference current        held; met by the PTAT current in
+       from 0 to 70 C, because the res_high_po      falls 2.2 % from 27 to 70 C, so a part trimmed    the mirror's input. The held
+       reference drifts 3.4 % over the range and    to 1.260 mA reads 1.232 mA hot, outside           bench (signoff run, extracted)
+       the full-scale window is 2 % wide            1.2474 to 1.2726 mA                               moves at most 0.31 % at 0 and
+                                                                                                      70 C and 1.35 and 1.65 V at tt,
+                                                                                                      ss and ff; full scale itself
+                                                                                                      waits for the calibration
 S2     LVS and the mismatch samples cannot see a    ``doc/order_gradient.py``: end-point INL under    held for the plan; the tiler is
        wrong switching order                        a linear row gradient g is 8.9 g LSB for the      not built, so the rule is below
                                                     sequential order and 3.6 g LSB centre-out,        and the case is pending under
@@ -72,11 +101,9 @@ S3     the plan's own staircase time puts CI        the staircase probe (below) 
 Rules for parts not built yet
 -----------------------------
 
-Reference and trim. Full scale must stay within 1.2474 to 1.2726 mA from 0 to 70 C and from 1.35 to
-1.65 V under one trim code. The reference must compensate the resistor's drift (for example with a
-current of opposite coefficient in the op-amp's branch), and a bench must trim once at 27 C and 1.5 V
-for each process corner and then hold that code over temperature and supply against the full-scale
-limits.
+Reference and trim. The reference block is built (``doc/design.rst``, section Reference block). Full
+scale itself is judged once the calibration sets the trim code; until then the held bench bounds the
+drift of one code at each process corner.
 
 Tiler. A layout test reads each cell's position and its row and column lines from the tiled GDS,
 applies linear x and y gradients, and bounds the resulting INL. A sequential-order case must fail it.

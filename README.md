@@ -6,12 +6,13 @@ benches and the sign-off configuration. The DAC is signed off after extraction a
 corners and over mismatch.
 
 The unit cell and the bias cell of the current matrix are built so far, with their sizes from the
-tool's first two steps, and the thermometer decoder (`therm3`) with its own logic cells. The rest of the design, and every row of the specification not met yet, is
+tool's first two steps, the thermometer decoder (`therm3`) with its own logic cells, and the
+reference block (`reference`) that sets full scale and biases the matrix. The rest of the design, and every row of the specification not met yet, is
 listed in `signoff/pending`.
 
 ## Set-up
 
-    make          # builds the DAC views (build/gds/unit_cell.gds, bias_cell.gds, the logic cells and therm3.gds)
+    make          # builds the DAC views (build/gds/unit_cell.gds, bias_cell.gds, the logic cells, therm3.gds and reference.gds)
     make test     # runs the tests and then the sign-off, signoff run signoff/dac6.toml
 
 `make clean` removes the build. The committed design data is rebuilt on request:
@@ -19,8 +20,8 @@ listed in `signoff/pending`.
 | command | writes |
 |---|---|
 | `make tables` | `design/tables/*.csv`: gm/ID tables and Pelgrom A_VT from ngspice (about 1.5 minutes on one core) |
-| `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits, and the reference op-amp |
-| `make netlists` | `netlist/*.spice` and `benches/unit.sp` from their templates and the sizes |
+| `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits, the reference op-amp, its PTAT source, trim string and bias-line resistors |
+| `make netlists` | `netlist/unit_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes |
 
 `make test` checks that the committed sizes, netlists and generated decks equal freshly built ones.
 
@@ -51,6 +52,6 @@ CI with `signoff/crossings.toml`, and their results are kept in `doc/crossings.r
 
 | document | contents |
 |---|---|
-| `doc/design.rst` | the unit and bias cells, their sizes, headroom and layout, the reference op-amp's sizing, the logic cells and the decoder |
+| `doc/design.rst` | the unit and bias cells, their sizes, headroom and layout, the reference op-amp's sizing, the reference block, the logic cells and the decoder |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
-| `doc/crossings.rst` | the unit and decoder benches at the crossings |
+| `doc/crossings.rst` | the unit, decoder and reference benches at the crossings |
