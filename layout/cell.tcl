@@ -9,10 +9,9 @@ source [file join [file dirname [info script]] common.tcl]
 
 # devices
 
-set cache [dict create]
 
 proc device {name x y nf args} {
-    global sizes cache geometry
+    global sizes geometry
     set size [dict get $sizes $name]
     set model [dict get $size model]
     set total [dict get $size w]
@@ -22,13 +21,7 @@ proc device {name x y nf args} {
     set orient [dict get $options orient]
     dict unset options orient
     set params [list w $w l $l nf $nf m 1 guard 0 viagate 0 {*}$options]
-    set key [list $model $params]
-    if {[dict exists $cache $key]} {
-        set cell [dict get $cache $key]
-    } else {
-        set cell [magic::gencell_makecell sky130::$model {*}$params]
-        dict set cache $key $cell
-    }
+    set cell [kit_cell $model $params]
 
     # the generator centres its bounding box, so a gate contact on one side only
     # moves the diffusion off the origin

@@ -32,6 +32,19 @@ proc read_sizes {path} {
     return $sizes
 }
 
+# a kit device cell, made once for each set of parameters
+proc kit_cell {model params} {
+    global kit_cells
+    if {![info exists kit_cells]} {
+        set kit_cells [dict create]
+    }
+    set key [list $model $params]
+    if {![dict exists $kit_cells $key]} {
+        dict set kit_cells $key [magic::gencell_makecell sky130::$model {*}$params]
+    }
+    return [dict get $kit_cells $key]
+}
+
 # contacts and vias
 
 # ports of a .subckt, in their own case

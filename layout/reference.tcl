@@ -102,7 +102,6 @@ proc gatepad {x y} {
 
 # transistors
 
-set cache [dict create]
 set fingers [dict create]
 set geometry [dict create]
 
@@ -132,7 +131,7 @@ proc plan {name wmax {clearance 0.30}} {
 # where the next device's metal may start. A tight device ends its top bar at
 # its diffusion, so that the next one may come up to its gate pad.
 proc mos {name xleft base wmax args} {
-    global cache geometry pitch bars
+    global geometry pitch bars
     set options [dict create gate top up {} toprail {} bottomrail {} tap 0 clearance 0 tight 0 {*}$args]
     set clearance [expr {[dict get $options tap] ? 0.48 : 0.30}]
     if {[dict get $options clearance] > 0} {set clearance [dict get $options clearance]}
@@ -166,13 +165,7 @@ proc mos {name xleft base wmax args} {
 
     set params [list w $w l $l nf $nf m 1 guard 0 viagate 0 \
         topc [expr {$gate eq "top"}] botc [expr {$gate ne "top"}]]
-    set key [list $model $params]
-    if {[dict exists $cache $key]} {
-        set cell [dict get $cache $key]
-    } else {
-        set cell [magic::gencell_makecell sky130::$model {*}$params]
-        dict set cache $key $cell
-    }
+    set cell [kit_cell $model $params]
     box values 0 0 0 0
     getcell $cell 0 child 0 0 parent [unit $ox] [unit $oy]
     identify $name
@@ -248,7 +241,7 @@ proc pairrows {a} {
 }
 
 proc tgpair {a b xleft base} {
-    global sizes cache geometry
+    global sizes geometry
     set size [dict get $sizes $a]
     set model [dict get $size model]
     set w [dict get $size w]
@@ -276,13 +269,7 @@ proc tgpair {a b xleft base} {
     set padrow [expr {$toprow - 1}]
 
     set params [list w $w l $l nf 2 m 1 guard 0 viagate 0 topc 1 botc 1]
-    set key [list $model $params]
-    if {[dict exists $cache $key]} {
-        set cell [dict get $cache $key]
-    } else {
-        set cell [magic::gencell_makecell sky130::$model {*}$params]
-        dict set cache $key $cell
-    }
+    set cell [kit_cell $model $params]
     box values 0 0 0 0
     getcell $cell 0 child 0 0 parent [unit [expr {$x0 + $pitchx}]] [unit [expr {($diffbottom + $difftop) / 2.0}]]
     identify $a
@@ -322,7 +309,7 @@ proc tgpair {a b xleft base} {
 # poly resistors lying along a row: each lane is a chain in series from left to
 # right, joined head to head in met1
 proc lane {names x j} {
-    global sizes cache
+    global sizes
     set y [gy $j]
     set previous {}
     set open {}
@@ -339,13 +326,7 @@ proc lane {names x j} {
             lassign [list $b $a] a b
         }
         set params [list w $w l $l nx 1 guard 0]
-        set key [list $model $params]
-        if {[dict exists $cache $key]} {
-            set cell [dict get $cache $key]
-        } else {
-            set cell [magic::gencell_makecell sky130::$model {*}$params]
-            dict set cache $key $cell
-        }
+        set cell [kit_cell $model $params]
         set xc [expr {$x + $l / 2.0 + 2.08}]
         box values 0 0 0 0
         getcell $cell 90 child 0 0 parent [unit $xc] [unit $y]
@@ -510,19 +491,13 @@ proc resistors {x} {
 # a mim in units of one height side by side on one met3 plate, their top plates
 # reached by met4 tabs below the plate; the units' area adds up to the schematic's
 proc mim {name x yc l} {
-    global cache sizes
+    global sizes
     set size [dict get $sizes $name]
     set area [expr {[dict get $size w] * [dict get $size l]}]
     set count [expr {int(ceil($area / ($l * 25.0) - 1e-9))}]
     set w [expr {round(200.0 * $area / ($count * $l)) / 200.0}]
     set params [list w $w l $l nx 1 ny 1]
-    set key [list mim $params]
-    if {[dict exists $cache $key]} {
-        set cell [dict get $cache $key]
-    } else {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$params]
-        dict set cache $key $cell
-    }
+    set cell [kit_cell sky130_fd_pr__cap_mim_m3_1 $params]
     set unit [expr {$w + 1.86}]
     set tabs {}
     set caps {}
