@@ -35,8 +35,6 @@ proc row {y} {
     return [expr {int(round(($y - $origin) / $pitch))}]
 }
 
-proc max {a b} {expr {$a > $b ? $a : $b}}
-
 # pins: net -> list of pins, each a list of {layer i j} nodes; layer 1 is a met1
 # shape under the node, which a via1 reaches
 set pins [dict create]
@@ -528,8 +526,8 @@ proc block {layer x1 y1 x2 y2 net {space 0}} {
         4 {lassign {0.165 0.165 0.3} hx hy gap}
     }
     if {$space > 0} {set gap $space}
-    for {set i [max 0 [column [expr {$x1 - $hx - $gap}]]]} {$i <= $right && [gx $i] < $x2 + $hx + $gap} {incr i} {
-        for {set j [max 0 [row [expr {$y1 - $hy - $gap}]]]} {$j <= $top && [gy $j] < $y2 + $hy + $gap} {incr j} {
+    for {set i [expr {max(0, [column [expr {$x1 - $hx - $gap}]])}]} {$i <= $right && [gx $i] < $x2 + $hx + $gap} {incr i} {
+        for {set j [expr {max(0, [row [expr {$y1 - $hy - $gap}]])}]} {$j <= $top && [gy $j] < $y2 + $hy + $gap} {incr j} {
             set x [gx $i]
             set y [gy $j]
             if {$x - $hx < $x2 + $gap && $x + $hx > $x1 - $gap && $y - $hy < $y2 + $gap && $y + $hy > $y1 - $gap} {

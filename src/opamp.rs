@@ -249,7 +249,8 @@ pub fn size_opamp(options: &Options) -> Result<String> {
     };
 
     let lib = spice::combined_lib()?;
-    let resistor_l = crate::size::resistor_length(VREF_V / IREF_A, Path::new(RUN_BASE))?;
+    let narrow = crate::size::resistor_fit("sky130_fd_pr__res_high_po_0p35", Path::new(RUN_BASE))?;
+    let resistor_l = (narrow.length_um(VREF_V / IREF_A) * 10.0).round() / 10.0;
     let mirror = mirror_diode(&tables, &options.out)?;
 
     let mut design = design_at(&tables, LENGTHS_UM[index])?;
@@ -294,7 +295,7 @@ pub fn size_opamp(options: &Options) -> Result<String> {
         .collect::<Result<Vec<_>>>()?;
     let mut text = report(options, &design, &predicted, &outcome);
     text.push('\n');
-    text.push_str(&reference_chunk(&tables)?);
+    text.push_str(&reference_chunk(&tables, &narrow)?);
     Ok(text)
 }
 
@@ -620,12 +621,10 @@ pub fn ptat_design(tables: &Tables) -> Result<Ptat> {
 /// The reference block's resistors and the PTAT source, as a chunk of the sizes file: the trim
 /// string spans full scale +-10 % with the PTAT current added (until the trim step writes
 /// design/trim.toml), the level of the switch cascodes' sources for VSC, and the VLIM replica's lifts.
-fn reference_chunk(tables: &Tables) -> Result<String> {
+fn reference_chunk(tables: &Tables, narrow: &crate::size::ResistorFit) -> Result<String> {
     let ptat = ptat_design(tables)?;
     let ptat_total = PTAT_COPIES * PTAT_A;
-    let run_base = Path::new(RUN_BASE);
-    let narrow = crate::size::resistor_fit("sky130_fd_pr__res_high_po_0p35", run_base)?;
-    let wide = crate::size::resistor_fit("sky130_fd_pr__res_high_po_2p85", run_base)?;
+    let wide = crate::size::resistor_fit("sky130_fd_pr__res_high_po_2p85", Path::new(RUN_BASE))?;
     let total = VREF_V / ((1.0 - TRIM_RANGE) * I_FULL_A - ptat_total);
     let base = VREF_V / ((1.0 + TRIM_RANGE) * I_FULL_A - ptat_total);
     let segment = (total - base) / TRIM_SEGMENTS;
