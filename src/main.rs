@@ -1,5 +1,6 @@
 mod cells;
 mod error;
+mod files;
 mod opamp;
 #[cfg(test)]
 mod proof;
