@@ -197,6 +197,10 @@ proc build {cellname variant} {
 
     # wells and taps
     rect nwell 0 19.45 $width 23.1
+    # the implants of the edge devices and the tap run to the cell edge, so that abutted cells
+    # merge them rather than leave a gap under the implant spacing
+    property MASKHINTS_PSDM "0 [unit [expr {$pbottom - 0.125}]] [unit $width] [unit 22.15]"
+    property MASKHINTS_NSDM "0 [unit 22.215] [unit $width] [unit 22.885]"
     tap nsubdiff nsubdiffcont 0.4 22.465 [expr {$width - 0.4}] 22.635
     rect locali 0.3 22.35 [expr {$width - 0.3}] 22.75
     rect metal1 0.3 22.4 [expr {$width - 0.3}] 22.7
