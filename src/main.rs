@@ -1,19 +1,24 @@
 mod cells;
 mod error;
 mod files;
+mod netlist;
 mod opamp;
+mod order;
 #[cfg(test)]
 mod proof;
 mod size;
 mod spice;
 mod tables;
+mod tile;
 
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: bigsteer tables [--out design/tables] [--device NAME]... [--jobs 1|2]
        bigsteer size unit [--tables design/tables] [--out design/sizes.toml]
        bigsteer size opamp [--tables design/tables] [--out design/sizes.toml]
-       bigsteer cells [--sizes design/sizes.toml] [--out netlist]";
+       bigsteer cells [--sizes design/sizes.toml] [--out netlist]
+       bigsteer netlist [--order design/order.toml] [--out build/netlist]
+       bigsteer tile [--order design/order.toml] [--cells build/gds] [--out build/gds/matrix.gds] [--lef build/lef/matrix.lef]";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -22,6 +27,8 @@ fn main() -> ExitCode {
         Some("size") if args.get(1).map(String::as_str) == Some("opamp") => opamp::run(&args[1..]),
         Some("size") => size::run(&args[1..]),
         Some("cells") => cells::run(&args[1..]),
+        Some("netlist") => netlist::run(&args[1..]),
+        Some("tile") => tile::run(&args[1..]),
         _ => Err(error::Error::Usage(USAGE.to_string())),
     };
     match result {
