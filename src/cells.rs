@@ -1,29 +1,18 @@
 use crate::error::{Error, Result};
+use crate::files::{self, SizeTables};
 use std::collections::HashMap;
-use std::fs;
 use std::path::{Path, PathBuf};
+
+const STEP_MARK: &str = "# written by bigsteer ";
 
 /// Numbers of a flat TOML file of tables, keyed "table.key".
 pub fn read_sizes(path: &Path) -> Result<HashMap<String, f64>> {
-    let text = fs::read_to_string(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
-    let mut table = String::new();
+    let tables: SizeTables = files::read_toml(path)?;
     let mut found = HashMap::new();
-    for (number, line) in text.lines().enumerate() {
-        let line = line.split('#').next().unwrap_or("").trim();
-        if line.is_empty() {
-            continue;
+    for (table, entries) in tables {
+        for (key, value) in entries {
+            found.insert(format!("{table}.{key}"), value);
         }
-        if let Some(name) = line.strip_prefix('[').and_then(|rest| rest.strip_suffix(']')) {
-            table = name.trim().to_string();
-            continue;
-        }
-        let parsed = line
-            .split_once('=')
-            .and_then(|(key, value)| value.trim().parse::<f64>().ok().map(|v| (key.trim().to_string(), v)));
-        let Some((key, value)) = parsed else {
-            return Err(Error::Parse(format!("{} line {}: {line}", path.display(), number + 1)));
-        };
-        found.insert(format!("{table}.{key}"), value);
     }
     if found.is_empty() {
         return Err(Error::Parse(format!("{} holds no sizes", path.display())));
@@ -53,24 +42,26 @@ pub fn fill(template: &str, sizes: &HashMap<String, f64>) -> Result<String> {
     Ok(out)
 }
 
+/// The sizing step that wrote a chunk, from its "# written by bigsteer STEP" line.
+fn step(chunk: &str) -> Option<String> {
+    let rest = chunk.strip_prefix(STEP_MARK)?;
+    Some(rest.split_whitespace().take(2).collect::<Vec<_>>().join(" "))
+}
+
 /// Puts one step's chunk of the sizes file in place. A chunk starts at its "# written by bigsteer
-/// STEP" line, so each sizing step keeps the chunks of the others.
+/// STEP" line, so each sizing step keeps the chunks of the others. The marks are comments, which
+/// toml drops, so the chunks are cut at the marks and the merged text is parsed by the caller.
 pub fn merge_chunk(existing: &str, fresh: &str) -> String {
-    let step = |line: &str| line.split_whitespace().take(6).collect::<Vec<_>>().join(" ");
-    let own = step(fresh.lines().next().unwrap_or(""));
-    let mut chunks: Vec<String> = Vec::new();
-    for line in existing.lines() {
-        if line.starts_with("# written by bigsteer ") || chunks.is_empty() {
-            chunks.push(String::new());
-        }
-        let chunk = chunks.last_mut().unwrap();
-        chunk.push_str(line);
-        chunk.push('\n');
-    }
+    let own = step(fresh);
+    let mut starts = vec![0];
+    starts.extend(existing.match_indices(&format!("\n{STEP_MARK}")).map(|(at, _)| at + 1));
+    starts.push(existing.len());
+    let chunks = starts.windows(2).map(|pair| &existing[pair[0]..pair[1]]);
+
     let mut placed = false;
     let mut out = String::new();
-    for chunk in chunks.iter().filter(|chunk| !chunk.trim().is_empty()) {
-        if step(chunk.lines().next().unwrap_or("")) == own {
+    for chunk in chunks.filter(|chunk| !chunk.trim().is_empty()) {
+        if own.is_some() && step(chunk) == own {
             if !placed {
                 out.push_str(fresh.trim_end());
                 out.push_str("\n\n");
@@ -88,13 +79,14 @@ pub fn merge_chunk(existing: &str, fresh: &str) -> String {
     out.trim_end().to_string() + "\n"
 }
 
-/// Writes one sizing step's chunk into the sizes file, keeping the other steps' chunks.
+/// Writes one sizing step's chunk into the sizes file, keeping the other steps' chunks. The
+/// merged file is parsed before it is written, so a garbled chunk of another step, or a table
+/// that two steps both write, is refused rather than carried along.
 pub fn write_chunk(path: &Path, text: &str) -> Result<()> {
-    if let Some(folder) = path.parent() {
-        fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
-    }
-    let existing = fs::read_to_string(path).unwrap_or_default();
-    fs::write(path, merge_chunk(&existing, text)).map_err(|e| Error::Io(format!("{}: {e}", path.display())))
+    let existing = if path.exists() { files::read_text(path)? } else { String::new() };
+    let merged = merge_chunk(&existing, text);
+    files::parse_toml::<SizeTables>(&merged, &path.display().to_string())?;
+    files::write_text(path, &merged)
 }
 
 pub fn parse_number(flag: &str, value: &str) -> Result<f64> {
@@ -208,7 +200,7 @@ pub fn run(args: &[String]) -> Result<()> {
         ("benches/refunit.template", benches.join("refunit.sp")),
     ];
     for (template_path, path) in outputs {
-        let template = fs::read_to_string(template_path).map_err(|e| Error::Io(format!("{template_path}: {e}")))?;
+        let template = files::read_text(Path::new(template_path))?;
         let (title, body) = template.split_once('\n').unwrap_or((&template, ""));
         let mut body = fill(body, &sizes)?;
         if body.contains(TRIM_MARK) {
@@ -217,10 +209,7 @@ pub fn run(args: &[String]) -> Result<()> {
             body = body.replacen(TRIM_MARK, &trim_block(segment_l, base_l, trim_source), 1);
         }
         let text = format!("{title}\n* written by bigsteer cells from the sizes file and {template_path}\n{body}");
-        if let Some(folder) = path.parent() {
-            fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
-        }
-        fs::write(&path, text).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
+        files::write_text(&path, &text)?;
     }
     Ok(())
 }
@@ -228,6 +217,7 @@ pub fn run(args: &[String]) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::fs;
 
     #[test]
     fn fill_takes_sizes_and_refuses_unknown_ones() {
@@ -318,14 +308,47 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("bigsteer_sizes_{}", std::process::id()));
         fs::create_dir_all(&folder).unwrap();
         let good = folder.join("good.toml");
-        fs::write(&good, "# note\n[source]\nw = 5.0\nl = 2.6\n").unwrap();
-        assert_eq!(read_sizes(&good).unwrap().get("source.l"), Some(&2.6));
-        let garbled = folder.join("garbled.toml");
-        fs::write(&garbled, "[source]\nw = five\n").unwrap();
-        assert!(read_sizes(&garbled).is_err());
-        let empty = folder.join("empty.toml");
-        fs::write(&empty, "# nothing\n").unwrap();
-        assert!(read_sizes(&empty).is_err());
+        fs::write(&good, "# note\n[source]\nw = 5.0\nl = 2.6\n\n[prediction]\nsamples = 40\n").unwrap();
+        let sizes = read_sizes(&good).unwrap();
+        assert_eq!(sizes.get("source.l"), Some(&2.6));
+        assert_eq!(sizes.get("prediction.samples"), Some(&40.0));
+        for (name, text) in [
+            ("garbled", "[source]\nw = five\n"),
+            ("loose", "w = 5.0\n"),
+            ("empty", "# nothing\n"),
+            ("bare", "[source]\n"),
+        ] {
+            let path = folder.join(format!("{name}.toml"));
+            fs::write(&path, text).unwrap();
+            assert!(read_sizes(&path).is_err(), "{name} was accepted");
+        }
         assert!(read_sizes(&folder.join("missing.toml")).is_err());
+    }
+
+    #[test]
+    fn committed_sizes_are_read() {
+        let sizes = read_sizes(Path::new("design/sizes.toml")).unwrap();
+        assert_eq!(sizes["source.l"], 3.2);
+        assert_eq!(sizes["ptat.ratio"], 8.0);
+        assert_eq!(sizes["reference.lift_l"], 36.72);
+    }
+
+    #[test]
+    fn chunk_writes_refuse_garbled_files_and_shared_tables() {
+        let folder = std::env::temp_dir().join(format!("bigsteer_chunks_{}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        let unit = "# written by bigsteer size unit from a\n[source]\nw = 1\n";
+        let opamp = "# written by bigsteer size opamp from a\n[opamp_input]\nw = 2\n";
+        let path = folder.join("new/sizes.toml");
+        write_chunk(&path, unit).unwrap();
+        write_chunk(&path, opamp).unwrap();
+        assert_eq!(fs::read_to_string(&path).unwrap(), format!("{unit}\n{opamp}"));
+
+        let garbled = folder.join("garbled.toml");
+        fs::write(&garbled, "# written by bigsteer size unit from a\n[source]\nw = one\n").unwrap();
+        assert!(write_chunk(&garbled, opamp).is_err());
+        let shared = "# written by bigsteer size opamp from a\n[source]\nw = 2\n";
+        assert!(write_chunk(&path, shared).is_err());
+        assert_eq!(fs::read_to_string(&path).unwrap(), format!("{unit}\n{opamp}"));
     }
 }

@@ -1,5 +1,6 @@
 use crate::cells::parse_number;
 use crate::error::{Error, Result};
+use crate::files::TomlChunk;
 use crate::spice;
 use crate::tables::{self, Point};
 use std::f64::consts::PI;
@@ -293,10 +294,9 @@ pub fn size_opamp(options: &Options) -> Result<String> {
         .iter()
         .map(|corner| predict(&tables, &design, *corner))
         .collect::<Result<Vec<_>>>()?;
-    let mut text = report(options, &design, &predicted, &outcome);
-    text.push('\n');
-    text.push_str(&reference_chunk(&tables, &narrow)?);
-    Ok(text)
+    let mut chunk = report(options, &design, &predicted, &outcome);
+    reference_chunk(&mut chunk, &tables, &narrow)?;
+    chunk.finish()
 }
 
 /// Names the first figure and corner that misses its target.
@@ -618,47 +618,42 @@ pub fn ptat_design(tables: &Tables) -> Result<Ptat> {
     })
 }
 
-/// The reference block's resistors and the PTAT source, as a chunk of the sizes file: the trim
+/// The reference block's resistors and the PTAT source, as tables of the sizes file: the trim
 /// string spans full scale +-10 % with the PTAT current added (until the trim step writes
 /// design/trim.toml), the level of the switch cascodes' sources for VSC, and the VLIM replica's lifts.
-fn reference_chunk(tables: &Tables, narrow: &crate::size::ResistorFit) -> Result<String> {
+fn reference_chunk(chunk: &mut TomlChunk, tables: &Tables, narrow: &crate::size::ResistorFit) -> Result<()> {
     let ptat = ptat_design(tables)?;
     let ptat_total = PTAT_COPIES * PTAT_A;
     let wide = crate::size::resistor_fit("sky130_fd_pr__res_high_po_2p85", Path::new(RUN_BASE))?;
     let total = VREF_V / ((1.0 - TRIM_RANGE) * I_FULL_A - ptat_total);
     let base = VREF_V / ((1.0 + TRIM_RANGE) * I_FULL_A - ptat_total);
     let segment = (total - base) / TRIM_SEGMENTS;
-    let mut text = String::new();
     let u = &ptat.unit;
-    let _ = writeln!(
-        text,
-        "[ptat]\nw = {:.2}\nl = {:.2}\nid_ua = {:.2}\ngm_id = {:.2}\nratio = {PTAT_RATIO:.0}\ncopies = {PTAT_COPIES:.0}\n\
-         drop_mv = {:.1}\nresistor_kohm = {:.2}\nrp_l = {:.2}\n",
-        u.w_um,
-        u.l_um,
-        PTAT_A * 1e6,
-        u.point.gm_id_per_v,
-        ptat.drop_v * 1e3,
-        ptat.resistor_ohm * 1e-3,
-        narrow.length_um(ptat.resistor_ohm)
-    );
-    let _ = writeln!(
-        text,
-        "[trim]\nrange = {TRIM_RANGE:.2}\nsegments = {TRIM_SEGMENTS:.0}\nbase_kohm = {:.3}\nsegment_ohm = {:.1}\n\
-         base_l = {:.2}\nsegment_l = {:.2}\n",
-        base * 1e-3,
-        segment,
-        wide.length_um(base / TRIM_BASE_PARTS),
-        wide.length_um(segment)
-    );
-    let _ = writeln!(
-        text,
-        "[reference]\nvsc_l = {:.2}\nrl_l = {:.2}\nlift_l = {:.2}",
-        narrow.length_um(CASCODE_SOURCE_V / (I_FULL_A - ptat_total) / 2.0),
-        narrow.length_um(SWITCH_LIFT_V / I_FULL_A),
-        narrow.length_um(LIMIT_LIFT_V / LIMIT_A / LIFT_PARTS)
-    );
-    Ok(text)
+    chunk
+        .table("ptat")
+        .number("w", u.w_um, 2)
+        .number("l", u.l_um, 2)
+        .number("id_ua", PTAT_A * 1e6, 2)
+        .number("gm_id", u.point.gm_id_per_v, 2)
+        .number("ratio", PTAT_RATIO, 0)
+        .number("copies", PTAT_COPIES, 0)
+        .number("drop_mv", ptat.drop_v * 1e3, 1)
+        .number("resistor_kohm", ptat.resistor_ohm * 1e-3, 2)
+        .number("rp_l", narrow.length_um(ptat.resistor_ohm), 2);
+    chunk
+        .table("trim")
+        .number("range", TRIM_RANGE, 2)
+        .number("segments", TRIM_SEGMENTS, 0)
+        .number("base_kohm", base * 1e-3, 3)
+        .number("segment_ohm", segment, 1)
+        .number("base_l", wide.length_um(base / TRIM_BASE_PARTS), 2)
+        .number("segment_l", wide.length_um(segment), 2);
+    chunk
+        .table("reference")
+        .number("vsc_l", narrow.length_um(CASCODE_SOURCE_V / (I_FULL_A - ptat_total) / 2.0), 2)
+        .number("rl_l", narrow.length_um(SWITCH_LIFT_V / I_FULL_A), 2)
+        .number("lift_l", narrow.length_um(LIMIT_LIFT_V / LIMIT_A / LIFT_PARTS), 2);
+    Ok(())
 }
 
 // kit runs
@@ -823,18 +818,11 @@ pub fn loop_figures(response: &[(f64, f64, f64)]) -> std::result::Result<Figures
 
 // sizes file
 
-fn report(options: &Options, design: &Design, predicted: &[Figures], outcome: &[(Corner, Simulated)]) -> String {
-    let mut text = String::new();
-    let _ = writeln!(
-        text,
-        "# written by bigsteer size opamp from {}",
-        options.tables.display()
-    );
-    let _ = writeln!(
-        text,
-        "# sizes in um, currents in uA, capacitance in pF, frequencies in MHz"
-    );
-    let _ = writeln!(text);
+fn report(options: &Options, design: &Design, predicted: &[Figures], outcome: &[(Corner, Simulated)]) -> TomlChunk {
+    let mut chunk = TomlChunk::new(&[
+        format!("written by bigsteer size opamp from {}", options.tables.display()),
+        "sizes in um, currents in uA, capacitance in pF, frequencies in MHz".to_string(),
+    ]);
     let d = design;
     let devices = [
         ("opamp_input", &d.input),
@@ -851,56 +839,36 @@ fn report(options: &Options, design: &Design, predicted: &[Figures], outcome: &[
     ];
     for (name, device) in devices {
         let p = &device.point;
-        let _ = writeln!(text, "[{name}]");
-        let _ = writeln!(
-            text,
-            "w = {:.2}\nl = {:.2}\nid_ua = {:.1}",
-            device.w_um,
-            device.l_um,
-            device.current_a * 1e6
-        );
-        let _ = writeln!(
-            text,
-            "vgs = {:.3}\nvds = {:.3}\nvdsat = {:.3}",
-            p.vgs_v, p.vds_v, p.vdsat_v
-        );
-        let _ = writeln!(text, "gm_id = {:.2}\ngm_gds = {:.1}", p.gm_id_per_v, p.gm_gds);
-        let _ = writeln!(text);
+        chunk
+            .table(name)
+            .number("w", device.w_um, 2)
+            .number("l", device.l_um, 2)
+            .number("id_ua", device.current_a * 1e6, 1)
+            .number("vgs", p.vgs_v, 3)
+            .number("vds", p.vds_v, 3)
+            .number("vdsat", p.vdsat_v, 3)
+            .number("gm_id", p.gm_id_per_v, 2)
+            .number("gm_gds", p.gm_gds, 1);
     }
     let side = mim_side_um(d.cap_pf);
-    let _ = writeln!(
-        text,
-        "[opamp_comp]\nc_pf = {:.2}\nw = {side:.1}\nl = {side:.1}\n",
-        d.cap_pf
-    );
-    let _ = writeln!(text, "[opamp_result]");
+    chunk.table("opamp_comp").number("c_pf", d.cap_pf, 2).number("w", side, 1).number("l", side, 1);
+    chunk.table("opamp_result");
     for ((corner, simulated), prediction) in outcome.iter().zip(predicted) {
         let n = corner.name;
         let s = &simulated.figures;
-        let _ = writeln!(
-            text,
-            "gain_db_predicted_{n} = {:.1}\ngain_db_{n} = {:.1}",
-            prediction.gain_db, s.gain_db
-        );
-        let _ = writeln!(
-            text,
-            "phase_margin_deg_predicted_{n} = {:.1}\nphase_margin_deg_{n} = {:.1}",
-            prediction.phase_margin_deg, s.phase_margin_deg
-        );
-        let _ = writeln!(
-            text,
-            "ugf_mhz_predicted_{n} = {:.2}\nugf_mhz_{n} = {:.2}",
-            prediction.ugf_hz * 1e-6,
-            s.ugf_hz * 1e-6
-        );
         let (_, margin) = least_named(&simulated.margins);
-        let _ = writeln!(
-            text,
-            "saturation_margin_v_{n} = {margin:.3}\npass_margin_v_{n} = {:.3}\nout_v_{n} = {:.3}",
-            simulated.pass_margin_v, simulated.out_v
-        );
+        chunk
+            .number(&format!("gain_db_predicted_{n}"), prediction.gain_db, 1)
+            .number(&format!("gain_db_{n}"), s.gain_db, 1)
+            .number(&format!("phase_margin_deg_predicted_{n}"), prediction.phase_margin_deg, 1)
+            .number(&format!("phase_margin_deg_{n}"), s.phase_margin_deg, 1)
+            .number(&format!("ugf_mhz_predicted_{n}"), prediction.ugf_hz * 1e-6, 2)
+            .number(&format!("ugf_mhz_{n}"), s.ugf_hz * 1e-6, 2)
+            .number(&format!("saturation_margin_v_{n}"), margin, 3)
+            .number(&format!("pass_margin_v_{n}"), simulated.pass_margin_v, 3)
+            .number(&format!("out_v_{n}"), simulated.out_v, 3);
     }
-    text
+    chunk
 }
 
 #[cfg(test)]

@@ -1,9 +1,9 @@
 use crate::cells::parse_number;
 use crate::error::{Error, Result};
+use crate::files::{read_toml, TomlChunk};
 use crate::spice;
 use crate::tables::{self, crossing, Point};
-use std::fmt::Write as _;
-use std::fs;
+use serde::Deserialize;
 use std::path::{Path, PathBuf};
 
 const CELLS: usize = 63;
@@ -153,67 +153,80 @@ pub fn size_unit(options: &Options) -> Result<String> {
     let prediction = predict(sigma_unit, sigma_row, &limits, options.sets, options.seed);
     judge(&prediction, options.min_yield)?;
 
-    let mut text = String::new();
-    let _ = writeln!(text, "# written by bigsteer size unit from {} and {}", options.tables.display(), options.limits.display());
-    let _ = writeln!(text, "# sizes in um, sigmas of the current as fractions");
-    let _ = writeln!(text);
+    let mut chunk = TomlChunk::new(&[
+        format!("written by bigsteer size unit from {} and {}", options.tables.display(), options.limits.display()),
+        "sizes in um, sigmas of the current as fractions".to_string(),
+    ]);
     for (name, device) in [("source", &source), ("cascode", &cascode), ("switch", &switch), ("switch_cascode", &switch_cascode)] {
-        let _ = writeln!(text, "[{name}]");
-        let _ = writeln!(text, "w = {:.2}", device.w_um);
-        let _ = writeln!(text, "l = {:.2}", device.l_um);
-        let _ = writeln!(text, "vgs = {:.3}", device.vgs_v);
-        let _ = writeln!(text, "vdsat = {:.3}", device.vdsat_v);
-        let _ = writeln!(text, "gm_id = {:.2}", device.gm_id_per_v);
-        let _ = writeln!(text);
+        chunk
+            .table(name)
+            .number("w", device.w_um, 2)
+            .number("l", device.l_um, 2)
+            .number("vgs", device.vgs_v, 3)
+            .number("vdsat", device.vdsat_v, 3)
+            .number("gm_id", device.gm_id_per_v, 2);
     }
-    let _ = writeln!(text, "[bias_resistor]\nw = 0.35\nl = {resistor_l:.1}\n");
-    let _ = writeln!(text, "[mirror_output]");
-    let _ = writeln!(text, "w = {:.2}\nl = {:.2}\nvgs = {:.3}\nvdsat = {:.3}\ngm_id = {:.2}", mirror.w_um, mirror.l_um, mirror.vgs_v, mirror.vdsat_v, mirror.gm_id_per_v);
-    let _ = writeln!(text, "area = {:.1}\nneeded_area = {mirror_area:.1}\n", mirror.w_um * mirror.l_um);
-    let _ = writeln!(text, "[mismatch]");
-    let _ = writeln!(text, "avt_nfet_mv_um = {avt_n:.3}\navt_pfet_mv_um = {avt_p:.3}");
-    let _ = writeln!(text, "sigma_unit = {sigma_unit:.5}\nsigma_mirror = {sigma_mirror:.5}\nsigma_row = {sigma_row:.5}");
-    let _ = writeln!(text, "\n[prediction]");
-    let _ = writeln!(text, "samples = {}\nsets = {}", limits.samples, prediction.sets);
-    let _ = writeln!(text, "yield = {:.4}", prediction.yield_fraction);
-    let _ = writeln!(text, "worst_inl_median_lsb = {:.4}\nworst_inl_p90_lsb = {:.4}", prediction.worst_inl_median, prediction.worst_inl_p90);
-    let _ = writeln!(text, "worst_dnl_median_lsb = {:.4}", prediction.worst_dnl_median);
-    Ok(text)
+    chunk.table("bias_resistor").number("w", 0.35, 2).number("l", resistor_l, 1);
+    chunk
+        .table("mirror_output")
+        .number("w", mirror.w_um, 2)
+        .number("l", mirror.l_um, 2)
+        .number("vgs", mirror.vgs_v, 3)
+        .number("vdsat", mirror.vdsat_v, 3)
+        .number("gm_id", mirror.gm_id_per_v, 2)
+        .number("area", mirror.w_um * mirror.l_um, 1)
+        .number("needed_area", mirror_area, 1);
+    chunk
+        .table("mismatch")
+        .number("avt_nfet_mv_um", avt_n, 3)
+        .number("avt_pfet_mv_um", avt_p, 3)
+        .number("sigma_unit", sigma_unit, 5)
+        .number("sigma_mirror", sigma_mirror, 5)
+        .number("sigma_row", sigma_row, 5);
+    chunk
+        .table("prediction")
+        .number("samples", limits.samples as f64, 0)
+        .number("sets", prediction.sets as f64, 0)
+        .number("yield", prediction.yield_fraction, 4)
+        .number("worst_inl_median_lsb", prediction.worst_inl_median, 4)
+        .number("worst_inl_p90_lsb", prediction.worst_inl_p90, 4)
+        .number("worst_dnl_median_lsb", prediction.worst_dnl_median, 4);
+    chunk.finish()
 }
 
 // specification limits
 
+#[derive(Deserialize)]
+struct LimitsFile {
+    #[serde(default)]
+    spec: Vec<Spec>,
+}
+
+#[derive(Deserialize)]
+struct Spec {
+    name: String,
+    max: Option<f64>,
+    samples: Option<i64>,
+}
+
 pub fn read_limits(path: &Path) -> Result<Limits> {
-    let text = fs::read_to_string(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
-    let mut blocks: Vec<Vec<(String, String)>> = Vec::new();
-    for line in text.lines() {
-        let line = line.split('#').next().unwrap_or("").trim();
-        if line == "[[spec]]" {
-            blocks.push(Vec::new());
-        } else if line.starts_with('[') {
-            blocks.push(Vec::new());
-        } else if let (Some(block), Some((key, value))) = (blocks.last_mut(), line.split_once('=')) {
-            block.push((key.trim().to_string(), value.trim().trim_matches('"').to_string()));
-        }
-    }
-    let field = |name: &str, key: &str| -> Option<String> {
-        blocks
+    let file: LimitsFile = read_toml(path)?;
+    let row = |name: &str| {
+        file.spec
             .iter()
-            .find(|block| block.iter().any(|(k, v)| k == "name" && v == name))
-            .and_then(|block| block.iter().find(|(k, _)| k == key).map(|(_, v)| v.clone()))
+            .find(|spec| spec.name == name)
+            .ok_or_else(|| Error::Parse(format!("{}: no [[spec]] row {name}", path.display())))
     };
-    let number = |name: &str, key: &str| -> Result<f64> {
-        field(name, key)
-            .and_then(|value| value.parse::<f64>().ok())
-            .ok_or_else(|| Error::Parse(format!("{}: no number for {key} of row {name}", path.display())))
-    };
-    let samples = number("inl_mismatch", "samples")?;
-    if samples < 1.0 || samples.fract() != 0.0 {
+    let missing = |name: &str, key: &str| Error::Parse(format!("{}: no number for {key} of row {name}", path.display()));
+    let inl = row("inl_mismatch")?;
+    let dnl = row("dnl_mismatch")?;
+    let samples = inl.samples.ok_or_else(|| missing("inl_mismatch", "samples"))?;
+    if samples < 1 {
         return Err(Error::Parse(format!("{}: samples of inl_mismatch is {samples}", path.display())));
     }
     Ok(Limits {
-        inl_lsb: number("inl_mismatch", "max")?,
-        dnl_lsb: number("dnl_mismatch", "max")?,
+        inl_lsb: inl.max.ok_or_else(|| missing("inl_mismatch", "max"))?,
+        dnl_lsb: dnl.max.ok_or_else(|| missing("dnl_mismatch", "max"))?,
         samples: samples as usize,
     })
 }
@@ -469,6 +482,7 @@ pub fn judge(prediction: &Prediction, min_yield: f64) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::fs;
 
     const LIMITS: Limits = Limits { inl_lsb: 0.5, dnl_lsb: 0.25, samples: 40 };
 
@@ -530,9 +544,23 @@ mod tests {
         assert_eq!(limits, LIMITS);
         let folder = std::env::temp_dir().join(format!("bigsteer_limits_{}", std::process::id()));
         fs::create_dir_all(&folder).unwrap();
-        let garbled = folder.join("garbled.toml");
-        fs::write(&garbled, "[[spec]]\nname = \"inl_mismatch\"\nmax = half\nsamples = 40\n").unwrap();
-        assert!(read_limits(&garbled).is_err());
+        let rows = "[[spec]]\nname = \"dnl_mismatch\"\nmax = 0.25\n\n[[spec]]\nname = \"inl_mismatch\"\n";
+        for (name, text) in [
+            ("garbled", format!("{rows}max = half\nsamples = 40\n")),
+            ("fractional", format!("{rows}max = 0.5\nsamples = 40.5\n")),
+            ("zero", format!("{rows}max = 0.5\nsamples = 0\n")),
+            ("unsampled", format!("{rows}max = 0.5\n")),
+            ("unbounded", format!("{rows}samples = 40\n")),
+            ("rowless", "kind = \"analog\"\n".to_string()),
+            ("empty", String::new()),
+        ] {
+            let path = folder.join(format!("{name}.toml"));
+            fs::write(&path, text).unwrap();
+            assert!(read_limits(&path).is_err(), "{name} was accepted");
+        }
+        let good = folder.join("good.toml");
+        fs::write(&good, format!("{rows}max = 0.5\nsamples = 40\n")).unwrap();
+        assert_eq!(read_limits(&good).unwrap(), LIMITS);
         assert!(read_limits(&folder.join("missing.toml")).is_err());
     }
 

@@ -1,5 +1,7 @@
 use crate::error::{Error, Result};
+use crate::files;
 use crate::spice;
+use serde::Deserialize;
 use std::collections::HashMap;
 use std::fmt::Write as _;
 use std::fs;
@@ -7,8 +9,9 @@ use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
-pub const HEADER: &str = "l_um,vds_v,vsb_v,vgs_v,id_per_w_a_um,gm_id_per_v,gm_gds,vth_v,vdsat_v";
-pub const PELGROM_HEADER: &str = "device,avt_mv_um,samples,areas,worst_fit_error_pct";
+pub const HEADER: [&str; 9] =
+    ["l_um", "vds_v", "vsb_v", "vgs_v", "id_per_w_a_um", "gm_id_per_v", "gm_gds", "vth_v", "vdsat_v"];
+pub const PELGROM_HEADER: [&str; 5] = ["device", "avt_mv_um", "samples", "areas", "worst_fit_error_pct"];
 
 const DRAIN_VOLTAGES: [f64; 3] = [0.2, 0.4, 0.6];
 const BULK_VOLTAGES: [f64; 2] = [0.0, 0.4];
@@ -24,7 +27,7 @@ const PAIR_DRAIN: f64 = 0.1;
 const MAX_WORKERS: usize = 2;
 const RUN_BASE: &str = "build/tables";
 
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, Deserialize)]
 pub struct Point {
     pub l_um: f64,
     pub vds_v: f64,
@@ -117,6 +120,15 @@ struct PairSet {
     sigma_mv: f64,
 }
 
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+struct PelgromRow {
+    device: String,
+    avt_mv_um: f64,
+    samples: usize,
+    areas: usize,
+    worst_fit_error_pct: f64,
+}
+
 #[derive(Clone, Debug)]
 struct Fit {
     avt_mv_um: f64,
@@ -157,7 +169,7 @@ pub fn run(args: &[String]) -> Result<()> {
         match (job, outcome) {
             (Job::Sweep(device), Outcome::Table(points)) => {
                 let path = options.out.join(format!("{}.csv", device.name));
-                write_file(&path, &table_text(device, &points))?;
+                files::write_text(&path, &table_text(device, &points)?)?;
                 println!("wrote {} ({} rows)", path.display(), points.len());
             }
             (Job::Pairs(device), Outcome::Pairs(sets)) => {
@@ -181,24 +193,20 @@ pub fn run(args: &[String]) -> Result<()> {
                         fit.avt_mv_um / (set.width_um * set.length_um).sqrt()
                     );
                 }
-                rows.push((
-                    device.name.to_string(),
-                    format!(
-                        "{},{:.3},{},{},{:.2}",
-                        device.name,
-                        fit.avt_mv_um,
-                        PAIRS,
-                        sets.len(),
-                        fit.worst_error_pct
-                    ),
-                ));
+                rows.push(PelgromRow {
+                    device: device.name.to_string(),
+                    avt_mv_um: fit.avt_mv_um,
+                    samples: PAIRS,
+                    areas: sets.len(),
+                    worst_fit_error_pct: fit.worst_error_pct,
+                });
             }
             _ => return Err(Error::Spice("a run returned the wrong kind of result".to_string())),
         }
     }
 
     let path = options.out.join("pelgrom.csv");
-    write_file(&path, &pelgrom_text(&path, rows)?)?;
+    files::write_text(&path, &pelgrom_text(&path, rows)?)?;
     println!("wrote {}", path.display());
     Ok(())
 }
@@ -493,112 +501,82 @@ fn round(value: f64, digits: i32) -> f64 {
     (value * scale).round() / scale
 }
 
-fn write_file(path: &Path, text: &str) -> Result<()> {
-    fs::write(path, text).map_err(|e| Error::Io(format!("{}: {e}", path.display())))
-}
-
-fn table_text(device: &Device, points: &[Point]) -> String {
-    let mut text = format!(
-        "# written by bigsteer tables (ngspice DC sweeps, sky130 combined library, tt, {TEMPERATURE} C, W = {} um)",
+fn table_text(device: &Device, points: &[Point]) -> Result<String> {
+    let mut comment = format!(
+        "written by bigsteer tables (ngspice DC sweeps, sky130 combined library, tt, {TEMPERATURE} C, W = {} um)",
         device.width_um
     );
     if device.is_p() {
-        text += "; magnitudes for pfet (V_SG, V_SD, V_BS, |I_D|, |V_th|, |V_dsat|)";
+        comment += "; magnitudes for pfet (V_SG, V_SD, V_BS, |I_D|, |V_th|, |V_dsat|)";
     }
-    text += "\n";
-    text += HEADER;
-    text += "\n";
-    for point in points {
-        let _ = writeln!(
-            text,
-            "{},{},{},{},{:.4e},{:.4},{:.4},{:.5},{:.5}",
-            point.l_um,
-            point.vds_v,
-            point.vsb_v,
-            point.vgs_v,
-            point.id_per_w_a_um,
-            point.gm_id_per_v,
-            point.gm_gds,
-            point.vth_v,
-            point.vdsat_v
-        );
-    }
-    text
+    let rows: Vec<Vec<String>> = points
+        .iter()
+        .map(|point| {
+            vec![
+                format!("{}", point.l_um),
+                format!("{}", point.vds_v),
+                format!("{}", point.vsb_v),
+                format!("{}", point.vgs_v),
+                format!("{:.4e}", point.id_per_w_a_um),
+                format!("{:.4}", point.gm_id_per_v),
+                format!("{:.4}", point.gm_gds),
+                format!("{:.5}", point.vth_v),
+                format!("{:.5}", point.vdsat_v),
+            ]
+        })
+        .collect();
+    files::csv_text(&comment, &HEADER, &rows)
 }
 
 // rows of devices that were not rerun are kept from the previous file
-fn pelgrom_text(path: &Path, fresh: Vec<(String, String)>) -> Result<String> {
-    let mut rows: HashMap<String, String> = HashMap::new();
-    let covers_all = DEVICES.iter().all(|device| fresh.iter().any(|(name, _)| name == device.name));
+fn pelgrom_text(path: &Path, fresh: Vec<PelgromRow>) -> Result<String> {
+    let covers_all = DEVICES.iter().all(|device| fresh.iter().any(|row| row.device == device.name));
+    let mut kept: HashMap<String, PelgromRow> = HashMap::new();
     if path.exists() && !covers_all {
-        for (_, fields) in csv_rows(path, PELGROM_HEADER)? {
-            rows.insert(fields[0].clone(), fields.join(","));
+        for row in read_pelgrom(path)? {
+            kept.insert(row.device.clone(), row);
         }
     }
-    rows.extend(fresh);
+    kept.extend(fresh.into_iter().map(|row| (row.device.clone(), row)));
 
-    let mut text = format!(
-        "# written by bigsteer tables (ngspice op of {PAIRS} device pairs per area, sky130 combined library, tt_mm, {TEMPERATURE} C, seed {SEED}); \
-         sigma(Vth1 - Vth2) = avt_mv_um / sqrt(W L), samples counts pairs per area\n{PELGROM_HEADER}\n"
+    let mut ordered: Vec<PelgromRow> = DEVICES.iter().filter_map(|device| kept.remove(device.name)).collect();
+    let mut others: Vec<PelgromRow> = kept.into_values().collect();
+    others.sort_by(|a, b| a.device.cmp(&b.device));
+    ordered.extend(others);
+
+    let rows: Vec<Vec<String>> = ordered
+        .iter()
+        .map(|row| {
+            vec![
+                row.device.clone(),
+                format!("{:.3}", row.avt_mv_um),
+                row.samples.to_string(),
+                row.areas.to_string(),
+                format!("{:.2}", row.worst_fit_error_pct),
+            ]
+        })
+        .collect();
+    let comment = format!(
+        "written by bigsteer tables (ngspice op of {PAIRS} device pairs per area, sky130 combined library, tt_mm, {TEMPERATURE} C, seed {SEED}); \
+         sigma(Vth1 - Vth2) = avt_mv_um / sqrt(W L), samples counts pairs per area"
     );
-    for device in &DEVICES {
-        if let Some(row) = rows.remove(device.name) {
-            text += &row;
-            text += "\n";
-        }
-    }
-    let mut others: Vec<String> = rows.into_values().collect();
-    others.sort();
-    for row in others {
-        text += &row;
-        text += "\n";
-    }
-    Ok(text)
+    files::csv_text(&comment, &PELGROM_HEADER, &rows)
 }
 
-fn csv_rows(path: &Path, header: &str) -> Result<Vec<(usize, Vec<String>)>> {
-    let text = fs::read_to_string(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
-    let mut lines = text
-        .lines()
-        .enumerate()
-        .filter(|(_, line)| !line.trim().is_empty() && !line.starts_with('#'));
-    match lines.next() {
-        Some((_, line)) if line.trim() == header => {}
-        Some((number, line)) => {
-            return Err(Error::Parse(format!(
-                "{} line {}: header {line} where {header} was expected",
-                path.display(),
-                number + 1
-            )))
+fn read_pelgrom(path: &Path) -> Result<Vec<PelgromRow>> {
+    let rows: Vec<PelgromRow> = files::read_csv(path, &PELGROM_HEADER)?;
+    for row in &rows {
+        if row.device.is_empty() {
+            return Err(Error::Parse(format!("{}: a row without its device", path.display())));
         }
-        None => return Err(Error::Parse(format!("{} has no header", path.display()))),
-    }
-    let columns = header.split(',').count();
-    let mut rows = Vec::new();
-    for (number, line) in lines {
-        let fields: Vec<String> = line.split(',').map(|field| field.trim().to_string()).collect();
-        if fields.len() != columns || fields.iter().any(String::is_empty) {
-            return Err(Error::Parse(format!(
-                "{} line {}: {} fields where {columns} were expected",
-                path.display(),
-                number + 1,
-                fields.len()
-            )));
+        if !(row.avt_mv_um.is_finite() && row.avt_mv_um > 0.0) {
+            return Err(Error::Parse(format!("{}: A_VT {} of {} is not positive", path.display(), row.avt_mv_um, row.device)));
         }
-        rows.push((number + 1, fields));
-    }
-    if rows.is_empty() {
-        return Err(Error::Parse(format!("{} has no rows", path.display())));
+        if !row.worst_fit_error_pct.is_finite() {
+            return Err(Error::Parse(format!("{}: fit error of {} is not a number", path.display(), row.device)));
+        }
     }
     Ok(rows)
-}
-
-fn number(path: &Path, line: usize, field: &str) -> Result<f64> {
-    field
-        .parse::<f64>()
-        .ok()
-        .filter(|value| value.is_finite())
-        .ok_or_else(|| Error::Parse(format!("{} line {line}: {field} is not a number", path.display())))
 }
 
 // interpolation of table points
@@ -641,38 +619,28 @@ pub fn crossing(curve: &[Point], target: f64, key: impl Fn(&Point) -> f64) -> Op
 }
 
 pub fn load_table(path: &Path) -> Result<Vec<Point>> {
-    let mut points = Vec::new();
-    for (line, fields) in csv_rows(path, HEADER)? {
-        let values: Vec<f64> =
-            fields.iter().map(|field| number(path, line, field)).collect::<Result<_>>()?;
-        points.push(Point {
-            l_um: values[0],
-            vds_v: values[1],
-            vsb_v: values[2],
-            vgs_v: values[3],
-            id_per_w_a_um: values[4],
-            gm_id_per_v: values[5],
-            gm_gds: values[6],
-            vth_v: values[7],
-            vdsat_v: values[8],
-        });
+    let points: Vec<Point> = files::read_csv(path, &HEADER)?;
+    for point in &points {
+        let values = [
+            point.l_um,
+            point.vds_v,
+            point.vsb_v,
+            point.vgs_v,
+            point.id_per_w_a_um,
+            point.gm_id_per_v,
+            point.gm_gds,
+            point.vth_v,
+            point.vdsat_v,
+        ];
+        if values.iter().any(|value| !value.is_finite()) {
+            return Err(Error::Parse(format!("{}: a value at L = {} um is not a number", path.display(), point.l_um)));
+        }
     }
     Ok(points)
 }
 
 pub fn load_pelgrom(path: &Path) -> Result<HashMap<String, f64>> {
-    let mut found = HashMap::new();
-    for (line, fields) in csv_rows(path, PELGROM_HEADER)? {
-        let avt = number(path, line, &fields[1])?;
-        for field in &fields[2..] {
-            number(path, line, field)?;
-        }
-        if avt <= 0.0 {
-            return Err(Error::Parse(format!("{} line {line}: A_VT {avt} is not positive", path.display())));
-        }
-        found.insert(fields[0].clone(), avt);
-    }
-    Ok(found)
+    Ok(read_pelgrom(path)?.into_iter().map(|row| (row.device, row.avt_mv_um)).collect())
 }
 
 #[cfg(test)]
@@ -844,7 +812,8 @@ mod tests {
     #[test]
     fn load_table_reads_and_refuses() {
         let folder = scratch("load_table");
-        let good = format!("# comment\n{HEADER}\n1,0.6,0,0.5,4.6e-7,20.05,80.3,0.483,0.068\n");
+        let header = HEADER.join(",");
+        let good = format!("# comment\n{header}\n1,0.6,0,0.5,4.6e-7,20.05,80.3,0.483,0.068\n");
         let path = folder.join("good.csv");
         fs::write(&path, &good).unwrap();
         let points = load_table(&path).unwrap();
@@ -853,10 +822,14 @@ mod tests {
         assert_eq!(points[0].vdsat_v, 0.068);
 
         let cases = [
-            ("garbled", format!("# comment\n{HEADER}\n1,0.6,0,0.5,x,20.05,80.3,0.483,0.068\n")),
-            ("short", format!("# comment\n{HEADER}\n1,0.6,0,0.5,4.6e-7,20.05,80.3,0.483\n")),
+            ("garbled", format!("# comment\n{header}\n1,0.6,0,0.5,x,20.05,80.3,0.483,0.068\n")),
+            ("short", format!("# comment\n{header}\n1,0.6,0,0.5,4.6e-7,20.05,80.3,0.483\n")),
+            ("long", format!("# comment\n{header}\n1,0.6,0,0.5,4.6e-7,20.05,80.3,0.483,0.068,1\n")),
+            ("blank", format!("# comment\n{header}\n1,0.6,0,0.5,,20.05,80.3,0.483,0.068\n")),
+            ("infinite", format!("# comment\n{header}\n1,0.6,0,0.5,inf,20.05,80.3,0.483,0.068\n")),
             ("header", good.replace("gm_gds", "gds_gm")),
-            ("rows", format!("# comment\n{HEADER}\n")),
+            ("rows", format!("# comment\n{header}\n")),
+            ("comment", "# comment\n".to_string()),
             ("empty", String::new()),
         ];
         for (name, text) in cases {
@@ -864,22 +837,27 @@ mod tests {
             fs::write(&path, text).unwrap();
             assert!(load_table(&path).is_err(), "{name} was accepted");
         }
+        let message = load_table(&folder.join("garbled.csv")).unwrap_err().to_string();
+        assert!(message.contains("garbled.csv") && message.contains("line: 3"), "{message}");
         assert!(load_table(&folder.join("missing.csv")).is_err());
     }
 
     #[test]
     fn load_pelgrom_reads_and_refuses() {
         let folder = scratch("load_pelgrom");
+        let header = PELGROM_HEADER.join(",");
         let path = folder.join("good.csv");
-        fs::write(&path, format!("# comment\n{PELGROM_HEADER}\nnfet_01v8_lvt,7.7,500,4,3.1\n")).unwrap();
+        fs::write(&path, format!("# comment\n{header}\nnfet_01v8_lvt,7.7,500,4,3.1\n")).unwrap();
         assert_eq!(load_pelgrom(&path).unwrap()["nfet_01v8_lvt"], 7.7);
 
         let cases = [
             ("empty", String::new()),
-            ("rows", format!("# comment\n{PELGROM_HEADER}\n")),
-            ("garbled", format!("{PELGROM_HEADER}\nnfet_01v8_lvt,seven,250,4,3.1\n")),
-            ("short", format!("{PELGROM_HEADER}\nnfet_01v8_lvt,7.7,250\n")),
-            ("header", format!("device,avt\nnfet_01v8_lvt,7.7\n")),
+            ("rows", format!("# comment\n{header}\n")),
+            ("garbled", format!("{header}\nnfet_01v8_lvt,seven,250,4,3.1\n")),
+            ("short", format!("{header}\nnfet_01v8_lvt,7.7,250\n")),
+            ("negative", format!("{header}\nnfet_01v8_lvt,-7.7,250,4,3.1\n")),
+            ("nameless", format!("{header}\n,7.7,250,4,3.1\n")),
+            ("header", "device,avt\nnfet_01v8_lvt,7.7\n".to_string()),
         ];
         for (name, text) in cases {
             let path = folder.join(format!("{name}.csv"));
@@ -887,6 +865,24 @@ mod tests {
             assert!(load_pelgrom(&path).is_err(), "{name} was accepted");
         }
         assert!(load_pelgrom(&folder.join("missing.csv")).is_err());
+    }
+
+    #[test]
+    fn committed_tables_are_written_back_unchanged() {
+        let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("design/tables");
+        for device in &DEVICES {
+            let path = committed.join(format!("{}.csv", device.name));
+            let points = load_table(&path).unwrap();
+            assert_eq!(table_text(device, &points).unwrap(), fs::read_to_string(&path).unwrap(), "{}", device.name);
+        }
+
+        // a rerun of one device keeps the other rows of the file
+        let path = committed.join("pelgrom.csv");
+        let text = fs::read_to_string(&path).unwrap();
+        let rows = read_pelgrom(&path).unwrap();
+        assert_eq!(pelgrom_text(&path, rows.clone()).unwrap(), text);
+        let nfet: Vec<PelgromRow> = rows.into_iter().filter(|row| row.device == "nfet_01v8_lvt").collect();
+        assert_eq!(pelgrom_text(&path, nfet).unwrap(), text);
     }
 
     #[test]
