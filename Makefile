@@ -4,13 +4,13 @@ export PDK_ROOT
 
 BIGSTEER = target/release/bigsteer
 PYTHON_EXE ?= /opt/eda/bin/python3
-CELLS = unit_cell bias_cell
+CELLS = unit_cell bias_cell dummy_cell
 LOGIC = cell_inv cell_nand2 cell_nor2 cell_dff therm3
 GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) build/gds/reference.gds
 
 .PHONY: all test check clean tables sizes netlists
 
-all: $(GDS) build/bench/staircase_probe.sp build/design/sizes.toml build/netlist/unit_cell.spice
+all: $(GDS) build/bench/staircase_probe.sp build/design/sizes.toml build/netlist/unit_cell.spice build/netlist/dummy_cell.spice
 
 $(BIGSTEER): Cargo.toml $(wildcard src/*.rs)
 	cargo build --release
@@ -33,7 +33,7 @@ build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.tom
 	$(BIGSTEER) size unit --out $@ > /dev/null
 	$(BIGSTEER) size opamp --out $@ > /dev/null
 
-build/netlist/unit_cell.spice: $(BIGSTEER) build/design/sizes.toml netlist/unit_cell.template netlist/bias_cell.template netlist/reference.template benches/unit.template benches/opamp.template benches/held.template benches/refunit.template
+build/netlist/unit_cell.spice build/netlist/dummy_cell.spice &: $(BIGSTEER) build/design/sizes.toml netlist/unit_cell.template netlist/bias_cell.template netlist/reference.template benches/unit.template benches/opamp.template benches/held.template benches/refunit.template
 	$(BIGSTEER) cells --sizes build/design/sizes.toml --out build/netlist --benches build/benches
 
 build/gds/%.gds: layout/cell.tcl layout/common.tcl netlist/%.spice

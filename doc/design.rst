@@ -32,6 +32,10 @@ IOUTB        output     sinks the unit current while the cell is off
 In the bias cell ROW, ROWP, COL and CLK pass through without a connection, and the reference current
 enters at VBC.
 
+The matrix's 64th place holds the dummy cell (``dummy_cell``), which has the unit cell's layout and
+ports but its current source's gate on VSS, so it carries no current and full scale is 63 unit
+currents. ``bigsteer cells`` derives its schematic from ``netlist/unit_cell.template``.
+
 Unit cell
 ---------
 
@@ -191,10 +195,13 @@ crossings are in ``doc/crossings.rst``.
 Layout
 ------
 
-``layout/cell.tcl`` draws both cells with the kit's device generators and reads every device size from
-the schematic when it runs, so the layout follows a change of size without an edit. ``make`` runs it
-once for each cell (``CELL=unit_cell`` or ``CELL=bias_cell``), headless with the kit's magicrc, and
-writes ``build/gds/unit_cell.gds`` and ``build/gds/bias_cell.gds``.
+``layout/cell.tcl`` draws the three cells with the kit's device generators and reads every device
+size from the schematic when it runs, so the layout follows a change of size without an edit. ``make``
+runs it once for each cell (``CELL=unit_cell``, ``dummy_cell`` or ``bias_cell``), headless with the
+kit's magicrc, and writes ``build/gds/unit_cell.gds``, ``dummy_cell.gds`` and ``bias_cell.gds``. The
+dummy cell differs from the unit cell only in the met2 wire from the source's gate, which ends on a
+via2 on the VSS line (y 0.59 um) in place of the VBN line (y 1.5 um), so the VBN line still runs
+through it.
 
 The cell is 16.0 um wide and 23.4 um tall (374.4 um2, signoff's ``unit_cell.area_um2``), 2 um wider
 than the 14 um of the area budget. An 8 by 9 matrix is then 128 by 210.6 um before its buses. With

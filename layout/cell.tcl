@@ -112,6 +112,7 @@ proc extend {name i y} {
 proc build {cellname variant} {
     global sizes width height geometry
     set bias [expr {$variant eq "bias"}]
+    set dummy [expr {$variant eq "dummy"}]
     set sizes [read_sizes netlist/$cellname.spice]
     array unset geometry
     cellname create $cellname
@@ -216,8 +217,10 @@ proc build {cellname variant} {
     set vbn [expr {$x0 - 1.2}]
     mcon $vbn [get xms gate]
     via1 $vbn [get xms gate] v
-    vwire metal2 $vbn [get xms gate] 1.5
-    via2 $vbn 1.5
+    # the dummy's source gate lands on the VSS line instead
+    set landing [expr {$dummy ? 0.59 : 1.5}]
+    vwire metal2 $vbn [get xms gate] $landing
+    via2 $vbn $landing
 
     # source cascode
     set vbc [expr {$x0 - 2.4}]
@@ -536,14 +539,15 @@ proc build {cellname variant} {
     finish $cellname $width $height
 }
 
+set variants {unit_cell unit bias_cell bias dummy_cell dummy}
 if {[info exists env(CELL)]} {
     set cells [list $env(CELL)]
 } else {
-    set cells {unit_cell bias_cell}
+    set cells [dict keys $variants]
 }
 # stop with an error status rather than wait at the prompt
 foreach cellname $cells {
-    if {[catch {build $cellname [expr {$cellname eq "bias_cell" ? "bias" : "unit"}]} message]} {
+    if {[catch {build $cellname [dict get $variants $cellname]} message]} {
         puts stderr "$cellname: $message"
         exit 1
     }

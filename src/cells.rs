@@ -172,6 +172,21 @@ pub fn trim_block(segment_l: f64, base_l: f64, source: &str) -> String {
     text.trim_end().to_string()
 }
 
+/// The matrix's dummy cell, which fills the 64th place: the unit cell with its source's gate on VSS,
+/// so that it carries no current.
+pub fn dummy_cell(unit: &str) -> Result<String> {
+    const SOURCE: &str = "\nxms src VBN VSS VSS ";
+    const SUBCKT: &str = "\n.subckt unit_cell ";
+    if !unit.contains(SOURCE) || !unit.contains(SUBCKT) {
+        return Err(Error::Parse("the unit cell's template has no .subckt unit_cell or no xms src VBN VSS VSS".into()));
+    }
+    let (_, body) = unit.split_once('\n').unwrap_or(("", unit));
+    let body = body
+        .replacen(SUBCKT, "\n.subckt dummy_cell ", 1)
+        .replacen(SOURCE, "\nxms src VSS VSS VSS ", 1);
+    Ok(format!("* dummy_cell: the unit cell with its current source's gate on VSS, the matrix's 64th cell\n{body}"))
+}
+
 pub fn run(args: &[String]) -> Result<()> {
     let mut sizes_path = PathBuf::from("design/sizes.toml");
     let mut out = PathBuf::from("netlist");
@@ -198,17 +213,21 @@ pub fn run(args: &[String]) -> Result<()> {
         "the sizes file's default range"
     };
     derive_reference_sizes(&mut sizes)?;
-    let outputs = [
-        ("netlist/unit_cell.template", out.join("unit_cell.spice")),
-        ("netlist/bias_cell.template", out.join("bias_cell.spice")),
-        ("netlist/reference.template", out.join("reference.spice")),
-        ("benches/unit.template", benches.join("unit.sp")),
-        ("benches/opamp.template", benches.join("opamp.sp")),
-        ("benches/held.template", benches.join("held.sp")),
-        ("benches/refunit.template", benches.join("refunit.sp")),
+    let outputs: [(&str, PathBuf, Option<fn(&str) -> Result<String>>); 8] = [
+        ("netlist/unit_cell.template", out.join("unit_cell.spice"), None),
+        ("netlist/unit_cell.template", out.join("dummy_cell.spice"), Some(dummy_cell)),
+        ("netlist/bias_cell.template", out.join("bias_cell.spice"), None),
+        ("netlist/reference.template", out.join("reference.spice"), None),
+        ("benches/unit.template", benches.join("unit.sp"), None),
+        ("benches/opamp.template", benches.join("opamp.sp"), None),
+        ("benches/held.template", benches.join("held.sp"), None),
+        ("benches/refunit.template", benches.join("refunit.sp"), None),
     ];
-    for (template_path, path) in outputs {
-        let template = fs::read_to_string(template_path).map_err(|e| Error::Io(format!("{template_path}: {e}")))?;
+    for (template_path, path, derive) in outputs {
+        let mut template = fs::read_to_string(template_path).map_err(|e| Error::Io(format!("{template_path}: {e}")))?;
+        if let Some(derive) = derive {
+            template = derive(&template)?;
+        }
         let (title, body) = template.split_once('\n').unwrap_or((&template, ""));
         let mut body = fill(body, &sizes)?;
         if body.contains(TRIM_MARK) {
@@ -235,6 +254,19 @@ mod tests {
         assert_eq!(fill("x w=<source.w> l=<source.l> v={vdd}", &sizes).unwrap(), "x w=5 l=2.6 v={vdd}");
         assert!(fill("x w=<source.x>", &sizes).is_err());
         assert!(fill("x w=<source.w", &sizes).is_err());
+    }
+
+    #[test]
+    fn dummy_cell_has_its_source_gate_on_vss() {
+        let unit = fs::read_to_string("netlist/unit_cell.template").unwrap();
+        let dummy = dummy_cell(&unit).unwrap();
+        assert!(dummy.starts_with("* dummy_cell: "));
+        assert!(dummy.contains("\n.subckt dummy_cell VDD VSS ROW ROWP COL CLK VLIM VSC VBN VBC IOUT IOUTB\n"));
+        assert!(dummy.contains("\nxms src VSS VSS VSS "));
+        assert!(!dummy.contains("unit_cell") && !dummy.contains(" VBN VSS VSS "));
+        let changed: Vec<(&str, &str)> = unit.lines().skip(1).zip(dummy.lines().skip(1)).filter(|(a, b)| a != b).collect();
+        assert_eq!(changed.len(), 2);
+        assert!(dummy_cell(&unit.replace("xms src VBN", "xms src VBC")).is_err());
     }
 
     /// Follows the multiplexer from sense back to the tap that conducts for a code, taking only
