@@ -6,11 +6,11 @@ BIGSTEER = target/release/bigsteer
 PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS = unit_cell bias_cell dummy_cell
 LOGIC = cell_inv cell_nand2 cell_nor2 cell_dff therm3
-GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) build/gds/reference.gds
+GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) build/gds/reference.gds build/gds/matrix.gds
 
 .PHONY: all test check clean tables sizes netlists
 
-all: $(GDS) build/bench/staircase_probe.sp build/design/sizes.toml build/netlist/unit_cell.spice build/netlist/dummy_cell.spice
+all: $(GDS) build/bench/staircase_probe.sp build/design/sizes.toml build/netlist/unit_cell.spice build/netlist/dummy_cell.spice build/netlist/matrix.spice
 
 $(BIGSTEER): Cargo.toml $(wildcard src/*.rs)
 	cargo build --release
@@ -25,6 +25,7 @@ sizes: $(BIGSTEER)
 
 netlists: $(BIGSTEER)
 	$(BIGSTEER) cells
+	$(BIGSTEER) netlist --out netlist
 
 # fresh copies for the rebuilt check
 build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.toml design/sizes.toml
@@ -51,6 +52,13 @@ build/gds/reference.gds: layout/reference.tcl layout/common.tcl netlist/referenc
 	@mkdir -p build/gds build/magic
 	$(MAGIC) layout/reference.tcl > build/magic/reference.out 2>&1 || { cat build/magic/reference.out; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; cat build/magic/reference.out; exit 1; }
+
+build/netlist/matrix.spice: $(BIGSTEER) design/order.toml
+	$(BIGSTEER) netlist --out build/netlist
+
+# the tiler reads the leaves' GDS, never the netlist, so that LVS compares two descriptions
+build/gds/matrix.gds build/lef/matrix.lef &: $(BIGSTEER) design/order.toml $(CELLS:%=build/gds/%.gds)
+	$(BIGSTEER) tile
 
 build/bench/staircase_probe.sp: benches/staircase_probe.py
 	@mkdir -p build/bench
