@@ -1,11 +1,14 @@
-import numpy as np
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+
+from order_gradient import end_point_inl, levels
 
 
 def worst_inl(row_order, gradient):
-    currents = np.array([1 + gradient * (row_order[k // 8] / 7 - 0.5) for k in range(63)])
-    levels = np.concatenate([[0.0], np.cumsum(currents)])
-    lsb = levels[-1] / 63
-    return np.max(np.abs(levels - lsb * np.arange(64))) / lsb
+    currents = [1 + gradient * (row_order[k // 8] / 7 - 0.5) for k in range(63)]
+    return end_point_inl(levels(currents))
 
 
 orders = {"sequential": list(range(8)), "centre-out": [3, 4, 2, 5, 1, 6, 0, 7]}
