@@ -180,20 +180,9 @@ pub fn dummy_cell(unit: &str) -> Result<String> {
 }
 
 pub fn run(args: &[String]) -> Result<()> {
-    let mut sizes_path = PathBuf::from("design/sizes.toml");
-    let mut out = PathBuf::from("netlist");
-    let mut benches = PathBuf::from("benches");
-    let mut rest = args.iter();
-    while let Some(flag) = rest.next() {
-        let value = rest.next().ok_or_else(|| Error::Usage(format!("{flag} needs a value")))?;
-        match flag.as_str() {
-            "--sizes" => sizes_path = PathBuf::from(value),
-            "--out" => out = PathBuf::from(value),
-            "--benches" => benches = PathBuf::from(value),
-            _ => return Err(Error::Usage(format!("unknown option {flag}"))),
-        }
-    }
-    let mut sizes = read_sizes(&sizes_path)?;
+    let paths = files::path_options(args, &[("--sizes", "design/sizes.toml"), ("--out", "netlist"), ("--benches", "benches")])?;
+    let (sizes_path, out, benches) = (&paths[0], &paths[1], &paths[2]);
+    let mut sizes = read_sizes(sizes_path)?;
     // the trim step's segments, once it has written them, stand in place of the sizing default
     let trim_path = Path::new(TRIM_FILE);
     let trim_source = if trim_path.exists() {

@@ -3,7 +3,7 @@ use serde::de::DeserializeOwned;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// Numbers of a TOML file of tables, as table, key and value.
 pub type SizeTables = BTreeMap<String, BTreeMap<String, f64>>;
@@ -12,11 +12,31 @@ pub fn read_text(path: &Path) -> Result<String> {
     fs::read_to_string(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))
 }
 
-pub fn write_text(path: &Path, text: &str) -> Result<()> {
-    if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
-        fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
+pub fn make_parent(path: &Path) -> Result<()> {
+    match path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        Some(folder) => fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display()))),
+        None => Ok(()),
     }
+}
+
+pub fn write_text(path: &Path, text: &str) -> Result<()> {
+    make_parent(path)?;
     fs::write(path, text).map_err(|e| Error::Io(format!("{}: {e}", path.display())))
+}
+
+/// Paths given on the command line as "--flag value", in the order of `defaults`.
+pub fn path_options(args: &[String], defaults: &[(&str, &str)]) -> Result<Vec<PathBuf>> {
+    let mut paths: Vec<PathBuf> = defaults.iter().map(|(_, path)| PathBuf::from(path)).collect();
+    let mut rest = args.iter();
+    while let Some(flag) = rest.next() {
+        let value = rest.next().ok_or_else(|| Error::Usage(format!("{flag} needs a value")))?;
+        let index = defaults
+            .iter()
+            .position(|(name, _)| name == flag)
+            .ok_or_else(|| Error::Usage(format!("unknown option {flag}")))?;
+        paths[index] = PathBuf::from(value);
+    }
+    Ok(paths)
 }
 
 pub fn parse_toml<T: DeserializeOwned>(text: &str, source: &str) -> Result<T> {

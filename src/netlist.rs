@@ -1,8 +1,7 @@
-use crate::error::{Error, Result};
-use crate::files::write_text;
+use crate::error::Result;
+use crate::files::{path_options, write_text};
 use crate::order::{column_net, matrix_ports, row_net, Order, COLUMNS, ROWS, UNIT_COLUMNS};
 use std::fmt::Write;
-use std::path::PathBuf;
 
 /// The matrix from the architecture and the order table alone. Instances are named by row and
 /// column line, so the text does not follow the placement.
@@ -29,18 +28,9 @@ pub fn matrix(order: &Order, order_source: &str) -> String {
 }
 
 pub fn run(args: &[String]) -> Result<()> {
-    let mut order_path = PathBuf::from("design/order.toml");
-    let mut out = PathBuf::from("build/netlist");
-    let mut rest = args.iter();
-    while let Some(flag) = rest.next() {
-        let value = rest.next().ok_or_else(|| Error::Usage(format!("{flag} needs a value")))?;
-        match flag.as_str() {
-            "--order" => order_path = PathBuf::from(value),
-            "--out" => out = PathBuf::from(value),
-            _ => return Err(Error::Usage(format!("unknown option {flag}"))),
-        }
-    }
-    let order = Order::read(&order_path)?;
+    let paths = path_options(args, &[("--order", "design/order.toml"), ("--out", "build/netlist")])?;
+    let (order_path, out) = (&paths[0], &paths[1]);
+    let order = Order::read(order_path)?;
     write_text(&out.join("matrix.spice"), &matrix(&order, &order_path.display().to_string()))
 }
 

@@ -5,9 +5,8 @@ use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
     LefPinUse, LefPoint, LefPort, LefShape,
 };
+use crate::files::{make_parent, path_options};
 use std::collections::BTreeMap;
-use std::fs;
-use std::path::{Path, PathBuf};
 
 // lengths in nm, the GDS database unit
 const GRID: i64 = 5;
@@ -622,22 +621,17 @@ fn core(top: &Top, leaf: &Leaf) -> Rect {
 }
 
 pub fn run(args: &[String]) -> Result<()> {
-    let mut order_path = PathBuf::from("design/order.toml");
-    let mut cells = PathBuf::from("build/gds");
-    let mut out = PathBuf::from("build/gds/matrix.gds");
-    let mut lef_path = PathBuf::from("build/lef/matrix.lef");
-    let mut rest = args.iter();
-    while let Some(flag) = rest.next() {
-        let value = rest.next().ok_or_else(|| Error::Usage(format!("{flag} needs a value")))?;
-        match flag.as_str() {
-            "--order" => order_path = PathBuf::from(value),
-            "--cells" => cells = PathBuf::from(value),
-            "--out" => out = PathBuf::from(value),
-            "--lef" => lef_path = PathBuf::from(value),
-            _ => return Err(Error::Usage(format!("unknown option {flag}"))),
-        }
-    }
-    let order = Order::read(&order_path)?;
+    let paths = path_options(
+        args,
+        &[
+            ("--order", "design/order.toml"),
+            ("--cells", "build/gds"),
+            ("--out", "build/gds/matrix.gds"),
+            ("--lef", "build/lef/matrix.lef"),
+        ],
+    )?;
+    let (order_path, cells, out, lef_path) = (&paths[0], &paths[1], &paths[2], &paths[3]);
+    let order = Order::read(order_path)?;
     let mut libraries = Vec::new();
     let mut leaves = Vec::new();
     for name in LEAVES {
@@ -648,23 +642,18 @@ pub fn run(args: &[String]) -> Result<()> {
     }
     check_leaves(&leaves)?;
     let top = matrix(&order, &leaves[0])?;
-    save(&out, |path| library(&top, &libraries)?.save(path).map_err(|e| Error::Io(format!("{}: {e}", path.display()))))?;
-    let ports = matrix_ports();
-    let macro_library = lef(&top, &ports, core(&top, &leaves[0]))?;
-    save(&lef_path, |path| macro_library.save(path).map_err(|e| Error::Io(format!("{}: {e}", path.display()))))
-}
-
-fn save(path: &Path, write: impl FnOnce(&Path) -> Result<()>) -> Result<()> {
-    if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
-        fs::create_dir_all(folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
-    }
-    write(path)
+    make_parent(out)?;
+    library(&top, &libraries)?.save(out).map_err(|e| Error::Io(format!("{}: {e}", out.display())))?;
+    let macro_library = lef(&top, &matrix_ports(), core(&top, &leaves[0]))?;
+    make_parent(lef_path)?;
+    macro_library.save(lef_path).map_err(|e| Error::Io(format!("{}: {e}", lef_path.display())))
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::order::BIAS_COLUMN;
+    use std::fs;
 
     fn leaf() -> Leaf {
         let mut ports = BTreeMap::new();
