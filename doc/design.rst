@@ -643,3 +643,93 @@ and the rest is the clock buffers and the flops' inner nodes.
 The least clock-to-output delay (1.02 ns at ff) is the decoder's hold margin against the unit cells'
 latches, which close on the same rising edge within the delay of their local clock inverter. The
 matrix must hold that margin with its clock distribution included.
+
+Matrix
+------
+
+The cell ``matrix`` holds 8 rows of 9 cells: a bias cell in the middle column of every row and unit
+cells elsewhere, one of which, the last in the switching order, is the dummy. The tool builds it by
+two code paths from one order table, ``design/order.toml``. ``bigsteer netlist`` writes
+``netlist/matrix.spice`` from the architecture and the table alone, and ``bigsteer tile`` reads the
+leaf GDS with gds21 and writes ``build/gds/matrix.gds`` and, with lef21, ``build/lef/matrix.lef``.
+The tiler calls nothing of the netlister, so LVS compares two independent descriptions, and the
+fault ``dropped_bias_cell`` (a patch of the tiler that leaves out the bias cell of one row) fails
+LVS of the matrix.
+
+===========  =========  ======================================================================
+port         direction  use
+===========  =========  ======================================================================
+VDD, VSS     supply     metal 4 straps on both sides of the rows
+R0-R6        input      row lines, R(k) high when row k is full
+C0-C6        input      column lines, C(j) high when more than j cells of the filling row are on
+CLK          input      the cell latches follow the code on its falling edge
+VLIM, VSC    bias       the drivers' limiter gate and the switch cascodes' gate, from the reference
+VBC0-VBC7    bias       the mirror output of each row, into its bias cell (VBCk feeds row line k)
+IOUT, IOUTB  output     the summed cell currents
+===========  =========  ======================================================================
+
+Switching order
+~~~~~~~~~~~~~~~
+
+A unit cell on row line k and column line j turns on at code 8k + j + 1: its row line is R(k), the
+row below is R(k-1) (VDD for the first row) and its column line is C(j). R(7) and C(7) are never
+driven and tie to VSS, so the cell of row line 7 and column line 7 is the dummy. The table places
+row line k in a physical row and column line j in a physical unit column (the bias column not
+counted), the same in every row, both centre-out:
+
+===========================  ===============================
+line                         0   1   2   3   4   5   6   7
+===========================  ===============================
+physical row of R(k)         3   4   2   5   1   6   0   7
+physical unit column of C(j) 3   4   2   5   1   6   0   7
+===========================  ===============================
+
+Each pair of lines sits symmetric about the centre, so a linear gradient cancels after every second
+line. ``layout/order_gradient.py`` reads the placement and the lines that reach each cell back from
+the GDS and computes the end-point INL under linear gradients of 6 % from edge to edge. Each unit
+copies the bias cell that its VBN line reaches, which sits in the same row, so a unit's error is its
+difference from that bias cell. A y gradient then cancels inside a row, and the row order acts only
+through the mirror outputs in the reference strip, which the test adds once dac6 is tiled.
+
+=======================  =============  ===================
+gradient (6 %)           design         sequential columns
+=======================  =============  ===================
+x                        0.0263 LSB     0.0650 LSB
+y                        0              0
+diagonal, antidiagonal   0.0131 LSB     0.0325 LSB
+=======================  =============  ===================
+
+Sequential columns stay under the 0.25 LSB bound, because within a row the units sit at most four
+pitches from their bias cell (a partial sum of at most 10 pitches of 0.67 % each).
+``tests/order_gradient_test.py`` keeps that case as a listed miss.
+
+Tiling
+~~~~~~
+
+The tiler reads each leaf's size from its boundary (235/4) and each port's line from the metal under
+its label, and refuses to tile unless the unit, dummy and bias cells agree, every row line runs across
+the cell on metal 3 and every column line up the cell on metal 4. The cells abut without mirroring,
+so each row's nine lines (VSS, VBN, VBC, VSC, VLIM, ROW, ROWP, CLK and VDD) join along the row and the
+three column lines (COL, IOUT and IOUTB) along the column. The leaf implants run to the cell edge
+through Magic's mask hints, because the abutted cells otherwise left gaps of 0.18 and 0.30 um in
+psdm and nsdm, under the 0.38 um spacing, at every junction.
+
+Channels around the cells carry the lines to the ports, with metal 3 stubs from the rows and metal 4
+stubs from the columns and via3 where a stub meets its own track:
+
+=======  ==========================================================  =====================
+side     tracks                                                      width
+=======  ==========================================================  =====================
+left     R0 to R6 (metal 4, 0.4 um), VSS and VDD (1 um)              8.6 um
+bottom   C0 to C6 (metal 3, 0.4 um) and the VSS tie (1 um)            7.2 um
+right    VSS and VDD (metal 4, 1 um), VSC, VLIM and CLK (0.4 um),    6.8 um
+         then each row's VBC stub out to the edge
+top      IOUT and IOUTB buses (metal 3, 2 um)                         5.0 um
+=======  ==========================================================  =====================
+
+Every row's ROW and ROWP lines reach the left tracks of their row lines. The bias column's COL and
+the column of C(7) tie to the VSS track below. VSS and VDD reach straps on both sides of every row,
+so the source current of a row (160 uA on a 144 um met3 line of 7.7 ohm) drops at most about 0.15 mV
+between the middle and the ends, about 0.1 % of a unit at the source's gm/ID of 6.3 /V, and
+symmetric about the bias cell. The matrix is 159.4 by 199.4 um (31784 um2, ``matrix.area_um2``) and
+passes DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and signoff's LEF check.

@@ -26,7 +26,8 @@ R4     high      the reference branch has no headroom at ss  native pass device,
                                                                                                          level at codes 0 and 15
 R5     high      the TIA clips at full scale at ss           rail-to-rail output stage, feedback         ota bench at ss, linearity and step         no
                                                              capacitor
-R6     high      LVS compared the tiler with itself          netlister apart from the tiler              dropped_bias_cell fault fails lvs           no
+R6     high      LVS compared the tiler with itself          netlister apart from the tiler              dropped_bias_cell fault fails lvs of the    yes
+                                                                                                         matrix (signoff's faults check)
 R7     high      CI did not fit 60 minutes on 2 cores        calibration folded into linearity, cost     CI's printed times held against the table   no
                                                              table
 R8     medium    staircase windows did not fit the run       one lead-in period, windows before each     cargo test with a raw file cut short        no
@@ -71,9 +72,9 @@ R15    high      a diode-connected mirror input keeps its    the input's drain i
 R16    medium    a PTAT offset at the op-amp's input lifts   the PTAT term is a current sunk from the    opamp bench's ref_branch at code 15, and    part
                  the sensed tap, and the branch sum reaches  mirror's input, so the tap stays at VREF    the held bench's temperature rows
                  1.386 V at ss, 0 C, 1.35 V
-R17    medium    the gradient test read the wrong places:    the mirror outputs in common centroid       the gradient test with a sequential         no
-                 outputs along the strip in row order give   about the input in ``reference``; the       column order and a sequential
-                 0.534 LSB at 6 %                            test reads them from dac6.gds               mirror-output order
+R17    medium    the gradient test read the wrong places:    the mirror outputs in common centroid       the gradient test with a sequential         part
+                 outputs along the strip in row order give   about the input in ``reference``; the       column order (in) and a sequential
+                 0.534 LSB at 6 %                            test reads them from dac6.gds               mirror-output order (waits for dac6)
 =====  ========  ==========================================  ==========================================  ==========================================  =======
 
 Cases of the second review
@@ -89,10 +90,12 @@ S1     a static trim code cannot hold full scale    the drift run above: the ref
                                                                                                       70 C and 1.35 and 1.65 V at tt,
                                                                                                       ss and ff; full scale itself
                                                                                                       waits for the calibration
-S2     LVS and the mismatch samples cannot see a    ``doc/order_gradient.py``: end-point INL under    held for the plan; the tiler is
-       wrong switching order                        a linear row gradient g is 8.9 g LSB for the      not built, so the rule is below
-                                                    sequential order and 3.6 g LSB centre-out,        and the case is pending under
-                                                    0.53 against 0.21 LSB at 6 %                      bigsteer:step:tiler
+S2     LVS and the mismatch samples cannot see a    ``doc/order_gradient.py``: end-point INL under    held for the row order; the
+       wrong switching order                        a linear row gradient g is 8.9 g LSB for the      matrix test (below) reads 0.026
+                                                    sequential order and 3.6 g LSB centre-out,        LSB for the design and 0.065 LSB
+                                                    0.53 against 0.21 LSB at 6 %                      for sequential columns, a listed
+                                                                                                      miss; pending under
+                                                                                                      bigsteer:review:S2
 S3     the plan's own staircase time puts CI        the staircase probe (below) on the 8 by 9         held, and worse than the case
        past 60 minutes on 2 cores                   matrix of extracted cells took 11.1 CPU-minutes   says; still open, pending under
                                                     at tt, against 1.5 in the cost table              bigsteer:review:R7
@@ -105,8 +108,16 @@ Reference and trim. The reference block is built (``doc/design.rst``, section Re
 scale itself is judged once the calibration sets the trim code; until then the held bench bounds the
 drift of one code at each process corner.
 
-Tiler. A layout test reads each cell's position and its row and column lines from the tiled GDS,
-applies linear x and y gradients, and bounds the resulting INL. A sequential-order case must fail it.
+Tiler. ``layout/order_gradient.py`` (in ``make test``) reads each cell's position and the row,
+column and VBN lines that reach it from ``build/gds/matrix.gds``, takes each unit's current as its
+difference from the bias cell on its VBN line under a linear gradient of 6 % from edge to edge of the
+array, and bounds the end-point INL at 0.25 LSB. The design reads 0.0263 LSB in x, 0 in y and 0.0131
+on either diagonal. Because each unit copies the bias cell of its own row, a y gradient cancels inside
+a row and the row order acts only through the mirror outputs, which the test reads once dac6 is tiled.
+The sequential-column case of ``tests/order_gradient_test.py`` (the patch
+``tests/cases/sequential_columns.patch`` on a copy of the order table, tiled afresh) reads 0.0650 LSB,
+worst at code 4 under the x gradient, which agrees with the hand calculation in the test and passes
+the limit. It stays in the test as a listed miss: column order alone cannot reach 0.25 LSB at 6 %.
 
 CI time. Before the linearity bench lands, a 64-code staircase on a full-size array of extracted unit
 cells is timed, the trim search runs on DC operating points, and the solver and time-step options are

@@ -5,14 +5,16 @@ and contains the DAC that it builds: leaf cells drawn by Magic Tcl scripts, thei
 benches and the sign-off configuration. The DAC is signed off after extraction at the tt, ss and ff
 corners and over mismatch.
 
-The unit cell, the dummy cell and the bias cell of the current matrix are built so far, with their
-sizes from the tool's first two steps, the thermometer decoder (`therm3`) with its own logic cells, and the
-reference block (`reference`) that sets full scale and biases the matrix. The rest of the design, and every row of the specification not met yet, is
+The unit cell, the dummy cell and the bias cell are built so far, with their sizes from the tool's
+first two steps, the current matrix (`matrix`) that the tool netlists and tiles from them in the
+switching order of `design/order.toml`, the thermometer decoder (`therm3`) with its own logic cells,
+and the reference block (`reference`) that sets full scale and biases the matrix. The rest of the design, and every row of the specification not met yet, is
 listed in `signoff/pending`.
 
 ## Set-up
 
-    make          # builds the DAC views (build/gds/unit_cell.gds, dummy_cell.gds, bias_cell.gds, the logic cells, therm3.gds and reference.gds)
+    make          # builds the DAC views (build/gds/unit_cell.gds, dummy_cell.gds, bias_cell.gds, the logic cells, therm3.gds,
+                  # reference.gds, and matrix.gds with build/lef/matrix.lef)
     make test     # runs the tests and then the sign-off, signoff run signoff/dac6.toml
 
 `make clean` removes the build. The committed design data is rebuilt on request:
@@ -21,7 +23,7 @@ listed in `signoff/pending`.
 |---|---|
 | `make tables` | `design/tables/*.csv`: gm/ID tables and Pelgrom A_VT from ngspice (about 1.5 minutes on one core) |
 | `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits, the reference op-amp, its PTAT source, trim string and bias-line resistors |
-| `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes |
+| `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes, and `netlist/matrix.spice` from the switching order |
 
 `make test` checks that the committed sizes, netlists and generated decks equal freshly built ones.
 
@@ -35,7 +37,7 @@ listed in `signoff/pending`.
 | KLayout 0.30 | DRC with the kit's deck |
 | ngspice 45 | benches |
 | signoff | the sign-off tool |
-| Rust (cargo) | the bigsteer tool, which has no crate dependencies |
+| Rust (cargo) | the bigsteer tool, with the crates serde, toml, csv, gds21 3.0.0-pre.2 and lef21 3.0.0-pre.2 from crates.io (`Cargo.lock`; CI fetches them with `cargo fetch --locked`) |
 | GNU make, bash, python3 | the build and CI |
 
 ## Sign-off
