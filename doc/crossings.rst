@@ -26,33 +26,33 @@ The unit bench ran on the extracted unit and bias cells. The command, from the p
 ==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 row                         tt           ss           ff           ss_cold      ff_hot_low   ss_fast_rc   ff_slow_rc   unit
 ==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
-unit_current                19.99        19.98        19.99        19.98        19.99        19.96        19.99        uA
-unit_src_margin             68.4         39.8         90.8         61.7         70.2         10.4         120.0        mV
-unit_casc_margin            125.0        63.4         165.0        97.0         130.2        87.8         151.0        mV
-unit_swcasc_margin          119.4        112.6        109.5        187.1        34.8         112.6        109.5        mV
-unit_high_margin            212.9        173.5        222.3        187.0        203.8        197.3        220.3        mV
-unit_tail_margin_off        57.9         32.6         59.7         67.2         52.1         42.3         64.1         mV
-unit_tail_margin_on         47.0         30.1         49.7         64.7         45.7         38.4         53.2         mV
-unit_cross_off              1.215        1.260        1.178        1.264        1.200        1.226        1.216        V
-unit_cross_on               1.196        1.244        1.165        1.247        1.189        1.207        1.202        V
-unit_cross_margin_off       -32.4        39.4         -83.4        40.8         -54.2        9.9          -61.5        mV
-unit_cross_margin_on        -51.9        23.1         -96.0        24.3         -65.8        -8.5         -76.1        mV
-unit_tail_excursion_off     67.0         30.8         105.3        29.8         78.1         45.5         86.9         mV
-unit_tail_excursion_on      78.0         33.3         115.3        32.4         84.5         49.4         97.8         mV
-unit_vlim                   1.067        1.108        1.022        1.214        0.951        1.068        1.061        V
-unit_switch_need            1.147        1.175        1.124        1.161        1.136        1.141        1.158        V
-bias_src_margin             71.1         44.1         92.6         65.6         72.0         14.2         121.8        mV
-bias_casc_margin            306.5        302.4        297.5        360.9        238.7        333.0        267.9        mV
-bias_vbn                    0.757        0.783        0.733        0.781        0.732        0.785        0.732        V
-bias_res_drop               240.4        237.9        245.6        229.9        254.2        203.1        279.4        mV
+unit_current                19.99        19.98        20.00        19.98        19.99        19.97        20.00        uA
+unit_src_margin             73.0         46.6         93.4         68.0         73.3         17.1         122.7        mV
+unit_casc_margin            147.2        91.0         178.3        128.2        142.0        116.2        165.5        mV
+unit_swcasc_margin          114.7        107.2        105.9        180.4        32.1         107.2        105.9        mV
+unit_high_margin            218.4        178.1        224.6        192.9        208.3        203.7        222.5        mV
+unit_tail_margin_off        76.0         61.2         70.1         95.6         64.7         69.6         73.9         mV
+unit_tail_margin_on         65.1         57.6         60.3         91.5         58.0         64.5         63.2         mV
+unit_cross_off              1.219        1.267        1.177        1.264        1.208        1.233        1.216        V
+unit_cross_on               1.200        1.251        1.164        1.246        1.195        1.215        1.201        V
+unit_cross_margin_off       -46.3        23.9         -91.1        15.8         -55.0        -6.6         -71.2        mV
+unit_cross_margin_on        -65.3        7.4          -104.3       -2.1         -67.4        -24.7        -85.9        mV
+unit_tail_excursion_off     71.2         29.8         108.2        32.6         77.3         46.6         91.6         mV
+unit_tail_excursion_on      82.1         33.4         117.9        36.8         83.9         51.7         102.3        mV
+unit_vlim                   1.062        1.104        1.016        1.208        0.947        1.063        1.055        V
+unit_switch_need            1.142        1.171        1.119        1.155        1.133        1.138        1.153        V
+bias_src_margin             75.4         50.2         95.1         71.4         74.8         20.4         124.2        mV
+bias_casc_margin            303.6        299.2        295.2        357.0        236.9        329.8        265.7        mV
+bias_vbn                    0.747        0.772        0.724        0.768        0.726        0.774        0.724        V
+bias_res_drop               240.4        237.9        245.6        229.8        254.2        203.1        279.4        mV
 ==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 
 Every bound row is met at every crossing. The two thinnest margins are the source at ss_fast_rc
-(10.4 mV), where the low resistor drops only 203 mV and leaves the source close to V_dsat, and the
-switch cascode at ff_hot_low (34.8 mV), where fast and hot native cascodes sit higher under VSC at
+(17.1 mV), where the low resistor drops only 203 mV and leaves the source close to V_dsat, and the
+switch cascode at ff_hot_low (32.1 mV), where fast and hot native cascodes sit higher under VSC at
 0.7 V. Both move with the bias lines that the reference block will make (the resistor drop tracks
 the reference resistor, and VSC comes from the reference), so the reference bench must repeat these
-two crossings. The tail margin stays between 30.1 and 67.2 mV at every corner and crossing, lowest
+two crossings. The tail margin stays between 57.6 and 95.6 mV at every corner and crossing, lowest
 on the off-to-on edge at ss.
 
 Decoder
@@ -90,8 +90,8 @@ unit cell for ``refunit``) at the same corners and crossings::
 ============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 row                           tt           ss           ff           ss_cold      ff_hot_low   ss_fast_rc   ff_slow_rc   unit
 ============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
-ref_current_code0             18.02        18.23        17.75        18.12        17.78        21.58        15.52        uA
-ref_current_code15            22.04        22.12        21.83        22.19        21.66        26.12        19.09        uA
+ref_current_code0             18.03        18.25        17.76        18.14        17.78        21.61        15.53        uA
+ref_current_code15            22.05        22.17        21.84        22.24        21.68        26.22        19.10        uA
 opamp_out_code0               0.506        0.512        0.490        0.556        0.445        0.528        0.480        V
 opamp_out_code15              0.638        0.646        0.620        0.687        0.578        0.665        0.608        V
 opamp_out_low_margin          98.6         47.8         122.4        162.6        12.9         26.2         133.0        mV
@@ -101,51 +101,51 @@ opamp_gain_code15             65.3         60.4         66.0         62.4       
 opamp_pm_code0                57.8         55.9         58.7         55.3         58.4         50.9         62.6         deg
 opamp_pm_code15               60.4         58.5         61.2         58.0         59.2         54.2         64.6         deg
 ref_settle_code0              0.96         1.08         0.91         0.92         1.09         0.88         1.14         us
-ref_settle_code15             1.04         1.00         1.12         0.80         0.98         0.77         0.91         us
+ref_settle_code15             1.04         1.00         1.11         0.80         0.98         0.76         0.91         us
 ref_startup_code0             9.68         11.47        10.27        10.69        13.01        11.14        10.46        us
-ref_startup_code15            9.90         11.62        10.15        10.88        13.24        10.12        10.29        us
+ref_startup_code15            9.90         11.63        10.15        10.89        13.24        10.12        10.29        us
 ref_branch                    1.194        1.232        1.141        1.308        1.065        1.266        1.119        V
 ref_pass_margin               462.2        463.7        456.7        483.4        434.2        484.9        444.2        mV
 ref_input_margin              309.1        123.0        484.8        164.9        146.2        73.9         514.8        mV
 ref_drain_match               -1.0         -1.1         -1.0         -1.2         -1.2         -1.3         -1.0         mV
 ref_held_code                 8            7            9            7            9            0            15
-ref_held                      19.90        19.87        19.94        19.87        19.94        21.57        19.05        uA
-ref_held_cold                 -0.117       -0.221       -0.042       -0.221       -0.042       -0.492       0.153        %
-ref_held_hot                  -0.171       -0.040       -0.231       -0.040       -0.231       0.352        -0.518       %
-ref_held_low                  -0.219       -0.310       -0.143       -0.310       -0.143       -0.344       -0.127       %
-ref_held_high                 0.081        0.155        0.056        0.155        0.056        0.216        0.047        %
-ref_held_cold_low             -0.361       -0.546       -0.192       -0.546       -0.192       -0.845       0.022        %
-ref_held_cold_high            -0.031       -0.038       0.014        -0.038       0.014        -0.250       0.201        %
-ref_held_hot_low              -0.364       -0.325       -0.370       -0.325       -0.370       0.022        -0.642       %
-ref_held_hot_high             -0.090       0.087        -0.173       0.087        -0.173       0.534        -0.471       %
+ref_held                      19.91        19.89        19.95        19.89        19.95        21.59        19.06        uA
+ref_held_cold                 -0.109       -0.214       -0.035       -0.214       -0.035       -0.485       0.160        %
+ref_held_hot                  -0.180       -0.049       -0.239       -0.049       -0.239       0.344        -0.526       %
+ref_held_low                  -0.172       -0.248       -0.108       -0.248       -0.108       -0.278       -0.088       %
+ref_held_high                 0.071        0.142        0.049        0.142        0.049        0.202        0.039        %
+ref_held_cold_low             -0.310       -0.482       -0.151       -0.482       -0.151       -0.780       0.068        %
+ref_held_cold_high            -0.034       -0.043       0.014        -0.043       0.014        -0.255       0.199        %
+ref_held_hot_low              -0.322       -0.262       -0.344       -0.262       -0.344       0.094        -0.612       %
+ref_held_hot_high             -0.110       0.063        -0.189       0.063        -0.189       0.510        -0.487       %
 ref_string_cold               1.213        1.207        1.219        1.207        1.219        1.165        1.263        %
 ref_string_hot                -2.202       -2.191       -2.214       -2.191       -2.214       -2.119       -2.291       %
-ref_unit_current              19.89        20.04        19.65        20.01        19.59        23.67        17.18        uA
-ref_unit_src_margin           67.3         40.0         87.6         62.1         66.2         32.3         91.3         mV
-ref_unit_casc_margin          113.6        54.6         158.1        101.4        109.9        22.0         172.0        mV
-ref_unit_swcasc_margin        148.3        125.7        154.3        158.1        106.5        109.4        159.6        mV
-ref_unit_high_margin          217.8        168.4        244.8        170.8        210.4        150.2        235.9        mV
-ref_unit_tail_margin_off      76.5         29.8         112.3        60.4         72.7         11.0         112.2        mV
-ref_unit_tail_margin_on       72.8         26.4         105.1        55.4         70.1         9.2          104.6        mV
-ref_bias_src_margin           70.3         44.6         89.7         65.9         68.4         38.8         93.0         mV
-ref_bias_casc_margin          307.3        301.8        300.5        360.7        242.4        306.4        297.0        mV
-ref_vlim                      1.073        1.089        1.046        1.167        0.959        1.142        1.019        V
-ref_vlim_error                6.6          -20.8        29.0         -46.5        14.7         8.3          17.3         mV
+ref_unit_current              19.90        20.07        19.66        20.04        19.60        23.74        17.19        uA
+ref_unit_src_margin           72.1         47.1         90.4         68.6         69.4         40.2         94.0         mV
+ref_unit_casc_margin          137.8        82.4         175.0        131.9        122.9        48.8         188.4        mV
+ref_unit_swcasc_margin        143.6        120.5        150.8        151.4        103.7        103.9        155.8        mV
+ref_unit_high_margin          227.5        174.5        251.8        179.8        215.9        154.0        242.7        mV
+ref_unit_tail_margin_off      98.9         59.1         126.1        88.6         86.5         39.9         125.6        mV
+ref_unit_tail_margin_on       94.6         55.2         118.7        82.9         83.3         38.0         118.1        mV
+ref_bias_src_margin           74.7         50.9         92.2         71.9         71.4         45.4         95.5         mV
+ref_bias_casc_margin          304.4        298.4        298.2        356.5        240.5        302.9        294.6        mV
+ref_vlim                      1.073        1.089        1.045        1.167        0.959        1.142        1.019        V
+ref_vlim_error                11.8         -17.0        34.9         -41.3        18.3         12.2         23.1         mV
 ref_vsc                       0.668        0.685        0.650        0.732        0.620        0.707        0.641        V
 ============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 
 The held bench sets its own temperature and supply, so ss_cold and ff_hot_low repeat the figures of ss
 and ff. Four bound rows miss at the crossings, and each stands in ``signoff/pending``. The trim range of
 +-10 % of full scale, the sizing step's default until the trim-range step sets it from the spread,
-does not reach the resistor crossings: code 0 still gives 21.58 uA with low resistors (ss_fast_rc) and
-code 15 only 19.09 uA with high ones (ff_slow_rc), so full scale misses there under any code, and
-the held code sits at the end of the range, where the drift reaches -0.49 % cold and -0.52 % hot.
+does not reach the resistor crossings: code 0 still gives 21.61 uA with low resistors (ss_fast_rc) and
+code 15 only 19.10 uA with high ones (ff_slow_rc), so full scale misses there under any code, and
+the held code sits at the end of the range, where the drift reaches -0.48 % cold and -0.53 % hot.
 The branch rule's sum (design review R16) reads 1.308 V at ss_cold and 1.266 V at ss_fast_rc, where
 the mirror input's V_SG is largest, while the pass device keeps at least 434 mV above V_dsat. The
 unit cell's margins with the block's lines hold at every crossing. The source margin at ss_fast_rc
-(32.3 mV) and the switch cascode margin at ff_hot_low (106.5 mV), the two thin places of the unit
+(40.2 mV) and the switch cascode margin at ff_hot_low (103.7 mV), the two thin places of the unit
 bench's crossings, are both wider than with the unit bench's own sources, the second because VSC now
 follows the native cascodes. The thinnest is the tail margin on the off-to-on edge at ss_fast_rc
-(9.2 mV), where the bench's fixed code 8 gives the cell 23.7 uA with the low resistors.
+(38.0 mV), where the bench's fixed code 8 gives the cell 23.7 uA with the low resistors.
 
 The crossings of every other block are not run yet and stay in ``signoff/pending``.

@@ -85,9 +85,9 @@ xrb, xrd    res_high_po_0p35   0.35 / 11.1  bias resistor (bias cell) and its du
 ==========  =================  ===========  ====================================================
 
 Every nfet_01v8_lvt and pfet_01v8_lvt has L of at least 0.35 um. Note that the kit's sky130.lib.spice
-bins the native device only at widths of 0.42, 0.7, 1, 4 and 10 um (L = 0.5 um), so a 2 um finger has
-no model there. The model set that signoff simulates has no such gaps, and the drawn fingers simulate
-in it.
+bins the native device only at widths of 0.42, 0.7, 1, 4 and 10 um (L = 0.5 um), so the drawn 1.5 and
+5 um fingers have no model there. The model set that signoff simulates has no such gaps, and the drawn
+fingers simulate in it.
 
 The sizing step takes the source at the target overdrive from the table at every length and at 0.1 um
 steps between the table's lengths, and keeps the smallest area whose unit sigma is within 0.8 %. The
@@ -166,31 +166,31 @@ The figures of the unit bench after extraction, from ``signoff run signoff/dac6.
 ==========================  ===========  ===========  ===========  ======
 row                         tt           ss           ff           unit
 ==========================  ===========  ===========  ===========  ======
-unit_current                19.99        19.98        19.99        uA
-unit_src_margin             68.4         39.8         90.8         mV
-unit_casc_margin            125.0        63.4         165.0        mV
-unit_swcasc_margin          119.4        112.6        109.5        mV
-unit_high_margin            212.9        173.5        222.3        mV
-unit_tail_margin_off        57.9         32.6         59.7         mV
-unit_tail_margin_on         47.0         30.1         49.7         mV
-unit_cross_off              1.215        1.260        1.178        V
-unit_cross_on               1.196        1.244        1.165        V
-unit_cross_margin_off       -32.4        39.4         -83.4        mV
-unit_cross_margin_on        -51.9        23.1         -96.0        mV
-unit_tail_excursion_off     67.0         30.8         105.3        mV
-unit_tail_excursion_on      78.0         33.3         115.3        mV
-unit_vlim                   1.067        1.108        1.022        V
-unit_switch_need            1.147        1.175        1.124        V
-bias_src_margin             71.1         44.1         92.6         mV
-bias_casc_margin            306.5        302.4        297.5        mV
-bias_vbn                    0.757        0.783        0.733        V
+unit_current                19.99        19.98        20.00        uA
+unit_src_margin             73.0         46.6         93.4         mV
+unit_casc_margin            147.2        91.0         178.3        mV
+unit_swcasc_margin          114.7        107.2        105.9        mV
+unit_high_margin            218.4        178.1        224.6        mV
+unit_tail_margin_off        76.0         61.2         70.1         mV
+unit_tail_margin_on         65.1         57.6         60.3         mV
+unit_cross_off              1.219        1.267        1.177        V
+unit_cross_on               1.200        1.251        1.164        V
+unit_cross_margin_off       -46.3        23.9         -91.1        mV
+unit_cross_margin_on        -65.3        7.4          -104.3       mV
+unit_tail_excursion_off     71.2         29.8         108.2        mV
+unit_tail_excursion_on      82.1         33.4         117.9        mV
+unit_vlim                   1.062        1.104        1.016        V
+unit_switch_need            1.142        1.171        1.119        V
+bias_src_margin             75.4         50.2         95.1         mV
+bias_casc_margin            303.6        299.2        295.2        mV
+bias_vbn                    0.747        0.772        0.724        V
 bias_res_drop               240.4        237.9        245.6        mV
 ==========================  ===========  ===========  ===========  ======
 
-The tail margin is the thinnest bound row (30.1 mV at ss on the off-to-on edge). The extracted cell
-has less headroom than the schematic at ss (source margin 39.8 mV against 54.2 mV, cascode 63.4 mV
-against 97.1 mV), because the drawn fingers carry diffusion geometry that the schematic does not. The
-crossings are in ``doc/crossings.rst``.
+The source margin is the thinnest bound row (46.6 mV at ss). The extracted cell has less headroom
+than the schematic at ss (source margin 46.6 mV against 54.2 mV, cascode 91.0 mV against 97.1 mV),
+because the drawn fingers carry diffusion geometry that the schematic does not. The crossings are in
+``doc/crossings.rst``.
 
 Layout
 ------
@@ -207,9 +207,13 @@ The cell is 16.0 um wide and 23.4 um tall (374.4 um2, signoff's ``unit_cell.area
 than the 14 um of the area budget. An 8 by 9 matrix is then 128 by 210.6 um before its buses. With
 the decoder strips and the reference strip of the floorplan the box is about 150 by 275 um
 (41000 um2), still inside the area row. The p-channel row of logic sits at the top under VDD, the
-driver and the native limiters in the middle, and the analog stack at the bottom, mirrored about
-x = 8.0 um so that the two switches, the two cascodes and the tail are symmetric. The current source
-is drawn as two fingers and the source cascode, switches and switch cascodes as four each. The
+driver in the middle, and the analog stack at the bottom, mirrored about x = 8.0 um so that the two
+switches, the two cascodes and the tail are symmetric. The native limiters sit at the cell's two side
+edges beside the stack, with their pp and pn contacts rising straight into the keepers' drains. Their
+HVI keeps 0.36 um from the side edges, so cells that abut in a row keep the 0.7 um HVI spacing. The
+current source is one finger lying across the stack, and the source cascode, switches, switch
+cascodes and limiters have two fingers each, so the extracted cell holds 38 devices against 31 in the
+schematic. The matrix is simulated after extraction, and its run time follows the device count. The
 poly resistor is folded once with both heads at the bottom, and is the same in both cells. Wells and
 substrate are tied inside the cell, and the n-well reaches the top edge so that the wells of abutting
 rows merge.
@@ -360,7 +364,7 @@ pass current, in 45 kohm of res_high_po_0p35, so dpref is VREF times a resistor 
 sizing step and 0.68 to 0.71 V in the runs (the copy's V_SD moves with the supply). A resistor-only
 VSC (the mirror copy in 35 kohm) read 0.735 V at ff_hot_low, where the fast, hot natives sit highest,
 and left the switch cascode 3.6 mV of margin there; with the replica the least margin at any corner
-or crossing is 106.5 mV.
+or crossing is 103.7 mV.
 
 VLIM follows the unit bench's replica line: the switch need (the gate level at which a switch carries
 the unit current with its source 100 mV above the source node of the unit cell's source and cascode)
@@ -438,8 +442,8 @@ ref_vlim_error               the block's VLIM minus the unit bench's replica lev
 ============================  ===========  ===========  ===========  ======
 row                           tt           ss           ff           unit
 ============================  ===========  ===========  ===========  ======
-ref_current_code0             18.02        18.23        17.75        uA
-ref_current_code15            22.04        22.12        21.83        uA
+ref_current_code0             18.03        18.25        17.76        uA
+ref_current_code15            22.05        22.17        21.84        uA
 opamp_out_code0               0.506        0.512        0.490        V
 opamp_out_code15              0.638        0.646        0.620        V
 opamp_out_low_margin          98.6         47.8         122.4        mV
@@ -449,40 +453,40 @@ opamp_gain_code15             65.3         60.4         66.0         dB
 opamp_pm_code0                57.8         55.9         58.7         deg
 opamp_pm_code15               60.4         58.5         61.2         deg
 ref_settle_code0              0.96         1.08         0.91         us
-ref_settle_code15             1.04         1.00         1.12         us
+ref_settle_code15             1.04         1.00         1.11         us
 ref_startup_code0             9.68         11.47        10.27        us
-ref_startup_code15            9.90         11.62        10.15        us
+ref_startup_code15            9.90         11.63        10.15        us
 ref_branch                    1.194        1.232        1.141        V
 ref_pass_margin               462.2        463.7        456.7        mV
 ref_input_margin              309.1        123.0        484.8        mV
 ref_drain_match               -1.0         -1.1         -1.0         mV
 ref_held_code                 8            7            9
-ref_held                      19.90        19.87        19.94        uA
-ref_held_cold                 -0.117       -0.221       -0.042       %
-ref_held_hot                  -0.171       -0.040       -0.231       %
-ref_held_low                  -0.219       -0.310       -0.143       %
-ref_held_high                 0.081        0.155        0.056        %
-ref_held_cold_low             -0.361       -0.546       -0.192       %
-ref_held_cold_high            -0.031       -0.038       0.014        %
-ref_held_hot_low              -0.364       -0.325       -0.370       %
-ref_held_hot_high             -0.090       0.087        -0.173       %
+ref_held                      19.91        19.89        19.95        uA
+ref_held_cold                 -0.109       -0.214       -0.035       %
+ref_held_hot                  -0.180       -0.049       -0.239       %
+ref_held_low                  -0.172       -0.248       -0.108       %
+ref_held_high                 0.071        0.142        0.049        %
+ref_held_cold_low             -0.310       -0.482       -0.151       %
+ref_held_cold_high            -0.034       -0.043       0.014        %
+ref_held_hot_low              -0.322       -0.262       -0.344       %
+ref_held_hot_high             -0.110       0.063        -0.189       %
 ref_string_cold               1.213        1.207        1.219        %
 ref_string_hot                -2.202       -2.191       -2.214       %
-ref_unit_current              19.89        20.04        19.65        uA
-ref_unit_src_margin           67.3         40.0         87.6         mV
-ref_unit_casc_margin          113.6        54.6         158.1        mV
-ref_unit_swcasc_margin        148.3        125.7        154.3        mV
-ref_unit_high_margin          217.8        168.4        244.8        mV
-ref_unit_tail_margin_off      76.5         29.8         112.3        mV
-ref_unit_tail_margin_on       72.8         26.4         105.1        mV
-ref_bias_src_margin           70.3         44.6         89.7         mV
-ref_bias_casc_margin          307.3        301.8        300.5        mV
-ref_vlim                      1.073        1.089        1.046        V
-ref_vlim_error                6.6          -20.8        29.0         mV
+ref_unit_current              19.90        20.07        19.66        uA
+ref_unit_src_margin           72.1         47.1         90.4         mV
+ref_unit_casc_margin          137.8        82.4         175.0        mV
+ref_unit_swcasc_margin        143.6        120.5        150.8        mV
+ref_unit_high_margin          227.5        174.5        251.8        mV
+ref_unit_tail_margin_off      98.9         59.1         126.1        mV
+ref_unit_tail_margin_on       94.6         55.2         118.7        mV
+ref_bias_src_margin           74.7         50.9         92.2         mV
+ref_bias_casc_margin          304.4        298.4        298.2        mV
+ref_vlim                      1.073        1.089        1.045        V
+ref_vlim_error                11.8         -17.0        34.9         mV
 ref_vsc                       0.668        0.685        0.650        V
 ============================  ===========  ===========  ===========  ======
 
-The compensation holds the output within 0.31 % at each single condition and within 0.55 % at the
+The compensation holds the output within 0.25 % at each single condition and within 0.48 % at the
 corners of the range (ss at 0 C and 1.35 V), where the drift of the uncompensated string is +1.2 % cold
 and -2.2 % hot. The residual is bowed, because the string current falls faster than linearly with
 temperature and the PTAT current rises slower than linearly. Most of the supply term is the PTAT current's own, which

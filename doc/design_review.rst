@@ -85,7 +85,7 @@ case   finding                                      run or calculation          
 S1     a static trim code cannot hold full scale    the drift run above: the reference current        held; met by the PTAT current in
        from 0 to 70 C, because the res_high_po      falls 2.2 % from 27 to 70 C, so a part trimmed    the mirror's input. The held
        reference drifts 3.4 % over the range and    to 1.260 mA reads 1.232 mA hot, outside           bench (signoff run, extracted)
-       the full-scale window is 2 % wide            1.2474 to 1.2726 mA                               moves at most 0.31 % at 0 and
+       the full-scale window is 2 % wide            1.2474 to 1.2726 mA                               moves at most 0.25 % at 0 and
                                                                                                       70 C and 1.35 and 1.65 V at tt,
                                                                                                       ss and ff; full scale itself
                                                                                                       waits for the calibration

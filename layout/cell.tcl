@@ -99,6 +99,24 @@ proc gatebar {name {x1 {}} {x2 {}}} {
     rect locali $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
 }
 
+# contact indices of one terminal, the even ones (parity 0) or the odd ones
+proc side {name parity} {
+    set count [llength [get $name contacts]]
+    set found {}
+    for {set i $parity} {$i < $count} {incr i 2} {
+        lappend found $i
+    }
+    return $found
+}
+
+# device placed by the lower edge of its diffusion
+proc above {name x bottom nf args} {
+    global sizes
+    set w [expr {round(200.0 * [dict get [dict get $sizes $name] w] / $nf) / 200.0}]
+    device $name $x [expr {$bottom + $w / 2.0}] $nf {*}$args
+    return [get $name top]
+}
+
 # contact strip extension
 proc extend {name i y} {
     set x [sd $name $i]
@@ -141,18 +159,20 @@ proc build {cellname variant} {
     }
 
     # current stack
-    device xms $x0 2.75 2 botc 1
-    device xmc $x0 5.97 4 botc 1
-    device xwp [expr {$x0 - 1.58}] 8.39 4 botc 1
-    device xwn [expr {$x0 + 1.58}] 8.39 4 botc 1
-    device xcp [expr {$x0 - 1.9}] 9.95 4 topc 1
-    device xcn [expr {$x0 + 1.9}] 9.95 4 topc 1
+    device xms $x0 2.72 1 topc 1 orient 270
+    set top [above xmc $x0 5.17 2 botc 1]
+    above xwp [expr {$x0 - 1.58}] [expr {$top + 0.92}] 2 botc 1
+    set top [above xwn [expr {$x0 + 1.58}] [expr {$top + 0.92}] 2 botc 1]
+    above xcp [expr {$x0 - 1.9}] [expr {$top + 0.685}] 2 topc 1
+    above xcn [expr {$x0 + 1.9}] [expr {$top + 0.685}] 2 topc 1
 
-    # level limiters
+    # level limiters at the cell's edges, under the keepers
+    # their hvi stays 0.36 um inside the side edges, so that cells abutting in a row keep the
+    # 0.7 um hvi spacing
     foreach {name side} {xdlp -1 xdln 1} {
         set w [dict get [dict get $sizes $name] w]
-        set nf [expr {max(1, int(ceil($w / 2.0 - 0.001)))}]
-        device $name [expr {$x0 + $side * 2.6}] [expr {12.2 + $w / $nf / 2.0}] $nf botc 1
+        set nf [expr {max(1, int(ceil($w / 5.0 - 0.001)))}]
+        device $name [expr {$x0 + $side * ($x0 - 1.48)}] [expr {9.37 + $w / $nf / 2.0}] $nf topc 1
     }
 
     # upright pull-downs
@@ -206,60 +226,60 @@ proc build {cellname variant} {
     rect metal1 0.16 0.2 [expr {$width - 0.16}] 0.5
     tap psubdiff psubdiffcont 3.5 15.015 12.5 15.185 0
     rect locali 0.16 14.9 [expr {$width - 0.16}] 15.3
-    rect metal1 0.16 0.2 0.44 15.2
+    rect metal1 0.16 0.2 0.4 15.2
     mcon 0.3 15.1 v
 
-    # current source
-    gatebar xms
-    extend xms 0 0.35
-    extend xms 2 0.35
-    extend xms 1 4.6
-    set vbn [expr {$x0 - 1.2}]
-    mcon $vbn [get xms gate]
-    via1 $vbn [get xms gate] v
+    # current source, one finger lying across the stack, gate contact on the left
+    rect metal1 [get xms left] 0.35 [get xms right] [lindex [get xms contacts] 0]
+    set vbn [get xms gate]
+    mcon $vbn 1.5 v
+    via1 $vbn 1.5 v
     # the dummy's source gate lands on the VSS line instead
     set landing [expr {$dummy ? 0.59 : 1.5}]
-    vwire metal2 $vbn [get xms gate] $landing
+    vwire metal2 $vbn 1.5 $landing
     via2 $vbn $landing
 
     # source cascode
     set vbc [expr {$x0 - 2.4}]
     gatebar xmc $vbc
-    foreach i {0 2 4} {extend xmc $i 4.58}
-    hwire metal1 [sd xmc 0] [sd xmc 4] 4.695 0.115
-    foreach i {1 3} {extend xmc $i 7.38}
+    foreach i [side xmc 0] {extend xmc $i [lindex [get xms contacts] end]}
+    set tail [expr {[get xmc top] + 0.295}]
+    foreach i [side xmc 1] {extend xmc $i [expr {$tail + 0.115}]}
     mcon $vbc [get xmc gate]
     via1 $vbc [get xmc gate] v
     vwire metal2 $vbc [get xmc gate] 2.14
     via2 $vbc 2.14
 
     # tail
-    hwire metal1 [sd xwp 0] [sd xwn 4] 7.265 0.115
+    hwire metal1 [sd xwp 0] [sd xwn end] $tail 0.115
+    set dp [expr {[get xwp top] + 0.265}]
     foreach name {xwp xwn} {
-        foreach i {0 2 4} {extend $name $i 7.15}
-        foreach i {1 3} {extend $name $i 9.27}
+        foreach i [side $name 0] {extend $name $i [expr {$tail - 0.115}]}
+        foreach i [side $name 1] {extend $name $i [expr {$dp + 0.115}]}
     }
     if {$bias} {
         set tap [expr {$x0 + 0.94}]
-        vwire metal2 $tap 1.5 7.265
-        via1 $tap 7.265
+        vwire metal2 $tap 1.5 $tail
+        via1 $tap $tail
         via2 $tap 1.5
     }
 
     # switch cascodes
+    set drain [expr {[get xcp top] + 0.3}]
     foreach name {xcp xcn} {
-        foreach i {0 2 4} {extend $name $i 9.04}
-        hwire metal1 [sd $name 0] [sd $name 4] 9.155 0.115
-        foreach i {1 3} {extend $name $i 11.28}
-        hwire metal1 [sd $name 1] [sd $name 3] 11.165 0.115
+        foreach i [side $name 0] {extend $name $i [expr {$dp - 0.115}]}
+        hwire metal1 [sd $name 0] [sd $name end] $dp 0.115
+        foreach i [side $name 1] {extend $name $i [expr {$drain + 0.115}]}
     }
     set iout [expr {$x0 - 2.55}]
     set ioutb [expr {$x0 + 2.55}]
-    foreach x [list $iout $ioutb] {
-        via1 $x 11.165
-        via2 $x 11.165
-        via3 $x 11.165
-        rect metal3 [expr {$x - 0.4}] 11.0 [expr {$x + 0.4}] 11.33
+    foreach {name x} [list xcp $iout xcn $ioutb] {
+        set ends [lsort -real [concat $x [lmap i [side $name 1] {sd $name $i}]]]
+        hwire metal1 [lindex $ends 0] [lindex $ends end] $drain 0.115
+        via1 $x $drain
+        via2 $x $drain
+        via3 $x $drain
+        rect metal3 [expr {$x - 0.4}] [expr {$drain - 0.165}] [expr {$x + 0.4}] [expr {$drain + 0.165}]
     }
     rect locali [expr {[lindex [get xcp fingers] 0] - 0.25}] [expr {[get xcp gate] - 0.085}] \
         [expr {[lindex [get xcn fingers] end] + 0.25}] [expr {[get xcp gate] + 0.085}]
@@ -269,36 +289,26 @@ proc build {cellname variant} {
     via2 $x0 9.9
 
     # limiter wiring
+    # the outer contacts (gp, gn) join below the device, and the middle one (pp, pn) rises
+    # straight into the keeper's drain strip
     set gwire 3.75
+    set pulldown [lindex [lsort -real [get xdnp contacts]] end]
     foreach {name side} {xdlp -1 xdln 1} {
-        set count [llength [get $name contacts]]
         set wire [expr {$side < 0 ? $gwire : $mirror - $gwire}]
-        set rail [expr {$side < 0 ? 2.9 : $mirror - 2.9}]
         set stack [expr {$side < 0 ? 3.0 : $mirror - 3.0}]
-        set down {}
-        set up {}
-        for {set i 0} {$i < $count} {incr i} {
-            set j [expr {$side < 0 ? $i : $count - 1 - $i}]
-            if {$j % 2} {
-                extend $name $i 11.45
-                lappend down [sd $name $i]
-            } else {
-                extend $name $i 14.59
-                lappend up [sd $name $i]
-            }
-        }
-        set far [expr {$side < 0 ? "end" : 0}]
-        hwire metal1 $wire [lindex $down $far] 11.565 0.115
-        hwire metal1 $rail [lindex $up $far] 14.475 0.115
-        if {$side < 0} {gatebar $name $stack} else {gatebar $name {} $stack}
+        set outer [expr {$side < 0 ? 0 : "end"}]
+        set low [expr {[get $name bottom] - 0.3}]
+        foreach i [side $name 0] {extend $name $i [expr {$low - 0.115}]}
+        hwire metal1 [sd $name $outer] $wire $low 0.115
+        via1 $wire $low
+        vwire metal2 $wire $low $pulldown
+        set track [expr {$side < 0 ? 16.6 : 17.05}]
+        foreach i [side $name 1] {extend $name $i $track}
+        if {$side < 0} {gatebar $name {} $stack} else {gatebar $name $stack}
         mcon $stack [get $name gate]
         via1 $stack [get $name gate]
-        via2 $stack [get $name gate]
-        via1 $wire 11.565
-        vwire metal2 $wire 11.565 [get xwp gate]
-        set track [expr {$side < 0 ? 16.6 : 17.05}]
-        strip $rail 14.475 $track
-        via1 $rail $track
+        vwire metal2 $stack [get $name gate] 11.925
+        via2 $stack 11.925
     }
 
     # pull-down wiring
@@ -310,28 +320,26 @@ proc build {cellname variant} {
         rect metal1 $left 0.35 $right [expr {$low + 0.115}]
         hwire metal1 $left $wire $high 0.115
         via1 $wire $high
-        vwire metal2 $wire $high [get xwp gate]
     }
 
     # switch gates
     if {$bias} {
-        set left [expr {$x0 - 3.4}]
-        set right [expr {$x0 + 3.4}]
+        set left [expr {$x0 - 3.5}]
+        set right [expr {$x0 + 3.5}]
         gatebar xwp $left
         gatebar xwn {} $right
-        foreach {x to} [list $left [sd xms 0] $right [sd xms 2]] {
+        foreach x [list $left $right] {
             mcon $x [get xwp gate] v
             via1 $x [get xwp gate]
-            vwire metal2 $x [get xwp gate] 3.5
-            hwire metal2 $x $to 3.5
-            via1 $to 3.5
+            vwire metal2 $x [get xwp gate] 0.35
+            via1 $x 0.35
         }
     } else {
         gatebar xwp $gwire
         gatebar xwn {} [expr {$mirror - $gwire}]
         foreach x [list $gwire [expr {$mirror - $gwire}]] {
             mcon $x [get xwp gate] v
-            via1 $x [get xwp gate]
+            vwire metal1 $x $pulldown [get xwp gate] 0.16
         }
     }
 
