@@ -204,9 +204,8 @@ via2 on the VSS line (y 0.59 um) in place of the VBN line (y 1.5 um), so the VBN
 through it.
 
 The cell is 16.0 um wide and 23.4 um tall (374.4 um2, signoff's ``unit_cell.area_um2``), 2 um wider
-than the 14 um of the area budget. An 8 by 9 matrix is then 128 by 210.6 um before its buses. With
-the decoder strips and the reference strip of the floorplan the box is about 150 by 275 um
-(41000 um2), still inside the area row. The p-channel row of logic sits at the top under VDD, the
+than the 14 um of the area budget. The 9 by 8 cells of the matrix cover 144 by 187.2 um, and 159.4 by
+199.4 um with the channels around them (section Matrix). The p-channel row of logic sits at the top under VDD, the
 driver in the middle, and the analog stack at the bottom, mirrored about x = 8.0 um so that the two
 switches, the two cascodes and the tail are symmetric. The native limiters sit at the cell's two side
 edges beside the stack, with their pp and pn contacts rising straight into the keepers' drains. Their
@@ -241,9 +240,10 @@ IOUTB   met4     x 10.3 to 10.8       0.5
 The horizontal lines run the full 16 um width and join by abutment along a row. The vertical lines run
 the full 23.4 um height and join along a column. VBN and VBC run beside VSS at the bottom edge, as the
 source gate and cascode bias lines run under the supply rail in the reference design. Inside the cell
-the wiring uses li, met1 and met2 only. A 3 by 3 tile of unit and bias cells with their final sizes was
-drawn in a scratch run and gave no error in Magic's full rules or the kit's KLayout deck. No test of abutment is in the
-repository yet, and the tiler will need one.
+the wiring uses li, met1 and met2 only. The implants of the devices at the side edges and of the
+n-tap run to the cell edge through Magic's mask hints (MASKHINTS_PSDM and MASKHINTS_NSDM), so that
+abutted cells merge them. The abutment is checked on the tiled matrix, which passes both DRC decks
+(section Matrix).
 
 In the bias cell ROW, ROWP, COL and CLK cross the cell on their strips and connect to nothing, so a row
 line passes through the bias column. The bias cell's column line is not used by the matrix.
