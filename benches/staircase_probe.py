@@ -1,22 +1,22 @@
 #!/usr/bin/env python3
-import sys
+import argparse
 
-ROWS = 8
-COLUMNS = 9
-BIAS_COLUMN = 4
-PERIOD = 50e-9
-EDGE = 0.3e-9
+LINES = 7
+CODES = 64
+PERIOD = 50.0
+EDGE = 0.3
 LEAD_IN = 1
+WINDOW = 5.0
 
 
 def level(high, time):
-    return f"{time * 1e9:.2f}n {'{vdd}' if high else '0'}"
+    return f"{time:.2f}n {'{vdd}' if high else '0'}"
 
 
 def line_source(name, node, states):
     points = ["0 0"]
     for code, high in enumerate(states):
-        start = (code + LEAD_IN) * PERIOD + 1e-9
+        start = (code + LEAD_IN) * PERIOD + 1.0
         previous = states[code - 1] if code else False
         if high != previous:
             points.append(level(previous, start))
@@ -24,10 +24,16 @@ def line_source(name, node, states):
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-def main(path):
-    codes = range(64)
+def window(code):
+    """The last 5 ns before the falling CLK edge that latches the next code."""
+    end = (code + LEAD_IN + 1) * PERIOD + PERIOD / 2
+    return end - WINDOW, end
+
+
+def deck(step_cap, trtol, reltol):
+    codes = range(CODES)
     lines = [
-        "bigsteer staircase probe: the unit-cell matrix through 64 codes at 20 MS/s",
+        "bigsteer staircase probe: the tiled matrix through 64 codes at 20 MS/s",
         "* written by benches/staircase_probe.py",
         "",
         ".param iunit=20u vout=0.9 vsc=0.7 vlim=1.25",
@@ -39,49 +45,64 @@ def main(path):
         "voutb ioutb 0 {vout}",
         "vclk clk 0 pulse({vdd} 0 25n 0.3n 0.3n 24.7n 50n)",
         "",
-        "* thermometer lines: rows full below code // 8, columns below code % 8 in the next row",
+        "* thermometer lines from bench sources, changing just after the rising edge as the decoders' would",
     ]
-    for row in range(ROWS):
-        lines.append(line_source(f"vrow{row}", f"row{row}", [row < code // 8 for code in codes]))
-    for column in range(ROWS):
-        lines.append(line_source(f"vcol{column}", f"col{column}", [column < code % 8 for code in codes]))
+    for line in range(LINES):
+        lines.append(line_source(f"vrow{line}", f"r{line}", [line < code // 8 for code in codes]))
+    for line in range(LINES):
+        lines.append(line_source(f"vcol{line}", f"c{line}", [line < code % 8 for code in codes]))
 
-    lines += ["", "* matrix"]
-    for row in range(ROWS):
-        lines.append(f"iref{row} vdd vbc{row} {{iunit}}")
-        below = f"row{row - 1}" if row else "vdd"
-        for column in range(COLUMNS):
-            name = f"x{row}_{column}"
-            if column == BIAS_COLUMN:
-                lines.append(f"{name} vdd 0 0 0 0 0 vlim vsc vbn{row} vbc{row} iout ioutb bias_cell")
-                continue
-            logical = column if column < BIAS_COLUMN else column - 1
-            source_gate = "0" if row == ROWS - 1 and logical == ROWS - 1 else f"vbn{row}"
-            lines.append(
-                f"{name} vdd 0 row{row} {below} col{logical} clk vlim vsc {source_gate} vbc{row} "
-                f"iout ioutb unit_cell"
-            )
+    lines += ["", "* a time point at each edge of every window"]
+    corners = ["0 0"]
+    for code in codes:
+        start, end = window(code)
+        corners += [f"{start:.1f}n 0", f"{end:.1f}n 0"]
+    lines.append(f"vwindow window 0 pwl({' '.join(corners)})")
 
-    stop = (64 + LEAD_IN + 1) * PERIOD
+    lines += ["", "* one mirror output per row"]
+    for line in range(LINES + 1):
+        lines.append(f"iref{line} vdd vbc{line} {{iunit}}")
+    rows = " ".join(f"r{line}" for line in range(LINES))
+    columns = " ".join(f"c{line}" for line in range(LINES))
+    biases = " ".join(f"vbc{line}" for line in range(LINES + 1))
+    lines.append(f"xmatrix vdd 0 {rows} {columns} clk vlim vsc {biases} iout ioutb matrix")
+
+    stop = window(CODES - 1)[1]
+    options = ".options klu" + (f" trtol={trtol:g}" if trtol else "") + (f" reltol={reltol:g}" if reltol else "")
     lines += [
         "",
         ".save i(vout) i(voutb)",
-        ".options klu",
-        f".tran 1n {stop * 1e9:.0f}n",
+        options,
+        f".tran 0.1n {stop:.0f}n 0 {step_cap:g}n",
         "",
         ".control",
         "run",
-        f"meas tran top avg i(vout) from={stop * 1e9 - 5:.0f}n to={stop * 1e9:.0f}n",
-        f"meas tran bottom avg i(vout) from={(LEAD_IN + 1) * PERIOD * 1e9 - 5:.0f}n to={(LEAD_IN + 1) * PERIOD * 1e9:.0f}n",
-        "let probe_full_scale_ma = (bottom-top)*1e3",
-        "print probe_full_scale_ma",
-        "rusage totaltime",
-        ".endc",
-        ".end",
     ]
-    with open(path, "w") as out:
-        out.write("\n".join(lines) + "\n")
+    for code in codes:
+        start, end = window(code)
+        lines.append(f"meas tran level{code} avg i(vout) from={start:.1f}n to={end:.1f}n")
+    lines += [
+        "let lsb = (level0 - level63) / 63",
+        "let probe_full_scale_ma = (level0 - level63) * 1e3",
+        "print probe_full_scale_ma",
+    ]
+    for code in codes:
+        lines.append(f"let probe_level{code:02d}_lsb = (level0 - level{code}) / lsb")
+        lines.append(f"print probe_level{code:02d}_lsb")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("out", nargs="?", default="benches/staircase_probe.sp")
+    parser.add_argument("--step-cap", type=float, default=10.0, help="largest time step in ns")
+    parser.add_argument("--trtol", type=float, default=40.0, help="ngspice trtol, 0 for its default")
+    parser.add_argument("--reltol", type=float, default=3e-3, help="ngspice reltol, 0 for its default")
+    options = parser.parse_args()
+    with open(options.out, "w") as out:
+        out.write(deck(options.step_cap, options.trtol, options.reltol))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "benches/staircase_probe.sp")
+    main()

@@ -743,13 +743,14 @@ Column-line coupling into VBN
 
 The staircase probe (``doc/design_review.rst``, section Staircase time) found the one code-dependent
 error of the matrix without mismatch. When a row fills, all seven column lines fall together, and
-every row's VBN line dips by about 1.7 mV (0.7575 to 0.7555 V at tt) and recovers with a time
-constant of about 9 ns, set by the bias cell's VBN impedance and the eight source gates. A single
-column line that rises lifts VBN by about 0.3 mV. The lines change just after the rising edge, so the
-window of code 8k + 7, the last 5 ns before the next falling edge, sits 19 to 24 ns after the dip,
-when VBN is still about 0.15 mV low. Every cell that is on loses about 0.1 % of its current then,
-so the level of code 8k + 7 reads low by 0.16 uA (k = 0) to 1.35 uA (k = 6, code 55). That is a DNL of
--0.068 and +0.067 LSB on either side of code 55, against the 0.25 LSB of the DNL row, before mismatch.
-A decoupling capacitor on VBN lowers the dip but lengthens the recovery in the same ratio, and helps
-only when it is several times the gate capacitance. The linearity bench will show the figure with the
-decoders' own edges.
+every row's VBN line dips by about 1.7 mV (0.7575 to 0.7555 V at tt, saved from a run on the cells as
+first tiled) and recovers with a time constant of about 9 ns, set by the bias cell's VBN impedance
+and the eight source gates. A single column line that rises lifts VBN by about 0.3 mV. The lines
+change just after the rising edge, so the window of code 8k + 7, the last 5 ns before the next
+falling edge, sits 19 to 24 ns after the dip, when VBN is still about 0.15 mV low. Every cell that is
+on loses about 0.1 % of its current then, so the level of code 8k + 7 reads low by 0.18 uA (k = 0) to
+1.43 uA (k = 6, code 55) in the run at a 0.2 ns step cap. That is a DNL of -0.071 and +0.072 LSB on
+either side of code 55 (-0.066 and +0.065 LSB with the settled step options), against the 0.25 LSB
+of the DNL row, before mismatch. A decoupling capacitor on VBN lowers the dip but lengthens the
+recovery in the same ratio, and helps only when it is several times the gate capacitance. The
+linearity bench will show the figure with the decoders' own edges.

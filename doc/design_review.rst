@@ -96,9 +96,11 @@ S2     LVS and the mismatch samples cannot see a    ``doc/order_gradient.py``: e
                                                     0.53 against 0.21 LSB at 6 %                      for sequential columns, a listed
                                                                                                       miss; pending under
                                                                                                       bigsteer:review:S2
-S3     the plan's own staircase time puts CI        the staircase probe (below) on the 8 by 9         held, and worse than the case
-       past 60 minutes on 2 cores                   matrix of extracted cells took 11.1 CPU-minutes   says; still open, pending under
-                                                    at tt, against 1.5 in the cost table              bigsteer:review:R7
+S3     the plan's own staircase time puts CI        the staircase probe (below) on the 8 by 9         held; the tiled matrix now takes
+       past 60 minutes on 2 cores                   matrix of extracted cells took 11.1 CPU-minutes   2.9 CPU-minutes a staircase, and
+                                                    at tt, against 1.5 in the cost table              the whole DAC's run waits for the
+                                                                                                      linearity bench; pending under
+                                                                                                      bigsteer:review:R7 and S3
 =====  ===========================================  ================================================  ================================
 
 Rules for parts not built yet
@@ -126,31 +128,44 @@ settled until the 43 runs fit the cost table with slack.
 Staircase time
 --------------
 
-``benches/staircase_probe.py`` writes ``benches/staircase_probe.sp``, the 8 by 9 matrix of unit and
-bias cells (64 unit cells, one of them the dummy, and 8 bias cells) stepped through the 64-code
-staircase at 20 MS/s by bench sources on the row and column lines, with one lead-in period and no
-decoder, reference or TIA. The first four runs used the cells as first drawn (source 5/2.6 um,
-switch cascodes 4/0.5 um) and the last the present sizes from the sizing step. It ran with ``signoff sim signoff/probe.toml staircase --corner tt`` (and
-``--schematic`` for the schematic rows), one ngspice thread each.
+``benches/staircase_probe.py`` writes ``benches/staircase_probe.sp``: the tiled matrix as signoff
+extracts it, stepped through the 64-code staircase at 20 MS/s by bench sources on the row and column
+lines, with one lead-in period, a 20 uA source into each VBC and no decoder, reference or TIA. Each
+code is the mean of the current into IOUT over the last 5 ns before the falling CLK edge that latches
+the next code, and a PWL source with a corner at each end of every window puts a time point there.
+Without those corners some windows held no time point and ngspice's averages failed. It runs with
+``signoff sim signoff/probe.toml staircase --corner tt``. The other rows are the same deck, taken from
+that run's folder with only the options changed, run by ngspice with one thread. Every row used KLU.
+CPU times are of ngspice alone, on a machine that ran two to six such runs side by side.
 
-========================  =========  ========  ===========
-netlists                  time step  CPU time  full scale
-========================  =========  ========  ===========
-schematic                 0.1 ns     18.1 min  1.2597 mA
-schematic                 1 ns       4.0 min   1.2597 mA
-extracted (c)             1 ns       14.3 min  1.2596 mA
-extracted, reltol 1e-3    1 ns       13.9 min  1.2596 mA
-extracted, final sizes    1 ns       11.1 min  1.2594 mA
-the same with KLU         1 ns       7.1 min   1.2594 mA
-========================  =========  ========  ===========
+==================================  ========  =================  ===========
+options                             CPU time  largest difference full scale
+==================================  ========  =================  ===========
+step cap 0.2 ns (reference)         16.8 min  0                  1.25967 mA
+step cap 10 ns                      5.0 min   0.0042 LSB         1.25965 mA
+step cap 10 ns, trtol 20            4.5 min   0.0042 LSB         1.25965 mA
+(signoff sim, with extraction)
+step cap 10 ns, trtol 40            3.9 min   0.0047 LSB         1.25969 mA
+the same, reltol 2e-3               3.2 min   0.0077 LSB         1.25968 mA
+the same, trtol 80                  3.1 min   0.0078 LSB         1.25968 mA
+step cap 10 ns, trtol 40,           2.9 min   0.0078 LSB         1.25975 mA
+reltol 3e-3 (settled)
+==================================  ========  =================  ===========
 
-The first five rows used ngspice's default Sparse 1.3 solver. The last row is the same deck with
-``.options klu``, which every bench now sets.
+The largest difference is that of any code's level from the reference run, in LSB of the reference.
+The settled options are the committed deck's. Its run through ``signoff sim`` alone on the machine
+took 3.0 minutes with the extraction and gave the same levels. The settled options meet the 0.01 LSB bound and the 3 CPU-minute target for one staircase of the
+matrix. Every code that differs most is code 47 or 55, where the column lines have just fallen
+(``doc/design.rst``, section Matrix, Column-line coupling into VBN). Clock edges of 1 ns in place
+of 0.3 ns saved 15 % at trtol 40 alone but nothing with reltol 2e-3, so the bench keeps 0.3 ns. Gear
+integration took 6.9 minutes where the trapezoidal rule took 6.3 (trtol 20, on the 55-device cells).
 
-The full scale agrees with 63 times the unit bench's 19.99 uA at tt (1.2594 mA) within 0.02 %.
-The cost table allows 1.5 CPU-minutes for a whole linearity run with its trim search, so the matrix
-alone is about five times over at the coarser step with KLU, before the decoders, the reference and the TIA are
-added. Every cell's clock inverter and latch switch twice a period, which sets the step count. A
-relaxed reltol (1e-3) saved only 3 %. The linearity bench cannot land until the run fits, and the
-options to try next are a time step held by the edges, fewer saved nodes, a clock that reaches only
-the cells whose code changes, and the trim search on DC operating points.
+The device count sets the rest: the cells as first tiled extracted to 55 devices each (3960 in the
+matrix), and with wider, fewer fingers to 38 (2736). The same options took 6.3 minutes (trtol 20) on
+the 55-device cells and at most 4.5 minutes on the 38-device cells. Full scale agrees with 63 times the unit
+bench's 19.99 uA at tt (1.2594 mA) within 0.03 %.
+
+Before the tiler existed, the probe instanced the 72 cells one by one and stepped with a fixed 1 ns
+time step. It took 11.1 CPU-minutes with Sparse 1.3 and 7.1 with KLU. The cost table allows 1.5
+CPU-minutes for a whole linearity run with its trim search, and the linearity bench adds the
+decoders, the reference and the TIA to the matrix, so R7 stays open until that bench is timed.
