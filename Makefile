@@ -53,7 +53,7 @@ build/gds/reference.gds: layout/reference.tcl layout/common.tcl netlist/referenc
 	$(MAGIC) layout/reference.tcl > build/magic/reference.out 2>&1 || { cat build/magic/reference.out; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; cat build/magic/reference.out; exit 1; }
 
-build/netlist/matrix.spice: $(BIGSTEER) design/order.toml
+build/netlist/matrix.spice build/netlist/dac6.spice &: $(BIGSTEER) design/order.toml
 	$(BIGSTEER) netlist --out build/netlist
 
 # the tiler reads the leaves' GDS, never the netlist, so that LVS compares two descriptions

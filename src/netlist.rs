@@ -27,11 +27,41 @@ pub fn matrix(order: &Order, order_source: &str) -> String {
     text
 }
 
+pub fn dac6_ports() -> Vec<String> {
+    let mut ports = vec!["VDD".to_string(), "VSS".to_string()];
+    ports.extend((0..6).map(|bit| format!("D{bit}")));
+    ports.push("CLK".into());
+    ports.extend((0..4).map(|bit| format!("TRIM{bit}")));
+    ports.extend(["VREF", "IOUT", "IOUTB"].map(String::from));
+    ports
+}
+
+/// The block: D5..D3 select the row through one decoder and D2..D0 the column through the
+/// other, and mirror output k of the reference feeds the bias cell of row line k.
+pub fn dac6(order_source: &str) -> String {
+    let lines = |prefix: &str| (0..ROWS - 1).map(|line| format!("{prefix}{line}")).collect::<Vec<_>>().join(" ");
+    let biases = (0..ROWS).map(|line| format!("VBC{line}")).collect::<Vec<_>>().join(" ");
+    let mut text = String::new();
+    let _ = writeln!(text, "* dac6: the current matrix, its two registered decoders and the reference");
+    let _ = writeln!(text, "* written by bigsteer netlist from {order_source}");
+    let _ = writeln!(text);
+    let _ = writeln!(text, ".subckt dac6 {}", dac6_ports().join(" "));
+    let _ = writeln!(text, "xrows VDD VSS CLK D3 D4 D5 {} therm3", lines("R"));
+    let _ = writeln!(text, "xcolumns VDD VSS CLK D0 D1 D2 {} therm3", lines("C"));
+    let _ = writeln!(text, "xref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 {biases} VSC VLIM reference");
+    let matrix_ports = matrix_ports();
+    let _ = writeln!(text, "xmatrix {} matrix", matrix_ports.join(" "));
+    let _ = writeln!(text, ".ends");
+    text
+}
+
 pub fn run(args: &[String]) -> Result<()> {
     let paths = path_options(args, &[("--order", "design/order.toml"), ("--out", "build/netlist")])?;
     let (order_path, out) = (&paths[0], &paths[1]);
     let order = Order::read(order_path)?;
-    write_text(&out.join("matrix.spice"), &matrix(&order, &order_path.display().to_string()))
+    let source = order_path.display().to_string();
+    write_text(&out.join("matrix.spice"), &matrix(&order, &source))?;
+    write_text(&out.join("dac6.spice"), &dac6(&source))
 }
 
 #[cfg(test)]
@@ -44,6 +74,21 @@ mod tests {
             .filter(|line| line.starts_with('x'))
             .map(|line| line.split_whitespace().map(String::from).collect())
             .collect()
+    }
+
+    #[test]
+    fn the_block_joins_its_parts_by_name() {
+        let text = dac6("test");
+        let nets = |prefix: &str| text.lines().find(|line| line.starts_with(prefix)).unwrap().split_whitespace().collect::<Vec<_>>();
+        assert_eq!(nets("xrows")[4..7], ["D3", "D4", "D5"]);
+        assert_eq!(nets("xcolumns")[4..7], ["D0", "D1", "D2"]);
+        assert_eq!(nets("xrows")[7..14], ["R0", "R1", "R2", "R3", "R4", "R5", "R6"]);
+        let reference = nets("xref");
+        assert_eq!(reference[8..16], ["VBC0", "VBC1", "VBC2", "VBC3", "VBC4", "VBC5", "VBC6", "VBC7"]);
+        assert_eq!(reference[16..18], ["VSC", "VLIM"]);
+        let matrix = nets("xmatrix");
+        assert_eq!(matrix[1..matrix.len() - 1], matrix_ports().iter().map(String::as_str).collect::<Vec<_>>()[..]);
+        assert!(text.contains(".subckt dac6 VDD VSS D0 D1 D2 D3 D4 D5 CLK TRIM0 TRIM1 TRIM2 TRIM3 VREF IOUT IOUTB\n"));
     }
 
     #[test]
