@@ -6,7 +6,7 @@ BIGSTEER = target/release/bigsteer
 PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS = unit_cell bias_cell dummy_cell
 LOGIC = cell_inv cell_nand2 cell_nor2 cell_dff therm3
-GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) build/gds/reference.gds build/gds/matrix.gds
+GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) build/gds/reference.gds build/gds/matrix.gds build/gds/dac6.gds
 
 .PHONY: all test check clean tables sizes netlists
 
@@ -56,8 +56,8 @@ build/gds/reference.gds: layout/reference.tcl layout/common.tcl netlist/referenc
 build/netlist/matrix.spice build/netlist/dac6.spice &: $(BIGSTEER) design/order.toml
 	$(BIGSTEER) netlist --out build/netlist
 
-# the tiler reads the leaves' GDS, never the netlist, so that LVS compares two descriptions
-build/gds/matrix.gds build/lef/matrix.lef &: $(BIGSTEER) design/order.toml $(CELLS:%=build/gds/%.gds)
+# the tiler reads the blocks' GDS, never the netlist, so that LVS compares two descriptions
+build/gds/matrix.gds build/lef/matrix.lef build/gds/dac6.gds build/lef/dac6.lef &: $(BIGSTEER) design/order.toml $(CELLS:%=build/gds/%.gds) build/gds/reference.gds build/gds/therm3.gds
 	$(BIGSTEER) tile
 
 build/bench/staircase_probe.sp: benches/staircase_probe.py

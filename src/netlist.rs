@@ -1,6 +1,6 @@
 use crate::error::Result;
 use crate::files::{path_options, write_text};
-use crate::order::{column_net, matrix_ports, row_net, Order, COLUMNS, ROWS, UNIT_COLUMNS};
+use crate::order::{column_net, dac6_ports, matrix_ports, row_net, Order, COLUMNS, ROWS, UNIT_COLUMNS};
 use std::fmt::Write;
 
 /// The matrix from the architecture and the order table alone. Instances are named by row and
@@ -25,15 +25,6 @@ pub fn matrix(order: &Order, order_source: &str) -> String {
     }
     let _ = writeln!(text, ".ends");
     text
-}
-
-pub fn dac6_ports() -> Vec<String> {
-    let mut ports = vec!["VDD".to_string(), "VSS".to_string()];
-    ports.extend((0..6).map(|bit| format!("D{bit}")));
-    ports.push("CLK".into());
-    ports.extend((0..4).map(|bit| format!("TRIM{bit}")));
-    ports.extend(["VREF", "IOUT", "IOUTB"].map(String::from));
-    ports
 }
 
 /// The block: D5..D3 select the row through one decoder and D2..D0 the column through the

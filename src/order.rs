@@ -86,6 +86,15 @@ pub fn matrix_ports() -> Vec<String> {
     ports
 }
 
+pub fn dac6_ports() -> Vec<String> {
+    let mut ports = vec!["VDD".to_string(), "VSS".to_string()];
+    ports.extend((0..6).map(|bit| format!("D{bit}")));
+    ports.push("CLK".into());
+    ports.extend((0..4).map(|bit| format!("TRIM{bit}")));
+    ports.extend(["VREF", "IOUT", "IOUTB"].map(String::from));
+    ports
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -1,12 +1,13 @@
 use crate::error::{Error, Result};
-use crate::order::{column_net, matrix_ports, row_net, Order, COLUMNS, ROWS, UNIT_COLUMNS};
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
+use crate::order::{column_net, dac6_ports, matrix_ports, row_net, Order, COLUMNS, ROWS, UNIT_COLUMNS};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
     LefPinUse, LefPoint, LefPort, LefShape,
 };
 use crate::files::{make_parent, path_options};
 use std::collections::BTreeMap;
+use std::path::Path;
 
 // lengths in nm, the GDS database unit
 const GRID: i64 = 5;
@@ -16,43 +17,69 @@ const OVERLAP: i64 = 200;
 const TRACK: i64 = 400;
 const SUPPLY: i64 = 1000;
 const BUS: i64 = 2000;
-const CUT: i64 = 200;
-const CUT_SPACE: i64 = 200;
 const ENCLOSURE: i64 = 100;
 const LEAST_ENCLOSURE: i64 = 65;
+const PAD: i64 = 500;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Layer {
+    Metal1,
+    Metal2,
     Metal3,
     Metal4,
+    Via1,
+    Via2,
     Via3,
 }
+
+const METALS: [Layer; 4] = [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4];
 
 impl Layer {
     fn gds(self) -> (i16, i16) {
         match self {
+            Layer::Metal1 => (68, 20),
+            Layer::Metal2 => (69, 20),
             Layer::Metal3 => (70, 20),
             Layer::Metal4 => (71, 20),
+            Layer::Via1 => (68, 44),
+            Layer::Via2 => (69, 44),
             Layer::Via3 => (70, 44),
         }
     }
 
     fn label(self) -> (i16, i16) {
-        match self {
-            Layer::Metal3 => (70, 5),
-            Layer::Metal4 => (71, 5),
-            Layer::Via3 => unreachable!("no label on a cut"),
-        }
+        (self.gds().0, 5)
     }
 
     fn pin(self) -> i16 {
         16
     }
 
+    fn metal(layer: i16, datatype: i16) -> Option<Layer> {
+        METALS.into_iter().find(|metal| metal.gds() == (layer, datatype))
+    }
+
+    fn labelled(layer: i16, texttype: i16) -> Option<Layer> {
+        METALS.into_iter().find(|metal| metal.label() == (layer, texttype))
+    }
+
+    /// The cut above a metal, with its size and spacing.
+    fn cut(self) -> (Layer, Layer, i64, i64) {
+        match self {
+            Layer::Metal1 => (Layer::Via1, Layer::Metal2, 150, 170),
+            Layer::Metal2 => (Layer::Via2, Layer::Metal3, 200, 200),
+            _ => (Layer::Via3, Layer::Metal4, 200, 200),
+        }
+    }
+
     fn lef(self) -> &'static str {
         match self {
+            Layer::Metal1 => "met1",
+            Layer::Metal2 => "met2",
             Layer::Metal3 => "met3",
             Layer::Metal4 => "met4",
+            Layer::Via1 => "via",
+            Layer::Via2 => "via2",
             Layer::Via3 => "via3",
         }
     }
@@ -136,19 +163,18 @@ pub fn read_leaf(library: &GdsLibrary, name: &str) -> Result<Leaf> {
                         boundary = rectangle(&shape.xy);
                         continue;
                     }
-                    (70, 20) => Layer::Metal3,
-                    (71, 20) => Layer::Metal4,
-                    _ => continue,
+                    (layer, datatype) => match Layer::metal(layer, datatype) {
+                        Some(metal) => metal,
+                        None => continue,
+                    },
                 };
                 if let Some(rect) = rectangle(&shape.xy) {
                     shapes.push((layer, rect));
                 }
             }
             GdsElement::GdsTextElem(text) => {
-                let layer = match (text.layer, text.texttype) {
-                    (70, 5) => Layer::Metal3,
-                    (71, 5) => Layer::Metal4,
-                    _ => continue,
+                let Some(layer) = Layer::labelled(text.layer, text.texttype) else {
+                    continue;
                 };
                 labels.push((text.string.clone(), layer, text.xy.x as i64, text.xy.y as i64));
             }
@@ -243,9 +269,34 @@ pub struct Shape {
     pub net: String,
 }
 
+/// How a block is placed: as drawn, turned 90 degrees counter-clockwise, or mirrored in y.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Orient {
+    North,
+    West,
+    FlippedSouth,
+}
+
+impl Orient {
+    /// A point of the block, in the parent, for the block placed at (x, y).
+    pub fn place(self, x: i64, y: i64, point: (i64, i64)) -> (i64, i64) {
+        match self {
+            Orient::North => (x + point.0, y + point.1),
+            Orient::West => (x - point.1, y + point.0),
+            Orient::FlippedSouth => (x + point.0, y - point.1),
+        }
+    }
+
+    pub fn rect(self, x: i64, y: i64, rect: Rect) -> Rect {
+        let (x0, y0) = self.place(x, y, (rect.x0, rect.y0));
+        let (x1, y1) = self.place(x, y, (rect.x1, rect.y1));
+        Rect::new(x0, y0, x1, y1)
+    }
+}
+
 #[derive(Debug, Clone, Default)]
 pub struct Top {
-    pub instances: Vec<(String, i64, i64)>,
+    pub instances: Vec<(String, i64, i64, Orient)>,
     pub shapes: Vec<Shape>,
     pub labels: Vec<(String, Layer, Rect)>,
     pub width: i64,
@@ -259,17 +310,23 @@ impl Top {
 
     /// Joins a metal 3 and a metal 4 shape with as many cuts as their overlap holds.
     fn join(&mut self, lower: Rect, upper: Rect, net: &str) -> Result<()> {
+        self.join_on(Layer::Metal3, lower, upper, net)
+    }
+
+    /// Joins a shape on `metal` to one on the metal above with as many cuts as their overlap holds.
+    fn join_on(&mut self, metal: Layer, lower: Rect, upper: Rect, net: &str) -> Result<()> {
+        let (via, _, size, space) = metal.cut();
         let overlap = lower
             .overlap(upper)
             .ok_or_else(|| Error::Design(format!("the two wires of {net} do not cross")))?;
         let cuts = |low: i64, high: i64| -> Vec<i64> {
             for enclosure in [ENCLOSURE, LEAST_ENCLOSURE] {
                 let room = high - low - 2 * enclosure;
-                if room >= CUT {
-                    let count = (room + CUT_SPACE) / (CUT + CUT_SPACE);
-                    let span = count * CUT + (count - 1) * CUT_SPACE;
+                if room >= size {
+                    let count = (room + space) / (size + space);
+                    let span = count * size + (count - 1) * space;
                     let start = snap(low + (high - low - span) / 2);
-                    return (0..count).map(|index| start + index * (CUT + CUT_SPACE)).collect();
+                    return (0..count).map(|index| start + index * (size + space)).collect();
                 }
             }
             Vec::new()
@@ -280,10 +337,33 @@ impl Top {
         }
         for &x in &xs {
             for &y in &ys {
-                self.draw(Layer::Via3, Rect::new(x, y, x + CUT, y + CUT), net);
+                self.draw(via, Rect::new(x, y, x + size, y + size), net);
             }
         }
         Ok(())
+    }
+
+    /// A via stack at a point, from one metal up to another, with a pad on every metal between.
+    fn stack(&mut self, from: Layer, to: Layer, x: i64, y: i64, net: &str) -> Result<()> {
+        let pad = |half: i64| Rect::new(x - half, y - half, x + half, y + half);
+        let mut metal = from;
+        while metal != to {
+            let (_, above, _, _) = metal.cut();
+            let lower = pad(PAD / 2);
+            self.draw(metal, lower, net);
+            self.draw(above, pad(PAD / 2), net);
+            self.join_on(metal, lower, pad(PAD / 2), net)?;
+            metal = above;
+        }
+        Ok(())
+    }
+
+    /// A straight wire of `width` along the centre line from one point to another, with square ends.
+    fn wire(&mut self, layer: Layer, from: (i64, i64), to: (i64, i64), width: i64, net: &str) -> Rect {
+        let half = width / 2;
+        let rect = Rect::new(from.0.min(to.0) - half, from.1.min(to.1) - half, from.0.max(to.0) + half, from.1.max(to.1) + half);
+        self.draw(layer, rect, net);
+        rect
     }
 
     fn label(&mut self, net: &str, layer: Layer, rect: Rect) {
@@ -350,7 +430,7 @@ pub fn matrix(order: &Order, leaf: &Leaf) -> Result<Top> {
                 Some(last) if line == ROWS - 1 && last == UNIT_COLUMNS - 1 => "dummy_cell",
                 Some(_) => "unit_cell",
             };
-            top.instances.push((cell.into(), core_x0 + column as i64 * leaf.width, core_y0 + row as i64 * leaf.height));
+            top.instances.push((cell.into(), core_x0 + column as i64 * leaf.width, core_y0 + row as i64 * leaf.height, Orient::North));
         }
     }
 
@@ -460,6 +540,240 @@ pub fn matrix(order: &Order, leaf: &Leaf) -> Result<Top> {
     Ok(top)
 }
 
+// the block
+
+/// The parts of dac6 as the tiler needs them, each with its port lines in its own coordinates.
+pub struct Parts<'a> {
+    pub matrix: &'a Leaf,
+    pub matrix_top: &'a Top,
+    pub reference: &'a Leaf,
+    pub decoder: &'a Leaf,
+}
+
+const TRACK_PITCH: i64 = 800;
+const SPINE: (i64, i64) = (200, 600);
+
+fn port<'a>(leaf: &'a Leaf, block: &str, name: &str) -> Result<&'a (Layer, Rect)> {
+    leaf.ports.get(name).ok_or_else(|| Error::Design(format!("{block} has no port {name}")))
+}
+
+fn centre_y(rect: Rect) -> i64 {
+    rect.centre().1
+}
+
+fn centre_x(rect: Rect) -> i64 {
+    rect.centre().0
+}
+
+/// The first place from `low` upwards, in steps of the grid, where a wire of `width` keeps the
+/// metal's spacing from every shape of `layer` that reaches into the band from `y0` to `y1`.
+fn free_column(shapes: &[Shape], layer: Layer, y0: i64, y1: i64, low: i64, high: i64, width: i64) -> Result<i64> {
+    let busy: Vec<Rect> = shapes
+        .iter()
+        .filter(|shape| shape.layer == layer && shape.rect.y1 > y0 && shape.rect.y0 < y1)
+        .map(|shape| shape.rect)
+        .collect();
+    let mut x = low + width / 2;
+    while x + width / 2 <= high {
+        let (left, right) = (x - width / 2 - 300, x + width / 2 + 300);
+        if busy.iter().all(|rect| rect.x1 <= left || rect.x0 >= right) {
+            return Ok(x);
+        }
+        x += 50;
+    }
+    Err(Error::Design(format!("no free place for a wire on {layer:?} between {low} and {high}")))
+}
+
+/// The strip floorplan: the matrix with its column decoder below and its row decoder above, the
+/// reference turned on its side along the right edge with its mirror outputs facing the matrix,
+/// the supply buses along the bottom, and the ports labelled on the wires that reach the edges.
+pub fn dac6(parts: &Parts) -> Result<Top> {
+    let mut top = Top::default();
+    let (matrix, reference, decoder) = (parts.matrix, parts.reference, parts.decoder);
+
+    // placement
+    let bus_vss = (200, 1700);
+    let bus_vdd = (2100, 3600);
+    let matrix_x = SPINE.1 + 700;
+    let column_x = matrix_x + 10000;
+    let column_y = bus_vdd.1 + 400 + decoder.height;
+    let matrix_y = column_y + 400;
+    let matrix_top = matrix_y + matrix.height;
+    let channel_y = matrix_top + 600;
+    let row_x = matrix_x + 8000;
+    let row_y = channel_y + 8 * 800 + 200;
+    let reference_y = bus_vdd.1 + 400;
+    let tracks_x = matrix_x + matrix.width + 300;
+    let reference_x = tracks_x + 400 + 7 * TRACK_PITCH + 300 + reference.height;
+    top.width = reference_x + 200;
+    top.height = (reference_y + reference.width).max(row_y + decoder.height) + 200;
+    top.instances.push(("matrix".into(), matrix_x, matrix_y, Orient::North));
+    top.instances.push(("therm3".into(), column_x, column_y, Orient::FlippedSouth));
+    top.instances.push(("therm3".into(), row_x, row_y, Orient::North));
+    top.instances.push(("reference".into(), reference_x, reference_y, Orient::West));
+    let in_matrix = |name: &str| -> Result<Rect> { Ok(port(matrix, "matrix", name)?.1.shifted(matrix_x, matrix_y)) };
+    let in_columns = |name: &str| -> Result<Rect> {
+        Ok(Orient::FlippedSouth.rect(column_x, column_y, port(decoder, "therm3", name)?.1))
+    };
+    let in_rows = |name: &str| -> Result<Rect> { Ok(port(decoder, "therm3", name)?.1.shifted(row_x, row_y)) };
+    let in_reference = |name: &str| -> Result<Rect> {
+        Ok(Orient::West.rect(reference_x, reference_y, port(reference, "reference", name)?.1))
+    };
+
+    // supply buses along the bottom, clear of the reference's input pins
+    let bus_end = in_reference("TRIM0")?.x0 - 900;
+    let vss_bus = Rect::new(SPINE.0, bus_vss.0, bus_end, bus_vss.1);
+    let vdd_bus = Rect::new(SPINE.0, bus_vdd.0, bus_end, bus_vdd.1);
+    top.draw(Layer::Metal3, vss_bus, "VSS");
+    top.draw(Layer::Metal3, vdd_bus, "VDD");
+    top.label("VSS", Layer::Metal3, Rect::new(SPINE.0, bus_vss.0, SPINE.0 + 2000, bus_vss.1));
+    top.label("VDD", Layer::Metal3, Rect::new(SPINE.0, bus_vdd.0, SPINE.0 + 2000, bus_vdd.1));
+
+    // the matrix's supply straps down to the buses and up to the row decoder
+    let matrix_vss = in_matrix("VSS")?;
+    let matrix_vdd = in_matrix("VDD")?;
+    for (strap, bus) in [(matrix_vss, vss_bus), (matrix_vdd, vdd_bus)] {
+        let net = if bus == vss_bus { "VSS" } else { "VDD" };
+        let down = Rect::new(strap.x0, bus.y0, strap.x1, strap.y0 + OVERLAP);
+        top.draw(Layer::Metal4, down, net);
+        top.join(bus, down, net)?;
+    }
+
+    // decoder supplies: rails carried past the decoders' right ends
+    for (net, rail) in [("VDD", in_columns("VDD")?), ("VSS", in_columns("VSS")?)] {
+        let x = rail.x1 + if net == "VDD" { 1100 } else { 2100 };
+        let bus = if net == "VDD" { vdd_bus } else { vss_bus };
+        let y = centre_y(rail);
+        top.draw(Layer::Metal1, Rect::new(rail.x1 - OVERLAP, rail.y0, x + PAD / 2, rail.y1), net);
+        top.stack(Layer::Metal1, Layer::Metal2, x, y, net)?;
+        top.wire(Layer::Metal2, (x, y), (x, centre_y(bus)), 300, net);
+        top.stack(Layer::Metal2, Layer::Metal3, x, centre_y(bus), net)?;
+    }
+    for (net, rail, strap) in [("VSS", in_rows("VSS")?, matrix_vss), ("VDD", in_rows("VDD")?, matrix_vdd)] {
+        let (x, y) = (centre_x(strap), centre_y(rail));
+        top.draw(Layer::Metal1, Rect::new(rail.x1 - OVERLAP, rail.y0, x + PAD / 2, rail.y1), net);
+        top.stack(Layer::Metal1, Layer::Metal4, x, y, net)?;
+        top.draw(Layer::Metal4, Rect::new(strap.x0, strap.y1 - OVERLAP, strap.x1, y + PAD / 2), net);
+    }
+
+    // reference supplies: the ring leaves through its side, the vdd rail on met2 past the ring
+    let ring = Orient::West.place(reference_x, reference_y, (400, 50000));
+    top.wire(Layer::Metal1, ring, (ring.0, centre_y(vss_bus)), 400, "VSS");
+    top.stack(Layer::Metal1, Layer::Metal3, ring.0, centre_y(vss_bus), "VSS")?;
+    let rail = Orient::West.place(reference_x, reference_y, (2000, 38900));
+    top.stack(Layer::Metal1, Layer::Metal2, rail.0, rail.1, "VDD")?;
+    top.wire(Layer::Metal2, rail, (rail.0, centre_y(vdd_bus)), 300, "VDD");
+    top.stack(Layer::Metal2, Layer::Metal3, rail.0, centre_y(vdd_bus), "VDD")?;
+
+    // reference inputs straight down to the bottom edge
+    for name in ["VREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3"] {
+        let pin = in_reference(name)?;
+        let stub = Rect::new(pin.x0, SPINE.0, pin.x1, pin.y0 + OVERLAP);
+        top.draw(Layer::Metal3, stub, name);
+        top.label(name, Layer::Metal3, Rect::new(pin.x0, SPINE.0, pin.x1, SPINE.0 + 1000));
+    }
+
+    // mirror outputs across the channel to the rows' bias lines
+    for line in 0..ROWS {
+        let net = format!("VBC{line}");
+        let pin = in_reference(&format!("IB{line}"))?;
+        let stub = in_matrix(&net)?;
+        let x = tracks_x + 200 + line as i64 * TRACK_PITCH;
+        let (from, to) = (centre_y(pin), centre_y(stub));
+        top.draw(Layer::Metal2, Rect::new(x - PAD / 2, pin.y0, pin.x1 - OVERLAP, pin.y1), &net);
+        top.stack(Layer::Metal2, Layer::Metal4, x, from, &net)?;
+        top.wire(Layer::Metal4, (x, from), (x, to), 400, &net);
+        top.stack(Layer::Metal3, Layer::Metal4, x, to, &net)?;
+        top.draw(Layer::Metal3, Rect::new(stub.x1 - 600, stub.y0, x, stub.y1), &net);
+    }
+
+    // the shared bias lines over the matrix's right channel, down onto its tracks
+    for name in ["VSC", "VLIM"] {
+        let pin = in_reference(name)?;
+        let track = in_matrix(name)?;
+        let (x, y) = (centre_x(track), centre_y(pin));
+        top.draw(Layer::Metal2, Rect::new(x - PAD / 2, pin.y0, pin.x1 - OVERLAP, pin.y1), name);
+        top.stack(Layer::Metal2, Layer::Metal4, x, y, name)?;
+        top.draw(Layer::Metal4, Rect::new(track.x0, track.y1 - OVERLAP, track.x1, y), name);
+    }
+
+    // the channel above the matrix: row lines from the row decoder, then the clock
+    let channel = |index: i64| (channel_y + index * 800, channel_y + index * 800 + 400);
+    for line in 0..ROWS - 1 {
+        let net = format!("R{line}");
+        let output = in_rows(&format!("T{}", line + 1))?;
+        let track = in_matrix(&net)?;
+        let (y0, y1) = channel(line as i64);
+        let y = (y0 + y1) / 2;
+        let x = centre_x(output);
+        top.draw(Layer::Metal2, Rect::new(output.x0, y - PAD / 2, output.x1, output.y0 + OVERLAP), &net);
+        top.stack(Layer::Metal2, Layer::Metal3, x, y, &net)?;
+        top.draw(Layer::Metal3, Rect::new(centre_x(track), y0, x, y1), &net);
+        top.stack(Layer::Metal3, Layer::Metal4, centre_x(track), y, &net)?;
+        top.draw(Layer::Metal4, Rect::new(track.x0, track.y1 - OVERLAP, track.x1, y), &net);
+    }
+
+    // column lines straight up from the column decoder
+    for line in 0..ROWS - 1 {
+        let net = format!("C{line}");
+        let output = in_columns(&format!("T{}", line + 1))?;
+        let track = in_matrix(&net)?;
+        let (x, y) = (centre_x(output), centre_y(track));
+        top.draw(Layer::Metal2, Rect::new(output.x0, output.y1 - OVERLAP, output.x1, y), &net);
+        top.stack(Layer::Metal2, Layer::Metal3, x, y, &net)?;
+    }
+
+    // clock: a spine up the left edge to both decoders and, over the channel, to the matrix
+    let (clock0, clock1) = channel(7);
+    let column_clock = in_columns("CLK")?;
+    let row_clock = in_rows("CLK")?;
+    let spine = Rect::new(SPINE.0, column_clock.y0, SPINE.1, row_clock.y1);
+    top.draw(Layer::Metal4, spine, "CLK");
+    top.label("CLK", Layer::Metal4, spine);
+    for pin in [column_clock, row_clock] {
+        let stub = Rect::new(SPINE.0, pin.y0, pin.x0 + OVERLAP, pin.y1);
+        top.draw(Layer::Metal3, stub, "CLK");
+        top.join(stub, spine, "CLK")?;
+    }
+    let matrix_clock = in_matrix("CLK")?;
+    let over = Rect::new(SPINE.0, clock0, matrix_clock.x1, clock1);
+    top.draw(Layer::Metal3, over, "CLK");
+    top.join(over, spine, "CLK")?;
+    let riser = Rect::new(matrix_clock.x0, matrix_clock.y1 - OVERLAP, matrix_clock.x1, clock1);
+    top.draw(Layer::Metal4, riser, "CLK");
+    top.join(over, riser, "CLK")?;
+
+    // code inputs from the left edge
+    for (pins, first) in [(&in_columns as &dyn Fn(&str) -> Result<Rect>, 0), (&in_rows, 3)] {
+        for bit in 0..3 {
+            let net = format!("D{}", first + bit);
+            let pin = pins(&format!("B{bit}"))?;
+            let stub = Rect::new(SPINE.0, pin.y0, pin.x0 + OVERLAP, pin.y1);
+            top.draw(Layer::Metal3, stub, &net);
+            top.label(&net, Layer::Metal3, Rect::new(SPINE.0, pin.y0, SPINE.0 + 1000, pin.y1));
+        }
+    }
+
+    // outputs up through the channel to the top edge, clear of the matrix's own output lines
+    let decoder_end = row_x + decoder.width;
+    for name in ["IOUT", "IOUTB"] {
+        let bus = in_matrix(name)?;
+        let matrix_shapes: Vec<Shape> = parts
+            .matrix_top
+            .shapes
+            .iter()
+            .map(|shape| Shape { rect: shape.rect.shifted(matrix_x, matrix_y), ..shape.clone() })
+            .chain(top.shapes.iter().cloned())
+            .collect();
+        let x = free_column(&matrix_shapes, Layer::Metal4, bus.y0, top.height, decoder_end + 600, bus.x1 - 400, 500)?;
+        let exit = Rect::new(x - 250, bus.y0, x + 250, top.height - EDGE);
+        top.draw(Layer::Metal4, exit, name);
+        top.join(bus, exit, name)?;
+        top.label(name, Layer::Metal4, Rect::new(exit.x0, exit.y1 - 1000, exit.x1, exit.y1));
+    }
+    Ok(top)
+}
+
 // GDS
 
 fn boundary(layer: (i16, i16), rect: Rect) -> GdsElement {
@@ -489,8 +803,8 @@ fn same_elements(one: &GdsStruct, other: &GdsStruct) -> bool {
 }
 
 /// The matrix and every structure of the leaf libraries, which must agree where names repeat.
-pub fn library(top: &Top, leaves: &[GdsLibrary]) -> Result<GdsLibrary> {
-    let mut library = GdsLibrary::new("matrix");
+pub fn library(name: &str, top: &Top, leaves: &[GdsLibrary]) -> Result<GdsLibrary> {
+    let mut library = GdsLibrary::new(name);
     library.units = leaves[0].units.clone();
     for leaf in leaves {
         if leaf.units != library.units {
@@ -506,11 +820,17 @@ pub fn library(top: &Top, leaves: &[GdsLibrary]) -> Result<GdsLibrary> {
             }
         }
     }
-    let mut cell = GdsStruct::new("matrix");
-    for (name, x, y) in &top.instances {
+    let mut cell = GdsStruct::new(name);
+    for (name, x, y, orient) in &top.instances {
+        let strans = match orient {
+            Orient::North => None,
+            Orient::West => Some(GdsStrans { angle: Some(90.0), ..Default::default() }),
+            Orient::FlippedSouth => Some(GdsStrans { reflected: true, ..Default::default() }),
+        };
         cell.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: name.clone(),
             xy: GdsPoint::new(*x as i32, *y as i32),
+            strans,
             ..Default::default()
         }));
     }
@@ -543,9 +863,9 @@ fn microns(value: i64) -> LefDecimal {
     LefDecimal::new(value, 3)
 }
 
-fn lef_rect(layer: Layer, rects: Vec<Rect>) -> LefLayerGeometries {
+fn lef_rect(layer: &str, rects: Vec<Rect>) -> LefLayerGeometries {
     LefLayerGeometries {
-        layer_name: layer.lef().to_string(),
+        layer_name: layer.to_string(),
         geometries: rects
             .into_iter()
             .map(|rect| {
@@ -559,16 +879,17 @@ fn lef_rect(layer: Layer, rects: Vec<Rect>) -> LefLayerGeometries {
     }
 }
 
-/// A block macro: every top-level wire as a pin shape of its net, the cells under obstructions.
-pub fn lef(top: &Top, ports: &[String], core: Rect) -> Result<LefLibrary> {
+/// A block macro: every top-level wire of a port as a pin shape of its net, the placed blocks and
+/// the inner wires under obstructions.
+pub fn lef(name: &str, top: &Top, ports: &[String], blocks: &[Rect]) -> Result<LefLibrary> {
     let mut pins = Vec::new();
     for net in ports {
         let mut layers = Vec::new();
-        for layer in [Layer::Metal3, Layer::Metal4] {
+        for layer in METALS {
             let rects: Vec<Rect> =
                 top.shapes.iter().filter(|shape| shape.layer == layer && &shape.net == net).map(|shape| shape.rect).collect();
             if !rects.is_empty() {
-                layers.push(lef_rect(layer, rects));
+                layers.push(lef_rect(layer.lef(), rects));
             }
         }
         if layers.is_empty() {
@@ -590,22 +911,19 @@ pub fn lef(top: &Top, ports: &[String], core: Rect) -> Result<LefLibrary> {
             ..Default::default()
         });
     }
-    let mut block = LefMacro::new("matrix");
+    let mut block = LefMacro::new(name);
     block.class = Some(LefMacroClass::Block { tp: None });
     block.origin = Some(LefPoint::new(microns(0), microns(0)));
     block.size = Some((microns(top.width), microns(top.height)));
     block.pins = pins;
-    block.obs = ["li1", "met1", "met2", "met3", "met4"]
-        .iter()
-        .map(|layer| LefLayerGeometries {
-            layer_name: layer.to_string(),
-            geometries: vec![LefGeometry::Shape(LefShape::Rect(
-                LefPoint::new(microns(core.x0), microns(core.y0)),
-                LefPoint::new(microns(core.x1), microns(core.y1)),
-            ))],
-            ..Default::default()
-        })
-        .collect();
+    let mut obstructions: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
+    for layer in ["li1", "met1", "met2", "met3", "met4"] {
+        obstructions.insert(layer, blocks.to_vec());
+    }
+    for shape in top.shapes.iter().filter(|shape| METALS.contains(&shape.layer) && !ports.contains(&shape.net)) {
+        obstructions.entry(shape.layer.lef()).or_default().push(shape.rect);
+    }
+    block.obs = obstructions.into_iter().map(|(layer, rects)| lef_rect(layer, rects)).collect();
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));
     library.macros.push(block);
@@ -613,13 +931,28 @@ pub fn lef(top: &Top, ports: &[String], core: Rect) -> Result<LefLibrary> {
 }
 
 fn core(top: &Top, leaf: &Leaf) -> Rect {
-    let x0 = top.instances.iter().map(|(_, x, _)| *x).min().unwrap_or(0);
-    let y0 = top.instances.iter().map(|(_, _, y)| *y).min().unwrap_or(0);
-    let x1 = top.instances.iter().map(|(_, x, _)| *x).max().unwrap_or(0) + leaf.width;
-    let y1 = top.instances.iter().map(|(_, _, y)| *y).max().unwrap_or(0) + leaf.height;
+    let x0 = top.instances.iter().map(|(_, x, _, _)| *x).min().unwrap_or(0);
+    let y0 = top.instances.iter().map(|(_, _, y, _)| *y).min().unwrap_or(0);
+    let x1 = top.instances.iter().map(|(_, x, _, _)| *x).max().unwrap_or(0) + leaf.width;
+    let y1 = top.instances.iter().map(|(_, _, y, _)| *y).max().unwrap_or(0) + leaf.height;
     Rect::new(x0, y0, x1, y1)
 }
 
+fn open(path: &Path) -> Result<GdsLibrary> {
+    GdsLibrary::open(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))
+}
+
+fn save(library: &GdsLibrary, path: &Path) -> Result<()> {
+    make_parent(path)?;
+    library.save(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))
+}
+
+fn save_lef(library: &LefLibrary, path: &Path) -> Result<()> {
+    make_parent(path)?;
+    library.save(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))
+}
+
+/// Writes the matrix and then dac6 around it; dac6.gds and dac6.lef go beside the matrix's files.
 pub fn run(args: &[String]) -> Result<()> {
     let paths = path_options(
         args,
@@ -635,18 +968,38 @@ pub fn run(args: &[String]) -> Result<()> {
     let mut libraries = Vec::new();
     let mut leaves = Vec::new();
     for name in LEAVES {
-        let path = cells.join(format!("{name}.gds"));
-        let library = GdsLibrary::open(&path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
+        let library = open(&cells.join(format!("{name}.gds")))?;
         leaves.push(read_leaf(&library, name)?);
         libraries.push(library);
     }
     check_leaves(&leaves)?;
-    let top = matrix(&order, &leaves[0])?;
-    make_parent(out)?;
-    library(&top, &libraries)?.save(out).map_err(|e| Error::Io(format!("{}: {e}", out.display())))?;
-    let macro_library = lef(&top, &matrix_ports(), core(&top, &leaves[0]))?;
-    make_parent(lef_path)?;
-    macro_library.save(lef_path).map_err(|e| Error::Io(format!("{}: {e}", lef_path.display())))
+    let matrix_top = matrix(&order, &leaves[0])?;
+    let matrix_library = library("matrix", &matrix_top, &libraries)?;
+    save(&matrix_library, out)?;
+    save_lef(&lef("matrix", &matrix_top, &matrix_ports(), &[core(&matrix_top, &leaves[0])])?, lef_path)?;
+
+    let reference_library = open(&cells.join("reference.gds"))?;
+    let decoder_library = open(&cells.join("therm3.gds"))?;
+    let matrix_leaf = read_leaf(&matrix_library, "matrix")?;
+    let reference = read_leaf(&reference_library, "reference")?;
+    let decoder = read_leaf(&decoder_library, "therm3")?;
+    let parts = Parts { matrix: &matrix_leaf, matrix_top: &matrix_top, reference: &reference, decoder: &decoder };
+    let top = dac6(&parts)?;
+    let blocks: Vec<Rect> = top
+        .instances
+        .iter()
+        .map(|(name, x, y, orient)| {
+            let size = match name.as_str() {
+                "matrix" => &matrix_leaf,
+                "reference" => &reference,
+                _ => &decoder,
+            };
+            orient.rect(*x, *y, Rect::new(0, 0, size.width, size.height))
+        })
+        .collect();
+    let block_library = library("dac6", &top, &[matrix_library, reference_library, decoder_library])?;
+    save(&block_library, &out.with_file_name("dac6.gds"))?;
+    save_lef(&lef("dac6", &top, &dac6_ports(), &blocks)?, &lef_path.with_file_name("dac6.lef"))
 }
 
 #[cfg(test)]
@@ -729,9 +1082,9 @@ mod tests {
         let order = order();
         let top = matrix(&order, &leaf()).unwrap();
         assert_eq!(top.instances.len(), ROWS * COLUMNS);
-        let x0 = top.instances.iter().map(|(_, x, _)| *x).min().unwrap();
-        let y0 = top.instances.iter().map(|(_, _, y)| *y).min().unwrap();
-        for (cell, x, y) in &top.instances {
+        let x0 = top.instances.iter().map(|(_, x, _, _)| *x).min().unwrap();
+        let y0 = top.instances.iter().map(|(_, _, y, _)| *y).min().unwrap();
+        for (cell, x, y, _) in &top.instances {
             let (column, row) = (((x - x0) / 16000) as usize, ((y - y0) / 23400) as usize);
             let expected = if column == BIAS_COLUMN {
                 "bias_cell"
@@ -742,29 +1095,30 @@ mod tests {
             };
             assert_eq!(cell, expected, "row {row} column {column}");
         }
-        assert_eq!(top.instances.iter().filter(|(cell, _, _)| cell == "dummy_cell").count(), 1);
+        assert_eq!(top.instances.iter().filter(|(cell, _, _, _)| cell == "dummy_cell").count(), 1);
     }
 
     /// Every via joins shapes of its own net only, and shapes of two nets on one metal keep the
     /// metal's spacing, so the tagged nets are the drawn ones.
-    #[test]
-    fn nets_are_apart_and_vias_join_their_own_net() {
-        let top = matrix(&order(), &leaf()).unwrap();
-        let metal = |layer: Layer| top.shapes.iter().filter(move |shape| shape.layer == layer);
-        for via in metal(Layer::Via3) {
-            for layer in [Layer::Metal3, Layer::Metal4] {
-                let touched: Vec<&Shape> = metal(layer).filter(|shape| shape.rect.overlap(via.rect).is_some()).collect();
-                assert!(!touched.is_empty(), "a via of {} lands on no {layer:?}", via.net);
-                assert!(touched.iter().all(|shape| shape.net == via.net), "a via of {} touches another net", via.net);
+    fn nets_apart(top: &Top) {
+        let on = |layer: Layer| top.shapes.iter().filter(move |shape| shape.layer == layer);
+        for metal in [Layer::Metal1, Layer::Metal2, Layer::Metal3] {
+            let (via, above, _, _) = metal.cut();
+            for cut in on(via) {
+                for layer in [metal, above] {
+                    let touched: Vec<&Shape> = on(layer).filter(|shape| shape.rect.overlap(cut.rect).is_some()).collect();
+                    assert!(!touched.is_empty(), "a {via:?} of {} lands on no {layer:?}", cut.net);
+                    assert!(touched.iter().all(|shape| shape.net == cut.net), "a {via:?} of {} touches another net", cut.net);
+                }
             }
         }
-        for layer in [Layer::Metal3, Layer::Metal4] {
-            let shapes: Vec<&Shape> = metal(layer).collect();
+        for (layer, space) in [(Layer::Metal1, 140), (Layer::Metal2, 140), (Layer::Metal3, 300), (Layer::Metal4, 300)] {
+            let shapes: Vec<&Shape> = on(layer).collect();
             for (index, one) in shapes.iter().enumerate() {
                 for other in &shapes[index + 1..] {
                     if one.net != other.net {
-                        let grown = Rect::new(one.rect.x0 - 300, one.rect.y0 - 300, one.rect.x1 + 300, one.rect.y1 + 300);
-                        assert!(grown.overlap(other.rect).is_none(), "{} and {} closer than 0.3 um on {layer:?}", one.net, other.net);
+                        let grown = Rect::new(one.rect.x0 - space, one.rect.y0 - space, one.rect.x1 + space, one.rect.y1 + space);
+                        assert!(grown.overlap(other.rect).is_none(), "{} and {} too close on {layer:?}", one.net, other.net);
                     }
                 }
             }
@@ -772,11 +1126,66 @@ mod tests {
     }
 
     #[test]
+    fn nets_are_apart_and_vias_join_their_own_net() {
+        nets_apart(&matrix(&order(), &leaf()).unwrap());
+    }
+
+    /// The reference and the decoder with the port lines that their scripts draw.
+    fn blocks() -> (Leaf, Leaf) {
+        let mut reference = Leaf { width: 259800, height: 58200, ports: BTreeMap::new() };
+        for (line, x) in [(0, 149500), (1, 86500), (2, 191500), (3, 44500), (4, 212500), (5, 65500), (6, 170500), (7, 107500)] {
+            reference.ports.insert(format!("IB{line}"), (Layer::Metal2, Rect::new(x - 140, 57230, x + 140, 58200)));
+        }
+        reference.ports.insert("VSC".into(), (Layer::Metal2, Rect::new(256460, 57610, 256740, 58200)));
+        reference.ports.insert("VLIM".into(), (Layer::Metal2, Rect::new(257860, 57610, 258140, 58200)));
+        for (name, y) in [("VREF", 21400), ("TRIM0", 35400), ("TRIM1", 32600), ("TRIM2", 29800), ("TRIM3", 24200)] {
+            reference.ports.insert(name.into(), (Layer::Metal3, Rect::new(0, y - 150, 1310, y + 150)));
+        }
+        reference.ports.insert("VDD".into(), (Layer::Metal1, Rect::new(1000, 38600, 258800, 39200)));
+        reference.ports.insert("VSS".into(), (Layer::Metal1, Rect::new(100, 300, 259700, 700)));
+        let mut decoder = Leaf { width: 124400, height: 5760, ports: BTreeMap::new() };
+        for (line, x) in [(1, 26000), (2, 42800), (3, 59600), (4, 73600), (5, 90400), (6, 107200), (7, 124000)] {
+            decoder.ports.insert(format!("T{line}"), (Layer::Metal2, Rect::new(x - 140, 0, x + 140, 1195)));
+        }
+        for (name, y0, y1, x1) in [("CLK", 2275, 2605, 111400), ("B0", 1645, 1975, 8600), ("B1", 1015, 1345, 7800), ("B2", 385, 715, 63400)] {
+            decoder.ports.insert(name.into(), (Layer::Metal3, Rect::new(0, y0, x1, y1)));
+        }
+        decoder.ports.insert("VDD".into(), (Layer::Metal1, Rect::new(0, 5280, 124400, 5760)));
+        decoder.ports.insert("VSS".into(), (Layer::Metal1, Rect::new(0, 0, 124400, 480)));
+        (reference, decoder)
+    }
+
+    fn matrix_leaf(top: &Top) -> Leaf {
+        let ports = top.labels.iter().map(|(net, layer, rect)| (net.clone(), (*layer, *rect))).collect();
+        Leaf { width: top.width, height: top.height, ports }
+    }
+
+    #[test]
+    fn the_block_keeps_its_nets_apart_and_labels_every_port() {
+        let matrix_top = matrix(&order(), &leaf()).unwrap();
+        let matrix = matrix_leaf(&matrix_top);
+        let (reference, decoder) = blocks();
+        let top = dac6(&Parts { matrix: &matrix, matrix_top: &matrix_top, reference: &reference, decoder: &decoder }).unwrap();
+        let (_, x, y, _) = top.instances.iter().find(|(name, _, _, _)| name == "matrix").unwrap().clone();
+        let mut both = top.clone();
+        both.shapes.extend(matrix_top.shapes.iter().map(|shape| Shape { rect: shape.rect.shifted(x, y), ..shape.clone() }));
+        nets_apart(&both);
+        let labelled: Vec<&String> = top.labels.iter().map(|(net, _, _)| net).collect();
+        for port in dac6_ports() {
+            assert_eq!(labelled.iter().filter(|net| ***net == port).count(), 1, "{port} labelled once");
+        }
+        assert!(top.width * top.height < 60_000_000_000, "the box is over the area row");
+        let mut missing = reference.clone();
+        missing.ports.remove("IB3");
+        assert!(dac6(&Parts { matrix: &matrix, matrix_top: &matrix_top, reference: &missing, decoder: &decoder }).is_err());
+    }
+
+    #[test]
     fn every_row_reaches_its_own_lines() {
         let order = order();
         let leaf = leaf();
         let top = matrix(&order, &leaf).unwrap();
-        let y0 = top.instances.iter().map(|(_, _, y)| *y).min().unwrap();
+        let y0 = top.instances.iter().map(|(_, _, y, _)| *y).min().unwrap();
         for row in 0..ROWS {
             let line = order.row_line(row) as isize;
             for (port, net) in [("ROW", row_net(line)), ("ROWP", row_net(line - 1))] {
@@ -796,7 +1205,7 @@ mod tests {
     fn every_port_has_a_pin() {
         let top = matrix(&order(), &leaf()).unwrap();
         let ports = matrix_ports();
-        let macros = lef(&top, &ports, Rect::new(0, 0, 1000, 1000)).unwrap();
+        let macros = lef("matrix", &top, &ports, &[Rect::new(0, 0, 1000, 1000)]).unwrap();
         assert_eq!(macros.macros[0].pins.len(), ports.len());
         let labelled: Vec<&String> = top.labels.iter().map(|(net, _, _)| net).collect();
         for port in &ports {
@@ -804,7 +1213,7 @@ mod tests {
         }
         let mut more = ports.clone();
         more.push("SPARE".into());
-        assert!(lef(&top, &more, Rect::new(0, 0, 1000, 1000)).is_err());
+        assert!(lef("matrix", &top, &more, &[Rect::new(0, 0, 1000, 1000)]).is_err());
     }
 
     #[test]
