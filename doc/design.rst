@@ -754,3 +754,55 @@ either side of code 55 (-0.066 and +0.065 LSB with the settled step options), ag
 of the DNL row, before mismatch. A decoupling capacitor on VBN lowers the dip but lengthens the
 recovery in the same ratio, and helps only when it is several times the gate capacitance. The
 linearity bench will show the figure with the decoders' own edges.
+
+dac6
+----
+
+The block ``dac6`` holds the matrix, its two registered decoders and the reference. ``bigsteer
+netlist`` writes ``netlist/dac6.spice``: the row decoder takes D5..D3 onto R0 to R6, the column
+decoder D2..D0 onto C0 to C6, and mirror output IBk of the reference feeds VBCk, the bias cell of row
+line k. ``bigsteer tile`` writes ``build/gds/dac6.gds`` and ``build/lef/dac6.lef`` in the same run as
+the matrix, from the GDS of the matrix, the reference and ``therm3``, reading every block's ports from
+the metal under its labels.
+
+===========  =========  ======================================================================
+port         direction  use
+===========  =========  ======================================================================
+VDD, VSS     supply     metal 3 buses along the bottom edge
+D0-D5        input      code, D5 the MSB, metal 3 at the left edge beside each decoder's inputs
+CLK          input      a metal 4 spine up the left edge to both decoders and over to the matrix
+TRIM0-TRIM3  input      static trim code, metal 3 at the bottom edge under the reference
+VREF         input      0.3 V, metal 3 at the bottom edge under the reference
+IOUT, IOUTB  output     metal 4 from the matrix's buses to the top edge
+===========  =========  ======================================================================
+
+Floorplan
+~~~~~~~~~
+
+================================  ===================  ==================
+part                              place (um)           size (um)
+================================  ===================  ==================
+supply buses                      y 0.2 to 3.6         two of 1.5
+column decoder, mirrored in y     x 11.3, y 4.0        124.4 x 5.76
+matrix                            x 1.3, y 10.16       159.4 x 199.4
+channel of row lines and clock    y 210.16 to 216.16   8 tracks of met3
+row decoder                       x 9.3, y 216.36      124.4 x 5.76
+channel of mirror outputs         x 161.0 to 167.3     8 tracks of met4
+reference, turned 90 degrees      x 167.5 to 225.7     58.2 x 259.8
+block                             225.7 x 264          59585 um2
+================================  ===================  ==================
+
+The reference lies along the right edge with its p+ guard ring, and its top edge, where the mirror
+outputs leave on met2, faces the matrix. Each output crosses the channel on its own met4 track to the
+VBC stub of its row. VSC and VLIM leave the reference at its far end and drop onto the matrix's own
+tracks over its right channel. The column decoder sits under the matrix with its outputs rising
+straight to the column tracks, and the row decoder above it with its outputs in the channel that
+carries them to the row tracks. The supplies of the matrix, the decoders and the reference meet on
+the buses along the bottom edge, the reference's VSS from its ring and its VDD rail on met2.
+
+The box is 225.7 by 264 um (59585 um2, ``dac6.area_um2``), under the 60000 um2 of the area row but
+well over the 41000 um2 that the architecture budgets. The reference sets it: it is 259.8 um long, so
+the box is as tall as the reference, and the 35 um that the matrix column leaves above its row decoder
+are empty. A reference drawn to the matrix's height (about 200 um, the mirror's fingers halved in
+number) would bring the box to about 51000 um2. The extracted block holds 3534 devices: 2736 in the
+matrix, 232 in each decoder and 334 in the reference.
