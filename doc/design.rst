@@ -786,9 +786,9 @@ supply buses                      y 0.2 to 3.6         two of 1.5
 column decoder, mirrored in y     x 11.3, y 4.0        124.4 x 5.76
 matrix                            x 1.3, y 10.16       159.4 x 199.4
 channel of row lines and clock    y 210.16 to 216.16   8 tracks of met3
-row decoder                       x 9.3, y 216.36      124.4 x 5.76
-channel of mirror outputs         x 161.0 to 167.3     8 tracks of met4
-reference, turned 90 degrees      x 167.5 to 225.7     58.2 x 259.8
+row decoder                       x 9.3, y 216.76      124.4 x 5.76
+channel of mirror outputs         x 161.0 to 167.0     8 tracks of met4
+reference, turned 90 degrees      x 167.3, y 4.0       58.2 x 259.8
 block                             225.7 x 264          59585 um2
 ================================  ===================  ==================
 
