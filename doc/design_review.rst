@@ -32,7 +32,8 @@ R7     high      CI did not fit 60 minutes on 2 cores        calibration folded 
                                                              table
 R8     medium    staircase windows did not fit the run       one lead-in period, windows before each     cargo test with a raw file cut short        no
                                                              latching edge, error on a missing window
-R9     medium    the area row is a bounding box              strip floorplan                             area row on the first tiler output          no
+R9     medium    the area row is a bounding box              strip floorplan                             area row on the first tiler output:         yes
+                                                                                                         dac6.area_um2 = 59585 in CI
 R10    medium    recompute ran before any raw file existed   recompute after signoff run                 remove one raw file, the recompute fails    no
 R11    medium    views written inside signoff's runs         views as a make target after a whole run    build the views twice and compare           no
 R12    medium    ngspice gives res_xhigh_po no temperature   reference resistor is res_high_po           held bench rows ref_string_cold and         yes
