@@ -73,6 +73,7 @@ check: all
 	python3 tests/logic_layout_test.py
 	python3 tests/therm_bench_test.py
 	python3 tests/reference_bench_test.py
+	python3 tests/dac6_bench_test.py
 	signoff validate signoff/dac6.toml
 
 test: check

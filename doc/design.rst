@@ -754,3 +754,89 @@ either side of code 55 (-0.066 and +0.065 LSB with the settled step options), ag
 of the DNL row, before mismatch. A decoupling capacitor on VBN lowers the dip but lengthens the
 recovery in the same ratio, and helps only when it is several times the gate capacitance. The
 linearity bench will show the figure with the decoders' own edges.
+
+dac6
+----
+
+The block ``dac6`` joins the matrix, the row decoder (D5 to D3), the column decoder (D2 to D0) and
+the reference, with mirror output k on row line k. ``bigsteer netlist`` writes ``netlist/dac6.spice``
+from the same order table as the matrix.
+
+Block bench
+~~~~~~~~~~~
+
+``benches/dac6.sp`` runs the whole block at 20 MS/s. VREF is 0.3 V from a bench source, the trim code
+is 8 (TRIM3 high), and IOUT and IOUTB are held at 0.9 V by voltage sources whose currents are the
+outputs. The code changes on the falling CLK edges, so it reaches the decoder flops half a period
+before the rising edge that captures it, and the cells latch it on the next falling edge. The block
+steps through codes 0, 1, 7, 8, 21, 42, 56 and 63, one period each. These are the first cell, the
+first row one cell short of full, the first row boundary, the two alternating bit patterns, the last
+row boundary and full scale. Each code is read as the mean over the last 5 ns before the falling edge
+that latches the next code, as in the staircase probe, and the deck has a time point at each window
+edge. It uses KLU and the probe's settled step options (trtol 40, reltol 3e-3, a 10 ns step cap).
+
+The operating point gives the reference its on state. At tt both start-up detectors are low at t = 0
+and IOUT + IOUTB reads 1.2541 mA at 1 ns, its settled value. The operating point leaves every latch
+and flop at its metastable point, however, and the first clock edges that resolve them pull the bias
+lines away (VLIM rose from 1.07 to 1.47 V at 80 ns at tt). With a single lead-in period IOUT + IOUTB
+at code 0 read 0.155 % short at tt (0.039 % at ss and 0.006 % at ff), and the supply over that period
+read 0.54 mA against 0.42 mA. One period later the sum was within 0.007 % of its settled value at
+every corner, so code 0 is held for two periods before it is latched. VLIM then drifts by about 20 mV
+over 3 us, which moves the sum by less than 0.002 %.
+
+===================  =======================================================================  =========
+row                  figure                                                                   bound
+===================  =======================================================================  =========
+dac6_error_codeC     current into IOUT at code C against C x I(63) / 63, for C = 1, 7, 8,     +-2 %
+                     21, 42 and 56
+dac6_full_scale      I(63), the current into IOUT at code 63, untrimmed                       printed
+dac6_sum_error       IOUT + IOUTB against I(63), the largest deviation over the eight codes   +-0.5 %
+dac6_zero            current into IOUT at code 0                                              printed
+dac6_supply_code0    average current from VDD over the period of code 0 (125 to 175 ns)       printed
+dac6_supply_code63   average current from VDD over the period of code 63 (475 to 525 ns)      printed
+===================  =======================================================================  =========
+
+The supply rows count VDD alone. The steered current comes from the output sources, so these rows show
+the reference, the decoders and the drivers. An ngspice measure whose window lies past the end of the
+run returns zero, or the mean of the part that exists, rather than failing, so the deck prints nothing
+unless the run reached 525 ns. Each figure is a vector of its own, so a measure that fails leaves its
+figure out rather than a value from another code.
+
+``tests/dac6_bench_test.py`` (in ``make check``) runs the deck unchanged on an ideal stand-in for
+``dac6``. XSPICE flops capture the bits on the rising CLK edge and pass them on at the falling one,
+and B sources steer code x 20 uA between the outputs, scaled by VREF and the trim code so that the
+full scale of 1.26 mA also shows the bench's VREF and trim. The correct stand-in gives the percentages
+within 0.01 points of a hand calculation and the currents within 0.5 uA, and passes every row. A code
+3 % high (21) or low (1) fails its row, and 1.9 % either way passes. IOUT + IOUTB 0.6 % short at one
+code fails the sum row, and 0.4 % passes. A run cut short before the last window, and a deck with no
+``dac6``, print no figure.
+
+The figures below are from the schematic, from ``signoff sim signoff/dac6.toml dac6 --corner C
+--schematic`` with ``dac6`` added to the library list locally. The extracted figures come once dac6 is
+tiled. CPU time is the user and system time of the whole command, one ngspice thread.
+
+===================  ===========  ===========  ===========  ======
+row                  tt           ss           ff           unit
+===================  ===========  ===========  ===========  ======
+dac6_error_code1     -0.0026      0.0241       -0.0403      %
+dac6_error_code7     -0.0005      0.0141       -0.0005      %
+dac6_error_code8     0.0013       -0.0065      0.0027       %
+dac6_error_code21    -0.0054      -0.0058      0.0015       %
+dac6_error_code42    -0.0045      -0.0048      0.0011       %
+dac6_error_code56    -0.0047      -0.0023      -0.0001      %
+dac6_full_scale      1.2540       1.2647       1.2389       mA
+dac6_sum_error       0.0113       -0.0104      0.0056       %
+dac6_zero            0.0056       0.0068       -0.0089      uA
+dac6_supply_code0    0.425        0.433        0.423        mA
+dac6_supply_code63   0.431        0.437        0.428        mA
+CPU time             34.8         30.1         33.5         s
+===================  ===========  ===========  ===========  ======
+
+The corners carry no mismatch and the schematic no gradient or line coupling, so the error rows read
+at most 0.04 %. They show that every decoder line, latch and cell on the path of these codes steers
+its current to the right output at the right edge. As a hand check, the full scale at tt is 0.42 %
+below 63 x 19.99 uA = 1.2594 mA, the unit bench's current with an ideal 20 uA bias. The reference
+gives 19.91 uA at trim code 8 at tt (``ref_held``, like the unit bench's figure from the extracted
+bench), and 63 x 19.99 x 19.91 / 20 uA = 1.2537 mA agrees with the bench within 0.03 %. At ff the
+untrimmed full scale lies below the full_scale row's range, which holds after the calibration picks
+the trim code.
