@@ -68,8 +68,10 @@ check: all
 	cargo test --release -- --test-threads=2
 	$(PYTHON_EXE) tests/guard_ring_test.py
 	$(PYTHON_EXE) layout/guard_ring.py build/gds/reference.gds reference
+	$(PYTHON_EXE) layout/guard_ring.py build/gds/dac6.gds reference
 	$(PYTHON_EXE) tests/order_gradient_test.py
 	$(PYTHON_EXE) layout/order_gradient.py build/gds/matrix.gds
+	$(PYTHON_EXE) layout/order_gradient.py build/gds/dac6.gds
 	python3 tests/logic_layout_test.py
 	python3 tests/therm_bench_test.py
 	python3 tests/reference_bench_test.py

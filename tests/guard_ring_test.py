@@ -17,6 +17,12 @@ expected = {
     "outside.gds": "no closed p+ loop holds every device",
     "uncontacted.gds": "no contacts",
     "missing.gds": "cannot read",
+    "placed.gds": None,
+    "placed_device.gds": "lies inside or on the ring",
+    "placed_well.gds": "lies inside or on the ring",
+    "placed_crossing_well.gds": "no closed loop",
+    "placed_twice.gds": "holds 2 instances of reference",
+    "placed_broken.gds": "no closed loop",
 }
 failures = []
 for name, problem in expected.items():

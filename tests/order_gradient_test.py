@@ -15,9 +15,13 @@ import matrix_fixture
 import order_gradient as gradient
 
 MATRIX = root / "build" / "gds" / "matrix.gds"
+DAC6 = root / "build" / "gds" / "dac6.gds"
 CELLS = root / "build" / "gds"
 TILER = root / "target" / "release" / "bigsteer"
 PATCH = root / "tests" / "cases" / "sequential_columns.patch"
+MIRROR_PATCH = root / "tests" / "cases" / "sequential_mirror.patch"
+MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
+         str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc")]
 
 failures = []
 misses = []
@@ -39,6 +43,41 @@ def problem(path):
     return None
 
 
+def run_steps(label, steps, cwd=root):
+    for step in steps:
+        try:
+            run = subprocess.run(step, cwd=cwd, capture_output=True, text=True)
+        except OSError as error:
+            run = subprocess.CompletedProcess(step, 127, "", str(error))
+        output = (run.stderr or run.stdout).strip()
+        expect(f"{label}: {Path(step[0]).name} failed: {output[-2000:]}", run.returncode == 0)
+        if run.returncode != 0:
+            return False
+    return True
+
+
+def must_fail(label, path, reason):
+    # a pass here is listed and kept out of the exit status
+    global count
+    found = problem(path)
+    expect(f"{label}: {found}", found is None)
+    if found is not None:
+        return None
+    results = gradient.check(path)
+    name, (figure, code) = gradient.worst(results)
+    count += 1
+    if gradient.verdict(figure) == "PASS":
+        misses.append(f"{label}: worst {figure:.4f} LSB ({name} gradient) passes the {gradient.LIMIT} LSB limit. {reason}")
+    return results
+
+
+def edited(source, target, change):
+    layout = db.Layout()
+    layout.read(str(source))
+    change(layout)
+    layout.write(str(target))
+
+
 def bumped(early, late, first=4, second=40):
     currents = [1.0] * gradient.UNITS
     currents[first] += early
@@ -55,6 +94,22 @@ def bumped(early, late, first=4, second=40):
 # Worst at code 4: (10 - 4 x 4 / 63) d / (1 - 4 d / 63) = 9.746 x 0.00667 / 0.99958 = 0.0650 LSB
 pitch = 0.06 / 9
 by_hand = (10 - 4 * 4 / 63) * pitch / (1 - 4 * pitch / 63)
+
+
+# sequential mirror outputs under the strip gradient alone: the stand-in reference places them at
+# -4..-1 and +1..+4 pitches from the strip's centre, a pitch 20 of its 200 um, so e = 0.06 / 10 =
+# 0.006 a pitch. The rows' partial sums are -4, -7, -9, -10, -9, -7, -4, 0 e, 8 units a row, and
+# row line 7 has 7 units, so level(63) = 63 - 4 e and the end-point line sits 4 e / 63 a code low.
+# Worst at code 32: (8 x 10 - 32 x 4 / 63) e / (1 - 4 e / 63) = 77.968 x 0.006 / 0.99962 = 0.4680 LSB
+STEPS = [-4, -3, -2, -1, 1, 2, 3, 4]
+
+
+def strip_by_hand(step):
+    return (80 - 128 / 63) * step / (1 - 4 * step / 63)
+
+
+def step_for(figure):
+    return figure / (80 - 128 / 63 + 4 * figure / 63)
 
 
 def near_hand(name, results):
@@ -77,7 +132,9 @@ for early, late, worst_code in ((0.1, -0.2, 41), (-0.2, 0.1, 5), (0.2, 0.1, 5), 
 
 # worst gradient, in both orders
 for results, name in (({"x": (0.1, 3), "y": (0.2, 9)}, "y"), ({"x": (0.2, 3), "y": (0.1, 9)}, "x"),
-                      ({"x": (0.0, 0), "diagonal": (0.3, 7), "y": (0.1, 2)}, "diagonal")):
+                      ({"x": (0.0, 0), "diagonal": (0.3, 7), "y": (0.1, 2)}, "diagonal"),
+                      ({"x + strip": (0.3, 5), "x - strip": (0.2, 5)}, "x + strip"),
+                      ({"x + strip": (0.2, 5), "x - strip": (0.3, 5)}, "x - strip")):
     found = gradient.worst(results)[0]
     expect(f"worst of {results} is {found}, expected {name}", found == name)
 
@@ -104,7 +161,7 @@ with tempfile.TemporaryDirectory() as folder:
     expect(f"text file gives {found}", found is not None and "cannot read" in found)
 
     found = problem(CELLS / "unit_cell.gds")
-    expect(f"unit_cell.gds gives {found}", found is not None and "no cell matrix" in found)
+    expect(f"unit_cell.gds gives {found}", found is not None and "neither dac6 nor matrix" in found)
 
 
 # order checks on cell records
@@ -169,6 +226,43 @@ for name, change, expected in cases:
         expect(f"{name}: expected '{expected}', got {found}", found is not None and expected in found)
 
 
+# the strip term on cell records: row line k's bias cell fed from place STEPS[k] x step
+def strip_figures(steps, step, collocated=False):
+    cells = records()
+    if collocated:
+        for cell in cells:
+            cell.x = 72.0
+    units = gradient.assign(cells)
+    biases = [cell for cell in cells if cell.kind == "bias_cell"]
+    strip = {bias: steps[k] * step / gradient.GRADIENT for k, bias in enumerate(biases)}
+    return gradient.figures(units, (0.0, 0.0, 144.0, 187.2), strip)
+
+
+results = strip_figures(STEPS, 0.006)
+figure = results["strip"][0]
+expect(f"records, sequential mirror: strip {figure:.4f} LSB against {strip_by_hand(0.006):.4f} by hand",
+       abs(figure - strip_by_hand(0.006)) <= 0.02 * strip_by_hand(0.006))
+
+# limit with the strip term, the matrix terms nil because every unit sits on its bias cell
+for target, expected in ((0.2501, "FAIL"), (0.2499, "PASS")):
+    results = strip_figures(STEPS, step_for(target), collocated=True)
+    name, (figure, code) = gradient.worst(results)
+    found = gradient.verdict(figure)
+    expect(f"strip {target} LSB by hand reads {figure:.5f} LSB ({name}) and gives {found}, expected {expected}",
+           found == expected and abs(figure - target) < 1e-6)
+
+# sequential columns and mirror outputs: the x term adds to the strip's in one sign, so the worst
+# combination flips with the mirror order
+picks = []
+for steps in (STEPS, STEPS[::-1]):
+    results = strip_figures(steps, 0.006)
+    name, (figure, code) = gradient.worst(results)
+    picks.append(name)
+    expect(f"worst of {name} {figure:.4f} LSB beats strip {results['strip'][0]:.4f} and x {results['x'][0]:.4f}",
+           figure > results["strip"][0] and figure > results["x"][0])
+expect(f"worst combinations {picks}, expected x + strip, then x - strip", picks == ["x + strip", "x - strip"])
+
+
 # fixture drawn from the leaf cells, independent of the tiler
 with tempfile.TemporaryDirectory() as folder:
     folder = Path(folder)
@@ -180,6 +274,73 @@ with tempfile.TemporaryDirectory() as folder:
     expect(f"fixture, centre-out: {gradient.worst(results)}",
            gradient.verdict(gradient.worst(results)[1][0]) == "PASS")
     near_hand("fixture, sequential columns", gradient.check(sequential))
+
+
+def drop_reference(layout):
+    layout.prune_cell(layout.cell("reference").cell_index(), -1)
+
+
+def drop_label(name):
+    def change(layout):
+        labels = layout.cell("reference").shapes(layout.layer(69, 5))
+        for shape in [shape for shape in labels.each() if shape.is_text() and shape.text_string == name]:
+            labels.erase(shape)
+    return change
+
+
+# dac6 fixtures: a reference turned beside the fixture matrix, IB(k) wired to VBC(k)
+REFERENCE = CELLS / "reference.gds"
+with tempfile.TemporaryDirectory() as folder:
+    folder = Path(folder)
+    matrix = folder / "matrix.gds"
+    matrix_fixture.build(CELLS, matrix)
+
+    stand_in = folder / "stand_in.gds"
+    matrix_fixture.stand_in(stand_in, ["IB0", "IB1", "IB2", "IB3", None, "IB4", "IB5", "IB6", "IB7"])
+    matrix_fixture.dac6(matrix, stand_in, folder / "stand_in_dac6.gds")
+    results = gradient.check(folder / "stand_in_dac6.gds")
+    figure = results["strip"][0]
+    expect(f"fixture, stand-in sequential mirror: strip {figure:.4f} LSB against {strip_by_hand(0.006):.4f} by hand",
+           abs(figure - strip_by_hand(0.006)) <= 0.02 * strip_by_hand(0.006))
+    figure = gradient.worst(results)[1][0]
+    expect(f"fixture, stand-in sequential mirror: worst {figure:.4f} LSB passes", gradient.verdict(figure) == "FAIL")
+
+    designed = folder / "dac6.gds"
+    matrix_fixture.dac6(matrix, REFERENCE, designed)
+    found = problem(designed)
+    expect(f"fixture dac6: {found}", found is None)
+    if found is None:
+        results = gradient.check(designed)
+        name, (figure, code) = gradient.worst(results)
+        expect(f"fixture dac6: worst {figure:.4f} LSB ({name})", gradient.verdict(figure) == "PASS")
+        expect(f"fixture dac6: no strip term in {sorted(results)}", "x - strip" in results)
+
+        matrix_fixture.dac6(matrix, REFERENCE, folder / "cut.gds", cut="IB3")
+        found = problem(folder / "cut.gds")
+        expect(f"fixture dac6, IB3 cut: {found}",
+               found is not None and "(row line 3) has no mirror output" in found and "IB3" in found)
+
+        garbled = folder / "garbled.gds"
+        data = designed.read_bytes()
+        garbled.write_bytes(data[: len(data) // 2])
+        found = problem(garbled)
+        expect(f"truncated dac6 gives {found}", found is not None and "cannot read" in found)
+
+        edited(designed, folder / "lone.gds", drop_reference)
+        found = problem(folder / "lone.gds")
+        expect(f"dac6 without a reference gives {found}", found is not None and "0 reference instances" in found)
+
+        edited(designed, folder / "unlabelled.gds", drop_label("IB5"))
+        found = problem(folder / "unlabelled.gds")
+        expect(f"reference without IB5 gives {found}", found is not None and "expected IB0 to IB7" in found)
+
+    missing = folder / "missing" / "dac6.gds"
+    found = problem(missing)
+    expect(f"missing dac6 gives {found}", found is not None and "cannot read" in found)
+    run = subprocess.run([sys.executable, str(root / "layout" / "order_gradient.py"), str(missing)],
+                         capture_output=True, text=True)
+    expect(f"script on a missing dac6 exits {run.returncode}: {run.stdout.strip()}",
+           run.returncode != 0 and "FAIL" in run.stdout)
 
 
 def cut_row(source, target):
@@ -220,6 +381,79 @@ if MATRIX.exists():
         found = problem(copy)
         expect(f"{removed} via3 cut from a ROW line: {found}", found is not None and "ROW" in found)
 
+
+
+def cut_output(source, target, name):
+    # top-level metal 2 and via 2 on the pin's own wire, where the tiler's wire meets it
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.cell("dac6")
+    reference = layout.cell("reference")
+    label = next(shape.dtext.position() for shape in reference.shapes(layout.layer(69, 5)).each()
+                 if shape.is_text() and shape.text_string == name)
+    wire = next(shape.dbbox() for shape in reference.shapes(layout.layer(69, 20)).each()
+                if shape.dbbox().contains(label))
+    instance = next(instance for instance in top.each_inst() if instance.cell.name == "reference")
+    region = wire.transformed(instance.dcplx_trans)
+    removed = 0
+    for layer in ((69, 20), (69, 44)):
+        shapes = top.shapes(layout.layer(*layer))
+        for shape in [shape for shape in shapes.each() if shape.dbbox().overlaps(region)]:
+            shapes.erase(shape)
+            removed += 1
+    layout.write(str(target))
+    return removed
+
+
+# tiled dac6
+shown = os.path.relpath(DAC6, root)
+expect(f"{shown} does not exist; run make all", DAC6.exists())
+if DAC6.exists():
+    found = problem(DAC6)
+    expect(f"{shown}: {found}", found is None)
+    if found is None:
+        results = gradient.check(DAC6)
+        name, (figure, code) = gradient.worst(results)
+        expect(f"{shown}: worst {figure:.4f} LSB ({name})", gradient.verdict(figure) == "PASS")
+
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder) / "cut.gds"
+        removed = cut_output(DAC6, copy, "IB3")
+        expect("top-level metal 2 or via 2 on the IB3 pin", removed > 0)
+        found = problem(copy)
+        expect(f"{removed} shapes cut from IB3: {found}",
+               found is not None and "(row line 3) has no mirror output" in found and "IB3" in found)
+
+# sequential mirror outputs: the reference rebuilt by Magic, then beside the tiled matrix in the
+# fixture and tiled into dac6
+with tempfile.TemporaryDirectory() as folder:
+    folder = Path(folder)
+    for name in ("layout/reference.tcl", "layout/common.tcl", "netlist/reference.spice"):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / name, folder / name)
+    built = folder / "build" / "gds"
+    reason = "Outputs in row order along the strip must fail (R17)"
+    steps = [
+        ["patch", "-s", "-p1", "-d", str(folder), "-i", str(MIRROR_PATCH)],
+        MAGIC + ["layout/reference.tcl"],
+    ]
+    if run_steps("sequential mirror", steps, cwd=folder):
+        expect("sequential mirror: Magic wrote no reference.gds", (built / "reference.gds").exists())
+    if (built / "reference.gds").exists() and MATRIX.exists():
+        matrix_fixture.dac6(MATRIX, built / "reference.gds", folder / "fixture_dac6.gds")
+        must_fail("sequential mirror beside the tiled matrix", folder / "fixture_dac6.gds", reason)
+
+        for leaf in CELLS.glob("*.gds"):
+            if leaf.name not in ("reference.gds", "matrix.gds", "dac6.gds"):
+                shutil.copy(leaf, built / leaf.name)
+        tile = [str(TILER), "tile", "--order", str(root / "design" / "order.toml"), "--cells", str(built),
+                "--out", str(built / "matrix.gds"), "--lef", str(folder / "build" / "lef" / "matrix.lef")]
+        if run_steps("sequential mirror", [tile]):
+            tiled = built / "dac6.gds"
+            expect("sequential mirror: the tiler wrote no dac6.gds", tiled.exists())
+            if tiled.exists():
+                must_fail("sequential mirror", tiled, reason)
+
 # sequential columns through the tiler
 with tempfile.TemporaryDirectory() as folder:
     folder = Path(folder)
@@ -230,30 +464,12 @@ with tempfile.TemporaryDirectory() as folder:
         [str(TILER), "tile", "--order", str(folder / "design" / "order.toml"), "--cells", str(CELLS),
          "--out", str(folder / "matrix.gds"), "--lef", str(folder / "matrix.lef")],
     ]
-    for step in steps:
-        try:
-            run = subprocess.run(step, cwd=root, capture_output=True, text=True)
-        except OSError as error:
-            run = subprocess.CompletedProcess(step, 127, "", str(error))
-        expect(f"sequential columns: {Path(step[0]).name} failed: {(run.stderr or run.stdout).strip()}",
-               run.returncode == 0)
-        if run.returncode != 0:
-            break
-    else:
-        found = problem(folder / "matrix.gds")
-        expect(f"sequential columns: {found}", found is None)
-        if found is None:
-            results = gradient.check(folder / "matrix.gds")
+    if run_steps("sequential columns", steps):
+        results = must_fail("sequential columns", folder / "matrix.gds",
+                            "Each unit copies its own row's bias cell, so a y gradient cancels inside a row "
+                            "and only the x offsets of -4..+4 pitches count")
+        if results is not None:
             near_hand("sequential columns", results)
-            name, (figure, code) = gradient.worst(results)
-            count += 1
-            # a pass here is listed and kept out of the exit status
-            if gradient.verdict(figure) == "PASS":
-                misses.append(
-                    f"sequential columns: worst {figure:.4f} LSB ({name} gradient) passes the "
-                    f"{gradient.LIMIT} LSB limit. Each unit copies its own row's bias cell, so a y "
-                    f"gradient cancels inside a row and only the x offsets of -4..+4 pitches count"
-                )
 
 for failure in failures:
     print(f"order gradient test: FAIL: {failure}")

@@ -3,11 +3,24 @@ from pathlib import Path
 
 import klayout.db as db
 
+METAL1 = (68, 20)
+VIA1 = (68, 44)
+METAL2 = (69, 20)
+VIA2 = (69, 44)
 METAL3 = (70, 20)
 METAL4 = (71, 20)
 VIA3 = (70, 44)
+LABEL2 = (69, 5)
 LABEL3 = (70, 5)
 LABEL4 = (71, 5)
+DIFF = (65, 20)
+POLY = (66, 20)
+NWELL = (64, 20)
+PSDM = (94, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+BOUNDARY = (235, 4)
 
 WIDTH = 16.0
 HEIGHT = 23.4
@@ -104,6 +117,88 @@ def build(cells, out, rows=CENTRE_OUT, columns=CENTRE_OUT):
         box(METAL3, 9 * WIDTH, y1, 9 * WIDTH + 2, y2)
         label(LABEL3, f"VBC{rows.index(row)}", 9 * WIDTH + 1, (y1 + y2) / 2)
 
+    layout.write(str(out))
+
+
+def stand_in(out, names, pitch=20.0, height=20.0):
+    # a reference of one p device per name along x at an even pitch; a named device drains up to
+    # a metal 2 pin of that name at the top edge, None stands for the mirror input
+    layout = db.Layout()
+    layout.dbu = 0.005
+    cell = layout.create_cell("reference")
+    width = pitch * (len(names) + 1)
+
+    def box(layer, x1, y1, x2, y2):
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    box(BOUNDARY, 0, 0, width, height)
+    box(NWELL, 0.5, 2, width - 0.5, height - 2)
+    for index, name in enumerate(names):
+        x = pitch * (index + 1)
+        box(DIFF, x - 2, 5, x + 2, 13)
+        box(PSDM, x - 2.2, 4.8, x + 2.2, 13.2)
+        box(POLY, x - 0.25, 4, x + 0.25, 14)
+        if name is None:
+            continue
+        drain = x + 1.2
+        box(LICON, drain - 0.085, 8.915, drain + 0.085, 9.085)
+        box(LI, drain - 0.2, 8.7, drain + 0.2, 9.3)
+        box(MCON, drain - 0.085, 8.915, drain + 0.085, 9.085)
+        box(METAL1, drain - 0.2, 8.7, drain + 0.2, 9.3)
+        box(VIA1, drain - 0.13, 8.87, drain + 0.13, 9.13)
+        box(METAL2, drain - 0.14, 8.7, drain + 0.14, height)
+        cell.shapes(layout.layer(*LABEL2)).insert(db.DText(name, drain, height - 0.3))
+    layout.write(str(out))
+
+
+def dac6(matrix, reference, out, cut=None):
+    # the matrix, and the reference turned 90 degrees to its right with its top edge facing it;
+    # IB(k) runs on metal 2 to a metal 3 track, up it, and on metal 4 to the VBC(k) stub
+    layout = db.Layout()
+    layout.read(str(matrix))
+    source = db.Layout()
+    source.read(str(reference))
+    core = layout.cell("matrix")
+    strip = layout.create_cell("reference")
+    strip.copy_tree(source.cell("reference"))
+    top = layout.create_cell("dac6")
+
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def cut_at(layer, x, y):
+        box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    stubs = {}
+    for label in core.shapes(layout.layer(*LABEL3)).each():
+        if label.is_text() and label.text_string.startswith("VBC"):
+            point = label.dtext.position()
+            stubs[label.text_string[3:]] = point
+    pins = {}
+    for label in strip.shapes(layout.layer(*LABEL2)).each():
+        if label.is_text() and label.text_string.startswith("IB"):
+            pins[label.text_string[2:]] = label.dtext.position()
+
+    edge = core.dbbox().right
+    outline = strip.dbbox()
+    x0 = edge + 1.0 + 0.8 * len(pins) + 1.0
+    y0 = core.dbbox().center().y - outline.center().x
+    place = db.DCplxTrans(1, 90, False, x0 + outline.top, y0)
+    top.insert(db.DCellInstArray(core.cell_index(), db.DTrans()))
+    top.insert(db.DCellInstArray(strip.cell_index(), place))
+
+    for index, k in enumerate(sorted(pins)):
+        stub = stubs[k]
+        pin = place * pins[k]
+        track = edge + 1.0 + 0.8 * index
+        cut_at(VIA3, stub.x, stub.y)
+        box(METAL4, stub.x - 0.3, stub.y - 0.15, track + 0.3, stub.y + 0.15)
+        cut_at(VIA3, track, stub.y)
+        low, high = sorted((stub.y, pin.y))
+        box(METAL3, track - 0.15, low - 0.15, track + 0.15, high + 0.15)
+        cut_at(VIA2, track, pin.y)
+        if cut != f"IB{k}":
+            box(METAL2, track - 0.3, pin.y - 0.14, x0 + 0.3, pin.y + 0.14)
     layout.write(str(out))
 
 
