@@ -333,8 +333,8 @@ device  xpnb   xpvsc  xpo3   xpo5   xpo1   xpo7   xp0   xpo0   xpo6   xpo2   xpo
 
 Under a gradient g per slot, row k's current is off by g times its slot, and the partial sums over the
 rows in turn-on order are 1, -1, 2, -2, 2, -1, 1 and 0 slots, against -4, -7, -9, -10, -9, -7, -4 and 0
-for the outputs in row order. The gradient test of the matrix issue reads these positions from the
-GDS.
+for the outputs in row order. The gradient test reads these positions from ``build/gds/dac6.gds``
+(section Matrix).
 
 Temperature compensation
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -693,19 +693,33 @@ line. ``layout/order_gradient.py`` reads the placement and the lines that reach 
 the GDS and computes the end-point INL under linear gradients of 6 % from edge to edge. Each unit
 copies the bias cell that its VBN line reaches, which sits in the same row, so a unit's error is its
 difference from that bias cell. A y gradient then cancels inside a row, and the row order acts only
-through the mirror outputs in the reference strip, which the test adds once dac6 is tiled.
+through the mirror outputs in the reference strip.
 
-=======================  =============  ===================
-gradient (6 %)           design         sequential columns
-=======================  =============  ===================
-x                        0.0263 LSB     0.0650 LSB
-y                        0              0
-diagonal, antidiagonal   0.0131 LSB     0.0325 LSB
-=======================  =============  ===================
+On ``build/gds/dac6.gds`` the test also follows each mirror output. The output's place is that of the
+p device whose drain reaches the IBk pin of the reference (the area-weighted centre of its gate
+fingers, 0.7 um beside the pin), and its row is found through the nets: from the pin over the
+top-level wires to a VBC stub of the matrix, to the one bias cell on that VBC line, and on to the
+units that the bias cell's VBN line reaches. Every unit of the row scales with its output under a
+gradient of 6 % from end to end of the reference (259.8 um). The strip term is taken alone and with
+each matrix gradient in either sign, and the worst of these is held against 0.25 LSB. A bias cell
+that no output reaches fails the test.
 
-Sequential columns stay under the 0.25 LSB bound, because within a row the units sit at most four
-pitches from their bias cell (a partial sum of at most 10 pitches of 0.67 % each).
-``tests/order_gradient_test.py`` keeps that case as a listed miss.
+=======================  ======================  ==================  ======================
+gradient (6 %)           design                  sequential columns  sequential mirror
+=======================  ======================  ==================  ======================
+x                        0.0263 LSB              0.0650 LSB          0.0263 LSB
+y                        0                       0                   0
+diagonal, antidiagonal   0.0131 LSB              0.0325 LSB          0.0131 LSB
+strip                    0.0801 LSB              not run             0.3784 LSB
+worst with the strip     0.0937 LSB (x - strip)  not run             0.3913 LSB (x - strip)
+=======================  ======================  ==================  ======================
+
+The outputs sit 21 um apart and span 0.65 of the strip, so in row order they read 0.378 LSB along
+the strip rather than the 0.53 LSB of outputs spread from end to end, and still fail
+(``tests/cases/sequential_mirror.patch``, with the input kept at its place in the middle). Sequential
+columns stay under the 0.25 LSB bound, because within a row the units sit at most four pitches from
+their bias cell (a partial sum of at most 10 pitches of 0.67 % each). ``tests/order_gradient_test.py``
+keeps that case, run on the matrix alone, as a listed miss.
 
 Tiling
 ~~~~~~

@@ -73,9 +73,10 @@ R15    high      a diode-connected mirror input keeps its    the input's drain i
 R16    medium    a PTAT offset at the op-amp's input lifts   the PTAT term is a current sunk from the    opamp bench's ref_branch at code 15, and    part
                  the sensed tap, and the branch sum reaches  mirror's input, so the tap stays at VREF    the held bench's temperature rows
                  1.386 V at ss, 0 C, 1.35 V
-R17    medium    the gradient test read the wrong places:    the mirror outputs in common centroid       the gradient test with a sequential         part
-                 outputs along the strip in row order give   about the input in ``reference``; the       column order (in) and a sequential
-                 0.534 LSB at 6 %                            test reads them from dac6.gds               mirror-output order (waits for dac6)
+R17    medium    the gradient test read the wrong places:    the mirror outputs in common centroid       the gradient test on dac6.gds with a        part
+                 outputs along the strip in row order give   about the input in ``reference``; the       sequential mirror-output order (fails at
+                 0.534 LSB at 6 %                            test reads them from dac6.gds               0.391 LSB) and a sequential column order
+                                                                                                         (0.065 LSB, a listed miss)
 =====  ========  ==========================================  ==========================================  ==========================================  =======
 
 Cases of the second review
@@ -92,10 +93,12 @@ S1     a static trim code cannot hold full scale    the drift run above: the ref
                                                                                                       ss and ff; full scale itself
                                                                                                       waits for the calibration
 S2     LVS and the mismatch samples cannot see a    ``doc/order_gradient.py``: end-point INL under    held for the row order; the
-       wrong switching order                        a linear row gradient g is 8.9 g LSB for the      matrix test (below) reads 0.026
-                                                    sequential order and 3.6 g LSB centre-out,        LSB for the design and 0.065 LSB
-                                                    0.53 against 0.21 LSB at 6 %                      for sequential columns, a listed
-                                                                                                      miss; pending under
+       wrong switching order                        a linear row gradient g is 8.9 g LSB for the      dac6 test (below) reads 0.094
+                                                    sequential order and 3.6 g LSB centre-out,        LSB for the design and fails the
+                                                    0.53 against 0.21 LSB at 6 %                      mirror outputs in row order at
+                                                                                                      0.391 LSB; sequential columns
+                                                                                                      read 0.065 LSB, a listed miss;
+                                                                                                      pending under
                                                                                                       bigsteer:review:S2
 S3     the plan's own staircase time puts CI        the staircase probe (below) on the 8 by 9         held; the tiled matrix now takes
        past 60 minutes on 2 cores                   matrix of extracted cells took 11.1 CPU-minutes   2.9 CPU-minutes a staircase, and
@@ -112,13 +115,18 @@ scale itself is judged once the calibration sets the trim code; until then the h
 drift of one code at each process corner.
 
 Tiler. ``layout/order_gradient.py`` (in ``make test``) reads each cell's position and the row,
-column and VBN lines that reach it from ``build/gds/matrix.gds``, takes each unit's current as its
-difference from the bias cell on its VBN line under a linear gradient of 6 % from edge to edge of the
-array, and bounds the end-point INL at 0.25 LSB. The design reads 0.0263 LSB in x, 0 in y and 0.0131
-on either diagonal. Because each unit copies the bias cell of its own row, a y gradient cancels inside
-a row and the row order acts only through the mirror outputs, which the test reads once dac6 is tiled.
-The sequential-column case of ``tests/order_gradient_test.py`` (the patch
-``tests/cases/sequential_columns.patch`` on a copy of the order table, tiled afresh) reads 0.0650 LSB,
+column, VBN and VBC lines that reach it from the matrix, takes each unit's current as its difference
+from the bias cell on its VBN line under a linear gradient of 6 % from edge to edge of the array, and
+bounds the end-point INL at 0.25 LSB. On ``build/gds/dac6.gds`` it also follows each mirror output
+from the p device under its IB pin through the top-level wires to the VBC stub and the bias cell that
+it feeds, and scales that row's units under a gradient of 6 % from end to end of the reference, alone
+and with each matrix gradient in either sign. The design reads 0.0263 LSB in x, 0 in y, 0.0131 on
+either diagonal, 0.0801 along the strip and 0.0937 at worst (x gradient against the strip's). The
+sequential-mirror case of ``tests/order_gradient_test.py`` (``tests/cases/sequential_mirror.patch``
+on a copy of ``layout/reference.tcl``, rebuilt by Magic and tiled afresh) reads 0.3784 LSB along the
+strip and 0.3913 at worst, and fails. That is less than the review's 0.534 LSB, because the outputs
+span 0.65 of the strip rather than all of it. The sequential-column case
+(``tests/cases/sequential_columns.patch`` on a copy of the order table, tiled afresh) reads 0.0650 LSB,
 worst at code 4 under the x gradient, which agrees with the hand calculation in the test and passes
 the limit. It stays in the test as a listed miss: column order alone cannot reach 0.25 LSB at 6 %.
 

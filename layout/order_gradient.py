@@ -191,8 +191,8 @@ def matrix_cells(layout, netlist, path):
 # mirror outputs
 
 def mirror_devices(layout, names, path):
-    # the reference alone, flattened, with its p devices: each output's place is the area-weighted
-    # centre of the gate fingers whose source or drain reaches its IB pin
+    # the reference alone, flattened, with its p devices. Each output's place is the area-weighted
+    # centre of the gate fingers whose source or drain reaches its IB pin.
     import klayout.db as db
 
     flat = db.Layout()

@@ -121,8 +121,8 @@ def build(cells, out, rows=CENTRE_OUT, columns=CENTRE_OUT):
 
 
 def stand_in(out, names, pitch=20.0, height=20.0):
-    # a reference of one p device per name along x at an even pitch; a named device drains up to
-    # a metal 2 pin of that name at the top edge, None stands for the mirror input
+    # one p device per name along x at an even pitch. A named device drains up to a metal 2 pin of
+    # that name at the top edge, and None stands for the mirror input.
     layout = db.Layout()
     layout.dbu = 0.005
     cell = layout.create_cell("reference")
@@ -152,8 +152,8 @@ def stand_in(out, names, pitch=20.0, height=20.0):
 
 
 def dac6(matrix, reference, out, cut=None):
-    # the matrix, and the reference turned 90 degrees to its right with its top edge facing it;
-    # IB(k) runs on metal 2 to a metal 3 track, up it, and on metal 4 to the VBC(k) stub
+    # the reference is turned 90 degrees with its top edge facing the matrix. IB(k) runs on metal 2
+    # to its own metal 3 track, along it, and on metal 4 to the VBC(k) stub.
     layout = db.Layout()
     layout.read(str(matrix))
     source = db.Layout()
