@@ -29,7 +29,8 @@ vwindow window 0 pwl(0 0 170n 0 175n 0 220n 0 225n 0 270n 0 275n 0 320n 0 325n 0
 xdut vdd 0 d0 d1 d2 d3 d4 d5 clk trim0 trim1 trim2 trim3 vref iout ioutb dac6
 
 .save i(vout) i(voutb) i(vdd)
-.options klu trtol=40 reltol=3e-3
+* gear: the trapezoidal rule rang in the output currents of the extracted block by up to 6 % of code 1
+.options klu method=gear
 .tran 0.1n 525n 0 10n
 
 .control

@@ -148,4 +148,29 @@ bench's crossings, are both wider than with the unit bench's own sources, the se
 follows the native cascodes. The thinnest is the tail margin on the off-to-on edge at ss_fast_rc
 (38.0 mV), where the bench's fixed code 8 gives the cell 23.7 uA with the low resistors.
 
-The crossings of every other block are not run yet and stay in ``signoff/pending``.
+Block bench
+-----------
+
+``benches/dac6.sp`` on the extracted block at the crossings, from ``signoff sim signoff/crossings.toml
+dac6 --corner C``, with the trim code fixed at 8:
+
+===================  ===========  ===========  ===========  ===========  ======
+row                  ss_cold      ff_hot_low   ss_fast_rc   ff_slow_rc   unit
+===================  ===========  ===========  ===========  ===========  ======
+dac6_error_code1     0.051        0.236        0.203        0.098        %
+dac6_error_code7     0.048        0.022        0.003        0.071        %
+dac6_error_code8     0.157        0.205        0.148        0.229        %
+dac6_error_code21    0.004        -0.005       -0.010       0.003        %
+dac6_error_code42    -0.001       -0.009       -0.011       -0.013       %
+dac6_error_code56    0.092        0.117        0.087        0.124        %
+dac6_full_scale      1.2634       1.2357       1.4962       1.0840       mA
+dac6_sum_error       0.088        -0.112       -0.084       -0.116       %
+dac6_zero            0.007        -0.004       0.000        -0.009       uA
+dac6_supply_code0    0.444        0.485        0.519        0.388        mA
+dac6_supply_code63   0.457        0.496        0.532        0.404        mA
+===================  ===========  ===========  ===========  ===========  ======
+
+Every bound row holds at the crossings. The untrimmed full scale follows the reference resistor, 19 %
+high with low resistors and 14 % low with high ones, which is the trim-range miss above.
+
+The crossings of the remaining blocks (the TIA) are not run yet and stay in ``signoff/pending``.

@@ -832,7 +832,13 @@ steps through codes 0, 1, 7, 8, 21, 42, 56 and 63, one period each. These are th
 first row one cell short of full, the first row boundary, the two alternating bit patterns, the last
 row boundary and full scale. Each code is read as the mean over the last 5 ns before the falling edge
 that latches the next code, as in the staircase probe, and the deck has a time point at each window
-edge. It uses KLU and the probe's settled step options (trtol 40, reltol 3e-3, a 10 ns step cap).
+edge. It uses KLU, a 10 ns step cap and Gear integration. With the trapezoidal rule and the probe's
+settled options (trtol 40, reltol 3e-3) the currents through the output sources of the extracted
+block rang by tens of microamperes from step to step, and the code-1 row read between -6.1 and +3.3 %
+at ff as the step options changed. With Gear integration at ff the rows lie within 0.10 percentage
+points of a trapezoidal run at a 0.2 ns step cap (211 s of CPU time against 87 s), and at tt within
+0.04 points for every code row and 0.22 points for the sum row, whose worst code changes between the
+two runs.
 
 The operating point gives the reference its on state. At tt both start-up detectors are low at t = 0
 and IOUT + IOUTB reads 1.2541 mA at 1 ns, its settled value. The operating point leaves every latch
@@ -870,29 +876,30 @@ within 0.01 points of a hand calculation and the currents within 0.5 uA, and pas
 code fails the sum row, and 0.4 % passes. A run cut short before the last window, and a deck with no
 ``dac6``, print no figure.
 
-The figures below are from the schematic, from ``signoff sim signoff/dac6.toml dac6 --corner C
---schematic`` with ``dac6`` added to the library list locally. The extracted figures come once dac6 is
-tiled. CPU time is the user and system time of the whole command, one ngspice thread.
+The figures below are after extraction, from ``signoff sim signoff/dac6.toml dac6 --corner C``,
+which runs the deck as CI does. CPU time is the user time of the whole command, one ngspice thread,
+with seven such runs side by side. On the schematic every row read within 0.04 %.
 
 ===================  ===========  ===========  ===========  ======
 row                  tt           ss           ff           unit
 ===================  ===========  ===========  ===========  ======
-dac6_error_code1     -0.0026      0.0241       -0.0403      %
-dac6_error_code7     -0.0005      0.0141       -0.0005      %
-dac6_error_code8     0.0013       -0.0065      0.0027       %
-dac6_error_code21    -0.0054      -0.0058      0.0015       %
-dac6_error_code42    -0.0045      -0.0048      0.0011       %
-dac6_error_code56    -0.0047      -0.0023      -0.0001      %
-dac6_full_scale      1.2540       1.2647       1.2389       mA
-dac6_sum_error       0.0113       -0.0104      0.0056       %
-dac6_zero            0.0056       0.0068       -0.0089      uA
-dac6_supply_code0    0.425        0.433        0.423        mA
-dac6_supply_code63   0.431        0.437        0.428        mA
-CPU time             34.8         30.1         33.5         s
+dac6_error_code1     0.138        0.266        0.087        %
+dac6_error_code7     0.037        0.017        0.053        %
+dac6_error_code8     0.192        0.208        0.172        %
+dac6_error_code21    -0.005       -0.011       0.003        %
+dac6_error_code42    -0.015       -0.016       -0.007       %
+dac6_error_code56    0.106        0.124        0.096        %
+dac6_full_scale      1.2546       1.2651       1.2395       mA
+dac6_sum_error       0.098        0.118        0.088        %
+dac6_zero            -0.009       -0.001       -0.010       uA
+dac6_supply_code0    0.438        0.443        0.438        mA
+dac6_supply_code63   0.454        0.457        0.453        mA
+CPU time             99           88           101          s
 ===================  ===========  ===========  ===========  ======
 
-The corners carry no mismatch and the schematic no gradient or line coupling, so the error rows read
-at most 0.04 %. They show that every decoder line, latch and cell on the path of these codes steers
+The corners carry no mismatch, so the error rows stay within 0.27 %. The largest are at codes 1, 8
+and 56, whose windows follow the rise of five to seven column lines for the next code, which couple
+into VBN (section Matrix). They show that every decoder line, latch and cell on the path of these codes steers
 its current to the right output at the right edge. As a hand check, the full scale at tt is 0.42 %
 below 63 x 19.99 uA = 1.2594 mA, the unit bench's current with an ideal 20 uA bias. The reference
 gives 19.91 uA at trim code 8 at tt (``ref_held``, like the unit bench's figure from the extracted
