@@ -178,3 +178,8 @@ Before the tiler existed, the probe instanced the 72 cells one by one and steppe
 time step. It took 11.1 CPU-minutes with Sparse 1.3 and 7.1 with KLU. The cost table allows 1.5
 CPU-minutes for a whole linearity run with its trim search, and the linearity bench adds the
 decoders, the reference and the TIA to the matrix, so R7 stays open until that bench is timed.
+
+The dac6 block bench (``doc/design.rst``, section dac6) showed that the settled options do not carry
+over to the whole block. With the trapezoidal rule the currents through its ideal output sources rang
+from step to step after extraction, and Gear integration at a 10 ns step cap was needed. It runs
+0.525 us of the block in about 90 CPU-seconds a corner.
