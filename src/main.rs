@@ -1,6 +1,7 @@
 mod cells;
 mod error;
 mod files;
+mod gmid;
 mod netlist;
 mod opamp;
 mod order;

@@ -2,7 +2,10 @@ use crate::cells::parse_number;
 use crate::error::{Error, Result};
 use crate::files::TomlChunk;
 use crate::spice;
-use crate::tables::{self, Point};
+use crate::gmid::{
+    at_least, by_gm_id, diode_at, in_saturation, least, least_named, load_tables, loop_figures, lookup, rebias,
+    scaled, Corner, Device, Figures, Tables, CORNERS,
+};
 use std::f64::consts::PI;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -15,7 +18,6 @@ const INPUT_L_MAX_UM: f64 = 2.0;
 const PASS_L_UM: f64 = 0.9;
 const SINK_HEADROOM_V: f64 = 0.12;
 const LOAD_HEADROOM_V: f64 = 0.2;
-const W_MIN_UM: f64 = 0.42;
 
 // gm/ID of each role
 const INPUT_GM_ID: f64 = 14.0;
@@ -61,31 +63,6 @@ const NFET: &str = "sky130_fd_pr__nfet_01v8_lvt";
 const PFET: &str = "sky130_fd_pr__pfet_01v8_lvt";
 const NATIVE: &str = "sky130_fd_pr__nfet_03v3_nvt";
 
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Corner {
-    pub name: &'static str,
-    pub vdd_v: f64,
-    pub temp_c: f64,
-}
-
-pub const CORNERS: [Corner; 3] = [
-    Corner {
-        name: "tt",
-        vdd_v: 1.5,
-        temp_c: 27.0,
-    },
-    Corner {
-        name: "ss",
-        vdd_v: 1.35,
-        temp_c: 70.0,
-    },
-    Corner {
-        name: "ff",
-        vdd_v: 1.65,
-        temp_c: 0.0,
-    },
-];
-
 pub struct Options {
     pub tables: PathBuf,
     pub out: PathBuf,
@@ -106,34 +83,6 @@ impl Default for Options {
     }
 }
 
-#[derive(Clone, Debug, PartialEq)]
-pub struct Device {
-    pub w_um: f64,
-    pub l_um: f64,
-    pub current_a: f64,
-    pub point: Point,
-}
-
-impl Device {
-    fn gm(&self) -> f64 {
-        self.point.gm_id_per_v * self.current_a
-    }
-
-    fn gds(&self) -> f64 {
-        self.gm() / self.point.gm_gds
-    }
-
-    fn gate_cap(&self, cox: f64) -> f64 {
-        2.0 / 3.0 * cox * self.w_um * self.l_um
-    }
-}
-
-pub struct Tables {
-    pub nfet: Vec<Point>,
-    pub pfet: Vec<Point>,
-    pub native: Vec<Point>,
-}
-
 #[derive(Clone, Debug)]
 pub struct Design {
     pub l_um: f64,
@@ -149,13 +98,6 @@ pub struct Design {
     pub ncbias: Device,
     pub pcbias: Device,
     pub cap_pf: f64,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Figures {
-    pub gain_db: f64,
-    pub phase_margin_deg: f64,
-    pub ugf_hz: f64,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -209,14 +151,6 @@ pub fn parse_options(args: &[String]) -> Result<Options> {
         )));
     }
     Ok(options)
-}
-
-pub fn load_tables(folder: &Path) -> Result<Tables> {
-    Ok(Tables {
-        nfet: tables::load_table(&folder.join("nfet_01v8_lvt.csv"))?,
-        pfet: tables::load_table(&folder.join("pfet_01v8_lvt.csv"))?,
-        native: tables::load_table(&folder.join("nfet_03v3_nvt.csv"))?,
-    })
 }
 
 pub fn size_opamp(options: &Options) -> Result<String> {
@@ -302,155 +236,12 @@ pub fn size_opamp(options: &Options) -> Result<String> {
 /// Names the first figure and corner that misses its target.
 pub fn judge(outcome: &[(Corner, Simulated)], options: &Options) -> Result<()> {
     let by = |key: fn(&Simulated) -> f64| outcome.iter().map(|(c, s)| (c.name, key(s))).collect::<Vec<_>>();
-    let (corner, gain) = least(&by(|s| s.figures.gain_db));
-    if !(gain >= options.gain_db) {
-        return Err(Error::Design(format!(
-            "loop gain {gain:.1} dB at {corner} is below {} dB",
-            options.gain_db
-        )));
-    }
-    let (corner, margin) = least(&by(|s| s.figures.phase_margin_deg));
-    if !(margin >= options.phase_margin_deg) {
-        return Err(Error::Design(format!(
-            "phase margin {margin:.1} degrees at {corner} is below {} degrees",
-            options.phase_margin_deg
-        )));
-    }
+    at_least("loop gain", "dB", &by(|s| s.figures.gain_db), options.gain_db)?;
+    at_least("phase margin", "degrees", &by(|s| s.figures.phase_margin_deg), options.phase_margin_deg)?;
     for (corner, simulated) in outcome {
-        let (device, margin) = least_named(&simulated.margins);
-        if !(margin > 0.0) {
-            return Err(Error::Design(format!(
-                "{device} leaves saturation at {} (V_DS - V_dsat = {margin:.3} V)",
-                corner.name
-            )));
-        }
+        in_saturation(corner.name, &simulated.margins)?;
     }
     Ok(())
-}
-
-/// The smallest value and its label. Ties keep the first, and a value that is not a number counts
-/// as the smallest so that a broken run can never pass.
-pub fn least<'a>(values: &[(&'a str, f64)]) -> (&'a str, f64) {
-    values.iter().copied().fold(("none", f64::INFINITY), |found, next| {
-        if next.1 < found.1 || (next.1.is_nan() && !found.1.is_nan()) {
-            next
-        } else {
-            found
-        }
-    })
-}
-
-pub fn least_named(values: &[(String, f64)]) -> (String, f64) {
-    let borrowed: Vec<(&str, f64)> = values.iter().map(|(name, value)| (name.as_str(), *value)).collect();
-    let (name, value) = least(&borrowed);
-    (name.to_string(), value)
-}
-
-// table lookup
-
-fn grid(points: &[Point], l_um: f64, key: fn(&Point) -> f64) -> Vec<f64> {
-    let mut found: Vec<f64> = Vec::new();
-    for point in points.iter().filter(|p| (p.l_um - l_um).abs() < 1e-6) {
-        if !found.iter().any(|v| (v - key(point)).abs() < 1e-9) {
-            found.push(key(point));
-        }
-    }
-    found.sort_by(f64::total_cmp);
-    found
-}
-
-fn on_curve(points: &[Point], l_um: f64, vds_v: f64, vsb_v: f64, target: f64, key: fn(&Point) -> f64) -> Option<Point> {
-    tables::crossing(&tables::curve(points, l_um, vds_v, vsb_v), target, key)
-}
-
-/// The operating point where `key` reaches `target`, interpolated linearly in V_DS and V_SB
-/// between the table's bias points and held at the table's edges.
-pub fn lookup(
-    points: &[Point],
-    l_um: f64,
-    vds_v: f64,
-    vsb_v: f64,
-    target: f64,
-    key: fn(&Point) -> f64,
-) -> Result<Point> {
-    let bracket = |values: Vec<f64>, x: f64| -> Option<(f64, f64, f64)> {
-        let first = *values.first()?;
-        let last = *values.last()?;
-        let x = x.clamp(first, last);
-        let pair = values
-            .windows(2)
-            .find(|pair| x <= pair[1])
-            .map(|pair| (pair[0], pair[1]));
-        Some(match pair {
-            Some((a, b)) => (a, b, (x - a) / (b - a)),
-            None => (first, first, 0.0),
-        })
-    };
-    let missing = || {
-        Error::Design(format!(
-            "the table at L = {l_um} um has no point for {target:.4} (V_DS {vds_v:.3} V, V_SB {vsb_v:.3} V)"
-        ))
-    };
-    let (d0, d1, td) = bracket(grid(points, l_um, |p| p.vds_v), vds_v).ok_or_else(missing)?;
-    let (s0, s1, ts) = bracket(grid(points, l_um, |p| p.vsb_v), vsb_v).ok_or_else(missing)?;
-    let at = |d: f64, s: f64| on_curve(points, l_um, d, s, target, key).ok_or_else(missing);
-    let low = tables::mix(&at(d0, s0)?, &at(d1, s0)?, td);
-    let high = tables::mix(&at(d0, s1)?, &at(d1, s1)?, td);
-    Ok(tables::mix(&low, &high, ts))
-}
-
-fn by_gm_id(points: &[Point], l_um: f64, vds_v: f64, vsb_v: f64, gm_id: f64, current_a: f64) -> Result<Device> {
-    let point = lookup(points, l_um, vds_v, vsb_v, gm_id, |p| p.gm_id_per_v)?;
-    let w_um = ((current_a / point.id_per_w_a_um / 0.05).ceil() * 0.05).max(W_MIN_UM);
-    let point = lookup(points, l_um, vds_v, vsb_v, current_a / w_um, |p| p.id_per_w_a_um)?;
-    Ok(Device {
-        w_um,
-        l_um,
-        current_a,
-        point,
-    })
-}
-
-fn rebias(points: &[Point], device: &Device, vds_v: f64, vsb_v: f64) -> Result<Device> {
-    let point = lookup(points, device.l_um, vds_v, vsb_v, device.current_a / device.w_um, |p| {
-        p.id_per_w_a_um
-    })?;
-    Ok(Device {
-        point,
-        ..device.clone()
-    })
-}
-
-/// A diode-connected bias device whose V_GS is `vgs_v` at `current_a`. Longer lengths are tried
-/// when the width would fall below the minimum.
-fn diode_at(points: &[Point], l_um: f64, vgs_v: f64, current_a: f64) -> Result<Device> {
-    let candidates = LENGTHS_UM.iter().filter(|l| **l >= l_um);
-    for l in candidates {
-        let Ok(point) = lookup(points, *l, vgs_v, 0.0, vgs_v, |p| p.vgs_v) else {
-            continue;
-        };
-        let w_um = (current_a / point.id_per_w_a_um / 0.05).round() * 0.05;
-        if w_um >= W_MIN_UM {
-            return Ok(Device {
-                w_um,
-                l_um: *l,
-                current_a,
-                point,
-            });
-        }
-    }
-    Err(Error::Design(format!(
-        "no bias diode from L = {l_um} um reaches V_GS = {vgs_v:.3} V at {:.0} uA",
-        current_a * 1e6
-    )))
-}
-
-fn scaled(device: &Device, current_a: f64) -> Device {
-    Device {
-        w_um: ((device.w_um * current_a / device.current_a) / 0.05).round() * 0.05,
-        current_a,
-        ..device.clone()
-    }
 }
 
 /// Sizes at nominal supply for one length of the signal devices.
@@ -486,8 +277,8 @@ pub fn design_at(tables: &Tables, l_um: f64) -> Result<Design> {
     // bias from the reference current, at half of it
     let nbias = scaled(&sink, BIAS_A);
     let pbias = scaled(&tail, BIAS_A);
-    let ncbias = diode_at(&tables.nfet, l_um, ncascode.point.vgs_v + fold_v, BIAS_A)?;
-    let pcbias = diode_at(&tables.pfet, l_um, pcascode.point.vgs_v + load_v, BIAS_A)?;
+    let ncbias = diode_at(&tables.nfet, &LENGTHS_UM, l_um, ncascode.point.vgs_v + fold_v, BIAS_A)?;
+    let pcbias = diode_at(&tables.pfet, &LENGTHS_UM, l_um, pcascode.point.vgs_v + load_v, BIAS_A)?;
 
     Ok(Design {
         l_um,
@@ -776,46 +567,6 @@ fn simulate(lib: &Path, design: &Design, mirror: &(f64, f64), resistor_l: f64, c
     })
 }
 
-/// DC gain, unity-gain frequency and phase margin of a loop gain given as (hertz, real, imaginary)
-/// rows, with the phase unwrapped from the first row.
-pub fn loop_figures(response: &[(f64, f64, f64)]) -> std::result::Result<Figures, String> {
-    let first = response.first().ok_or("no frequency points")?;
-    let magnitude = |row: &(f64, f64, f64)| row.1.hypot(row.2);
-    let dc = magnitude(first);
-    if !(dc > 1.0) {
-        return Err(format!("loop gain {dc:.3} is below one at {} Hz", first.0));
-    }
-    let mut phase = first.2.atan2(first.1);
-    let mut previous = phase;
-    for pair in response.windows(2) {
-        let (a, b) = (&pair[0], &pair[1]);
-        let raw = b.2.atan2(b.1);
-        let mut step = raw - previous;
-        while step > PI {
-            step -= 2.0 * PI;
-        }
-        while step < -PI {
-            step += 2.0 * PI;
-        }
-        previous = raw;
-        let next = phase + step;
-        let (ma, mb) = (magnitude(a), magnitude(b));
-        if ma >= 1.0 && mb < 1.0 {
-            let t = ma.ln() / (ma.ln() - mb.ln());
-            let hz = (a.0.ln() + t * (b.0.ln() - a.0.ln())).exp();
-            let at = phase + t * (next - phase);
-            let start = first.2.atan2(first.1);
-            return Ok(Figures {
-                gain_db: 20.0 * dc.log10(),
-                phase_margin_deg: 180.0 + (at - start).to_degrees(),
-                ugf_hz: hz,
-            });
-        }
-        phase = next;
-    }
-    Err("the loop gain never falls below one".into())
-}
-
 // sizes file
 
 fn report(options: &Options, design: &Design, predicted: &[Figures], outcome: &[(Corner, Simulated)]) -> TomlChunk {
@@ -915,18 +666,6 @@ mod tests {
         assert!(parse_options(&strings(&["--gain-db"])).is_err());
     }
 
-    #[test]
-    fn least_takes_the_smaller_value_in_either_order() {
-        assert_eq!(least(&[("tt", 62.0), ("ss", 55.0)]), ("ss", 55.0));
-        assert_eq!(least(&[("ss", 55.0), ("tt", 62.0)]), ("ss", 55.0));
-        let named = vec![("sink_r".to_string(), 0.05), ("tail".to_string(), 0.3)];
-        assert_eq!(least_named(&named).0, "sink_r");
-        let reversed: Vec<_> = named.into_iter().rev().collect();
-        assert_eq!(least_named(&reversed).0, "sink_r");
-        assert!(least(&[("tt", 62.0), ("ff", f64::NAN)]).1.is_nan());
-        assert!(least(&[("ff", f64::NAN), ("tt", 62.0)]).1.is_nan());
-    }
-
     fn simulated(gain_db: f64, phase_margin_deg: f64, margin: f64) -> Simulated {
         Simulated {
             figures: Figures {
@@ -962,37 +701,6 @@ mod tests {
         let message = judge(&outcome, &options).unwrap_err().to_string();
         assert!(message.contains("sink_r leaves saturation at ff"), "{message}");
         assert!(judge(&[(CORNERS[0], simulated(70.0, 65.0, 0.1))], &options).is_ok());
-    }
-
-    #[test]
-    fn loop_figures_of_a_two_pole_loop() {
-        // 1000 / ((1 + s/p1)(1 + s/p2)) with p1 = 1 kHz and p2 = 1 MHz: unity near 786 kHz,
-        // phase margin 180 - atan(786) - atan(0.786) = 51.9 degrees
-        let response: Vec<(f64, f64, f64)> = (0..=200)
-            .map(|step| {
-                let hz = 10f64.powf(step as f64 / 25.0);
-                let (a, b) = (hz / 1e3, hz / 1e6);
-                let (re, im) = (1.0 - a * b, a + b);
-                let scale = 1000.0 / (re * re + im * im);
-                (hz, re * scale, -im * scale)
-            })
-            .collect();
-        let figures = loop_figures(&response).unwrap();
-        assert!((figures.gain_db - 60.0).abs() < 0.01, "{figures:?}");
-        assert!((figures.ugf_hz / 786e3 - 1.0).abs() < 0.02, "{figures:?}");
-        assert!((figures.phase_margin_deg - 51.9).abs() < 0.5, "{figures:?}");
-        assert!(loop_figures(&response[..10]).is_err());
-        assert!(loop_figures(&[(1.0, 0.5, 0.0), (10.0, 0.1, 0.0)]).is_err());
-    }
-
-    #[test]
-    fn lookup_holds_the_table_edges() {
-        let tables = load_tables(Path::new("design/tables")).unwrap();
-        let inside = lookup(&tables.nfet, 1.0, 0.3, 0.2, 10.0, |p| p.gm_id_per_v).unwrap();
-        assert!((inside.gm_id_per_v - 10.0).abs() < 0.05 && (inside.vds_v - 0.3).abs() < 1e-9);
-        let beyond = lookup(&tables.nfet, 1.0, 0.9, 0.0, 10.0, |p| p.gm_id_per_v).unwrap();
-        assert!((beyond.vds_v - 0.6).abs() < 1e-9);
-        assert!(lookup(&tables.nfet, 1.5, 0.3, 0.0, 10.0, |p| p.gm_id_per_v).is_err());
     }
 
     #[test]

@@ -2,7 +2,8 @@ use crate::cells::parse_number;
 use crate::error::{Error, Result};
 use crate::files::{read_toml, TomlChunk};
 use crate::spice;
-use crate::tables::{self, crossing, Point};
+use crate::gmid::{self, crossing, Point};
+use crate::tables;
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
 
@@ -113,9 +114,9 @@ fn parse_count(flag: &str, value: &str) -> Result<usize> {
 
 pub fn size_unit(options: &Options) -> Result<String> {
     let limits = read_limits(&options.limits)?;
-    let nfet = tables::load_table(&options.tables.join("nfet_01v8_lvt.csv"))?;
-    let pfet = tables::load_table(&options.tables.join("pfet_01v8_lvt.csv"))?;
-    let native = tables::load_table(&options.tables.join("nfet_03v3_nvt.csv"))?;
+    let nfet = gmid::load_table(&options.tables.join("nfet_01v8_lvt.csv"))?;
+    let pfet = gmid::load_table(&options.tables.join("pfet_01v8_lvt.csv"))?;
+    let native = gmid::load_table(&options.tables.join("nfet_03v3_nvt.csv"))?;
     let pelgrom = tables::load_pelgrom(&options.tables.join("pelgrom.csv"))?;
     let avt = |device: &str| {
         pelgrom
@@ -239,7 +240,7 @@ fn saturated(points: &[Point], l_um: f64, vsb_v: f64) -> Vec<Point> {
         .filter(|p| (p.l_um - l_um).abs() < 1e-6)
         .map(|p| p.vds_v)
         .fold(f64::NEG_INFINITY, f64::max);
-    tables::curve(points, l_um, vds, vsb_v)
+    gmid::curve(points, l_um, vds, vsb_v)
 }
 
 fn lengths(points: &[Point]) -> Vec<f64> {
@@ -562,20 +563,5 @@ mod tests {
         fs::write(&good, format!("{rows}max = 0.5\nsamples = 40\n")).unwrap();
         assert_eq!(read_limits(&good).unwrap(), LIMITS);
         assert!(read_limits(&folder.join("missing.toml")).is_err());
-    }
-
-    #[test]
-    fn crossing_finds_the_target_in_either_direction() {
-        let point = |vgs: f64, vdsat: f64| Point {
-            l_um: 1.0, vds_v: 0.6, vsb_v: 0.0, vgs_v: vgs, id_per_w_a_um: vgs, gm_id_per_v: 1.0,
-            gm_gds: 1.0, vth_v: 0.4, vdsat_v: vdsat,
-        };
-        let rising = vec![point(0.5, 0.1), point(0.7, 0.3)];
-        let found = crossing(&rising, 0.2, |p| p.vdsat_v).unwrap();
-        assert!((found.vgs_v - 0.6).abs() < 1e-12);
-        let falling = vec![point(0.5, 0.3), point(0.7, 0.1)];
-        let found = crossing(&falling, 0.2, |p| p.vdsat_v).unwrap();
-        assert!((found.vgs_v - 0.6).abs() < 1e-12);
-        assert!(crossing(&rising, 0.5, |p| p.vdsat_v).is_none());
     }
 }

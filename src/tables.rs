@@ -1,5 +1,6 @@
 use crate::error::{Error, Result};
 use crate::files;
+use crate::gmid::{Point, HEADER};
 use crate::spice;
 use serde::Deserialize;
 use std::collections::HashMap;
@@ -9,8 +10,6 @@ use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
-pub const HEADER: [&str; 9] =
-    ["l_um", "vds_v", "vsb_v", "vgs_v", "id_per_w_a_um", "gm_id_per_v", "gm_gds", "vth_v", "vdsat_v"];
 pub const PELGROM_HEADER: [&str; 5] = ["device", "avt_mv_um", "samples", "areas", "worst_fit_error_pct"];
 
 const DRAIN_VOLTAGES: [f64; 3] = [0.2, 0.4, 0.6];
@@ -26,19 +25,6 @@ const PAIR_DRAIN: f64 = 0.1;
 
 const MAX_WORKERS: usize = 2;
 const RUN_BASE: &str = "build/tables";
-
-#[derive(Clone, Debug, PartialEq, Deserialize)]
-pub struct Point {
-    pub l_um: f64,
-    pub vds_v: f64,
-    pub vsb_v: f64,
-    pub vgs_v: f64,
-    pub id_per_w_a_um: f64,
-    pub gm_id_per_v: f64,
-    pub gm_gds: f64,
-    pub vth_v: f64,
-    pub vdsat_v: f64,
-}
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 enum Polarity {
@@ -579,66 +565,6 @@ fn read_pelgrom(path: &Path) -> Result<Vec<PelgromRow>> {
     Ok(rows)
 }
 
-// interpolation of table points
-
-pub fn mix(a: &Point, b: &Point, t: f64) -> Point {
-    let m = |x: f64, y: f64| x + t * (y - x);
-    Point {
-        l_um: a.l_um,
-        vds_v: m(a.vds_v, b.vds_v),
-        vsb_v: m(a.vsb_v, b.vsb_v),
-        vgs_v: m(a.vgs_v, b.vgs_v),
-        id_per_w_a_um: m(a.id_per_w_a_um, b.id_per_w_a_um),
-        gm_id_per_v: m(a.gm_id_per_v, b.gm_id_per_v),
-        gm_gds: m(a.gm_gds, b.gm_gds),
-        vth_v: m(a.vth_v, b.vth_v),
-        vdsat_v: m(a.vdsat_v, b.vdsat_v),
-    }
-}
-
-/// One V_GS curve of the table, in rising V_GS.
-pub fn curve(points: &[Point], l_um: f64, vds_v: f64, vsb_v: f64) -> Vec<Point> {
-    let mut found: Vec<Point> = points
-        .iter()
-        .filter(|p| (p.l_um - l_um).abs() < 1e-6 && (p.vds_v - vds_v).abs() < 1e-9 && (p.vsb_v - vsb_v).abs() < 1e-9)
-        .cloned()
-        .collect();
-    found.sort_by(|a, b| a.vgs_v.total_cmp(&b.vgs_v));
-    found
-}
-
-/// The first point of a V_GS curve where `key` crosses `target`, by linear interpolation.
-pub fn crossing(curve: &[Point], target: f64, key: impl Fn(&Point) -> f64) -> Option<Point> {
-    curve.windows(2).find_map(|pair| {
-        let (ka, kb) = (key(&pair[0]), key(&pair[1]));
-        if (ka - target) * (kb - target) > 0.0 || ka == kb {
-            return None;
-        }
-        Some(mix(&pair[0], &pair[1], (target - ka) / (kb - ka)))
-    })
-}
-
-pub fn load_table(path: &Path) -> Result<Vec<Point>> {
-    let points: Vec<Point> = files::read_csv(path, &HEADER)?;
-    for point in &points {
-        let values = [
-            point.l_um,
-            point.vds_v,
-            point.vsb_v,
-            point.vgs_v,
-            point.id_per_w_a_um,
-            point.gm_id_per_v,
-            point.gm_gds,
-            point.vth_v,
-            point.vdsat_v,
-        ];
-        if values.iter().any(|value| !value.is_finite()) {
-            return Err(Error::Parse(format!("{}: a value at L = {} um is not a number", path.display(), point.l_um)));
-        }
-    }
-    Ok(points)
-}
-
 pub fn load_pelgrom(path: &Path) -> Result<HashMap<String, f64>> {
     Ok(read_pelgrom(path)?.into_iter().map(|row| (row.device, row.avt_mv_um)).collect())
 }
@@ -646,6 +572,7 @@ pub fn load_pelgrom(path: &Path) -> Result<HashMap<String, f64>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::gmid::load_table;
     use std::process::Command;
 
     fn scratch(name: &str) -> PathBuf {
@@ -807,39 +734,6 @@ mod tests {
         .unwrap();
         assert_eq!(options.devices.len(), 1);
         assert_eq!(parse_options(&[]).unwrap().devices.len(), DEVICES.len());
-    }
-
-    #[test]
-    fn load_table_reads_and_refuses() {
-        let folder = scratch("load_table");
-        let header = HEADER.join(",");
-        let good = format!("# comment\n{header}\n1,0.6,0,0.5,4.6e-7,20.05,80.3,0.483,0.068\n");
-        let path = folder.join("good.csv");
-        fs::write(&path, &good).unwrap();
-        let points = load_table(&path).unwrap();
-        assert_eq!(points.len(), 1);
-        assert_eq!(points[0].gm_id_per_v, 20.05);
-        assert_eq!(points[0].vdsat_v, 0.068);
-
-        let cases = [
-            ("garbled", format!("# comment\n{header}\n1,0.6,0,0.5,x,20.05,80.3,0.483,0.068\n")),
-            ("short", format!("# comment\n{header}\n1,0.6,0,0.5,4.6e-7,20.05,80.3,0.483\n")),
-            ("long", format!("# comment\n{header}\n1,0.6,0,0.5,4.6e-7,20.05,80.3,0.483,0.068,1\n")),
-            ("blank", format!("# comment\n{header}\n1,0.6,0,0.5,,20.05,80.3,0.483,0.068\n")),
-            ("infinite", format!("# comment\n{header}\n1,0.6,0,0.5,inf,20.05,80.3,0.483,0.068\n")),
-            ("header", good.replace("gm_gds", "gds_gm")),
-            ("rows", format!("# comment\n{header}\n")),
-            ("comment", "# comment\n".to_string()),
-            ("empty", String::new()),
-        ];
-        for (name, text) in cases {
-            let path = folder.join(format!("{name}.csv"));
-            fs::write(&path, text).unwrap();
-            assert!(load_table(&path).is_err(), "{name} was accepted");
-        }
-        let message = load_table(&folder.join("garbled.csv")).unwrap_err().to_string();
-        assert!(message.contains("garbled.csv") && message.contains("line: 3"), "{message}");
-        assert!(load_table(&folder.join("missing.csv")).is_err());
     }
 
     #[test]
