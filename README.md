@@ -5,16 +5,18 @@ and contains the DAC that it builds: leaf cells drawn by Magic Tcl scripts, thei
 benches and the sign-off configuration. The DAC is signed off after extraction at the tt, ss and ff
 corners and over mismatch.
 
-The unit cell, the dummy cell and the bias cell are built so far, with their sizes from the tool's
-first two steps, the current matrix (`matrix`) that the tool netlists and tiles from them in the
-switching order of `design/order.toml`, the thermometer decoder (`therm3`) with its own logic cells,
-and the reference block (`reference`) that sets full scale and biases the matrix. The rest of the design, and every row of the specification not met yet, is
-listed in `signoff/pending`.
+The block `dac6` is built: the unit, dummy and bias cells with their sizes from the tool's first two
+steps, the current matrix (`matrix`) that the tool netlists and tiles from them in the switching order
+of `design/order.toml`, the thermometer decoders (`therm3`) with their own logic cells, and the
+reference block (`reference`) that sets full scale and biases the matrix, tiled together by the tool
+in a strip floorplan. The output stage (`tia`), the linearity, step, glitch and sine benches, the
+calibration and the views are not built yet. They, and every row of the specification not met yet,
+are listed in `signoff/pending`.
 
 ## Set-up
 
     make          # builds the DAC views (build/gds/unit_cell.gds, dummy_cell.gds, bias_cell.gds, the logic cells, therm3.gds,
-                  # reference.gds, and matrix.gds with build/lef/matrix.lef)
+                  # reference.gds, matrix.gds and dac6.gds, with build/lef/matrix.lef and dac6.lef)
     make test     # runs the tests and then the sign-off, signoff run signoff/dac6.toml
 
 `make clean` removes the build. The committed design data is rebuilt on request:
@@ -23,7 +25,7 @@ listed in `signoff/pending`.
 |---|---|
 | `make tables` | `design/tables/*.csv`: gm/ID tables and Pelgrom A_VT from ngspice (about 1.5 minutes on one core) |
 | `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits, the reference op-amp, its PTAT source, trim string and bias-line resistors |
-| `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes, and `netlist/matrix.spice` from the switching order |
+| `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes, and `netlist/matrix.spice` and `dac6.spice` from the switching order |
 
 `make test` checks that the committed sizes, netlists and generated decks equal freshly built ones.
 
@@ -54,6 +56,6 @@ CI with `signoff/crossings.toml`, and their results are kept in `doc/crossings.r
 
 | document | contents |
 |---|---|
-| `doc/design.rst` | the unit and bias cells, their sizes, headroom and layout, the reference op-amp's sizing, the reference block, the logic cells and the decoder |
+| `doc/design.rst` | the unit, dummy and bias cells, their sizes, headroom and layout, the reference op-amp's sizing, the reference block, the logic cells and the decoder, the matrix and its switching order, and dac6 with its floorplan and block bench |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
-| `doc/crossings.rst` | the unit, decoder and reference benches at the crossings |
+| `doc/crossings.rst` | the unit, decoder, reference and dac6 benches at the crossings |
