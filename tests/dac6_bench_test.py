@@ -1,10 +1,10 @@
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from stand_in import run_deck
 
 BENCH = Path("benches/dac6.sp")
 FOLDER = Path("build/tests/dac6")
@@ -67,19 +67,7 @@ def deck(dut, stop=None):
 
 
 def run(name, text):
-    folder = FOLDER / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / "run.out").write_text(log)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(dac6_\w+)\s*=\s*(\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures, log, _ = run_deck(FOLDER / name, text, "dac6_")
     return figures, log
 
 

@@ -363,23 +363,28 @@ def cut_row(source, target):
     return len(cut)
 
 
-# tiled matrix
-shown = os.path.relpath(MATRIX, root)
-expect(f"{shown} does not exist; run make all", MATRIX.exists())
-if MATRIX.exists():
-    found = problem(MATRIX)
+def tiled(path, cut, what, caught):
+    """The built GDS passes, and a copy with one line cut is refused with the reason `caught`."""
+    shown = os.path.relpath(path, root)
+    expect(f"{shown} does not exist; run make all", path.exists())
+    if not path.exists():
+        return
+    found = problem(path)
     expect(f"{shown}: {found}", found is None)
     if found is None:
-        results = gradient.check(MATRIX)
+        results = gradient.check(path)
         name, (figure, code) = gradient.worst(results)
         expect(f"{shown}: worst {figure:.4f} LSB ({name})", gradient.verdict(figure) == "PASS")
-
     with tempfile.TemporaryDirectory() as folder:
         copy = Path(folder) / "cut.gds"
-        removed = cut_row(MATRIX, copy)
-        expect("a via3 on the lowest unit's ROW line in the top cell", removed > 0)
+        removed = cut(path, copy)
+        expect(what, removed > 0)
         found = problem(copy)
-        expect(f"{removed} via3 cut from a ROW line: {found}", found is not None and "ROW" in found)
+        expect(f"{removed} shapes cut, {what}: {found}", found is not None and caught(found))
+
+
+# tiled matrix
+tiled(MATRIX, cut_row, "a via3 on the lowest unit's ROW line in the top cell", lambda found: "ROW" in found)
 
 
 
@@ -406,23 +411,8 @@ def cut_output(source, target, name):
 
 
 # tiled dac6
-shown = os.path.relpath(DAC6, root)
-expect(f"{shown} does not exist; run make all", DAC6.exists())
-if DAC6.exists():
-    found = problem(DAC6)
-    expect(f"{shown}: {found}", found is None)
-    if found is None:
-        results = gradient.check(DAC6)
-        name, (figure, code) = gradient.worst(results)
-        expect(f"{shown}: worst {figure:.4f} LSB ({name})", gradient.verdict(figure) == "PASS")
-
-    with tempfile.TemporaryDirectory() as folder:
-        copy = Path(folder) / "cut.gds"
-        removed = cut_output(DAC6, copy, "IB3")
-        expect("top-level metal 2 or via 2 on the IB3 pin", removed > 0)
-        found = problem(copy)
-        expect(f"{removed} shapes cut from IB3: {found}",
-               found is not None and "(row line 3) has no mirror output" in found and "IB3" in found)
+tiled(DAC6, lambda source, target: cut_output(source, target, "IB3"), "top-level metal 2 or via 2 on the IB3 pin",
+      lambda found: "(row line 3) has no mirror output" in found and "IB3" in found)
 
 # sequential mirror outputs: the reference rebuilt by Magic, then beside the tiled matrix in the
 # fixture and tiled into dac6

@@ -1,11 +1,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from stand_in import run_deck
 
 OPAMP = Path("benches/opamp.sp")
 HELD = Path("benches/held.sp")
@@ -130,20 +131,7 @@ def oracle(temperature):
 
 
 def run(name, text):
-    folder = FOLDER / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / "run.out").write_text(log)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^((?:ref|opamp)_\w+)\s*=\s*(\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, log, result.returncode
+    return run_deck(FOLDER / name, text, "(?:ref|opamp)_")
 
 
 def oracle_values(log):

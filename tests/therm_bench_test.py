@@ -1,8 +1,7 @@
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+from stand_in import run_deck
 
 BENCH = Path("benches/therm.sp")
 FOLDER = Path("build/tests/therm")
@@ -43,20 +42,9 @@ def standin(up, down, setup, stuck=()):
 
 
 def run(name, dut):
-    folder = FOLDER / name
-    folder.mkdir(parents=True, exist_ok=True)
     title, body = BENCH.read_text().split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n{dut}{body}")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=600)
-    (folder / "run.out").write_text(result.stdout + result.stderr)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(therm_\w+)\s*=\s*(\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, result.stdout + result.stderr
+    figures, log, _ = run_deck(FOLDER / name, f"{title}\n{dut}{body}", "therm_")
+    return figures, log
 
 
 def near(value, expected, tolerance):
