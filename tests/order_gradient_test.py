@@ -138,16 +138,19 @@ for results, name in (({"x": (0.1, 3), "y": (0.2, 9)}, "y"), ({"x": (0.2, 3), "y
     found = gradient.worst(results)[0]
     expect(f"worst of {results} is {found}, expected {name}", found == name)
 
+def refused_missing(missing, what):
+    found = problem(missing)
+    expect(f"missing {what} gives {found}", found is not None and "cannot read" in found)
+    run = subprocess.run([sys.executable, str(root / "layout" / "order_gradient.py"), str(missing)],
+                         capture_output=True, text=True)
+    expect(f"script on a missing {what} exits {run.returncode}: {run.stdout.strip()}",
+           run.returncode != 0 and "FAIL" in run.stdout)
+
+
 # unreadable input
 with tempfile.TemporaryDirectory() as folder:
     folder = Path(folder)
-    missing = folder / "missing.gds"
-    found = problem(missing)
-    expect(f"missing file gives {found}", found is not None and "cannot read" in found)
-    run = subprocess.run([sys.executable, str(root / "layout" / "order_gradient.py"), str(missing)],
-                         capture_output=True, text=True)
-    expect(f"script on a missing file exits {run.returncode}: {run.stdout.strip()}",
-           run.returncode != 0 and "FAIL" in run.stdout)
+    refused_missing(folder / "missing.gds", "file")
 
     garbled = folder / "garbled.gds"
     data = (CELLS / "unit_cell.gds").read_bytes()
@@ -334,13 +337,7 @@ with tempfile.TemporaryDirectory() as folder:
         found = problem(folder / "unlabelled.gds")
         expect(f"reference without IB5 gives {found}", found is not None and "expected IB0 to IB7" in found)
 
-    missing = folder / "missing" / "dac6.gds"
-    found = problem(missing)
-    expect(f"missing dac6 gives {found}", found is not None and "cannot read" in found)
-    run = subprocess.run([sys.executable, str(root / "layout" / "order_gradient.py"), str(missing)],
-                         capture_output=True, text=True)
-    expect(f"script on a missing dac6 exits {run.returncode}: {run.stdout.strip()}",
-           run.returncode != 0 and "FAIL" in run.stdout)
+    refused_missing(folder / "missing" / "dac6.gds", "dac6")
 
 
 def cut_row(source, target):
