@@ -130,6 +130,18 @@ span 0.65 of the strip rather than all of it. The sequential-column case
 worst at code 4 under the x gradient, which agrees with the hand calculation in the test and passes
 the limit. It stays in the test as a listed miss: column order alone cannot reach 0.25 LSB at 6 %.
 
+Output stage. The TIA is not built. A study of the plan's output stage on the schematic, in scratch
+decks with the combined model library, set these rules for it. With VOCM at 0.9 V, the input common
+mode that the matrix's headroom needs, and 0.2 V of headroom at 1.35 V, the feedback resistor can be
+at most about 396 ohm. At 300 ohm a class-A output stage with a 600/0.35 um PMOS driver over a
+0.79 mA NMOS sink keeps the sourcing driver 32 mV above V_dsat at ss and code 63. Such a driver sits
+in weak inversion, with V_SG near 0.36 V at tt, which leaves no room for a PMOS cascode over the first
+stage's loads. The feedback resistor loads the second stage, whose gain falls to about gm times 300
+ohm (about 19 dB), so a simple first stage gives a loop gain as wired of only 42 to 47 dB against the
+60 dB row. The first stage needs about 42 dB on its own: long-channel loads and a longer input pair,
+or an NMOS cascode under unmirrored loads. A first try of each found no correct operating point at
+every corner, so the common-mode loop's biasing is the next step.
+
 CI time. Before the linearity bench lands, a 64-code staircase on a full-size array of extracted unit
 cells is timed, the trim search runs on DC operating points, and the solver and time-step options are
 settled until the 43 runs fit the cost table with slack.
