@@ -135,12 +135,15 @@ decks with the combined model library, set these rules for it. With VOCM at 0.9 
 mode that the matrix's headroom needs, and 0.2 V of headroom at 1.35 V, the feedback resistor can be
 at most about 396 ohm. At 300 ohm a class-A output stage with a 600/0.35 um PMOS driver over a
 0.79 mA NMOS sink keeps the sourcing driver 32 mV above V_dsat at ss and code 63. Such a driver sits
-in weak inversion, with V_SG near 0.36 V at tt, which leaves no room for a PMOS cascode over the first
-stage's loads. The feedback resistor loads the second stage, whose gain falls to about gm times 300
-ohm (about 19 dB), so a simple first stage gives a loop gain as wired of only 42 to 47 dB against the
-60 dB row. The first stage needs about 42 dB on its own: long-channel loads and a longer input pair,
-or an NMOS cascode under unmirrored loads. A first try of each found no correct operating point at
-every corner, so the common-mode loop's biasing is the next step.
+in weak inversion, with V_SG near 0.37 V at tt, and the first stage's PMOS loads then have too little
+V_SD for a high output resistance: a simple first stage gave 24 to 28 dB and the second stage, loaded
+by the feedback resistor, 19 to 20 dB, so the loop gain as wired was 42 to 47 dB against the 60 dB
+row. A 200 um driver raised the first stage to 30 to 34 dB and the loop to about 50 dB at tt, but
+left the driver in triode at ss (V_dsat 0.38 V against 0.25 V). An NMOS cascode under the first
+stage, with its gate on a fixed bias, let the whole loop settle in a second operating point with both
+outputs at the supply. The output stage therefore needs a topology of its own, such as a gain-boosted
+or folded first stage that gives about 42 dB within the driver's V_SG, before the sizing step is
+written around it.
 
 CI time. Before the linearity bench lands, a 64-code staircase on a full-size array of extracted unit
 cells is timed, the trim search runs on DC operating points, and the solver and time-step options are
