@@ -141,9 +141,11 @@ by the feedback resistor, 19 to 20 dB, so the loop gain as wired was 42 to 47 dB
 row. A 200 um driver raised the first stage to 30 to 34 dB and the loop to about 50 dB at tt, but
 left the driver in triode at ss (V_dsat 0.38 V against 0.25 V). An NMOS cascode under the first
 stage, with its gate on a fixed bias, let the whole loop settle in a second operating point with both
-outputs at the supply. The output stage therefore needs a topology of its own, such as a gain-boosted
-or folded first stage that gives about 42 dB within the driver's V_SG, before the sizing step is
-written around it.
+outputs at the supply. A folded-cascode first stage driving NMOS second-stage devices under PMOS
+sources, tried last with ideal biases, also settled with its common mode near the supply, so its
+common-mode loop through the fold needs the next look. The output stage therefore needs a topology
+of its own that gives the first stage about 42 dB within the driver's V_SG, with a common-mode loop
+that has one operating point, before the sizing step is written around it.
 
 CI time. Before the linearity bench lands, a 64-code staircase on a full-size array of extracted unit
 cells is timed, the trim search runs on DC operating points, and the solver and time-step options are
