@@ -28,11 +28,16 @@ pub fn run_folder(base: &Path, tag: &str) -> Result<PathBuf> {
     let index = RUNS.fetch_add(1, Ordering::SeqCst);
     let folder = base.join(format!("{tag}_{}_{index}", std::process::id()));
     fs::create_dir_all(&folder).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
+    // ngspice ignores OMP_NUM_THREADS for its device loop, so one thread is asked for here
     let init = spinit();
-    if init.is_file() {
-        fs::copy(&init, folder.join(".spiceinit"))
-            .map_err(|e| Error::Io(format!("{}: {e}", init.display())))?;
-    }
+    let mut text = if init.is_file() {
+        fs::read_to_string(&init).map_err(|e| Error::Io(format!("{}: {e}", init.display())))?
+    } else {
+        String::new()
+    };
+    text.push_str("set num_threads=1\n");
+    let path = folder.join(".spiceinit");
+    fs::write(&path, text).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
     Ok(folder)
 }
 

@@ -7,6 +7,8 @@ def run_deck(folder, text, prefix):
     """Runs a deck in its own folder with one ngspice thread and returns the figures printed under
     names that begin with `prefix`, the log and the exit status."""
     folder.mkdir(parents=True, exist_ok=True)
+    # ngspice ignores OMP_NUM_THREADS for its device loop
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "run.sp").write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
