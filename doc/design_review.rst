@@ -147,6 +147,14 @@ common-mode loop through the fold needs the next look. The output stage therefor
 of its own that gives the first stage about 42 dB within the driver's V_SG, with a common-mode loop
 that has one operating point, before the sizing step is written around it.
 
+A first schematic and bench of the plan's two-stage TIA, on hand sizes, measured the DAC's output
+capacitance after extraction at 0.48 pF on each output with its cells off and 0.83 pF with them on,
+from a 20 mV triangle on the held outputs. The loop was read by double injection (voltage and
+current), because voltage injection alone read a stand-in's phase margin 4.4 degrees high. The
+virtual-ground dip in a full-scale step at ss fell with the feedback capacitor to a floor of about
+160 mV from 80 pF up (157 mV at 180 pF), where the output stage's speed sets it, against the 0.1 V of R5, so the
+output stage must also be faster, not only given a larger capacitor.
+
 CI time. Before the linearity bench lands, a 64-code staircase on a full-size array of extracted unit
 cells is timed, the trim search runs on DC operating points, and the solver and time-step options are
 settled until the 43 runs fit the cost table with slack.
