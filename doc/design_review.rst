@@ -143,9 +143,15 @@ left the driver in triode at ss (V_dsat 0.38 V against 0.25 V). An NMOS cascode 
 stage, with its gate on a fixed bias, let the whole loop settle in a second operating point with both
 outputs at the supply. A folded-cascode first stage driving NMOS second-stage devices under PMOS
 sources, tried last with ideal biases, also settled with its common mode near the supply, so its
-common-mode loop through the fold needs the next look. The output stage therefore needs a topology
-of its own that gives the first stage about 42 dB within the driver's V_SG, with a common-mode loop
-that has one operating point, before the sizing step is written around it.
+common-mode loop through the fold needs the next look. The last point of the study keeps the plain two-stage
+loop and puts the first stage in weak inversion, so that its loads hold their output resistance in
+the driver's small V_SG: an NMOS pair of 160/4 um and PMOS loads of 256/8 um at 50 uA each, an
+800/0.35 um driver over a 1.6 mA sink, and a Miller network of 1 pF and 500 ohm. With an ideal bias
+current and 5 pF of feedback capacitance it gave, at tt, ss and ff and codes 0 and 63, a loop gain as
+wired of 63.2, 60.2 and 62.2 dB, phase margins of 64.8, 65.0 and 65.0 degrees, common-mode errors of
+-4.5, -8.9 and -3.6 mV, and 53 mV of driver margin at ss, for 5.1 mA from the supply. Its noise and
+its virtual-ground dip were not run. The sizing step can start from this point, with the gain and
+the common-mode error at ss as its thin rows.
 
 A first schematic and bench of the plan's two-stage TIA, on hand sizes, measured the DAC's output
 capacitance after extraction at 0.48 pF on each output with its cells off and 0.83 pF with them on,
