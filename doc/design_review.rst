@@ -147,7 +147,7 @@ common-mode loop through the fold needs the next look. The last point of the stu
 loop and puts the first stage in weak inversion, so that its loads hold their output resistance in
 the driver's small V_SG: an NMOS pair of 160/4 um and PMOS loads of 256/8 um at 50 uA each, an
 800/0.35 um driver over a 1.6 mA sink, and a Miller network of 1 pF and 500 ohm. With an ideal bias
-current and 5 pF of feedback capacitance it gave, at tt, ss and ff and codes 0 and 63, a loop gain as
+current, 10 pF across each feedback resistor and 2 pF on each input it gave, at tt, ss and ff and codes 0 and 63, a loop gain as
 wired of 63.2, 60.2 and 62.2 dB, phase margins of 64.8, 65.0 and 65.0 degrees, common-mode errors of
 -4.5, -8.9 and -3.6 mV, and 53 mV of driver margin at ss, for 5.1 mA from the supply. Its noise and
 its virtual-ground dip were not run. The sizing step can start from this point, with the gain and
