@@ -133,33 +133,35 @@ the limit. It stays in the test as a listed miss: column order alone cannot reac
 Output stage. The TIA is not built. A study of the plan's output stage on the schematic, in scratch
 decks with the combined model library, set these rules for it. With VOCM at 0.9 V, the input common
 mode that the matrix's headroom needs, and 0.2 V of headroom at 1.35 V, the feedback resistor can be
-at most about 396 ohm. At 300 ohm a class-A output stage with a 600/0.35 um PMOS driver over a
-0.79 mA NMOS sink keeps the sourcing driver 32 mV above V_dsat at ss and code 63. Such a driver sits
-in weak inversion, with V_SG near 0.37 V at tt, and the first stage's PMOS loads then have too little
-V_SD for a high output resistance: a simple first stage gave 24 to 28 dB and the second stage, loaded
-by the feedback resistor, 19 to 20 dB, so the loop gain as wired was 42 to 47 dB against the 60 dB
-row. A 200 um driver raised the first stage to 30 to 34 dB and the loop to about 50 dB at tt, but
-left the driver in triode at ss (V_dsat 0.38 V against 0.25 V). An NMOS cascode under the first
-stage, with its gate on a fixed bias, let the whole loop settle in a second operating point with both
-outputs at the supply. A folded-cascode first stage driving NMOS second-stage devices under PMOS
-sources, tried last with ideal biases, also settled with its common mode near the supply, so its
-common-mode loop through the fold needs the next look. The last point of the study keeps the plain two-stage
-loop and puts the first stage in weak inversion, so that its loads hold their output resistance in
-the driver's small V_SG: an NMOS pair of 160/4 um and PMOS loads of 256/8 um at 50 uA each, an
-800/0.35 um driver over a 1.6 mA sink, and a Miller network of 1 pF and 500 ohm. With an ideal bias
-current, 10 pF across each feedback resistor and 2 pF on each input it gave, at tt, ss and ff and codes 0 and 63, a loop gain as
-wired of 63.2, 60.2 and 62.2 dB, phase margins of 64.8, 65.0 and 65.0 degrees, common-mode errors of
--4.5, -8.9 and -3.6 mV, and 53 mV of driver margin at ss, for 5.1 mA from the supply. Its noise and
-its virtual-ground dip were not run. The sizing step can start from this point, with the gain and
-the common-mode error at ss as its thin rows.
+at most about 396 ohm. At 300 ohm a class-A output stage with a 600/0.35 um PMOS driver over a 0.79
+mA NMOS sink keeps the sourcing driver 32 mV above V_dsat at ss and code 63. Such a driver sits in
+weak inversion, with V_SG near 0.37 V at tt, and the first stage's PMOS loads then have too little
+V_SD for a high output resistance: a simple first stage gave 24 to 28 dB and the second stage,
+loaded by the feedback resistor, 19 to 20 dB, so the loop gain as wired was 42 to 47 dB against the
+60 dB row. A 200 um driver raised the first stage to 30 to 34 dB and the loop to about 50 dB at tt,
+but left the driver in triode at ss (V_dsat 0.38 V against 0.25 V). An NMOS cascode under the first
+stage, with its gate on a fixed bias, let the whole loop settle in a second operating point with
+both outputs at the supply. A folded-cascode first stage driving NMOS second-stage devices under
+PMOS sources, tried last with ideal biases, also settled with its common mode near the supply, so
+its common-mode loop through the fold needs the next look. The last point of the study keeps the
+plain two-stage loop and puts the first stage in weak inversion, so that its loads hold their output
+resistance in the driver's small V_SG: an NMOS pair of 160/4 um and PMOS loads of 256/8 um at 50 uA
+each, an 800/0.35 um driver over a 1.6 mA sink, and a Miller network of 1 pF and 500 ohm. With an
+ideal bias current, 10 pF across each feedback resistor and 2 pF on each input it gave, at tt, ss
+and ff and codes 0 and 63, a loop gain as wired of 63.2, 60.2 and 62.2 dB, phase margins of 64.8,
+65.0 and 65.0 degrees, common-mode errors of -4.5, -8.9 and -3.6 mV, and 53 mV of driver margin at
+ss, for 5.1 mA from the supply. Its noise and its virtual-ground dip were not run. The sizing step
+can start from this point, with the gain and the common-mode error at ss as its thin rows.
 
-A first schematic and bench of the plan's two-stage TIA, on hand sizes, measured the DAC's output
-capacitance after extraction at 0.48 pF on each output with its cells off and 0.83 pF with them on,
-from a 20 mV triangle on the held outputs. The loop was read by double injection (voltage and
-current), because voltage injection alone read a stand-in's phase margin 4.4 degrees high. The
-virtual-ground dip in a full-scale step at ss fell with the feedback capacitor to a floor of about
-160 mV from 80 pF up (157 mV at 180 pF), where the output stage's speed sets it, against the 0.1 V of R5, so the
-output stage must also be faster, not only given a larger capacitor.
+A first schematic and bench of the plan's two-stage TIA, on hand sizes, are kept on the branch
+``tia`` and not merged, because their sizes must come from the sizing step. A capacitance deck on
+the extracted dac6 at tt measured the DAC's output capacitance at 0.48 pF on each output with its
+cells off and 0.83 pF with them on, from a 20 mV triangle on the held outputs. On the TIA's
+schematic at tt, ss and ff the loop was read by double injection (voltage and current), because
+voltage injection alone read a stand-in's phase margin 4.4 degrees high. The virtual-ground dip in a
+full-scale step at ss fell with the feedback capacitor to a floor of about 160 mV from 80 pF up (157
+mV at 180 pF), where the output stage's speed sets it, against the 0.1 V of R5, so the output stage
+must also be faster, not only given a larger capacitor.
 
 CI time. Before the linearity bench lands, a 64-code staircase on a full-size array of extracted unit
 cells is timed, the trim search runs on DC operating points, and the solver and time-step options are
