@@ -8,9 +8,9 @@ CELLS = unit_cell bias_cell dummy_cell
 LOGIC = cell_inv cell_nand2 cell_nor2 cell_dff therm3
 GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) build/gds/reference.gds build/gds/matrix.gds build/gds/dac6.gds
 
-.PHONY: all test check clean tables sizes netlists
+.PHONY: all test check clean tables sizes netlists linearity-rc
 
-all: $(GDS) build/bench/staircase_probe.sp build/design/sizes.toml build/netlist/unit_cell.spice build/netlist/dummy_cell.spice build/netlist/matrix.spice
+all: $(GDS) build/bench/staircase_probe.sp build/benches/linearity.sp build/design/sizes.toml build/netlist/unit_cell.spice build/netlist/dummy_cell.spice build/netlist/matrix.spice
 
 $(BIGSTEER): Cargo.toml $(wildcard src/*.rs)
 	cargo build --release
@@ -26,6 +26,7 @@ sizes: $(BIGSTEER)
 netlists: $(BIGSTEER)
 	$(BIGSTEER) cells
 	$(BIGSTEER) netlist --out netlist
+	$(BIGSTEER) bench linearity
 
 # fresh copies for the rebuilt check
 build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.toml design/sizes.toml
@@ -60,6 +61,9 @@ build/netlist/matrix.spice build/netlist/dac6.spice &: $(BIGSTEER) design/order.
 build/gds/matrix.gds build/lef/matrix.lef build/gds/dac6.gds build/lef/dac6.lef &: $(BIGSTEER) design/order.toml $(CELLS:%=build/gds/%.gds) build/gds/reference.gds build/gds/therm3.gds
 	$(BIGSTEER) tile
 
+build/benches/linearity.sp build/benches/linearity_check.sp &: $(BIGSTEER)
+	$(BIGSTEER) bench linearity --out build/benches
+
 build/bench/staircase_probe.sp: benches/staircase_probe.py
 	@mkdir -p build/bench
 	python3 benches/staircase_probe.py $@
@@ -76,11 +80,19 @@ check: all
 	python3 tests/therm_bench_test.py
 	python3 tests/reference_bench_test.py
 	python3 tests/dac6_bench_test.py
+	$(PYTHON_EXE) tests/recompute_test.py
 	signoff validate signoff/dac6.toml
 
 test: check
 	signoff run signoff/dac6.toml 2>&1 | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
+# the staircase at tt on dac6 extracted with wire resistance, against the capacitance-only extraction
+# that CI uses; outside CI, because the rc netlist costs about ten times as much a run
+linearity-rc: all
+	signoff sim signoff/rc.toml linearity --corner tt --out build/rc
+	signoff sim signoff/dac6.toml linearity --corner tt --out build/c
+	$(BIGSTEER) measure linearity --raw build/rc/spec/linearity/tt/linearity.raw --against build/c/spec/linearity/tt/linearity.raw
 
 clean:
 	rm -rf build spec

@@ -2,6 +2,7 @@ mod cells;
 mod error;
 mod files;
 mod gmid;
+mod measure;
 mod netlist;
 mod opamp;
 mod order;
@@ -19,7 +20,9 @@ const USAGE: &str = "usage: bigsteer tables [--out design/tables] [--device NAME
        bigsteer size opamp [--tables design/tables] [--out design/sizes.toml]
        bigsteer cells [--sizes design/sizes.toml] [--out netlist]
        bigsteer netlist [--order design/order.toml] [--out build/netlist]
-       bigsteer tile [--order design/order.toml] [--cells build/gds] [--out build/gds/matrix.gds] [--lef build/lef/matrix.lef]";
+       bigsteer tile [--order design/order.toml] [--cells build/gds] [--out build/gds/matrix.gds] [--lef build/lef/matrix.lef]
+       bigsteer bench linearity [--out benches]
+       bigsteer measure linearity [--raw $SIGNOFF_DIR/linearity.raw] [--against FILE]";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -30,6 +33,8 @@ fn main() -> ExitCode {
         Some("cells") => cells::run(&args[1..]),
         Some("netlist") => netlist::run(&args[1..]),
         Some("tile") => tile::run(&args[1..]),
+        Some("bench") => measure::bench(&args[1..]),
+        Some("measure") => measure::run(&args[1..]),
         _ => Err(error::Error::Usage(USAGE.to_string())),
     };
     match result {

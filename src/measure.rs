@@ -1,0 +1,669 @@
+use crate::error::{Error, Result};
+use crate::files::{path_options, read_text, write_text};
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+pub const CODES: usize = 64;
+const BITS: usize = 6;
+
+/// The 20 MS/s staircase: the code inputs change on the falling CLK edges, the decoders capture
+/// them on the rising edge and the cells latch them on the next falling edge. One period of code 0
+/// leads in, and each code is read in the last `window` seconds before the edge that latches the
+/// next one.
+#[derive(Debug, Clone, Copy)]
+pub struct Staircase {
+    pub period: f64,
+    pub window: f64,
+    pub lead_in: usize,
+    pub edge: f64,
+}
+
+pub const STAIRCASE: Staircase = Staircase { period: 50e-9, window: 5e-9, lead_in: 1, edge: 0.3e-9 };
+
+impl Staircase {
+    /// Falling CLK edge that latches `code` into the cells.
+    pub fn latch(&self, code: usize) -> f64 {
+        (self.lead_in + code) as f64 * self.period + self.period / 2.0
+    }
+
+    pub fn window_of(&self, code: usize) -> (f64, f64) {
+        let end = self.latch(code + 1);
+        (end - self.window, end)
+    }
+
+    pub fn stop(&self) -> f64 {
+        self.window_of(CODES - 1).1
+    }
+}
+
+/// Transient settings of the linearity deck, settled against a run at a 0.2 ns step cap.
+pub struct Settings {
+    pub step_cap_ns: f64,
+    pub options: &'static str,
+}
+
+pub const SETTINGS: Settings = Settings { step_cap_ns: 10.0, options: "klu trtol=40 reltol=0.003" };
+
+fn nanoseconds(seconds: f64) -> String {
+    format!("{:.1}n", seconds * 1e9)
+}
+
+/// The linearity bench: dac6 at trim code 8 through the rising staircase, its outputs held at
+/// VOUT through 0 V sources whose currents are written to linearity.raw.
+pub fn linearity_deck(staircase: &Staircase, settings: &Settings) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "bigsteer linearity bench: dac6 through the 64-code staircase at 20 MS/s, trim code 8");
+    let _ = writeln!(text, "* written by bigsteer bench linearity");
+    let _ = writeln!(text);
+    bench_sources(&mut text, staircase);
+    for bit in 0..BITS {
+        let levels: Vec<bool> = (0..CODES).map(|code| code >> bit & 1 == 1).collect();
+        let _ = writeln!(text, "{}", pwl_source(&format!("vd{bit}"), &format!("d{bit}"), &levels, staircase));
+    }
+    let _ = writeln!(text);
+    let _ = writeln!(text, "* a time point at each edge of every window");
+    let mut corners = vec!["0 0".to_string()];
+    for code in 0..CODES {
+        let (start, end) = staircase.window_of(code);
+        corners.push(format!("{} 0", nanoseconds(start)));
+        corners.push(format!("{} 0", nanoseconds(end)));
+    }
+    let _ = writeln!(text, "vwindow window 0 pwl({})", corners.join(" "));
+    let _ = writeln!(text);
+    let _ = writeln!(text, "xdut vdd 0 d0 d1 d2 d3 d4 d5 clk trim0 trim1 trim2 trim3 vref iout ioutb dac6");
+    let _ = writeln!(text);
+    let _ = writeln!(text, ".save i(vsense) i(vsenseb)");
+    let _ = writeln!(text, ".options {}", settings.options);
+    let _ = writeln!(text, ".tran 0.1n {} 0 {}n", nanoseconds(staircase.stop()), settings.step_cap_ns);
+    let _ = writeln!(text);
+    let _ = writeln!(text, ".control");
+    let _ = writeln!(text, "run");
+    let _ = writeln!(text, "set filetype=ascii");
+    let _ = writeln!(text, "write linearity.raw i(vsense) i(vsenseb)");
+    let _ = writeln!(text, ".endc");
+    let _ = writeln!(text, ".end");
+    text
+}
+
+/// The code at which the held-code check reads INL.
+pub const CHECK_CODE: usize = 32;
+const CHECK_CODES: [usize; 3] = [0, CHECK_CODE, CODES - 1];
+const HOLD: usize = 2;
+
+fn pwl_source(name: &str, node: &str, steps: &[bool], staircase: &Staircase) -> String {
+    let level = |high: bool| if high { "{vdd}" } else { "0" };
+    let mut points = vec![format!("0 {}", level(steps[0]))];
+    for step in 1..steps.len() {
+        if steps[step] != steps[step - 1] {
+            let start = staircase.latch(step - 1);
+            points.push(format!("{} {}", nanoseconds(start), level(steps[step - 1])));
+            points.push(format!("{} {}", nanoseconds(start + staircase.edge), level(steps[step])));
+        }
+    }
+    format!("{name} {node} 0 pwl({})", points.join(" "))
+}
+
+/// Ground, supply, reference, trim code 8 and the outputs held at VOUT through the sense sources.
+fn bench_sources(text: &mut String, staircase: &Staircase) {
+    let _ = writeln!(text, ".param vref=0.3 vout=0.9 tr={}", nanoseconds(staircase.edge));
+    let _ = writeln!(text);
+    let _ = writeln!(text, "vdd vdd 0 {{vdd}}");
+    let _ = writeln!(text, "vref vref 0 {{vref}}");
+    let _ = writeln!(text, "vt0 trim0 0 0");
+    let _ = writeln!(text, "vt1 trim1 0 0");
+    let _ = writeln!(text, "vt2 trim2 0 0");
+    let _ = writeln!(text, "vt3 trim3 0 {{vdd}}");
+    let _ = writeln!(text);
+    let _ = writeln!(text, "* the figures are the currents through the 0 V sources, whatever holds the outputs");
+    let _ = writeln!(text, "vsense iout hold 0");
+    let _ = writeln!(text, "vsenseb ioutb holdb 0");
+    let _ = writeln!(text, "vhold hold 0 {{vout}}");
+    let _ = writeln!(text, "vholdb holdb 0 {{vout}}");
+    let _ = writeln!(text);
+    let half = nanoseconds(staircase.period / 2.0);
+    let _ = writeln!(
+        text,
+        "vclk clk 0 pulse({{vdd}} 0 {half} {{tr}} {{tr}} {{{half}-tr}} {})",
+        nanoseconds(staircase.period)
+    );
+}
+
+/// A second simulation of the same netlist for the staircase's INL: dac6 holds codes 0,
+/// CHECK_CODE and 63 for two periods each, and the deck works out the INL itself.
+pub fn check_deck(staircase: &Staircase, settings: &Settings) -> String {
+    let steps: Vec<usize> = CHECK_CODES.iter().flat_map(|&code| [code; HOLD]).collect();
+    let mut text = String::new();
+    let _ = writeln!(text, "bigsteer linearity check: dac6 held at codes 0, {CHECK_CODE} and 63 for two periods each, trim code 8");
+    let _ = writeln!(text, "* written by bigsteer bench linearity");
+    let _ = writeln!(text);
+    bench_sources(&mut text, staircase);
+    for bit in 0..BITS {
+        let levels: Vec<bool> = steps.iter().map(|code| code >> bit & 1 == 1).collect();
+        let _ = writeln!(text, "{}", pwl_source(&format!("vd{bit}"), &format!("d{bit}"), &levels, staircase));
+    }
+    let _ = writeln!(text);
+    let mut corners = vec!["0 0".to_string()];
+    let windows: Vec<(usize, (f64, f64))> =
+        CHECK_CODES.iter().enumerate().map(|(index, &code)| (code, staircase.window_of(index * HOLD + HOLD - 1))).collect();
+    for (_, (start, end)) in &windows {
+        corners.push(format!("{} 0", nanoseconds(*start)));
+        corners.push(format!("{} 0", nanoseconds(*end)));
+    }
+    let _ = writeln!(text, "* a time point at each edge of every window");
+    let _ = writeln!(text, "vwindow window 0 pwl({})", corners.join(" "));
+    let _ = writeln!(text);
+    let _ = writeln!(text, "xdut vdd 0 d0 d1 d2 d3 d4 d5 clk trim0 trim1 trim2 trim3 vref iout ioutb dac6");
+    let _ = writeln!(text);
+    let _ = writeln!(text, ".save i(vsense) i(vsenseb)");
+    let _ = writeln!(text, ".options {}", settings.options);
+    let stop = windows.last().expect("three codes").1 .1;
+    let _ = writeln!(text, ".tran 0.1n {} 0 {}n", nanoseconds(stop), settings.step_cap_ns);
+    let _ = writeln!(text);
+    let _ = writeln!(text, ".control");
+    let _ = writeln!(text, "run");
+    let _ = writeln!(text, "* currents into IOUT and IOUTB are the negatives of the sense currents");
+    for (code, (start, end)) in &windows {
+        let _ = writeln!(text, "meas tran out{code} avg i(vsense) from={} to={}", nanoseconds(*start), nanoseconds(*end));
+        let _ = writeln!(text, "meas tran outb{code} avg i(vsenseb) from={} to={}", nanoseconds(*start), nanoseconds(*end));
+        let _ = writeln!(text, "let diff{code} = outb{code} - out{code}");
+    }
+    let last = CODES - 1;
+    let _ = writeln!(text, "let lsb = (diff{last} - diff0) / {last}");
+    let _ = writeln!(text, "let level_code{CHECK_CODE}_lsb = (diff{CHECK_CODE} - diff0) / lsb");
+    let _ = writeln!(text, "let inl_code{CHECK_CODE}_lsb = level_code{CHECK_CODE}_lsb - {CHECK_CODE}");
+    let _ = writeln!(text, "print level_code{CHECK_CODE}_lsb");
+    let _ = writeln!(text, "print inl_code{CHECK_CODE}_lsb");
+    let _ = writeln!(text, ".endc");
+    let _ = writeln!(text, ".end");
+    text
+}
+
+/// One plot of an ASCII raw file.
+pub struct Raw {
+    names: Vec<String>,
+    columns: Vec<Vec<f64>>,
+}
+
+impl Raw {
+    pub fn parse(text: &str, source: &str) -> Result<Raw> {
+        let garbled = |what: String| Error::Parse(format!("{source}: {what}"));
+        let mut lines = text.lines();
+        let mut variables = None;
+        let mut points = None;
+        let mut real = false;
+        for line in lines.by_ref() {
+            if line.trim() == "Variables:" {
+                break;
+            }
+            if let Some((key, value)) = line.split_once(':') {
+                match key.trim() {
+                    "No. Variables" => variables = value.trim().parse::<usize>().ok(),
+                    "No. Points" => points = value.trim().parse::<usize>().ok(),
+                    "Flags" => real = value.trim() == "real",
+                    _ => {}
+                }
+            }
+        }
+        let variables = variables.filter(|&count| count >= 2).ok_or_else(|| garbled("no variable count".into()))?;
+        let points = points.ok_or_else(|| garbled("no point count".into()))?;
+        if !real {
+            return Err(garbled("not a real-valued ASCII plot".into()));
+        }
+        let mut names = Vec::new();
+        for index in 0..variables {
+            let line = lines.next().ok_or_else(|| garbled("the variable list ends early".into()))?;
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            if fields.len() < 3 || fields[0].parse::<usize>() != Ok(index) {
+                return Err(garbled(format!("variable line '{line}'")));
+            }
+            names.push(fields[1].to_lowercase());
+        }
+        if lines.next().map(str::trim) != Some("Values:") {
+            return Err(garbled("no values".into()));
+        }
+
+        let mut columns = vec![Vec::with_capacity(points); variables];
+        let mut tokens = lines.flat_map(str::split_whitespace);
+        for point in 0..points {
+            let index = tokens.next().ok_or_else(|| garbled(format!("cut short at point {point} of {points}")))?;
+            if index.parse::<usize>() != Ok(point) {
+                return Err(garbled(format!("point {point} is numbered '{index}'")));
+            }
+            for column in columns.iter_mut() {
+                let token = tokens.next().ok_or_else(|| garbled(format!("cut short at point {point} of {points}")))?;
+                let value = token.parse::<f64>().map_err(|_| garbled(format!("'{token}' at point {point}")))?;
+                if !value.is_finite() {
+                    return Err(garbled(format!("'{token}' at point {point}")));
+                }
+                column.push(value);
+            }
+        }
+        if let Some(token) = tokens.next() {
+            return Err(garbled(format!("'{token}' after the last point")));
+        }
+        if names[0] != "time" {
+            return Err(garbled(format!("the scale is {} and not time", names[0])));
+        }
+        if columns[0].windows(2).any(|pair| pair[1] <= pair[0]) {
+            return Err(garbled("time does not rise".into()));
+        }
+        Ok(Raw { names, columns })
+    }
+
+    pub fn read(path: &Path) -> Result<Raw> {
+        Raw::parse(&read_text(path)?, &path.display().to_string())
+    }
+
+    pub fn time(&self) -> &[f64] {
+        &self.columns[0]
+    }
+
+    pub fn vector(&self, name: &str) -> Result<&[f64]> {
+        self.names
+            .iter()
+            .position(|found| found == name)
+            .map(|index| self.columns[index].as_slice())
+            .ok_or_else(|| Error::Parse(format!("the raw file has no vector {name}")))
+    }
+}
+
+fn interpolate(time: &[f64], values: &[f64], at: f64) -> f64 {
+    let next = time.partition_point(|&t| t < at).clamp(1, time.len() - 1);
+    let (t0, t1) = (time[next - 1], time[next]);
+    values[next - 1] + (values[next] - values[next - 1]) * (at - t0) / (t1 - t0)
+}
+
+/// Mean over [start, end] by the trapezoidal rule, with the ends interpolated. The window must lie
+/// inside the run and hold at least two time points of its own.
+pub fn window_mean(time: &[f64], values: &[f64], start: f64, end: f64) -> Result<f64> {
+    let slack = 1e-15;
+    let last = *time.last().ok_or_else(|| Error::Parse("an empty run".into()))?;
+    if time[0] > start + slack || last < end - slack {
+        return Err(Error::Parse(format!(
+            "the run covers {:.3} to {:.3} ns, not the window {:.3} to {:.3} ns",
+            time[0] * 1e9,
+            last * 1e9,
+            start * 1e9,
+            end * 1e9
+        )));
+    }
+    let inside: Vec<usize> = (0..time.len()).filter(|&i| time[i] >= start - slack && time[i] <= end + slack).collect();
+    if inside.len() < 2 {
+        return Err(Error::Parse(format!(
+            "the window {:.3} to {:.3} ns holds {} time points",
+            start * 1e9,
+            end * 1e9,
+            inside.len()
+        )));
+    }
+    let mut points = vec![(start, interpolate(time, values, start))];
+    points.extend(inside.iter().map(|&i| (time[i], values[i])).filter(|&(t, _)| t > start && t < end));
+    points.push((end, interpolate(time, values, end)));
+    let area: f64 = points.windows(2).map(|pair| (pair[1].0 - pair[0].0) * (pair[0].1 + pair[1].1) / 2.0).sum();
+    Ok(area / (end - start))
+}
+
+/// Currents into IOUT and IOUTB at each code, read through the 0 V sources, whose own current
+/// flows from the hold source into the block and so is negative.
+pub struct Levels {
+    pub out: Vec<f64>,
+    pub outb: Vec<f64>,
+}
+
+impl Levels {
+    pub fn read(raw: &Raw, staircase: &Staircase) -> Result<Levels> {
+        let time = raw.time();
+        let sense = raw.vector("i(vsense)")?;
+        let senseb = raw.vector("i(vsenseb)")?;
+        let mut levels = Levels { out: Vec::new(), outb: Vec::new() };
+        for code in 0..CODES {
+            let (start, end) = staircase.window_of(code);
+            let failed = |e: Error| Error::Parse(format!("code {code}: {e}"));
+            levels.out.push(-window_mean(time, sense, start, end).map_err(failed)?);
+            levels.outb.push(-window_mean(time, senseb, start, end).map_err(failed)?);
+        }
+        Ok(levels)
+    }
+}
+
+/// A figure and the code at which it occurs.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Extremum {
+    pub value: f64,
+    pub code: usize,
+}
+
+#[derive(Debug)]
+pub struct Linearity {
+    pub lsb: f64,
+    pub dnl: Extremum,
+    pub inl: Extremum,
+    pub full_scale: f64,
+}
+
+/// DNL and end-point INL of the differential current I(IOUT) - I(IOUTB), in LSB of
+/// (I63 - I0) / 63, each the largest absolute value over the codes.
+pub fn linearity(levels: &Levels) -> Result<Linearity> {
+    if levels.out.len() != CODES || levels.outb.len() != CODES {
+        return Err(Error::Parse(format!("{} codes where {CODES} were expected", levels.out.len())));
+    }
+    let differential: Vec<f64> = levels.out.iter().zip(&levels.outb).map(|(out, outb)| out - outb).collect();
+    let lsb = (differential[CODES - 1] - differential[0]) / (CODES - 1) as f64;
+    if !(lsb > 0.0) {
+        return Err(Error::Design(format!("the staircase does not rise: (I63 - I0) / 63 is {lsb:e} A")));
+    }
+
+    let mut dnl = Extremum { value: 0.0, code: 1 };
+    for code in 1..CODES {
+        let error = (differential[code] - differential[code - 1]) / lsb - 1.0;
+        if error.abs() > dnl.value {
+            dnl = Extremum { value: error.abs(), code };
+        }
+    }
+
+    let inl: Vec<f64> = (0..CODES).map(|code| (differential[code] - differential[0]) / lsb - code as f64).collect();
+    let pick = |better: fn(f64, f64) -> bool| {
+        (1..CODES).fold(Extremum { value: inl[0], code: 0 }, |best, code| {
+            if better(inl[code], best.value) {
+                Extremum { value: inl[code], code }
+            } else {
+                best
+            }
+        })
+    };
+    let largest = pick(|value, best| value > best);
+    let smallest = pick(|value, best| value < best);
+    let inl = if -smallest.value > largest.value {
+        Extremum { value: -smallest.value, code: smallest.code }
+    } else {
+        largest
+    };
+
+    Ok(Linearity { lsb, dnl, inl, full_scale: levels.out[CODES - 1] })
+}
+
+pub fn figures(result: &Linearity) -> String {
+    format!(
+        "dnl_lsb = {:.6}\ndnl_code = {}\ninl_lsb = {:.6}\ninl_code = {}\nlsb_ua = {:.6}\nuntrimmed_full_scale_ma = {:.6}\n",
+        result.dnl.value,
+        result.dnl.code,
+        result.inl.value,
+        result.inl.code,
+        result.lsb * 1e6,
+        result.full_scale * 1e3
+    )
+}
+
+/// The largest difference of any code's differential level from another run's, in that run's LSB.
+pub fn difference(levels: &Levels, against: &Levels) -> Result<Extremum> {
+    let base = linearity(against)?;
+    let mut largest = Extremum { value: 0.0, code: 0 };
+    for code in 0..CODES {
+        let change = ((levels.out[code] - levels.outb[code]) - (against.out[code] - against.outb[code])) / base.lsb;
+        if change.abs() > largest.value.abs() {
+            largest = Extremum { value: change, code };
+        }
+    }
+    Ok(largest)
+}
+
+fn run_folder_raw() -> Result<PathBuf> {
+    let folder = std::env::var("SIGNOFF_DIR")
+        .map_err(|_| Error::Usage("bigsteer measure linearity needs --raw or SIGNOFF_DIR".into()))?;
+    Ok(Path::new(&folder).join("linearity.raw"))
+}
+
+/// `bigsteer measure linearity [--raw FILE] [--against FILE]`
+pub fn run(args: &[String]) -> Result<()> {
+    match args.first().map(String::as_str) {
+        Some("linearity") => {}
+        _ => return Err(Error::Usage("usage: bigsteer measure linearity [--raw FILE] [--against FILE]".into())),
+    }
+    let given = args[1..].iter().any(|arg| arg == "--raw");
+    let default = if given { PathBuf::new() } else { run_folder_raw()? };
+    let default = default.display().to_string();
+    let paths = path_options(&args[1..], &[("--raw", default.as_str()), ("--against", "")])?;
+    let levels = Levels::read(&Raw::read(&paths[0])?, &STAIRCASE)?;
+    let result = linearity(&levels)?;
+    print!("{}", figures(&result));
+    if !paths[1].as_os_str().is_empty() {
+        let against = Levels::read(&Raw::read(&paths[1])?, &STAIRCASE)?;
+        let change = difference(&levels, &against)?;
+        let full_scale = (levels.out[CODES - 1] / against.out[CODES - 1] - 1.0) * 100.0;
+        println!("largest_difference_lsb = {:.6}\ndifference_code = {}\nfull_scale_change_pct = {full_scale:.4}", change.value, change.code);
+    }
+    Ok(())
+}
+
+/// `bigsteer bench linearity [--out FOLDER]`
+pub fn bench(args: &[String]) -> Result<()> {
+    match args.first().map(String::as_str) {
+        Some("linearity") => {}
+        _ => return Err(Error::Usage("usage: bigsteer bench linearity [--out benches]".into())),
+    }
+    let paths = path_options(&args[1..], &[("--out", "benches")])?;
+    write_text(&paths[0].join("linearity.sp"), &linearity_deck(&STAIRCASE, &SETTINGS))?;
+    write_text(&paths[0].join("linearity_check.sp"), &check_deck(&STAIRCASE, &SETTINGS))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const UNIT: f64 = 20e-6;
+
+    /// Levels whose differential current is k LSB plus `errors` (in LSB), with I(IOUT) carrying k
+    /// units and I(IOUTB) the rest; the ends carry no error, so the LSB stays 2 units.
+    fn levels(errors: &[(usize, f64)]) -> Levels {
+        let mut levels = Levels { out: Vec::new(), outb: Vec::new() };
+        for code in 0..CODES {
+            let error: f64 = errors.iter().filter(|(at, _)| *at == code).map(|(_, e)| e).sum();
+            levels.out.push(code as f64 * UNIT + error * UNIT);
+            levels.outb.push((CODES - 1 - code) as f64 * UNIT - error * UNIT);
+        }
+        levels
+    }
+
+    /// An error held from `from` to just before `to`.
+    fn plateau(from: usize, to: usize, error: f64) -> Vec<(usize, f64)> {
+        (from..to).map(|code| (code, error)).collect()
+    }
+
+    /// An ASCII raw file of the staircase as ngspice writes it: a point at each window's edges and
+    /// a few between, the sense currents negative.
+    fn raw_text(levels: &Levels, stop: f64, skip: Option<usize>) -> String {
+        let mut points = vec![(0.0, -levels.out[0], -levels.outb[0])];
+        for code in 0..CODES {
+            if Some(code) == skip {
+                continue;
+            }
+            let (start, end) = STAIRCASE.window_of(code);
+            for time in [start - 20e-9, start - 3e-9, start, start + 2e-9, end] {
+                if time > points.last().unwrap().0 && time <= stop {
+                    points.push((time, -levels.out[code], -levels.outb[code]));
+                }
+            }
+        }
+        let mut text = format!(
+            "Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: {}\nVariables:\n\t0\ttime\ttime\n\t1\ti(vsense)\tcurrent\n\t2\ti(vsenseb)\tcurrent\nValues:\n",
+            points.len()
+        );
+        for (index, (time, out, outb)) in points.iter().enumerate() {
+            let _ = write!(text, " {index}\t{time:.15e}\n\t{out:.15e}\n\t{outb:.15e}\n\n");
+        }
+        text
+    }
+
+    fn measured(text: &str) -> Result<Linearity> {
+        linearity(&Levels::read(&Raw::parse(text, "test")?, &STAIRCASE)?)
+    }
+
+    #[test]
+    fn an_ideal_staircase_reads_zero() {
+        let result = measured(&raw_text(&levels(&[]), STAIRCASE.stop(), None)).unwrap();
+        assert!(result.dnl.value < 1e-9 && result.inl.value < 1e-9);
+        // differential LSB: one unit leaves IOUTB as one joins IOUT
+        assert!((result.lsb - 2.0 * UNIT).abs() < 1e-15);
+        // by hand, 63 units of 20 uA into IOUT at code 63
+        assert!((result.full_scale - 1.26e-3).abs() < 1e-12);
+    }
+
+    #[test]
+    fn window_mean_weights_by_time() {
+        let time = [0.0, 1.0, 2.0, 4.0];
+        let values = [0.0, 2.0, 2.0, 6.0];
+        // 0.5 to 3: 0.5 x (1 + 2) / 2 + 1 x 2 + 1 x (2 + 4) / 2 = 5.75 over 2.5
+        assert!((window_mean(&time, &values, 0.5, 3.0).unwrap() - 2.3).abs() < 1e-12);
+    }
+
+    #[test]
+    fn dnl_just_past_its_limit() {
+        // one code low by e: its step is 1 - e LSB and the next 1 + e
+        let past = linearity(&levels(&[(29, -0.2501)])).unwrap();
+        assert!(past.dnl.value > 0.25 && (past.dnl.value - 0.2501).abs() < 1e-9);
+        let within = linearity(&levels(&[(29, -0.2499)])).unwrap();
+        assert!(within.dnl.value < 0.25);
+    }
+
+    #[test]
+    fn inl_just_past_its_limit() {
+        let past = linearity(&levels(&plateau(20, 40, 0.5001))).unwrap();
+        assert!(past.inl.value > 0.5 && (past.inl.value - 0.5001).abs() < 1e-9);
+        let within = linearity(&levels(&plateau(20, 40, -0.4999))).unwrap();
+        assert!(within.inl.value < 0.5);
+    }
+
+    #[test]
+    fn dnl_picks_the_largest_step_error_in_either_order() {
+        // steps of +0.1, +0.2 and -0.3 LSB at codes 20, 30 and 40
+        let mut errors = plateau(20, 30, 0.1);
+        errors.extend(plateau(30, 40, 0.3));
+        let late = linearity(&levels(&errors)).unwrap();
+        assert_eq!(late.dnl.code, 40);
+        assert!((late.dnl.value - 0.3).abs() < 1e-9);
+        // steps of +0.3, -0.2 and -0.1 LSB
+        let mut errors = plateau(20, 30, 0.3);
+        errors.extend(plateau(30, 40, 0.1));
+        let early = linearity(&levels(&errors)).unwrap();
+        assert_eq!(early.dnl.code, 20);
+        assert!((early.dnl.value - 0.3).abs() < 1e-9);
+    }
+
+    #[test]
+    fn inl_extremum_finds_the_larger_peak_of_either_sign_and_order() {
+        let cases = [
+            ([(10, 0.3), (40, -0.45)], 40),
+            ([(10, -0.45), (40, 0.3)], 10),
+            ([(10, 0.45), (40, -0.3)], 10),
+            ([(10, -0.3), (40, 0.45)], 40),
+        ];
+        for (errors, code) in cases {
+            let result = linearity(&levels(&errors)).unwrap();
+            assert_eq!(result.inl.code, code, "the INL extremum missed the peak of {errors:?}");
+            assert!((result.inl.value - 0.45).abs() < 1e-9, "the INL extremum missed the peak of {errors:?}");
+        }
+    }
+
+    #[test]
+    fn difference_keeps_its_sign_and_code_in_either_order() {
+        let base = levels(&[]);
+        let late = difference(&levels(&[(10, 0.01), (50, -0.03)]), &base).unwrap();
+        assert_eq!((late.code, (late.value + 0.03).abs() < 1e-9), (50, true));
+        let early = difference(&levels(&[(10, -0.03), (50, 0.01)]), &base).unwrap();
+        assert_eq!((early.code, (early.value + 0.03).abs() < 1e-9), (10, true));
+    }
+
+    #[test]
+    fn a_falling_staircase_is_refused() {
+        let mut swapped = levels(&[]);
+        std::mem::swap(&mut swapped.out, &mut swapped.outb);
+        assert!(linearity(&swapped).is_err());
+    }
+
+    #[test]
+    fn a_raw_file_cut_short_fails() {
+        let levels = levels(&[]);
+        // the run ends inside code 63's window
+        let early = raw_text(&levels, STAIRCASE.stop() - 1e-9, None);
+        assert!(measured(&early).unwrap_err().to_string().contains("code 63"));
+        // the file ends before the points that its header counts
+        let whole = raw_text(&levels, STAIRCASE.stop(), None);
+        let cut = &whole[..whole[..whole.len() * 2 / 3].rfind('\n').unwrap()];
+        assert!(measured(cut).unwrap_err().to_string().contains("cut short"));
+    }
+
+    #[test]
+    fn an_empty_window_fails() {
+        let text = raw_text(&levels(&[]), STAIRCASE.stop(), Some(17));
+        assert!(measured(&text).unwrap_err().to_string().contains("code 17"));
+    }
+
+    #[test]
+    fn garbled_raw_files_fail() {
+        let good = raw_text(&levels(&[]), STAIRCASE.stop(), None);
+        assert!(measured(&good).is_ok());
+        let cases = [
+            good.replacen("\t-2.0", "\t-2.x", 1),
+            good.replacen("No. Points:", "Points:", 1),
+            good.replacen("Values:", "Value:", 1),
+            good.replacen("i(vsenseb)", "i(vother)", 1),
+            good.replacen("Flags: real", "Flags: complex", 1),
+            good.replacen(" 5\t", " 6\t", 1),
+            format!("{good} 9999\n"),
+            String::new(),
+        ];
+        for (index, text) in cases.iter().enumerate() {
+            assert_ne!(text, &good, "case {index} changed nothing");
+            assert!(measured(text).is_err(), "case {index} was read");
+        }
+        assert!(Raw::read(Path::new("tests/cases/no_such.raw")).is_err());
+    }
+
+    #[test]
+    fn windows_close_before_the_latching_edges() {
+        // code 0 is latched at 75 ns, after one lead-in period, and read from 120 to 125 ns
+        assert!((STAIRCASE.latch(0) - 75e-9).abs() < 1e-15);
+        let (start, end) = STAIRCASE.window_of(0);
+        assert!((start - 120e-9).abs() < 1e-15 && (end - 125e-9).abs() < 1e-15);
+        assert!((STAIRCASE.stop() - 3275e-9).abs() < 1e-15);
+    }
+
+    /// Level of a PWL source of the deck at `time`.
+    fn pwl_at(line: &str, time: f64) -> f64 {
+        let inner = &line[line.find("pwl(").unwrap() + 4..line.rfind(')').unwrap()];
+        let fields: Vec<&str> = inner.split_whitespace().collect();
+        let value = |field: &str| match field {
+            "{vdd}" => 1.0,
+            field => field.trim_end_matches('n').parse::<f64>().unwrap() * if field.ends_with('n') { 1e-9 } else { 1.0 },
+        };
+        let points: Vec<(f64, f64)> = fields.chunks(2).map(|pair| (value(pair[0]), value(pair[1]))).collect();
+        let next = points.partition_point(|&(t, _)| t <= time);
+        if next == points.len() {
+            return points[next - 1].1;
+        }
+        let ((t0, v0), (t1, v1)) = (points[next - 1], points[next]);
+        v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    }
+
+    #[test]
+    fn the_deck_presents_each_code_before_the_edge_that_captures_it() {
+        let deck = linearity_deck(&STAIRCASE, &SETTINGS);
+        let sources: Vec<&str> = (0..BITS)
+            .map(|bit| deck.lines().find(|line| line.starts_with(&format!("vd{bit} "))).unwrap())
+            .collect();
+        for code in 0..CODES {
+            // the rising edge half a period before the latching edge
+            let capture = STAIRCASE.latch(code) - STAIRCASE.period / 2.0;
+            let read: usize = (0..BITS).map(|bit| (pwl_at(sources[bit], capture) as usize) << bit).sum();
+            assert_eq!(read, code);
+        }
+        let windows = deck.lines().find(|line| line.starts_with("vwindow ")).unwrap();
+        for code in 0..CODES {
+            let (start, end) = STAIRCASE.window_of(code);
+            assert!(windows.contains(&format!(" {} 0", nanoseconds(start))));
+            assert!(windows.contains(&format!(" {} 0", nanoseconds(end))));
+        }
+        assert!(deck.contains(".tran 0.1n 3275.0n 0 "));
+        assert!(deck.contains("write linearity.raw i(vsense) i(vsenseb)"));
+    }
+}

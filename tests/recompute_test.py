@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""tests/recompute.py on small run folders written here: it must pass on a consistent folder and
+fail on every broken one."""
+import json
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).parent))
+import recompute  # noqa: E402
+
+UNIT = 20e-6
+CODES = recompute.CODES
+CHECK = recompute.CHECK_CODE
+
+
+def levels(errors):
+    """Currents into IOUT and IOUTB with `errors` (code: LSB) on an ideal staircase."""
+    into = np.arange(CODES) * UNIT
+    intob = (CODES - 1 - np.arange(CODES)) * UNIT
+    for code, error in errors.items():
+        into[code] += error * UNIT
+        intob[code] -= error * UNIT
+    return into, intob
+
+
+def raw_text(into, intob):
+    points = [(0.0, -into[0], -intob[0])]
+    for code in range(CODES):
+        start, end = recompute.window_of(code)
+        for time in (start - 20e-9, start, start + 2e-9, end):
+            if time > points[-1][0]:
+                points.append((time, -into[code], -intob[code]))
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 3",
+             f"No. Points: {len(points)}", "Variables:", "\t0\ttime\ttime", "\t1\ti(vsense)\tcurrent",
+             "\t2\ti(vsenseb)\tcurrent", "Values:"]
+    for index, (time, out, outb) in enumerate(points):
+        lines += [f" {index}\t{time:.15e}", f"\t{out:.15e}", f"\t{outb:.15e}", ""]
+    return "\n".join(lines) + "\n"
+
+
+def write_run(folder, runs, held_shift=0.0):
+    """A run folder as signoff leaves it: raw files, values.csv and report.json."""
+    rows = ["row,where,value,unit,netlist"]
+    worst = {"dnl": 0.0, "inl": 0.0, "dnl_mismatch": 0.0, "inl_mismatch": 0.0}
+    for where, errors in runs.items():
+        into, intob = errors if isinstance(errors, tuple) else levels(errors)
+        path = folder / "spec" / "linearity" / where.replace(" ", "_") / "linearity.raw"
+        path.parent.mkdir(parents=True)
+        path.write_text(raw_text(into, intob))
+        mine = recompute.figures(into - intob, into)
+        sample = " sample " in where
+        for row in ("dnl", "inl"):
+            name = f"{row}_mismatch" if sample else row
+            rows.append(f"{name},{where},{mine[row + '_lsb']:.6f},LSB,layout")
+            worst[name] = max(worst[name], round(mine[row + "_lsb"], 6))
+        if not sample:
+            rows.append(f"linearity_untrimmed_full_scale,{where},{mine['untrimmed_full_scale_ma']:.6f},mA,layout")
+            rows.append(f"linearity_check_level,{where},{CHECK + mine['inl'][CHECK] + held_shift:.6f},LSB,layout")
+    (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    report = {"figures": {f"spec.{name}": value for name, value in worst.items()}}
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+RUNS = {
+    "tt": {10: 0.05, 40: -0.08},
+    "ss": {20: -0.12},
+    "ff": {30: 0.07, 31: 0.07},
+    "tt sample 1": {5: 0.2},
+    "tt sample 2": {50: -0.15, 51: 0.1},
+}
+
+
+def run(folder, count):
+    result = subprocess.run([sys.executable, str(pathlib.Path(__file__).parent / "recompute.py"), "--run", str(folder),
+                             "--expect", str(count)], capture_output=True, text=True)
+    return result.returncode, result.stdout
+
+
+def main():
+    failures = []
+    base = pathlib.Path(tempfile.mkdtemp(prefix="recompute_test_"))
+
+    def case(name, expect_pass, change=None, runs=RUNS, held_shift=0.0, says=None):
+        folder = base / name
+        write_run(folder, runs, held_shift)
+        if change:
+            change(folder)
+        status, output = run(folder, len(runs))
+        if (status == 0) != expect_pass or (says and says not in output):
+            failures.append(f"{name}: exit {status}\n{output}")
+
+    case("consistent", True)
+    case("raw_removed", False, lambda folder: (folder / "spec/linearity/ss/linearity.raw").unlink(), says="ss:")
+    case("sample_raw_removed", False, lambda folder: (folder / "spec/linearity/tt_sample_2/linearity.raw").unlink())
+
+    def garble(folder):
+        path = folder / "spec/linearity/ff/linearity.raw"
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+    case("raw_garbled", False, garble)
+
+    def cut(folder):
+        path = folder / "spec/linearity/tt/linearity.raw"
+        text = path.read_text()
+        path.write_text(text[:text.rfind("\n", 0, len(text) // 2)])
+    case("raw_cut_short", False, cut)
+
+    def report_off(folder):
+        path = folder / "report.json"
+        report = json.loads(path.read_text())
+        report["figures"]["spec.inl"] += 2e-6
+        path.write_text(json.dumps(report))
+    case("report_off_past_tolerance", False, report_off)
+
+    # the worst corner must be the largest, in either order of the corners
+    def report_least(folder):
+        path = folder / "report.json"
+        report = json.loads(path.read_text())
+        report["figures"]["spec.dnl"] = 0.1
+        path.write_text(json.dumps(report))
+    case("report_holds_a_lesser_corner", False, report_least, says="worst dnl")
+    swapped = dict(RUNS, tt=RUNS["ss"], ss=RUNS["tt"])
+    case("corners_swapped", True, runs=swapped)
+
+    case("values_missing", False, lambda folder: (folder / "spec/values.csv").unlink())
+    case("report_missing", False, lambda folder: (folder / "report.json").unlink())
+    case("held_within", True, held_shift=0.019)
+    case("held_past", False, held_shift=0.021, says="held-code check")
+    case("held_past_below", False, held_shift=-0.021)
+
+    # full scale that 2 I63 / 63 does not give: IOUT at code 63 halved, IOUTB's share kept
+    into, intob = levels({})
+    into[-1] /= 2
+    case("lsb_against_full_scale", False, runs=dict(RUNS, ff=(into, intob)), says="against 2 I63 / 63")
+
+    shutil.rmtree(base)
+    for failure in failures:
+        print(f"recompute test: {failure}")
+    print(f"recompute test: {'FAIL' if failures else 'PASS'}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
