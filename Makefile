@@ -90,8 +90,8 @@ test: check
 # the staircase at tt on dac6 extracted with wire resistance, against the capacitance-only extraction
 # that CI uses; outside CI, because the rc netlist costs about ten times as much a run
 linearity-rc: all
-	signoff sim signoff/rc.toml linearity --corner tt --out build/rc
-	signoff sim signoff/dac6.toml linearity --corner tt --out build/c
+	signoff sim signoff/rc.toml linearity --corner tt --samples 0 --out build/rc
+	signoff sim signoff/dac6.toml linearity --corner tt --samples 0 --out build/c
 	$(BIGSTEER) measure linearity --raw build/rc/spec/linearity/tt/linearity.raw --against build/c/spec/linearity/tt/linearity.raw
 
 clean:

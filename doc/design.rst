@@ -906,3 +906,83 @@ gives 19.91 uA at trim code 8 at tt (``ref_held``, like the unit bench's figure 
 bench), and 63 x 19.99 x 19.91 / 20 uA = 1.2537 mA agrees with the bench within 0.03 %. At ff the
 untrimmed full scale lies below the full_scale row's range, which holds after the calibration picks
 the trim code.
+
+Linearity bench
+---------------
+
+``benches/linearity.sp`` steps the extracted dac6 through the rising 64-code staircase at 20 MS/s.
+``bigsteer bench linearity`` writes it and ``benches/linearity_check.sp`` from one description of the
+staircase in ``src/measure.rs``, the same one that the measurement reads, and CI checks that the
+committed decks equal freshly written ones. The sources are those of the block bench: VREF at 0.3 V,
+trim code 8, the code changing on the falling CLK edges with 0.3 ns edges, and IOUT and IOUTB held at
+0.9 V. Each output reaches its hold source through a 0 V source (``vsense``, ``vsenseb``), and the
+figures come from the currents through these, so they keep their meaning when the TIA replaces the
+hold sources.
+
+Code 0 is presented for one lead-in period. Code k is captured at 50 k + 50 ns, latched by the cells
+at 50 k + 75 ns and read as the mean over the 5 ns before 50 k + 125 ns, the falling edge that latches
+code k + 1, so every code has a whole period to settle. The run ends at 3275 ns, when the window of
+code 63 closes, and a PWL source with a corner at each window edge puts a time point there. The deck
+writes the two sense currents to ``linearity.raw`` in the run folder. The deck has no nodesets. The
+operating point of dac6 needs ngspice's gmin stepping, which drops nodesets, so they did not hold the
+latches (an operating point with nodesets for code 0 still put 1.254 mA into IOUT) and they made each
+Newton iteration about seven times as costly. The lead-in period resolves the latches instead.
+
+``bigsteer measure linearity`` runs after each run (signoff's ``post``). It reads the raw file, takes
+each code's mean over its window by the trapezoidal rule with the window's ends interpolated, and
+forms the differential current I(IOUT) - I(IOUTB), each the negative of its sense current. With the
+LSB as (I63 - I0) / 63, DNL(k) is the step from code k - 1 in LSB less one and INL(k) the end-point
+error, and each figure is the largest absolute value over the codes.
+
+=========================  ==================================================================
+figure                     meaning
+=========================  ==================================================================
+dnl_lsb, dnl_code          largest absolute DNL and the code whose step it is
+inl_lsb, inl_code          largest absolute end-point INL and its code
+lsb_ua                     (I63 - I0) / 63 of the differential current
+untrimmed_full_scale_ma    current into IOUT at code 63, trim code 8
+=========================  ==================================================================
+
+No ``full_scale_ma`` is printed until the calibration picks the trim code, so the full-scale rows
+stay open rather than pass on a fixed code. The measurement refuses a raw file that is cut short, a
+window that holds fewer than two time points, a vector that is missing, a value that is not a number
+and a staircase that does not rise. Its cargo tests put a DNL and an INL 0.0001 LSB either side of
+each limit, unequal errors in both orders for each largest value, INL peaks of either sign, a file
+cut short inside code 63's window and one cut short in the middle of its values, an empty window and
+seven kinds of garbled file.
+
+Checks of the figures
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/recompute.py`` runs after the sign-off in ``.ci/run``. It reads every raw file that the run
+kept, recomputes DNL, INL and the untrimmed full scale with numpy, and compares them with each run's
+value in ``spec/values.csv`` and with the worst values in ``report.json`` within 1e-6 LSB. It fails
+when a raw file is missing or unreadable, and ``.ci/run`` shows that by removing the ss raw file in a
+copy of the run. ``tests/recompute_test.py`` (in ``make check``) runs it on small run folders written
+for the test, consistent and broken in twelve ways.
+
+Two figures are also held against a second calculation in every run of the recompute. The LSB must
+lie within 1 % of 2 I63 / 63, because code 63 puts every unit into IOUT and code 0 every unit into
+IOUTB, so the differential current moves by two units a code. ``benches/linearity_check.sp`` is a
+second simulation of the same netlist at each corner: the codes 0, 32 and 63 held for two periods
+each, with the INL worked out by ngspice itself. Code 32's level from codes 0 and 63 must agree
+with the staircase's within 0.02 LSB, which a factor of 2 in the LSB (a level of 16 or 64) or swapped
+outputs would break. The architecture asks for an operating point with the latches and flops held
+by nodesets here, and the held-code run stands in for it because the nodesets do not survive gmin
+stepping (review R14 stays open).
+
+Faults
+~~~~~~
+
+===================  ===========================================================  ==================
+fault                patch                                                        must fail
+===================  ===========================================================  ==================
+half_width_source    the cell of R3 and C4 (code 29) becomes ``half_cell``, the   spec:dnl
+                     unit cell with a 2.725 um current source, in the netlister,
+                     the tiler, the committed matrix netlist and the leaf build
+inl_extremum_max     the measurement's smallest INL is taken as a largest         cargo test
+                                                                                  inl_extremum
+===================  ===========================================================  ==================
+
+A half-width source gives that code half a unit's current, so its step is short by half an LSB of
+the differential current.

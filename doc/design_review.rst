@@ -30,11 +30,15 @@ R6     high      LVS compared the tiler with itself          netlister apart fro
                                                                                                          matrix (signoff's faults check)
 R7     high      CI did not fit 60 minutes on 2 cores        calibration folded into linearity, cost     CI's printed times held against the table   no
                                                              table
-R8     medium    staircase windows did not fit the run       one lead-in period, windows before each     cargo test with a raw file cut short        no
-                                                             latching edge, error on a missing window
+R8     medium    staircase windows did not fit the run       one lead-in period, windows before each     cargo tests of ``bigsteer measure           yes
+                                                             latching edge, error on a missing window    linearity`` with a raw file cut short
+                                                                                                         inside code 63's window or inside its
+                                                                                                         values, and with an empty window
 R9     medium    the area row is a bounding box              strip floorplan                             area row on the first tiler output:         yes
                                                                                                          dac6.area_um2 = 59585 in CI
-R10    medium    recompute ran before any raw file existed   recompute after signoff run                 remove one raw file, the recompute fails    no
+R10    medium    recompute ran before any raw file existed   recompute after signoff run                 ``tests/recompute.py`` after the sign-off   yes
+                                                                                                         in ``.ci/run``, and again on a copy with
+                                                                                                         the ss raw file removed, which must fail
 R11    medium    views written inside signoff's runs         views as a make target after a whole run    build the views twice and compare           no
 R12    medium    ngspice gives res_xhigh_po no temperature   reference resistor is res_high_po           held bench rows ref_string_cold and         yes
                  coefficient                                                                             ref_string_hot: VREF over the held code's
@@ -77,6 +81,28 @@ R17    medium    the gradient test read the wrong places:    the mirror outputs 
                  outputs along the strip in row order give   about the input in ``reference``; the       sequential mirror-output order (fails at
                  0.534 LSB at 6 %                            test reads them from dac6.gds               0.391 LSB) and a sequential column order
                                                                                                          (0.065 LSB, a listed miss)
+=====  ========  ==========================================  ==========================================  ==========================================  =======
+
+Findings R18 to R21
+-------------------
+
+=====  ========  ==========================================  ==========================================  ==========================================  =======
+id     severity  failing case                                fix                                         test or run                                 exists
+=====  ========  ==========================================  ==========================================  ==========================================  =======
+R18    medium    a 1.6 % step breaks the held-code row:      the step is at most 2 x (1 % - 0.1 % -      a held-code case at a step's midpoint at    no
+                 half a step and the search's 0.1 % leave    drift), applied to the largest step, with   0 C, and the trim tool's test of the
+                 nothing for drift, and equal segments grow  geometric taps                              largest step
+                 the step towards the high end
+R19    medium    the search has no rule at the top of the    the last comparison only where the next     calibration tests beyond each end of the    no
+                 range and asks for code 16                  code exists, the end of range reported      range, and the inverted_trim_sign fault
+R20    high      wire resistance moves full scale 4.6 %:     a current-free return from the string's     full scale on the rc extraction within      no
+                 the trim string returns through VSS         base to the VSS port                        0.5 % of the c figure at tt
+                 wiring that carries the DAC's current
+R21    high      the study's output stage does not hold at   the common-mode loop designed and measured  the ota bench's common-mode loop and        no
+                 transistor level: 26 to 34 degrees of       with its own break and a supply-ramp        start-up rows, the dip row with the stack
+                 phase margin, a 248 to 313 mV dip, a        start; the dip judged by the DAC's stack    margin at ss, and the step bench
+                 common mode that oscillates after a         margin at its lowest point
+                 supply ramp
 =====  ========  ==========================================  ==========================================  ==========================================  =======
 
 Cases of the second review

@@ -9,8 +9,10 @@ The block `dac6` is built: the unit, dummy and bias cells with their sizes from 
 steps, the current matrix (`matrix`) that the tool netlists and tiles from them in the switching order
 of `design/order.toml`, the thermometer decoders (`therm3`) with their own logic cells, and the
 reference block (`reference`) that sets full scale and biases the matrix, tiled together by the tool
-in a strip floorplan. The output stage (`tia`), the linearity, step, glitch and sine benches, the
-calibration and the views are not built yet. They, and every row of the specification not met yet,
+in a strip floorplan. The linearity bench steps the extracted block through the 64-code staircase at
+20 MS/s at every corner and in 40 mismatch samples, and `bigsteer measure linearity` reads DNL and
+INL from its raw files. The output stage (`tia`), the step, glitch and sine benches, the trim range,
+the calibration and the views are not built yet. They, and every row of the specification not met yet,
 are listed in `signoff/pending`.
 
 ## Set-up
@@ -25,9 +27,13 @@ are listed in `signoff/pending`.
 |---|---|
 | `make tables` | `design/tables/*.csv`: gm/ID tables and Pelgrom A_VT from ngspice (about 1.5 minutes on one core) |
 | `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits, the reference op-amp, its PTAT source, trim string and bias-line resistors |
-| `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes, and `netlist/matrix.spice` and `dac6.spice` from the switching order |
+| `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes, `netlist/matrix.spice` and `dac6.spice` from the switching order, and `benches/linearity.sp` and `linearity_check.sp` |
+| `make linearity-rc` | the staircase at tt on dac6 extracted with wire resistance (`signoff/rc.toml`) and with capacitance only, and the largest difference of any code between the two; over an hour of CPU time |
 
 `make test` checks that the committed sizes, netlists and generated decks equal freshly built ones.
+After the sign-off, `.ci/run` recomputes the staircase figures from the kept raw files with numpy
+(`tests/recompute.py`), shows that the recompute fails with one raw file removed, and prints the time
+of each bench's runs.
 
 ## Tools
 
@@ -56,6 +62,6 @@ CI with `signoff/crossings.toml`, and their results are kept in `doc/crossings.r
 
 | document | contents |
 |---|---|
-| `doc/design.rst` | the unit, dummy and bias cells, their sizes, headroom and layout, the reference op-amp's sizing, the reference block, the logic cells and the decoder, the matrix and its switching order, and dac6 with its floorplan and block bench |
+| `doc/design.rst` | the unit, dummy and bias cells, their sizes, headroom and layout, the reference op-amp's sizing, the reference block, the logic cells and the decoder, the matrix and its switching order, dac6 with its floorplan and block bench, and the linearity bench |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
 | `doc/crossings.rst` | the unit, decoder, reference and dac6 benches at the crossings |
