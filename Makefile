@@ -81,6 +81,7 @@ check: all
 	python3 tests/reference_bench_test.py
 	python3 tests/dac6_bench_test.py
 	$(PYTHON_EXE) tests/recompute_test.py
+	python3 tests/run_times_test.py
 	signoff validate signoff/dac6.toml
 
 test: check

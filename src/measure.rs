@@ -341,9 +341,8 @@ pub struct Linearity {
     pub full_scale: f64,
 }
 
-/// DNL and end-point INL of the differential current I(IOUT) - I(IOUTB), in LSB of
-/// (I63 - I0) / 63, each the largest absolute value over the codes.
-pub fn linearity(levels: &Levels) -> Result<Linearity> {
+/// The differential current of each code and its LSB, (I63 - I0) / 63.
+fn differential(levels: &Levels) -> Result<(Vec<f64>, f64)> {
     if levels.out.len() != CODES || levels.outb.len() != CODES {
         return Err(Error::Parse(format!("{} codes where {CODES} were expected", levels.out.len())));
     }
@@ -352,6 +351,17 @@ pub fn linearity(levels: &Levels) -> Result<Linearity> {
     if !(lsb > 0.0) {
         return Err(Error::Design(format!("the staircase does not rise: (I63 - I0) / 63 is {lsb:e} A")));
     }
+    Ok((differential, lsb))
+}
+
+fn end_point_errors(differential: &[f64], lsb: f64) -> Vec<f64> {
+    differential.iter().enumerate().map(|(code, level)| (level - differential[0]) / lsb - code as f64).collect()
+}
+
+/// DNL and end-point INL of the differential current I(IOUT) - I(IOUTB), in LSB of
+/// (I63 - I0) / 63, each the largest absolute value over the codes.
+pub fn linearity(levels: &Levels) -> Result<Linearity> {
+    let (differential, lsb) = differential(levels)?;
 
     let mut dnl = Extremum { value: 0.0, code: 1 };
     for code in 1..CODES {
@@ -361,7 +371,7 @@ pub fn linearity(levels: &Levels) -> Result<Linearity> {
         }
     }
 
-    let inl: Vec<f64> = (0..CODES).map(|code| (differential[code] - differential[0]) / lsb - code as f64).collect();
+    let inl = end_point_errors(&differential, lsb);
     let pick = |better: fn(f64, f64) -> bool| {
         (1..CODES).fold(Extremum { value: inl[0], code: 0 }, |best, code| {
             if better(inl[code], best.value) {
@@ -394,17 +404,33 @@ pub fn figures(result: &Linearity) -> String {
     )
 }
 
-/// The largest difference of any code's differential level from another run's, in that run's LSB.
-pub fn difference(levels: &Levels, against: &Levels) -> Result<Extremum> {
-    let base = linearity(against)?;
-    let mut largest = Extremum { value: 0.0, code: 0 };
-    for code in 0..CODES {
-        let change = ((levels.out[code] - levels.outb[code]) - (against.out[code] - against.outb[code])) / base.lsb;
-        if change.abs() > largest.value.abs() {
-            largest = Extremum { value: change, code };
-        }
-    }
-    Ok(largest)
+/// How far one run moves from another: the largest change of any code's differential level, in the
+/// other run's LSB, and the largest change of any code's end-point error, each run against its own
+/// end points, so that a change of gain alone leaves the second at zero.
+pub struct Change {
+    pub level: Extremum,
+    pub error: Extremum,
+}
+
+pub fn difference(levels: &Levels, against: &Levels) -> Result<Change> {
+    let (moved, lsb) = differential(levels)?;
+    let (base, base_lsb) = differential(against)?;
+    let errors = end_point_errors(&moved, lsb);
+    let base_errors = end_point_errors(&base, base_lsb);
+    let largest = |change: &dyn Fn(usize) -> f64| {
+        (0..CODES).fold(Extremum { value: 0.0, code: 0 }, |best, code| {
+            let value = change(code);
+            if value.abs() > best.value.abs() {
+                Extremum { value, code }
+            } else {
+                best
+            }
+        })
+    };
+    Ok(Change {
+        level: largest(&|code| (moved[code] - base[code]) / base_lsb),
+        error: largest(&|code| errors[code] - base_errors[code]),
+    })
 }
 
 fn run_folder_raw() -> Result<PathBuf> {
@@ -430,7 +456,10 @@ pub fn run(args: &[String]) -> Result<()> {
         let against = Levels::read(&Raw::read(&paths[1])?, &STAIRCASE)?;
         let change = difference(&levels, &against)?;
         let full_scale = (levels.out[CODES - 1] / against.out[CODES - 1] - 1.0) * 100.0;
-        println!("largest_difference_lsb = {:.6}\ndifference_code = {}\nfull_scale_change_pct = {full_scale:.4}", change.value, change.code);
+        println!(
+            "level_change_lsb = {:.6}\nlevel_change_code = {}\nerror_change_lsb = {:.6}\nerror_change_code = {}\nfull_scale_change_pct = {full_scale:.4}",
+            change.level.value, change.level.code, change.error.value, change.error.code
+        );
     }
     Ok(())
 }
@@ -568,9 +597,25 @@ mod tests {
     fn difference_keeps_its_sign_and_code_in_either_order() {
         let base = levels(&[]);
         let late = difference(&levels(&[(10, 0.01), (50, -0.03)]), &base).unwrap();
-        assert_eq!((late.code, (late.value + 0.03).abs() < 1e-9), (50, true));
+        assert_eq!((late.level.code, (late.level.value + 0.03).abs() < 1e-9), (50, true));
+        assert_eq!((late.error.code, (late.error.value + 0.03).abs() < 1e-9), (50, true));
         let early = difference(&levels(&[(10, -0.03), (50, 0.01)]), &base).unwrap();
-        assert_eq!((early.code, (early.value + 0.03).abs() < 1e-9), (10, true));
+        assert_eq!((early.level.code, (early.level.value + 0.03).abs() < 1e-9), (10, true));
+        assert_eq!((early.error.code, (early.error.value + 0.03).abs() < 1e-9), (10, true));
+    }
+
+    #[test]
+    fn a_change_of_gain_moves_the_levels_but_not_the_code_errors() {
+        let base = levels(&[(20, 0.05)]);
+        let mut low = levels(&[(20, 0.05)]);
+        for current in low.out.iter_mut().chain(low.outb.iter_mut()) {
+            *current *= 0.954;
+        }
+        // the differential level of code 0 is -31.5 LSB and that of code 63 +31.5 LSB
+        let change = difference(&low, &base).unwrap();
+        assert_eq!(change.level.code, 0);
+        assert!((change.level.value - 0.046 * 31.5).abs() < 1e-6, "{}", change.level.value);
+        assert!(change.error.value.abs() < 1e-9, "{}", change.error.value);
     }
 
     #[test]
