@@ -89,10 +89,11 @@ test: check
 	@tail -n 1 build/signoff.out | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
 # the staircase at tt on dac6 extracted with wire resistance, against the capacitance-only extraction
-# that CI uses; outside CI, because the rc netlist costs about ten times as much a run
+# that CI uses; outside CI, because the rc netlist costs about ten times as much a run. signoff sim
+# exits non-zero while the full-scale rows have no figure, so each run must leave its raw file.
 linearity-rc: all
-	signoff sim signoff/rc.toml linearity --corner tt --samples 0 --out build/rc
-	signoff sim signoff/dac6.toml linearity --corner tt --samples 0 --out build/c
+	signoff sim signoff/rc.toml linearity --corner tt --samples 0 --out build/rc || test -s build/rc/spec/linearity/tt/linearity.raw
+	signoff sim signoff/dac6.toml linearity --corner tt --samples 0 --out build/c || test -s build/c/spec/linearity/tt/linearity.raw
 	$(BIGSTEER) measure linearity --raw build/rc/spec/linearity/tt/linearity.raw --against build/c/spec/linearity/tt/linearity.raw
 
 clean:

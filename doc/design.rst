@@ -943,6 +943,24 @@ lsb_ua                     (I63 - I0) / 63 of the differential current
 untrimmed_full_scale_ma    current into IOUT at code 63, trim code 8
 =========================  ==================================================================
 
+The figures of the sign-off of commit d3b91f9 on a clean clone (``.ci/run``), extracted dac6 with
+capacitances:
+
+======  ==============  ==============  ========  =====================  ==================
+corner  DNL (code)      INL (code)      LSB       untrimmed full scale   held check at 32
+======  ==============  ==============  ========  =====================  ==================
+tt      0.0404 LSB (7)  0.0392 LSB (7)  39.83 uA  1.2546 mA              32.0117 LSB
+ss      0.0381 LSB (7)  0.0300 LSB (55) 40.15 uA  1.2650 mA              32.0095 LSB
+ff      0.0346 LSB (56) 0.0286 LSB (7)  39.35 uA  1.2394 mA              31.9983 LSB
+======  ==============  ==============  ========  =====================  ==================
+
+The DNL code is the upper code of the step. In the 40 mismatch samples the largest DNL is 0.0748 LSB
+(sample 29, code 7) and the largest INL 0.4049 LSB (sample 7, code 24), against 0.25 and 0.5 LSB.
+The median INL of the samples is 0.136 LSB. The nominal runs put their largest errors at codes 7, 55
+and 56, next to the row boundaries at codes 8 and 56. In the samples the INL is set by the rows, whose
+currents follow their bias cells and mirror outputs, which the sizing step's row budget covers (design
+review R3). The untrimmed full scale of the samples is 1.2573 mA with a sigma of 1.10 % of it.
+
 No ``full_scale_ma`` is printed until the calibration picks the trim code, so the full-scale rows
 stay open rather than pass on a fixed code. The measurement refuses a raw file that is cut short, a
 window that holds fewer than two time points, a vector that is missing, a value that is not a number

@@ -18,9 +18,10 @@ R1     high      a native source cascode cannot be biased    lvt source cascode 
 R2     high      a limiter with its gate on VDD sets no      native limiters on VLIM, and a driver       unit bench rows unit_high_margin,           yes
                  high level (native) or too low a level      whose pull-ups lead its pull-downs          unit_tail_margin, unit_current and the
                  (lvt), and the current falls                                                            printed crossing level
-R3     high      row-wide mismatch dominates the             row sigma budget in the sizing step         sizing unit test with a 2 % row sigma,      part
+R3     high      row-wide mismatch dominates the             row sigma budget in the sizing step         sizing unit test with a 2 % row sigma,      yes
                  40-sample INL                                                                           Pelgrom proof with a row current (both
-                                                                                                         in ``cargo test``), inl_mismatch row
+                                                                                                         in ``cargo test``), inl_mismatch row:
+                                                                                                         0.405 LSB at worst in CI
 R4     high      the reference branch has no headroom at ss  native pass device, VREF at 0.3 V, the      opamp bench at ss (CI) and ss_cold          yes
                                                              1.25 V branch rule                          (crossings): I_ref and the op-amp output
                                                                                                          level at codes 0 and 15
@@ -28,8 +29,9 @@ R5     high      the TIA clips at full scale at ss           rail-to-rail output
                                                              capacitor
 R6     high      LVS compared the tiler with itself          netlister apart from the tiler              dropped_bias_cell fault fails lvs of the    yes
                                                                                                          matrix (signoff's faults check)
-R7     high      CI did not fit 60 minutes on 2 cores        calibration folded into linearity, cost     CI's printed times held against the table   no
-                                                             table
+R7     high      CI did not fit 60 minutes on 2 cores        calibration folded into linearity, cost     CI's printed times held against the table   part
+                                                             table                                       (section Linearity run cost): 52.7
+                                                                                                         minutes on 8 cores, about 124 on 2
 R8     medium    staircase windows did not fit the run       one lead-in period, windows before each     cargo tests of ``bigsteer measure           yes
                                                              latching edge, error on a missing window    linearity`` with a raw file cut short
                                                                                                          inside code 63's window or inside its
@@ -126,10 +128,11 @@ S2     LVS and the mismatch samples cannot see a    ``doc/order_gradient.py``: e
                                                                                                       read 0.065 LSB, a listed miss;
                                                                                                       pending under
                                                                                                       bigsteer:review:S2
-S3     the plan's own staircase time puts CI        the staircase probe (below) on the 8 by 9         held; the tiled matrix now takes
-       past 60 minutes on 2 cores                   matrix of extracted cells took 11.1 CPU-minutes   2.9 CPU-minutes a staircase, and
-                                                    at tt, against 1.5 in the cost table              the whole DAC's run waits for the
-                                                                                                      linearity bench; pending under
+S3     the plan's own staircase time puts CI        the staircase probe (below) on the 8 by 9         part; the tiled matrix takes 2.9
+       past 60 minutes on 2 cores                   matrix of extracted cells took 11.1 CPU-minutes   CPU-minutes a staircase and the
+                                                    at tt, against 1.5 in the cost table              whole DAC 4.64 in CI against 4
+                                                                                                      (section Linearity run cost);
+                                                                                                      pending under
                                                                                                       bigsteer:review:R7 and S3
 =====  ===========================================  ================================================  ================================
 
@@ -242,3 +245,93 @@ The dac6 block bench (``doc/design.rst``, section dac6) showed that the settled 
 over to the whole block. With the trapezoidal rule the currents through its ideal output sources rang
 from step to step after extraction, and Gear integration at a 10 ns step cap was needed. It runs
 0.525 us of the block in about 90 CPU-seconds a corner.
+
+Linearity run cost
+------------------
+
+The linearity bench (``doc/design.rst``, section Linearity bench) runs the whole extracted dac6: 3534
+devices (1554 nfet_01v8_lvt, 1286 pfet_01v8_lvt, 588 nfet_01v8_nvt, 100 resistors and 6 MIM
+capacitors) and 18576 coupling capacitors. Its options were settled against a run at a 0.2 ns step
+cap with Gear integration and the default tolerances, which took 2109 CPU-seconds at tt. Each row
+below is the same deck run by ngspice with one thread and KLU at tt, on a machine that ran six to ten
+such runs side by side, and the difference is that of any code's differential level from the
+reference run, in its LSB.
+
+=============================================  ========  ==================  ========  ========
+options                                        CPU time  largest difference  DNL       INL
+=============================================  ========  ==================  ========  ========
+Gear, step cap 0.2 ns (reference)              35.2 min  0                   0.0353    0.0411
+Gear, step cap 10 ns, nodesets, signoff sim   17.5 min  0.0045 LSB          0.0300    0.0355
+Gear, trtol 40, reltol 3e-3, nodesets          11.6 min  0.0102 LSB
+trapezoidal, trtol 40, reltol 3e-3, nodesets   10.3 min
+trapezoidal, trtol 40, default reltol          7.9 min   0.0093 LSB
+trapezoidal, trtol 40, reltol 3e-3 (settled)   6.6 min   0.0069 LSB          0.0404    0.0392
+the same with 1 ns clock and code edges        6.6 min   0.0057 LSB          0.0360    0.0362
+=============================================  ========  ==================  ========  ========
+
+All rows but the reference use a 10 ns step cap, and only the rows marked so carry nodesets. In this
+deck the trapezoidal rule kept every level within 0.007 LSB of the reference, so the deck does not
+need the Gear integration of the block bench. The settled run's differential current at code 0 is
+within 0.0053 LSB of the reference's. Clock and code edges of 1 ns change the figures by up to
+0.004 LSB and save nothing, so the bench keeps the 0.3 ns edges of the block bench. Stepping the clock
+and code by behavioural sources, which set no breakpoints, put full scale at 1.093 mA and was
+rejected.
+
+The settled run spends about 43 s loading, parsing and expanding the netlist and the models, 15 s in
+the operating point, and the rest in 2316 time points at about 4.8 Newton iterations each and 30 ms
+an iteration, three quarters of it in device evaluation. The time points follow the breakpoints: the
+step restarts near 0.03 ns after each clock, code and window corner and doubles from there, so a
+period takes about 35 points whatever the step cap. Nodesets made the operating point seven times as
+costly per iteration (107 s against 15 s) and did not hold the latches, because gmin stepping drops
+them. A trtol of 80, a reltol of 5e-3, an abstol of 1e-10 A, a vntol of 1e-5 V and an xmu of 0.4 each
+left the iteration count unchanged.
+
+In CI the CPU time of every ngspice run is sampled from /proc once a second while the sign-off runs
+(``tests/run_times.py``), and ``.ci/run`` prints each bench's sum. The rows above ran six to ten decks
+side by side outside signoff and read about 40 % more CPU time a run than the same deck in CI, so they
+compare with each other and not with the cost table. The sign-off of commit d3b91f9 on a clean clone
+read:
+
+==========================  ====  =============  ============  ==========================
+item                        runs  CPU minutes    largest run   cost table
+==========================  ====  =============  ============  ==========================
+linearity                   43    199.7          4.92          172 (4 a run)
+linearity_check             3     2.2            0.80
+dac6, unit, therm, opamp,   27    14.1           1.75          30 with the step, glitch
+held, refunit, drift                                           and ota benches
+faults check (5 entries)          14.3 of wall                 30
+whole CI                          247 (user      52.7 of wall  268, about 35 minutes of
+                                  and system)                  wall on 8 cores
+==========================  ====  =============  ============  ==========================
+
+One linearity run of the whole DAC costs 4.64 CPU-minutes on average against the 4 of the cost table
+(review S3), so the 43 runs take 199.7 against 172. The faults check runs the half_width_source
+fault's three staircases one after another, so it adds about 14 minutes of wall time while one core
+works. CI fits the 60 minutes on this machine's 8 cores. On 2 cores the same work would take about
+124 minutes (review R7). The lever that remains for S3 is the device count: the matrix's 72 cells
+extract to 38 devices each, 2736 of the block's 3534.
+
+Wire resistance
+---------------
+
+``make linearity-rc`` runs the staircase at tt on dac6 extracted with wire resistance as well
+(``signoff/rc.toml``, 103817 resistors and 68716 capacitors) and compares every code with the run on
+the capacitance-only extraction that CI uses. The rc run took about 47 CPU-minutes, ten times the c
+run's 4.6, so it stays outside CI. Against the c run of the sign-off above:
+
+=============================  =================  =================  ==================
+figure                         c (CI)             rc                 change
+=============================  =================  =================  ==================
+untrimmed full scale           1.2546 mA          1.1971 mA          -4.58 %
+LSB                            39.83 uA           37.98 uA
+DNL                            0.0404 LSB (7)     0.0326 LSB (55)
+INL                            0.0392 LSB (7)     0.0369 LSB (6)
+end-point error of a code                                            -0.0572 LSB at 7
+=============================  =================  =================  ==================
+
+The full scale falls by the 4.6 % of review R20, which the trim string's Kelvin return must mend.
+The code errors, each run against its own end points, move by more than the 0.02 LSB that the plan
+allows. Codes 1 to 31 read 0.012 to 0.057 LSB lower on the rc extraction and codes 32 to 63 within
+0.007 LSB, so rows 0 to 3 in code order carry a little less current than rows 4 to 7 once the wiring
+has resistance. This is a layout fault (rail widths or the bias lines' returns), and it stays listed
+with its figure under review R20 until it is mended.

@@ -28,7 +28,7 @@ are listed in `signoff/pending`.
 | `make tables` | `design/tables/*.csv`: gm/ID tables and Pelgrom A_VT from ngspice (about 1.5 minutes on one core) |
 | `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits, the reference op-amp, its PTAT source, trim string and bias-line resistors |
 | `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes, `netlist/matrix.spice` and `dac6.spice` from the switching order, and `benches/linearity.sp` and `linearity_check.sp` |
-| `make linearity-rc` | the staircase at tt on dac6 extracted with wire resistance (`signoff/rc.toml`) and with capacitance only, and the largest difference of any code between the two; over an hour of CPU time |
+| `make linearity-rc` | the staircase at tt on dac6 extracted with wire resistance (`signoff/rc.toml`) and with capacitance only, and the largest change of any code between the two; about 50 CPU-minutes |
 
 `make test` checks that the committed sizes, netlists and generated decks equal freshly built ones.
 After the sign-off, `.ci/run` recomputes the staircase figures from the kept raw files with numpy
