@@ -68,21 +68,35 @@ pub fn linearity_deck(staircase: &Staircase, settings: &Settings) -> String {
         corners.push(format!("{} 0", nanoseconds(start)));
         corners.push(format!("{} 0", nanoseconds(end)));
     }
-    let _ = writeln!(text, "vwindow window 0 pwl({})", corners.join(" "));
-    let _ = writeln!(text);
-    let _ = writeln!(text, "xdut vdd 0 d0 d1 d2 d3 d4 d5 clk trim0 trim1 trim2 trim3 vref iout ioutb dac6");
-    let _ = writeln!(text);
-    let _ = writeln!(text, ".save i(vsense) i(vsenseb)");
-    let _ = writeln!(text, ".options {}", settings.options);
-    let _ = writeln!(text, ".tran 0.1n {} 0 {}n", nanoseconds(staircase.stop()), settings.step_cap_ns);
-    let _ = writeln!(text);
-    let _ = writeln!(text, ".control");
-    let _ = writeln!(text, "run");
+    transient(&mut text, &corners, staircase.stop(), settings);
     let _ = writeln!(text, "set filetype=ascii");
     let _ = writeln!(text, "write linearity.raw i(vsense) i(vsenseb)");
     let _ = writeln!(text, ".endc");
     let _ = writeln!(text, ".end");
     text
+}
+
+/// The window source, dac6, the saved sense currents and the transient up to `stop`, opening the
+/// control block with its run.
+fn transient(text: &mut String, corners: &[String], stop: f64, settings: &Settings) {
+    let _ = write!(
+        text,
+        "vwindow window 0 pwl({})
+
+xdut vdd 0 d0 d1 d2 d3 d4 d5 clk trim0 trim1 trim2 trim3 vref iout ioutb dac6
+
+.save i(vsense) i(vsenseb)
+.options {}
+.tran 0.1n {} 0 {}n
+
+.control
+run
+",
+        corners.join(" "),
+        settings.options,
+        nanoseconds(stop),
+        settings.step_cap_ns
+    );
 }
 
 /// The code at which the held-code check reads INL.
@@ -105,21 +119,26 @@ fn pwl_source(name: &str, node: &str, steps: &[bool], staircase: &Staircase) -> 
 
 /// Ground, supply, reference, trim code 8 and the outputs held at VOUT through the sense sources.
 fn bench_sources(text: &mut String, staircase: &Staircase) {
-    let _ = writeln!(text, ".param vref=0.3 vout=0.9 tr={}", nanoseconds(staircase.edge));
-    let _ = writeln!(text);
-    let _ = writeln!(text, "vdd vdd 0 {{vdd}}");
-    let _ = writeln!(text, "vref vref 0 {{vref}}");
-    let _ = writeln!(text, "vt0 trim0 0 0");
-    let _ = writeln!(text, "vt1 trim1 0 0");
-    let _ = writeln!(text, "vt2 trim2 0 0");
-    let _ = writeln!(text, "vt3 trim3 0 {{vdd}}");
-    let _ = writeln!(text);
-    let _ = writeln!(text, "* the figures are the currents through the 0 V sources, whatever holds the outputs");
-    let _ = writeln!(text, "vsense iout hold 0");
-    let _ = writeln!(text, "vsenseb ioutb holdb 0");
-    let _ = writeln!(text, "vhold hold 0 {{vout}}");
-    let _ = writeln!(text, "vholdb holdb 0 {{vout}}");
-    let _ = writeln!(text);
+    let _ = write!(
+        text,
+        ".param vref=0.3 vout=0.9 tr={}
+
+vdd vdd 0 {{vdd}}
+vref vref 0 {{vref}}
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 {{vdd}}
+
+* the figures are the currents through the 0 V sources, whatever holds the outputs
+vsense iout hold 0
+vsenseb ioutb holdb 0
+vhold hold 0 {{vout}}
+vholdb holdb 0 {{vout}}
+
+",
+        nanoseconds(staircase.edge)
+    );
     let half = nanoseconds(staircase.period / 2.0);
     let _ = writeln!(
         text,
@@ -150,17 +169,8 @@ pub fn check_deck(staircase: &Staircase, settings: &Settings) -> String {
         corners.push(format!("{} 0", nanoseconds(*end)));
     }
     let _ = writeln!(text, "* a time point at each edge of every window");
-    let _ = writeln!(text, "vwindow window 0 pwl({})", corners.join(" "));
-    let _ = writeln!(text);
-    let _ = writeln!(text, "xdut vdd 0 d0 d1 d2 d3 d4 d5 clk trim0 trim1 trim2 trim3 vref iout ioutb dac6");
-    let _ = writeln!(text);
-    let _ = writeln!(text, ".save i(vsense) i(vsenseb)");
-    let _ = writeln!(text, ".options {}", settings.options);
     let stop = windows.last().expect("three codes").1 .1;
-    let _ = writeln!(text, ".tran 0.1n {} 0 {}n", nanoseconds(stop), settings.step_cap_ns);
-    let _ = writeln!(text);
-    let _ = writeln!(text, ".control");
-    let _ = writeln!(text, "run");
+    transient(&mut text, &corners, stop, settings);
     let _ = writeln!(text, "* currents into IOUT and IOUTB are the negatives of the sense currents");
     for (code, (start, end)) in &windows {
         let _ = writeln!(text, "meas tran out{code} avg i(vsense) from={} to={}", nanoseconds(*start), nanoseconds(*end));
