@@ -304,6 +304,10 @@ whole CI                          247 (user      52.7 of wall  268, about 35 min
                                   and system)                  wall on 8 cores
 ==========================  ====  =============  ============  ==========================
 
+The next sign-off (commit 8e50185), with the other simulations on the machine at the lowest
+priority, took 43.4 minutes of wall time: 189.8 CPU-minutes for the linearity runs (4.41 a run,
+largest 4.99), 1667 s for the spec check and 761 s for the faults check, with the same figures.
+
 One linearity run of the whole DAC costs 4.64 CPU-minutes on average against the 4 of the cost table
 (review S3), so the 43 runs take 199.7 against 172. The faults check runs the half_width_source
 fault's three staircases one after another, so it adds about 14 minutes of wall time while one core
