@@ -8,9 +8,9 @@ CELLS = unit_cell bias_cell dummy_cell
 LOGIC = cell_inv cell_nand2 cell_nor2 cell_dff therm3
 GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) build/gds/reference.gds build/gds/matrix.gds build/gds/dac6.gds
 
-.PHONY: all test check clean tables sizes netlists linearity-rc
+.PHONY: all test check clean tables sizes netlists linearity-rc spread trim
 
-all: $(GDS) build/bench/staircase_probe.sp build/benches/linearity.sp build/design/sizes.toml build/netlist/unit_cell.spice build/netlist/dummy_cell.spice build/netlist/matrix.spice
+all: $(GDS) build/bench/staircase_probe.sp build/benches/linearity.sp build/benches/fullscale.sp build/design/trim.toml build/design/sizes.toml build/netlist/unit_cell.spice build/netlist/dummy_cell.spice build/netlist/matrix.spice
 
 $(BIGSTEER): Cargo.toml $(wildcard src/*.rs)
 	cargo build --release
@@ -27,6 +27,7 @@ netlists: $(BIGSTEER)
 	$(BIGSTEER) cells
 	$(BIGSTEER) netlist --out netlist
 	$(BIGSTEER) bench linearity
+	$(BIGSTEER) bench fullscale
 
 # fresh copies for the rebuilt check
 build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.toml design/sizes.toml
@@ -35,7 +36,7 @@ build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.tom
 	$(BIGSTEER) size unit --out $@ > /dev/null
 	$(BIGSTEER) size opamp --out $@ > /dev/null
 
-build/netlist/unit_cell.spice build/netlist/dummy_cell.spice &: $(BIGSTEER) build/design/sizes.toml netlist/unit_cell.template netlist/bias_cell.template netlist/reference.template benches/unit.template benches/opamp.template benches/held.template benches/refunit.template
+build/netlist/unit_cell.spice build/netlist/dummy_cell.spice &: $(BIGSTEER) build/design/sizes.toml $(wildcard design/trim.toml) netlist/unit_cell.template netlist/bias_cell.template netlist/reference.template benches/unit.template benches/opamp.template benches/held.template benches/refunit.template
 	$(BIGSTEER) cells --sizes build/design/sizes.toml --out build/netlist --benches build/benches
 
 build/gds/%.gds: layout/cell.tcl layout/common.tcl netlist/%.spice
@@ -63,6 +64,32 @@ build/gds/matrix.gds build/lef/matrix.lef build/gds/dac6.gds build/lef/dac6.lef 
 
 build/benches/linearity.sp build/benches/linearity_check.sp &: $(BIGSTEER)
 	$(BIGSTEER) bench linearity --out build/benches
+
+build/benches/fullscale.sp: $(BIGSTEER)
+	$(BIGSTEER) bench fullscale --out build/benches
+
+build/design/trim.toml: $(BIGSTEER) design/spread_process.csv design/spread_mismatch.csv design/spread_corners.csv design/held.csv
+	$(BIGSTEER) trim --out $@
+
+# the trim step: design/trim.toml from the spreads, then the reference's string from it
+trim: $(BIGSTEER)
+	$(BIGSTEER) trim
+	$(BIGSTEER) cells
+
+# The untrimmed full-scale spreads and the held code's drift that bigsteer trim reads: signoff's
+# full-scale runs at tt (with its 40 mismatch samples), ss and ff and its held-code runs, and
+# SEEDS samples of the kit's process-and-mismatch Monte Carlo by ngspice on the schematic netlists,
+# seeds 1 to SEEDS, one thread a run. About 100 CPU-seconds a process sample.
+SEEDS = 200
+JOBS ?= $(shell nproc)
+spread: $(GDS) build/benches/fullscale.sp
+	rm -rf build/spread
+	signoff sim signoff/dac6.toml fullscale --corner tt --out build/spread/fullscale_tt
+	for corner in ss ff; do signoff sim signoff/dac6.toml fullscale --corner $$corner --samples 0 --out build/spread/fullscale_$$corner || exit 1; done
+	for corner in tt ss ff; do signoff sim signoff/dac6.toml held --corner $$corner --samples 0 --out build/spread/held_$$corner || exit 1; done
+	$(BIGSTEER) bench spread --seeds $(SEEDS) --out build/spread/process
+	ls -d build/spread/process/sample_* | xargs -P $(JOBS) -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1'
+	$(BIGSTEER) spread --process build/spread/process --signoff build/spread --out design
 
 build/bench/staircase_probe.sp: benches/staircase_probe.py
 	@mkdir -p build/bench

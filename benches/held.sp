@@ -21,20 +21,23 @@ xb5 vdd 0 0 0 0 0 vlim vsc vbn5 ib5 iout iout bias_cell
 xb6 vdd 0 0 0 0 0 vlim vsc vbn6 ib6 iout iout bias_cell
 xb7 vdd 0 0 0 0 0 vlim vsc vbn7 ib7 iout iout bias_cell
 
-* copies of the trim string's base and of one segment, near their voltages in the block, for
-* the uncompensated current VREF / R (design review R12)
+* copies of the trim string's base and of a segment of the mean length, near their voltages in the
+* block, for the uncompensated current VREF / R (design review R12)
 vbase sb 0 0.25
-xsb0 sb sb1 0 sky130_fd_pr__res_high_po_2p85 l=36.37
-xsb1 sb1 sb2 0 sky130_fd_pr__res_high_po_2p85 l=36.37
-xsb2 sb2 sb3 0 sky130_fd_pr__res_high_po_2p85 l=36.37
-xsb3 sb3 0 0 sky130_fd_pr__res_high_po_2p85 l=36.37
+xsb0 sb sb1 0 sky130_fd_pr__res_high_po_2p85 l=36.84
+xsb1 sb1 sb2 0 sky130_fd_pr__res_high_po_2p85 l=36.84
+xsb2 sb2 sb3 0 sky130_fd_pr__res_high_po_2p85 l=36.84
+xsb3 sb3 0 0 sky130_fd_pr__res_high_po_2p85 l=36.84
 vseg ss 0 0.02
-xss ss 0 0 sky130_fd_pr__res_high_po_2p85 l=1.72
+xss ss 0 0 sky130_fd_pr__res_high_po_2p85 l=1.31
 
 .options klu
 
 .control
-* trim at 27 C and 1.5 V: the code whose output is nearest the unit current
+* trim at 27 C and 1.5 V: the code whose output is nearest the aim, the unit current moved to the
+* middle of the held code's drift band
+let aim = 20u * (1 + 0.17 / 100)
+set aim = "$&aim"
 option temp=27.0
 alter vdd dc = 1.5
 set best = 0
@@ -55,7 +58,7 @@ while c lt 16
   alter vt3 dc = $&level
   set code = "$&c"
   op
-  let error = abs(i(vm0) - 20u)
+  let error = abs(i(vm0) - $aim)
   if $best_error gt error
     set best_error = "$&error"
     set best = $code
@@ -140,6 +143,42 @@ set high_70 = "$&current"
 destroy all
 alter vdd dc = 1.5
 
+* a part at a step's midpoint (design review R18): VREF moved until the held code reads half a step
+* below the aim at 27 C and 1.5 V, and then half a step above it, each part held at 0 C
+option temp=27.0
+alter vref dc = 0.29
+op
+let lowered = i(vm0)
+let slope = ($held - lowered) / 0.01
+let target = $aim * (1 - 1.17 / 200)
+let level = 0.3 + (target - $held) / slope
+set vref_low = "$&level"
+let target = $aim * (1 + 1.17 / 200)
+let level = 0.3 + (target - $held) / slope
+set vref_high = "$&level"
+destroy all
+alter vref dc = $vref_low
+op
+let current = i(vm0)
+set mid_low = "$&current"
+destroy all
+option temp=0.0
+op
+let current = i(vm0)
+set mid_low_cold = "$&current"
+destroy all
+alter vref dc = $vref_high
+op
+let current = i(vm0)
+set mid_high_cold = "$&current"
+destroy all
+option temp=27.0
+op
+let current = i(vm0)
+set mid_high = "$&current"
+destroy all
+alter vref dc = 0.3
+
 let ref_held_code = $best
 let ref_held_ua = $held * 1e6
 let ref_held_cold_pct = ($held_cold / $held - 1) * 100
@@ -154,6 +193,11 @@ let ref_string_cold_pct = ($string_cold / $string_room - 1) * 100
 let ref_string_hot_pct = ($string_hot / $string_room - 1) * 100
 print ref_held_code ref_held_ua ref_held_cold_pct ref_held_hot_pct ref_held_low_pct ref_held_high_pct
 print ref_held_cold_low_pct ref_held_cold_high_pct ref_held_hot_low_pct ref_held_hot_high_pct
+let ref_held_mid_low_pct = ($mid_low / 20u - 1) * 100
+let ref_held_mid_high_pct = ($mid_high / 20u - 1) * 100
+let ref_held_mid_low_cold_pct = ($mid_low_cold / 20u - 1) * 100
+let ref_held_mid_high_cold_pct = ($mid_high_cold / 20u - 1) * 100
 print ref_string_cold_pct ref_string_hot_pct
+print ref_held_mid_low_pct ref_held_mid_high_pct ref_held_mid_low_cold_pct ref_held_mid_high_cold_pct
 .endc
 .end

@@ -134,6 +134,29 @@ ref_vlim_error                11.8         -17.0        34.9         -41.3      
 ref_vsc                       0.668        0.685        0.650        0.732        0.620        0.707        0.641        V
 ============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 
+The table above is of the sizing step's string. With the string of ``design/trim.toml`` (step 1.17 %,
+range -8.35 to +9.12 %), the held and opamp benches were run again in the same way, and the rows that
+the string moves read:
+
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+row                           tt           ss           ff           ss_cold      ff_hot_low   ss_fast_rc   ff_slow_rc   unit
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+ref_current_code0             18.33        18.55        18.07        18.44        18.08        21.95        15.79        uA
+ref_current_code15            21.84        21.96        21.62        22.02        21.47        25.98        18.91        uA
+ref_branch                    1.179        1.216        1.125        1.292        1.049        1.250        1.104        V
+ref_held_code                 8            7            9            7            9            0            15
+ref_held                      20.12        20.13        20.12        20.13        20.12        21.94        18.87        uA
+ref_held_cold                 -0.096       -0.198       -0.025       -0.198       -0.025       -0.460       0.149        %
+ref_held_hot                  -0.199       -0.073       -0.254       -0.073       -0.254       0.309        -0.510       %
+ref_held_cold_low             -0.295       -0.464       -0.141       -0.464       -0.141       -0.752       0.057        %
+ref_held_mid_low_cold         -0.526       -0.628       -0.454       -0.628       -0.454       -1.041       -0.209       %
+ref_held_mid_high_cold        0.661        0.559        0.733        0.559        0.733        0.145        0.979        %
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+
+The held code still sits at the end of the range at the resistor crossings, which move full scale by
+14 to 19 %, so the same rows miss there, and the part at a step's midpoint misses its 0.9 % at both.
+The branch sum at ss_fast_rc falls to 1.2498 V, inside its 1.25 V, and at ss_cold to 1.292 V.
+
 The held bench sets its own temperature and supply, so ss_cold and ff_hot_low repeat the figures of ss
 and ff. Four bound rows miss at the crossings, and each stands in ``signoff/pending``. The trim range of
 +-10 % of full scale, the sizing step's default until the trim-range step sets it from the spread,

@@ -297,18 +297,97 @@ VLIM         bias       gate of the drivers' native limiters
 Trim
 ~~~~
 
-The string runs from the pass device's source (tap t0) through fifteen equal segments to tap t15 and
-then through the base to VSS. Code c connects tap t(c) to the op-amp's inverting input through a
+The string runs from the pass device's source (tap t0) through fifteen segments to tap t15 and then
+through the base to VSS. Code c connects tap t(c) to the op-amp's inverting input through a
 four-level tree of transmission gates, so the sensed resistance falls and the current rises with the
 code, and no switch carries the reference current. This is the Kelvin sensing of the reference design
 (A 6-bit fully segmented current-steering DAC in a 2 um process, section Reference Block), whose
-op-amp senses the resistor on a wire apart from the one that carries the current. Until the trim-range step writes
-``design/trim.toml``, the sizing step spans full scale +-10 %: the total current (pass plus PTAT) is
-0.9 of 20 uA at code 0 and 1.1 at code 15, so the 4.5 uA PTAT current is left out of the string's
-range. The segments are res_high_po_2p85 (338.6 ohm, L = 1.72 um) and the base four res_high_po_2p85
-in series (17.14 kohm, L = 36.37 um each), with lengths from two operating points of each width.
-The top of the string reaches 0.39 V at code 15. The sizing step writes these values to ``design/sizes.toml``
-(tables ``ptat``, ``trim`` and ``reference``).
+op-amp senses the resistor on a wire apart from the one that carries the current. The segments follow
+``design/trim.toml``, which ``bigsteer trim`` writes (Trim range, below). The taps are geometric: with
+the PTAT current included, each code raises the reference current by the same 1.17 %, from 18.30 uA
+at code 0 to 21.79 uA at code 15 at tt. The segments are res_high_po_2p85 of 332.2 ohm at the top
+(L = 1.66 um) down to 256.7 ohm at the bottom (L = 1.00 um), and the base is four res_high_po_2p85 in
+series (17.36 kohm, L = 36.84 um each), with lengths from two operating points of the width. The top
+of the string reaches 0.38 V at code 15. The sizing step's own string, fifteen equal segments over
++-10 % of full scale, stays in ``design/sizes.toml`` (tables ``ptat``, ``trim`` and ``reference``) as
+the default that the spreads below were made with.
+
+Trim range
+~~~~~~~~~~
+
+A part is trimmed once, at 27 C and 1.5 V, and must then keep full scale within 1 % from 0 to 70 C
+and from 1.35 to 1.65 V. Half a step, the search's measurement error of 0.1 % and the held code's
+drift must fit in that 1 %, so the step is at most 2 x (1 % - 0.1 % - drift) (design review R18).
+The held-code bench's 24 cases at tt, ss and ff (``design/held.csv``) read from -0.482 % (ss at 0 C
+and 1.35 V) to +0.142 % (ss at 27 C and 1.65 V) of the code's own output at 27 C and 1.5 V. The
+search aims at the middle of that band, 0.17 % above 20 uA, which leaves a drift of 0.312 % either
+way and a step of 1.17 %, rounded down to 0.01 %. Aimed at 20 uA itself, the same band would leave a
+drift of 0.482 % and a step of 0.83 %. Fifteen steps of 1.17 % span -8.35 to +9.12 % about the centre,
+and the centre, between codes 7 and 8, corrects the process spread's mean error onto the aim.
+
+``make spread`` writes the spreads that ``bigsteer trim`` reads. Every set is of the untrimmed full
+scale at code 63 and trim code 8, from an operating point of the reference and the matrix with CLK
+low, where the cell latches are transparent (``benches/fullscale.sp``).
+
+=========================  ====  ================================  =========  ============================
+set                        runs  mean                              sigma      made by
+=========================  ====  ================================  =========  ============================
+process and mismatch       200   1.2564 mA                         3.74 %     ngspice on the schematic
+                                                                              netlists, seeds 1 to 200
+mismatch                   40    1.2535 mA                         1.21 %     signoff's full-scale bench
+                                                                              at tt
+corners                    3     1.2541 (tt), 1.2645 (ss),                    signoff's full-scale bench
+                                 1.2390 (ff) mA
+res_high_po alone          200   4.327 kohm                        3.43 %     a base segment's copy in the
+                                                                              process runs
+PTAT current, one copy     200   2.263 uA                          5.81 %     the process runs
+=========================  ====  ================================  =========  ============================
+
+The process set uses the mc section of the combined model library with MC_MM_SWITCH=1. Two faults of
+the kit shaped it. The library's other Monte Carlo section (``libs.tech/ngspice``) is micro-binned and
+has no model for the schematic's devices (a 47 / 3 um pfet_01v8_lvt is refused), so it cannot run this
+design. In the combined library res_high_po's sheet resistance carries a process term of
+GAUSS(0, 0.035, 1), a relative spread of a zero nominal, which is always zero. ngspice draws a random
+function in a .param afresh at every use, so a sheet written as such a .param would vary each
+resistor on its own, and it keeps the library's value over a later .param of a plain number. The deck
+therefore gives the sheet resistance a number drawn by the tool for each seed with the library's
+3.5 % sigma, written with a zero random term. The library's process terms of the transistors are
+written as such .params too, so in ngspice they act on each device separately, as extra mismatch, and
+the corners tt, ss and ff bound the transistors' global process instead. The full scale follows the
+resistor (correlation -0.93), and the PTAT current, whose resistor is res_high_po as well, adds to it.
+The schematic runs omit the extracted devices' junctions, which do not move a DC current. The
+full-scale bench reads 1.2541 mA at tt on the extracted cells against 1.2546 mA for code 63 of the
+staircase (-0.04 %), and its mismatch sigma of 1.21 % compares with the staircase's 1.10 % over its
+own 40 samples.
+
+The range must reach the mean error at each corner, 4 sigma of the mismatch set and 4 sigma of the
+PTAT current's share of full scale (5.29 %), or ``bigsteer trim`` refuses. At tt, ss and ff the
+untrimmed errors are -0.47, +0.36 and -1.66 %, and the codes that the search picks leave +0.40, +0.06
+and +0.36 % against the aim. A part is trimmed within the budget when its untrimmed error lies from
+-8.9 to +9.8 %, which holds 0.995 of the 200 process samples. A normal distribution with the set's
+mean and sigma gives 0.987, since that band spans -2.39 to +2.62 sigma about the mean.
+
+==========  ==========  ======================  ================
+drift       step        range                   coverage, normal
+==========  ==========  ======================  ================
+0.17 %      1.46 %      -10.30 to +11.48 %          0.998
+0.27 %      1.26 %      -8.96 to +9.85 %          0.992
+0.31 %      1.17 %      -8.35 to +9.12 %          0.987
+0.48 %      0.83 %      -6.01 to +6.40 %          0.924
+==========  ==========  ======================  ================
+
+The third row is the design. Each 0.1 % of drift removed widens the range by about 1.5 % of full
+scale either way and lifts the coverage by about half a per cent. Aiming at 20 uA, as the bench did
+before, would cost 6 % of the parts. The worst case is ss at 0 C and 1.35 V, where the PTAT current's
+own supply sensitivity (1.0 % from 1.5 to 1.35 V at ss on the schematic) adds to the bow of its
+temperature fit, so a PTAT source with less supply sensitivity is the next way to lower the drift. No
+range of these covers the resistor crossings, which move full scale by 14 to 19 % (Crossings,
+section Reference block).
+
+The held-code bench also holds a part whose best code lies half a step from the aim, below and above,
+at 0 C (rows ``ref_held_mid_low_cold`` and ``ref_held_mid_high_cold``, within 0.9 %, the full-scale
+limit less the search's 0.1 %). The bench moves VREF until the held code reads half a step below or
+above the aim at 27 C and 1.5 V, then holds that part at 0 C.
 
 Mirror and drain loop
 ~~~~~~~~~~~~~~~~~~~~~
@@ -988,6 +1067,12 @@ with the staircase's within 0.02 LSB, which a factor of 2 in the LSB (a level of
 outputs would break. The architecture asks for an operating point with the latches and flops held
 by nodesets here, and the held-code run stands in for it because the nodesets do not survive gmin
 stepping (review R14 stays open).
+
+The recompute also holds the untrimmed full scale of ``benches/fullscale.sp``, an operating point of
+the reference and the matrix at code 63 with CLK low, against code 63 of the staircase within 0.1 %
+at each corner. With the cell latches transparent the operating point has one solution, so this is
+the check that the calibration's search on operating points needs (design review R14), made without
+nodesets.
 
 Faults
 ~~~~~~

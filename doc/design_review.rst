@@ -69,9 +69,13 @@ R13    high      the SAR search ends on the last code below  after the four step
                  the target: with a 1.6 % step, code 7 at    code up and keep the smaller absolute       a step above a code, and the full_scale
                  1.2420 mA (-1.43 %) is kept where code 8    error                                       rows
                  reads +0.17 %
-R14    high      the DC trim search has no defined code:     a .nodeset of every latch and flop node     the run fails when the DC code-63 current   no
+R14    high      the DC trim search has no defined code:     a .nodeset of every latch and flop node     the run fails when the DC code-63 current   part
                  cross-coupled lvt inverters settle at       at its code-63 state                        differs from the staircase's code 63 by
-                 0.803 V on both nodes under op                                                          more than 0.1 %
+                 0.803 V on both nodes under op                                                          more than 0.1 %: ``tests/recompute.py``
+                                                                                                         holds the full-scale bench (cell latches
+                                                                                                         transparent, no nodesets) against it at
+                                                                                                         tt, ss and ff; the calibration's own
+                                                                                                         search is not built
 R15    high      a diode-connected mirror input keeps its    the input's drain is held at the VBC of a   held bench rows ref_held_low and            yes
                  V_SG while the outputs see VDD - VBC, so a  replica bias cell by a second loop          ref_held_high at tt, ss and ff, and the
                  280 um2 output loses 0.65 to 0.97 % from                                                opamp bench's ref_drain_match
@@ -91,10 +95,10 @@ Findings R18 to R21
 =====  ========  ==========================================  ==========================================  ==========================================  =======
 id     severity  failing case                                fix                                         test or run                                 exists
 =====  ========  ==========================================  ==========================================  ==========================================  =======
-R18    medium    a 1.6 % step breaks the held-code row:      the step is at most 2 x (1 % - 0.1 % -      a held-code case at a step's midpoint at    no
-                 half a step and the search's 0.1 % leave    drift), applied to the largest step, with   0 C, and the trim tool's test of the
-                 nothing for drift, and equal segments grow  geometric taps                              largest step
-                 the step towards the high end
+R18    medium    a 1.6 % step breaks the held-code row:      the step is at most 2 x (1 % - 0.1 % -      held bench rows ref_held_mid_low_cold and   yes
+                 half a step and the search's 0.1 % leave    drift), applied to the largest step, with   ref_held_mid_high_cold at tt, ss and ff,
+                 nothing for drift, and equal segments grow  geometric taps                              and ``bigsteer trim``'s cargo test of the
+                 the step towards the high end                                                           largest step against its bound
 R19    medium    the search has no rule at the top of the    the last comparison only where the next     calibration tests beyond each end of the    no
                  range and asks for code 16                  code exists, the end of range reported      range, and the inverted_trim_sign fault
 R20    high      wire resistance moves full scale 4.6 %:     a current-free return from the string's     full scale on the rc extraction within      no

@@ -121,19 +121,53 @@ pub fn derive_reference_sizes(sizes: &mut HashMap<String, f64>) -> Result<()> {
     Ok(())
 }
 
-/// The trim string and its multiplexer, which are regular: fifteen equal res_high_po_2p85
-/// segments from the pass device's source t0 down to t15, the base below t15 in four parts, and
-/// a tree of transmission gates that connects tap t(code) to the op-amp's sense input. Code 0
-/// senses the top of the string (the least current), code 15 the top of the base (the most).
-pub fn trim_block(segment_l: f64, base_l: f64, source: &str) -> String {
+/// The sizes, with the trim step's string in place of the sizing default once it has written one,
+/// and the name of the string's source.
+pub fn sizes_with_trim(sizes_path: &Path, trim_path: &Path) -> Result<(HashMap<String, f64>, String)> {
+    let mut sizes = read_sizes(sizes_path)?;
+    if !trim_path.exists() {
+        return Ok((sizes, "the sizes file's default range".into()));
+    }
+    for (key, value) in read_sizes(trim_path)? {
+        sizes.insert(key, value);
+    }
+    Ok((sizes, trim_path.display().to_string()))
+}
+
+/// Lengths of the fifteen segments: the trim step's own, or the sizing default's equal ones.
+pub fn segment_lengths(sizes: &HashMap<String, f64>) -> Result<Vec<f64>> {
+    if sizes.contains_key("trim.segment0_l") {
+        (0..TAPS - 1).map(|k| size_of(sizes, &format!("trim.segment{k}_l"))).collect()
+    } else {
+        Ok(vec![size_of(sizes, "trim.segment_l")?; TAPS - 1])
+    }
+}
+
+/// Resistance of the string below tap `code`, in ohms, from the segment values of the trim step or
+/// of the sizing default.
+pub fn string_below(sizes: &HashMap<String, f64>, code: usize) -> Result<f64> {
+    let base = size_of(sizes, "trim.base_kohm")? * 1e3;
+    let segments: Vec<f64> = if sizes.contains_key("trim.segment0_ohm") {
+        (0..TAPS - 1).map(|k| size_of(sizes, &format!("trim.segment{k}_ohm"))).collect::<Result<_>>()?
+    } else {
+        vec![size_of(sizes, "trim.segment_ohm")?; TAPS - 1]
+    };
+    Ok(base + segments[code.min(TAPS - 1)..].iter().sum::<f64>())
+}
+
+/// The trim string and its multiplexer, which are regular: fifteen res_high_po_2p85 segments from
+/// the pass device's source t0 down to t15, the base below t15 in four parts, and a tree of
+/// transmission gates that connects tap t(code) to the op-amp's sense input. Code 0 senses the top
+/// of the string (the least current), code 15 the top of the base (the most).
+pub fn trim_block(segments_l: &[f64], base_l: f64, source: &str) -> String {
     let round = |x: f64| (x * 100.0).round() / 100.0;
     let mut text = String::new();
     text.push_str(&format!("* trim string, segments from {source}\n"));
-    for k in 0..TAPS - 1 {
+    for (k, segment_l) in segments_l.iter().enumerate() {
         text.push_str(&format!(
             "xseg{k} t{k} t{} VSS sky130_fd_pr__res_high_po_2p85 l={}\n",
             k + 1,
-            round(segment_l)
+            round(*segment_l)
         ));
     }
     for k in 0..BASE_PARTS {
@@ -180,19 +214,12 @@ pub fn dummy_cell(unit: &str) -> Result<String> {
 }
 
 pub fn run(args: &[String]) -> Result<()> {
-    let paths = files::path_options(args, &[("--sizes", "design/sizes.toml"), ("--out", "netlist"), ("--benches", "benches")])?;
+    let paths = files::path_options(
+        args,
+        &[("--sizes", "design/sizes.toml"), ("--out", "netlist"), ("--benches", "benches"), ("--trim", TRIM_FILE)],
+    )?;
     let (sizes_path, out, benches) = (&paths[0], &paths[1], &paths[2]);
-    let mut sizes = read_sizes(sizes_path)?;
-    // the trim step's segments, once it has written them, stand in place of the sizing default
-    let trim_path = Path::new(TRIM_FILE);
-    let trim_source = if trim_path.exists() {
-        for (key, value) in read_sizes(trim_path)? {
-            sizes.insert(key, value);
-        }
-        TRIM_FILE
-    } else {
-        "the sizes file's default range"
-    };
+    let (mut sizes, trim_source) = sizes_with_trim(sizes_path, &paths[3])?;
     derive_reference_sizes(&mut sizes)?;
     let outputs: [(&str, PathBuf, Option<fn(&str) -> Result<String>>); 8] = [
         ("netlist/unit_cell.template", out.join("unit_cell.spice"), None),
@@ -212,9 +239,8 @@ pub fn run(args: &[String]) -> Result<()> {
         let (title, body) = template.split_once('\n').unwrap_or((&template, ""));
         let mut body = fill(body, &sizes)?;
         if body.contains(TRIM_MARK) {
-            let segment_l = size_of(&sizes, "trim.segment_l")?;
             let base_l = size_of(&sizes, "trim.base_l")?;
-            body = body.replacen(TRIM_MARK, &trim_block(segment_l, base_l, trim_source), 1);
+            body = body.replacen(TRIM_MARK, &trim_block(&segment_lengths(&sizes)?, base_l, &trim_source), 1);
         }
         let text = format!("{title}\n* written by bigsteer cells from the sizes file and {template_path}\n{body}");
         files::write_text(&path, &text)?;
@@ -284,7 +310,7 @@ mod tests {
 
     #[test]
     fn every_code_senses_its_own_tap() {
-        let block = trim_block(1.72, 36.37, "a test");
+        let block = trim_block(&[1.72; 15], 36.37, "a test");
         for code in 0..16 {
             assert_eq!(sensed_tap(&block, code), Some(format!("t{code}")), "code {code}");
         }
@@ -296,9 +322,42 @@ mod tests {
     }
 
     #[test]
+    fn the_trim_steps_string_stands_in_place_of_the_default() {
+        let folder = std::env::temp_dir().join(format!("bigsteer_cells_trim_{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        let trim = folder.join("trim.toml");
+        let mut text = String::from("[trim]\nbase_kohm = 16.5\nbase_l = 35.1\naim_pct = 0.21\nstep_pct = 1.25\n");
+        for k in 0..15 {
+            text.push_str(&format!("segment{k}_ohm = {}\nsegment{k}_l = {}\n", 300.0 + k as f64, 1.5 + 0.01 * k as f64));
+        }
+        fs::write(&trim, text).unwrap();
+        let out = folder.join("netlist");
+        let benches = folder.join("benches");
+        let args: Vec<String> = ["--trim", trim.to_str().unwrap(), "--out", out.to_str().unwrap(), "--benches", benches.to_str().unwrap()]
+            .iter()
+            .map(|arg| arg.to_string())
+            .collect();
+        run(&args).unwrap();
+        let reference = fs::read_to_string(out.join("reference.spice")).unwrap();
+        assert!(reference.contains(&format!("segments from {}", trim.display())));
+        assert!(reference.contains("xseg0 t0 t1 VSS sky130_fd_pr__res_high_po_2p85 l=1.5\n"));
+        assert!(reference.contains("xseg14 t14 t15 VSS sky130_fd_pr__res_high_po_2p85 l=1.64\n"));
+        assert!(reference.contains("xbase3 b3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=35.1\n"));
+        let (sizes, _) = sizes_with_trim(Path::new("design/sizes.toml"), &trim).unwrap();
+        let below8: f64 = 16500.0 + (8..15).map(|k| 300.0 + k as f64).sum::<f64>();
+        assert!((string_below(&sizes, 8).unwrap() - below8).abs() < 1e-9);
+        assert_eq!(string_below(&sizes, 15).unwrap(), 16500.0);
+        // without the trim step's file, the sizing default's equal segments
+        let (default, source) = sizes_with_trim(Path::new("design/sizes.toml"), &folder.join("none.toml")).unwrap();
+        assert_eq!(source, "the sizes file's default range");
+        assert_eq!(segment_lengths(&default).unwrap(), vec![default["trim.segment_l"]; 15]);
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
     fn swapped_select_lines_are_seen_by_the_tap_walk() {
         // the walk itself must tell a tree with TRIM and trimb swapped on one level
-        let block = trim_block(1.72, 36.37, "a test").replace("xtge0_3n t6 trimb0", "xtge0_3n t6 TRIM0");
+        let block = trim_block(&[1.72; 15], 36.37, "a test").replace("xtge0_3n t6 trimb0", "xtge0_3n t6 TRIM0");
         assert_ne!(sensed_tap(&block, 6), Some("t6".to_string()));
     }
 

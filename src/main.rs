@@ -12,6 +12,7 @@ mod size;
 mod spice;
 mod tables;
 mod tile;
+mod trim;
 
 use std::process::ExitCode;
 
@@ -22,7 +23,11 @@ const USAGE: &str = "usage: bigsteer tables [--out design/tables] [--device NAME
        bigsteer netlist [--order design/order.toml] [--out build/netlist]
        bigsteer tile [--order design/order.toml] [--cells build/gds] [--out build/gds/matrix.gds] [--lef build/lef/matrix.lef]
        bigsteer bench linearity [--out benches]
-       bigsteer measure linearity [--raw $SIGNOFF_DIR/linearity.raw] [--against FILE]";
+       bigsteer measure linearity [--raw $SIGNOFF_DIR/linearity.raw] [--against FILE]
+       bigsteer bench fullscale [--out benches]
+       bigsteer bench spread [--seeds 200] [--out build/spread/process]
+       bigsteer spread [--process build/spread/process] [--signoff build/spread] [--out design]
+       bigsteer trim [--process F] [--mismatch F] [--corners F] [--held F] [--out design/trim.toml]";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -33,8 +38,11 @@ fn main() -> ExitCode {
         Some("cells") => cells::run(&args[1..]),
         Some("netlist") => netlist::run(&args[1..]),
         Some("tile") => tile::run(&args[1..]),
+        Some("bench") if matches!(args.get(1).map(String::as_str), Some("fullscale" | "spread")) => trim::bench(&args[1..]),
         Some("bench") => measure::bench(&args[1..]),
+        Some("spread") => trim::collect(&args[1..]),
         Some("measure") => measure::run(&args[1..]),
+        Some("trim") => trim::run(&args[1..]),
         _ => Err(error::Error::Usage(USAGE.to_string())),
     };
     match result {

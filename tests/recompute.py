@@ -21,6 +21,9 @@ FIGURE_TOLERANCE = 1e-6
 CHECK_TOLERANCE = 0.02
 # code 63 puts every unit into IOUT and code 0 every unit into IOUTB
 LSB_TOLERANCE = 0.01
+# the full-scale operating point against code 63 of the staircase, the bound of the calibration's
+# search (design review R14)
+FULL_SCALE_TOLERANCE = 0.001
 
 
 class Unreadable(Exception):
@@ -186,6 +189,17 @@ def main():
         print(f"{where}: code {CHECK_CODE} at {level:.4f} LSB in the staircase, {held:.4f} LSB with the code held")
         if abs(level - held) > CHECK_TOLERANCE:
             failures.append(f"{where}: code {CHECK_CODE} differs from the held-code check by more than {CHECK_TOLERANCE} LSB")
+
+    # the untrimmed full scale from an operating point with transparent latches, a second simulation
+    for where, mine in sorted(corners.items()):
+        point = values.get(("fullscale_untrimmed", where))
+        staircase_ma = mine["untrimmed_full_scale_ma"]
+        if point is None:
+            failures.append(f"{where}: no full-scale operating point")
+            continue
+        print(f"{where}: full scale {staircase_ma:.5f} mA at code 63 of the staircase, {point:.5f} mA at the operating point")
+        if abs(point / staircase_ma - 1) > FULL_SCALE_TOLERANCE:
+            failures.append(f"{where}: the operating point's full scale differs from code 63 by more than 0.1 %")
 
     for failure in failures:
         print(f"recompute: {failure}")

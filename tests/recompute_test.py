@@ -43,7 +43,7 @@ def raw_text(into, intob):
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, runs, held_shift=0.0):
+def write_run(folder, runs, held_shift=0.0, point_shift=0.0):
     """A run folder as signoff leaves it: raw files, values.csv and report.json."""
     rows = ["row,where,value,unit,netlist"]
     worst = {"dnl": 0.0, "inl": 0.0, "dnl_mismatch": 0.0, "inl_mismatch": 0.0}
@@ -61,6 +61,8 @@ def write_run(folder, runs, held_shift=0.0):
         if not sample:
             rows.append(f"linearity_untrimmed_full_scale,{where},{mine['untrimmed_full_scale_ma']:.6f},mA,layout")
             rows.append(f"linearity_check_level,{where},{CHECK + mine['inl'][CHECK] + held_shift:.6f},LSB,layout")
+            point = mine["untrimmed_full_scale_ma"] * (1 + point_shift)
+            rows.append(f"fullscale_untrimmed,{where},{point:.6f},mA,layout")
     (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
     report = {"figures": {f"spec.{name}": value for name, value in worst.items()}}
     (folder / "report.json").write_text(json.dumps(report))
@@ -85,9 +87,9 @@ def main():
     failures = []
     base = pathlib.Path(tempfile.mkdtemp(prefix="recompute_test_"))
 
-    def case(name, expect_pass, change=None, runs=RUNS, held_shift=0.0, says=None):
+    def case(name, expect_pass, change=None, runs=RUNS, held_shift=0.0, says=None, point_shift=0.0):
         folder = base / name
-        write_run(folder, runs, held_shift)
+        write_run(folder, runs, held_shift, point_shift)
         if change:
             change(folder)
         status, output = run(folder, len(runs))
@@ -131,6 +133,14 @@ def main():
     case("held_within", True, held_shift=0.019)
     case("held_past", False, held_shift=0.021, says="held-code check")
     case("held_past_below", False, held_shift=-0.021)
+    case("operating_point_within", True, point_shift=0.00099)
+    case("operating_point_past", False, point_shift=0.00101, says="operating point")
+    case("operating_point_past_below", False, point_shift=-0.00101)
+
+    def point_missing(folder):
+        path = folder / "spec/values.csv"
+        path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("fullscale_untrimmed,ss")))
+    case("operating_point_missing", False, point_missing, says="ss: no full-scale operating point")
 
     # full scale that 2 I63 / 63 does not give: IOUT at code 63 halved, IOUTB's share kept
     into, intob = levels({})

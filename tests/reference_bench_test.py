@@ -27,6 +27,9 @@ MISSES = {}
 
 SPECS = {spec["figure"].split(".", 1)[1]: (spec.get("min"), spec.get("max"))
          for spec in tomllib.loads(Path("signoff/dac6.toml").read_text())["spec"]}
+TRIM = tomllib.loads(Path("design/trim.toml").read_text())["trim"]
+AIM = 20 * (1 + TRIM["aim_pct"] / 100)
+TRIM_STEP = TRIM["step_pct"] / 100
 
 PORTS = "VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VSC VLIM"
 CODE = ("bcode code VSS v=8*u(v(TRIM3,VSS)-0.75)+4*u(v(TRIM2,VSS)-0.75)"
@@ -98,8 +101,9 @@ def reference(low, high, current=True, drop=()):
 
 
 def trimmed(current):
-    """the block as its IB0 current only, in uA, a B-source expression of code, temper and VDD"""
-    return "\n".join([f".subckt reference {PORTS}", CODE, f"bib VDD IB0 i=1u*({current})",
+    """the block as its IB0 current only, in uA, a B-source expression of code, temper and VDD that
+    scales with VREF as the string's current does"""
+    return "\n".join([f".subckt reference {PORTS}", CODE, f"bib VDD IB0 i=1u*({current})*v(VREF,VSS)/{VREF}",
                       "rsc VSC VSS 100k", "rlim VLIM VSS 100k", ".ends"]) + "\n" + BIAS_CELL
 
 
@@ -214,8 +218,8 @@ for case, (levels, matches, currents) in PICKS.items():
 jobs = {case: deck(OPAMP, dut) for case, dut in jobs.items()}
 
 held_jobs = {
-    "held_below": trimmed("20+0.25*(v(code,VSS)-7.4)+0.02*(temper-27)"),
-    "held_above": trimmed("20+0.25*(v(code,VSS)-7.6)+0.02*(temper-27)"),
+    "held_below": trimmed(f"{AIM}+0.25*(v(code,VSS)-7.4)+0.02*(temper-27)"),
+    "held_above": trimmed(f"{AIM}+0.25*(v(code,VSS)-7.6)+0.02*(temper-27)"),
     "held_percent": trimmed("20.05+0.4*(v(code,VSS)-13)+0.02*(temper-27)+2e-4*(temper-27)*(temper-27)"
                             "+0.6*(v(VDD,VSS)-1.5)+4e-3*(temper-27)*(v(VDD,VSS)-1.5)"),
     "held_no_current": trimmed("0"),
@@ -297,11 +301,18 @@ for figure in ("ref_held_cold_pct", "ref_held_hot_pct", "ref_held_low_pct", "ref
     expect_failure("held_garbled", figure)
 
 # nearest code either side of 20 uA; codes 7 and 8 between them restore every trim line
-for case, number, ua in (("held_below", 7, 19.9), ("held_above", 8, 20.1)):
+for case, number, ua in (("held_below", 7, AIM - 0.1), ("held_above", 8, AIM + 0.1)):
     expect(case, "ref_held_code", number)
     expect(case, "ref_held_ua", ua, 1e-4)
     expect(case, "ref_held_cold_pct", -0.02 * 27 / ua * 100, 1e-3)
     expect(case, "ref_held_hot_pct", 0.02 * 43 / ua * 100, 1e-3)
+    # the part at a step's midpoint: half a step below and above the aim at 27 C, then at 0 C the
+    # stand-in's 0.02 uA/K scaled with VREF
+    for side, sign in (("low", -1), ("high", 1)):
+        target = AIM * (1 + sign * TRIM_STEP / 2)
+        expect(case, f"ref_held_mid_{side}_pct", (target / 20 - 1) * 100, 1e-3)
+        cold = target * (ua - 0.02 * 27) / ua
+        expect(case, f"ref_held_mid_{side}_cold_pct", (cold / 20 - 1) * 100, 1e-3)
 
 # code 13 held over temperature and supply
 expect("held_percent", "ref_held_code", 13)

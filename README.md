@@ -11,8 +11,9 @@ of `design/order.toml`, the thermometer decoders (`therm3`) with their own logic
 reference block (`reference`) that sets full scale and biases the matrix, tiled together by the tool
 in a strip floorplan. The linearity bench steps the extracted block through the 64-code staircase at
 20 MS/s at every corner and in 40 mismatch samples, and `bigsteer measure linearity` reads DNL and
-INL from its raw files. The output stage (`tia`), the step, glitch and sine benches, the trim range,
-the calibration and the views are not built yet. They, and every row of the specification not met yet,
+INL from its raw files. `bigsteer trim` sets the trim step, range and string from the untrimmed
+full-scale spreads of `make spread`. The output stage (`tia`), the step, glitch and sine benches, the
+calibration and the views are not built yet. They, and every row of the specification not met yet,
 are listed in `signoff/pending`.
 
 ## Set-up
@@ -27,10 +28,12 @@ are listed in `signoff/pending`.
 |---|---|
 | `make tables` | `design/tables/*.csv`: gm/ID tables and Pelgrom A_VT from ngspice (about 1.5 minutes on one core) |
 | `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits, the reference op-amp, its PTAT source, trim string and bias-line resistors |
-| `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes, `netlist/matrix.spice` and `dac6.spice` from the switching order, and `benches/linearity.sp` and `linearity_check.sp` |
+| `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes, `netlist/matrix.spice` and `dac6.spice` from the switching order, `benches/linearity.sp`, `linearity_check.sp` and `fullscale.sp` |
+| `make spread` | `design/spread_process.csv`, `spread_mismatch.csv`, `spread_corners.csv` and `held.csv`: the untrimmed full scale of 200 samples of the kit's process-and-mismatch Monte Carlo (seeds 1 to 200, ngspice on the schematic netlists), of signoff's full-scale bench at tt with its 40 mismatch samples and at ss and ff, and the held-code bench's cases at tt, ss and ff; about 6 CPU-hours |
+| `make trim` | `design/trim.toml`: the trim step, range, aim and geometric string from the spreads (`bigsteer trim`), then the netlists that follow it |
 | `make linearity-rc` | the staircase at tt on dac6 extracted with wire resistance (`signoff/rc.toml`) and with capacitance only, and the largest change of any code between the two; about 50 CPU-minutes |
 
-`make test` checks that the committed sizes, netlists and generated decks equal freshly built ones.
+`make test` checks that the committed sizes, trim, netlists and generated decks equal freshly built ones.
 After the sign-off, `.ci/run` recomputes the staircase figures from the kept raw files with numpy
 (`tests/recompute.py`), shows that the recompute fails with one raw file removed, and prints the time
 of each bench's runs.
