@@ -80,8 +80,7 @@ pub fn spread(values: &[f64], what: &str) -> Result<Spread> {
         return Err(Error::Parse(format!("the {what} spread holds {bad}")));
     }
     let mean = values.iter().sum::<f64>() / values.len() as f64;
-    let square: f64 = values.iter().map(|value| (value - mean).powi(2)).sum();
-    Ok(Spread { mean, sigma: (square / (values.len() - 1) as f64).sqrt() })
+    Ok(Spread { mean, sigma: crate::tables::sample_sigma(values)? })
 }
 
 /// The least and the greatest of the values, in whichever order they come.
