@@ -370,10 +370,10 @@ mean and sigma gives 0.987, since that band spans -2.39 to +2.62 sigma about the
 ==========  ==========  ======================  ================
 drift       step        range                   coverage, normal
 ==========  ==========  ======================  ================
-0.17 %      1.46 %      -10.30 to +11.48 %          0.998
-0.27 %      1.26 %      -8.96 to +9.85 %          0.992
-0.31 %      1.17 %      -8.35 to +9.12 %          0.987
-0.48 %      0.83 %      -6.01 to +6.40 %          0.924
+0.17 %      1.46 %      -10.30 to +11.48 %      0.998
+0.27 %      1.26 %      -8.96 to +9.85 %        0.992
+0.31 %      1.17 %      -8.35 to +9.12 %        0.987
+0.48 %      0.83 %      -6.01 to +6.40 %        0.924
 ==========  ==========  ======================  ================
 
 The third row is the design. Each 0.1 % of drift removed widens the range by about 1.5 % of full
@@ -514,6 +514,7 @@ ref_drain_match              mirror input's drain minus the replica's VBC, large
 ref_held_cold, hot           change at 0 and 70 C, 1.5 V, under the held code                           +-0.4 %
 ref_held_low, high           change at 1.35 and 1.65 V, 27 C, under the held code                       +-0.4 %
 ref_string_cold, hot         change of VREF over the held code's string resistance at 0 and 70 C        >= 0.5 %, <= -1.0 %
+ref_held_mid_low_cold, high  output at 0 C against 20 uA of a part half a step below or above the aim   +-0.9 %
 ref_unit_*, ref_bias_*       the unit bench's margins with the block's lines                            >= 0 mV
 ref_vlim_error               the block's VLIM minus the unit bench's replica level on the same cell     +-50 mV
 ===========================  =========================================================================  ===========
@@ -564,6 +565,11 @@ ref_vlim                      1.073        1.089        1.045        V
 ref_vlim_error                11.8         -17.0        34.9         mV
 ref_vsc                       0.668        0.685        0.650        V
 ============================  ===========  ===========  ===========  ======
+
+The table is of the sizing step's string. The string of ``design/trim.toml`` moves the code currents,
+the held code and the held figures a little, and its rows at tt, ss and ff stand in the second table of
+Crossings, section Reference block: every bound row still holds, the held code keeps within 0.47 % over
+the range, and the part at a step's midpoint reads -0.63 to +0.73 % at 0 C.
 
 The compensation holds the output within 0.25 % at each single condition and within 0.48 % at the
 corners of the range (ss at 0 C and 1.35 V), where the drift of the uncompensated string is +1.2 % cold
@@ -760,12 +766,12 @@ driven and tie to VSS, so the cell of row line 7 and column line 7 is the dummy.
 row line k in a physical row and column line j in a physical unit column (the bias column not
 counted), the same in every row, both centre-out:
 
-===========================  ===============================
-line                         0   1   2   3   4   5   6   7
-===========================  ===============================
-physical row of R(k)         3   4   2   5   1   6   0   7
-physical unit column of C(j) 3   4   2   5   1   6   0   7
-===========================  ===============================
+============================  ===============================
+line                          0   1   2   3   4   5   6   7
+============================  ===============================
+physical row of R(k)          3   4   2   5   1   6   0   7
+physical unit column of C(j)  3   4   2   5   1   6   0   7
+============================  ===============================
 
 Each pair of lines sits symmetric about the centre, so a linear gradient cancels after every second
 line. ``layout/order_gradient.py`` reads the placement and the lines that reach each cell back from
@@ -1022,23 +1028,26 @@ lsb_ua                     (I63 - I0) / 63 of the differential current
 untrimmed_full_scale_ma    current into IOUT at code 63, trim code 8
 =========================  ==================================================================
 
-The figures of the sign-off of commit d3b91f9 on a clean clone (``.ci/run``), extracted dac6 with
-capacitances:
+The figures of the sign-off of commit acde94a on a clean clone (``.ci/run``), extracted dac6 with
+capacitances and the string of ``design/trim.toml`` at code 8:
 
-======  ==============  ==============  ========  =====================  ==================
-corner  DNL (code)      INL (code)      LSB       untrimmed full scale   held check at 32
-======  ==============  ==============  ========  =====================  ==================
-tt      0.0404 LSB (7)  0.0392 LSB (7)  39.83 uA  1.2546 mA              32.0117 LSB
-ss      0.0381 LSB (7)  0.0300 LSB (55) 40.15 uA  1.2650 mA              32.0095 LSB
-ff      0.0346 LSB (56) 0.0286 LSB (7)  39.35 uA  1.2394 mA              31.9983 LSB
-======  ==============  ==============  ========  =====================  ==================
+======  ===============  ===============  ========  =====================  ==================
+corner  DNL (code)       INL (code)       LSB       untrimmed full scale   held check at 32
+======  ===============  ===============  ========  =====================  ==================
+tt      0.0394 LSB (7)   0.0370 LSB (7)   40.25 uA  1.2678 mA              32.0109 LSB
+ss      0.0371 LSB (7)   0.0287 LSB (55)  40.57 uA  1.2781 mA              32.0105 LSB
+ff      0.0338 LSB (56)  0.0248 LSB (55)  39.78 uA  1.2528 mA              31.9983 LSB
+======  ===============  ===============  ========  =====================  ==================
 
-The DNL code is the upper code of the step. In the 40 mismatch samples the largest DNL is 0.0748 LSB
-(sample 29, code 7) and the largest INL 0.4049 LSB (sample 7, code 24), against 0.25 and 0.5 LSB.
-The median INL of the samples is 0.136 LSB. The nominal runs put their largest errors at codes 7, 55
+The DNL code is the upper code of the step. In the 40 mismatch samples the largest DNL is 0.0731 LSB
+(sample 38, code 7) and the largest INL 0.2984 LSB (sample 31, code 43), against 0.25 and 0.5 LSB.
+The median INL of the samples is 0.156 LSB. The nominal runs put their largest errors at codes 7, 55
 and 56, next to the row boundaries at codes 8 and 56. In the samples the INL is set by the rows, whose
 currents follow their bias cells and mirror outputs, which the sizing step's row budget covers (design
-review R3). The untrimmed full scale of the samples is 1.2573 mA with a sigma of 1.10 % of it.
+review R3). The untrimmed full scale of the samples is 1.2674 mA with a sigma of 1.29 % of it. With
+the sizing step's string (commit d3b91f9) the nominal figures were within 0.004 LSB of these, but the
+samples read differently, with the largest INL 0.4049 LSB (sample 7, code 24), so the 40 samples are
+read as a spread and not part by part.
 
 No ``full_scale_ma`` is printed until the calibration picks the trim code, so the full-scale rows
 stay open rather than pass on a fixed code. The measurement refuses a raw file that is cut short, a

@@ -21,7 +21,7 @@ R2     high      a limiter with its gate on VDD sets no      native limiters on 
 R3     high      row-wide mismatch dominates the             row sigma budget in the sizing step         sizing unit test with a 2 % row sigma,      yes
                  40-sample INL                                                                           Pelgrom proof with a row current (both
                                                                                                          in ``cargo test``), inl_mismatch row:
-                                                                                                         0.405 LSB at worst in CI
+                                                                                                         0.298 to 0.405 LSB at worst in CI
 R4     high      the reference branch has no headroom at ss  native pass device, VREF at 0.3 V, the      opamp bench at ss (CI) and ss_cold          yes
                                                              1.25 V branch rule                          (crossings): I_ref and the op-amp output
                                                                                                          level at codes 0 and 15
@@ -30,8 +30,8 @@ R5     high      the TIA clips at full scale at ss           rail-to-rail output
 R6     high      LVS compared the tiler with itself          netlister apart from the tiler              dropped_bias_cell fault fails lvs of the    yes
                                                                                                          matrix (signoff's faults check)
 R7     high      CI did not fit 60 minutes on 2 cores        calibration folded into linearity, cost     CI's printed times held against the table   part
-                                                             table                                       (section Linearity run cost): 52.7
-                                                                                                         minutes on 8 cores, about 124 on 2
+                                                             table                                       (section Linearity run cost): 41 to 53
+                                                                                                         minutes on 8 cores, 110 to 124 on 2
 R8     medium    staircase windows did not fit the run       one lead-in period, windows before each     cargo tests of ``bigsteer measure           yes
                                                              latching edge, error on a missing window    linearity`` with a raw file cut short
                                                                                                          inside code 63's window or inside its
@@ -134,8 +134,9 @@ S2     LVS and the mismatch samples cannot see a    ``doc/order_gradient.py``: e
                                                                                                       bigsteer:review:S2
 S3     the plan's own staircase time puts CI        the staircase probe (below) on the 8 by 9         part; the tiled matrix takes 2.9
        past 60 minutes on 2 cores                   matrix of extracted cells took 11.1 CPU-minutes   CPU-minutes a staircase and the
-                                                    at tt, against 1.5 in the cost table              whole DAC 4.64 in CI against 4
-                                                                                                      (section Linearity run cost);
+                                                    at tt, against 1.5 in the cost table              whole DAC 3.98 to 4.64 in CI
+                                                                                                      against 4 (section Linearity
+                                                                                                      run cost);
                                                                                                       pending under
                                                                                                       bigsteer:review:R7 and S3
 =====  ===========================================  ================================================  ================================
@@ -213,19 +214,19 @@ Without those corners some windows held no time point and ngspice's averages fai
 that run's folder with only the options changed, run by ngspice with one thread. Every row used KLU.
 CPU times are of ngspice alone, on a machine that ran two to six such runs side by side.
 
-==================================  ========  =================  ===========
-options                             CPU time  largest difference full scale
-==================================  ========  =================  ===========
-step cap 0.2 ns (reference)         16.8 min  0                  1.25967 mA
-step cap 10 ns                      5.0 min   0.0042 LSB         1.25965 mA
-step cap 10 ns, trtol 20            4.5 min   0.0042 LSB         1.25965 mA
+==================================  ========  ==================  ===========
+options                             CPU time  largest difference  full scale
+==================================  ========  ==================  ===========
+step cap 0.2 ns (reference)         16.8 min  0                   1.25967 mA
+step cap 10 ns                      5.0 min   0.0042 LSB          1.25965 mA
+step cap 10 ns, trtol 20            4.5 min   0.0042 LSB          1.25965 mA
 (signoff sim, with extraction)
-step cap 10 ns, trtol 40            3.9 min   0.0047 LSB         1.25969 mA
-the same, reltol 2e-3               3.2 min   0.0077 LSB         1.25968 mA
-the same, trtol 80                  3.1 min   0.0078 LSB         1.25968 mA
-step cap 10 ns, trtol 40,           2.9 min   0.0078 LSB         1.25975 mA
+step cap 10 ns, trtol 40            3.9 min   0.0047 LSB          1.25969 mA
+the same, reltol 2e-3               3.2 min   0.0077 LSB          1.25968 mA
+the same, trtol 80                  3.1 min   0.0078 LSB          1.25968 mA
+step cap 10 ns, trtol 40,           2.9 min   0.0078 LSB          1.25975 mA
 reltol 3e-3 (settled)
-==================================  ========  =================  ===========
+==================================  ========  ==================  ===========
 
 The largest difference is that of any code's level from the reference run, in LSB of the reference.
 The settled options are the committed deck's. Its run through ``signoff sim`` alone on the machine
@@ -265,7 +266,7 @@ reference run, in its LSB.
 options                                        CPU time  largest difference  DNL       INL
 =============================================  ========  ==================  ========  ========
 Gear, step cap 0.2 ns (reference)              35.2 min  0                   0.0353    0.0411
-Gear, step cap 10 ns, nodesets, signoff sim   17.5 min  0.0045 LSB          0.0300    0.0355
+Gear, step cap 10 ns, nodesets, signoff sim    17.5 min  0.0045 LSB          0.0300    0.0355
 Gear, trtol 40, reltol 3e-3, nodesets          11.6 min  0.0102 LSB
 trapezoidal, trtol 40, reltol 3e-3, nodesets   10.3 min
 trapezoidal, trtol 40, default reltol          7.9 min   0.0093 LSB
@@ -312,11 +313,16 @@ The next sign-off (commit 8e50185), with the other simulations on the machine at
 priority, took 43.4 minutes of wall time: 189.8 CPU-minutes for the linearity runs (4.41 a run,
 largest 4.99), 1667 s for the spec check and 761 s for the faults check, with the same figures.
 
-One linearity run of the whole DAC costs 4.64 CPU-minutes on average against the 4 of the cost table
-(review S3), so the 43 runs take 199.7 against 172. The faults check runs the half_width_source
+The sign-off of commit acde94a, with no other runs on the machine, took 41.3 minutes of wall time and
+217 CPU-minutes: 171.0 for the 43 linearity runs (3.98 a run, largest 4.37), 7.5 for the 43 runs of
+the full-scale bench, 1542 s for the spec check and 771 s for the faults check.
+
+One linearity run of the whole DAC costs 3.98 to 4.64 CPU-minutes on average, by how many other runs
+share the machine, and up to 4.99 for one run, against the 4 of the cost table (review S3), so the 43
+runs take 171 to 200 against 172. The faults check runs the half_width_source
 fault's three staircases one after another, so it adds about 14 minutes of wall time while one core
 works. CI fits the 60 minutes on this machine's 8 cores. On 2 cores the same work would take about
-124 minutes (review R7). The lever that remains for S3 is the device count: the matrix's 72 cells
+110 to 124 minutes (review R7). The lever that remains for S3 is the device count: the matrix's 72 cells
 extract to 38 devices each, 2736 of the block's 3534.
 
 Wire resistance
