@@ -10,7 +10,7 @@ vt2 trim2 0 0
 vt3 trim3 0 0
 vout iout 0 0.9
 
-xref vdd 0 vref trim0 trim1 trim2 trim3 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vsc vlim reference
+xref vdd 0 0 vref trim0 trim1 trim2 trim3 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vsc vlim reference
 vm0 ib0 vbc0 0
 xb0 vdd 0 0 0 0 0 vlim vsc vbn0 vbc0 iout iout bias_cell
 xb1 vdd 0 0 0 0 0 vlim vsc vbn1 ib1 iout iout bias_cell

@@ -48,7 +48,9 @@ let diff63 = outb63 - out63
 let lsb = (diff63 - diff0) / 63
 let level_code32_lsb = (diff32 - diff0) / lsb
 let inl_code32_lsb = level_code32_lsb - 32
+let full_scale_ma = -out63 * 1e3
 print level_code32_lsb
 print inl_code32_lsb
+print full_scale_ma
 .endc
 .end

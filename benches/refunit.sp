@@ -8,7 +8,7 @@ bigsteer reference and unit cell bench: the block's mirror output, VSC and VLIM 
 vdd vdd 0 {vdd}
 vref vref 0 0.3
 vtrim3 trim3 0 {vdd}
-xref vdd 0 vref 0 0 0 trim3 vbc ib1 ib2 ib3 ib4 ib5 ib6 ib7 vsc vlim reference
+xref vdd 0 0 vref 0 0 0 trim3 vbc ib1 ib2 ib3 ib4 ib5 ib6 ib7 vsc vlim reference
 xb1 vdd 0 0 0 0 0 vlim vsc vbn1 ib1 biout bioutb bias_cell
 xb2 vdd 0 0 0 0 0 vlim vsc vbn2 ib2 biout bioutb bias_cell
 xb3 vdd 0 0 0 0 0 vlim vsc vbn3 ib3 biout bioutb bias_cell

@@ -59,8 +59,11 @@ proc bar {net x1 x2 j} {
     return $nodes
 }
 
-# met1 pad over grid rows and columns, one pin
+# met1 pad over grid rows and columns, one pin; heads keeps each net's pads
+set heads [dict create]
+
 proc headpin {net x1 x2 y half} {
+    global heads
     set nodes {}
     for {set j [row [expr {$y - $half + 0.16}]]} {[gy $j] <= $y + $half - 0.16 + 1e-6} {incr j} {
         if {[gy $j] < $y - $half + 0.16 - 1e-6} {continue}
@@ -69,6 +72,7 @@ proc headpin {net x1 x2 y half} {
         }
     }
     pin $net $nodes
+    dict lappend heads $net [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] $nodes]
 }
 
 # tap strip along a row: diffusion, contacts, li, mcon, and met1 of half height metal
@@ -467,15 +471,17 @@ proc joinbars {a b} {
     dict set pins $net [concat $list [list [concat $nodes1 $nodes2]]]
 }
 
-# trim string, three lanes from t0 to t15
+# trim string, three lanes from t0 to t15; t15 ends the lowest lane on the right, level with the
+# base's first head
 proc ladder {x} {
-    set end [lane {xseg0 xseg1 xseg2 xseg3 xseg4} $x 4]
+    set end [lane {xseg0 xseg1 xseg2 xseg3 xseg4} $x 14]
     set end [expr {max($end, [lane {xseg9 xseg8 xseg7 xseg6 xseg5} $x 9])}]
-    set end [expr {max($end, [lane {xseg10 xseg11 xseg12 xseg13 xseg14} $x 14])}]
+    set end [expr {max($end, [lane {xseg10 xseg11 xseg12 xseg13 xseg14} $x 4])}]
     return [expr {$end + 0.6}]
 }
 
-# base of the string, lift, vsc and the replica's resistors
+# base of the string from t15 on the left of the lowest lane to VSSR on the left of the next,
+# then the lift, vsc and the replica's resistors
 proc resistors {x} {
     set end [lane {xbase0 xbase1} $x 4]
     set end [expr {max($end, [lane {xbase3 xbase2} $x 9])}]
@@ -512,6 +518,21 @@ proc mim {name x yc l} {
     set x2 [expr {$x + $count * $unit + ($count - 1) * 1.2}]
     rect metal3 $x [expr {$yc - $l / 2.0 - 0.2}] $x2 [expr {$yc + $l / 2.0 + 0.2}]
     return [list $x $x2 $tabs $caps]
+}
+
+# via arrays from a met1 head pad up to met4, with the net's own nodes on met2 to met4 over it
+proc riser {net x1 y1 x2 y2} {
+    foreach layer {metal2 metal3 metal4} {rect $layer $x1 $y1 $x2 $y2}
+    rect via1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    rect via2 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect via3 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    foreach layer {2 3 4} {block $layer $x1 $y1 $x2 $y2 $net}
+}
+
+# a met4 wire of the net, kept from the router
+proc line4 {net x1 y1 x2 y2} {
+    rect metal4 $x1 $y1 $x2 $y2
+    block 4 $x1 $y1 $x2 $y2 $net
 }
 
 # router: every net joins its pins into one tree over the devices, on met2 and
@@ -827,11 +848,11 @@ set rowB {
     {xnbias0 xnbias1 xnbias2 xnbias3 xnbias4 xnbias5 xnbias6 xnbias7 xnbias8 xnbias9 xncbias}
     xnpb xnpcb xsinkl xncl 1.0 xinp xinn 1.0 xncr xsinkr xpass
     {xa2t xa2a xa2b} xlsk {xa3t xa3a xa3b} {xa4t xa4a xa4b}
-    xnl0 xnl1 xnl2 xnl3 xnl4 xnl5 xnl6 xnl7 xnl8 xnl9 xscn xdvlim
+    xnl0 xnl1 xnl2 xnl3 xnl4 xnl5 xnl6 xnl7 xnl8 xnl9 xscn xdvlim {xmcb2 xmcb}
 }
 set rowC {
     {@ ladder} 0.6
-    xdvsc xm1 xm2_0 xm2_1 xm2_2 xm2_3 xm2_4 xm2_5 xm2_6 xm2_7 xmc1 xmc2 xm3_0 xm3_1 xm4_0 xm4_1 xmcbn {xmcb xmcb2}
+    xdvsc xm1 xm2_0 xm2_1 xm2_2 xm2_3 xm2_4 xm2_5 xm2_6 xm2_7 xmc1 xmc2 xm3_0 xm3_1 xm4_0 xm4_1 xmcbn
     {xsun xsus xsun2 xsus2 xsus3}
     xmcr xmsr xsk xscsk xmsva xmsvb xmcv xsw 1.0 {@ resistors}
 }
@@ -1035,6 +1056,46 @@ if {[catch {
         pin $net [list [list 3 0 $j] [list 3 1 $j]]
         dict set tops $net [list metal3 0 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]]
     }
+
+    # the string's current path on met4, kept from the router and from the shared VSS wiring: t15
+    # from the ladder's last head to the base's first, and the return VSSR from the base's last head
+    # down past the base's lower lane and along the bottom ring to the left edge, where the block
+    # above joins it to its VSS port alone
+    set t15 [lsort -real -index 0 [dict get $heads t15]]
+    if {[llength $t15] != 2} {
+        error "t15 has [llength $t15] head pads rather than the ladder's and the base's"
+    }
+    lassign $t15 ladder base
+    foreach head $t15 {riser t15 {*}[lrange $head 0 3]}
+    lassign $ladder - ly1 lx2 ly2
+    lassign $base bx1 by1 bx2 by2
+    if {abs($ly1 - $by1) > 1e-6} {error "the ladder's t15 head and the base's are not level"}
+    line4 t15 $lx2 $ly1 $bx1 $ly2
+    set list [dict get $pins t15]
+    foreach head $t15 {set list [lsearch -all -inline -not -exact $list [lindex $head 4]]}
+    dict set pins t15 [concat $list [list [concat [lindex $ladder 4] [lindex $base 4]]]]
+
+    # the base's two lanes meet at their right ends, joined in met1 across the gap
+    set b2 [lsort -real -index 1 [dict get $heads b2]]
+    if {[llength $b2] != 2} {error "b2 has [llength $b2] head pads rather than one in each lane"}
+    lassign $b2 lower upper
+    rect metal1 [expr {max([lindex $lower 0], [lindex $upper 0])}] [lindex $lower 3] \
+        [expr {min([lindex $lower 2], [lindex $upper 2])}] [lindex $upper 1]
+    set list [dict get $pins b2]
+    foreach head $b2 {set list [lsearch -all -inline -not -exact $list [lindex $head 4]]}
+    dict set pins b2 [concat $list [list [concat [lindex $lower 4] [lindex $upper 4]]]]
+
+    lassign [lindex [dict get $heads vssr] 0] rx1 ry1 rx2 ry2
+    if {abs($rx1 - $bx1) > 1e-6 || $ry1 < $by2} {error "the base's VSSR head is not above its t15 head"}
+    riser vssr $rx1 $ry1 $rx2 $ry2
+    set x1 [expr {$bx2 + 0.4}]
+    set x2 [expr {$x1 + 1.0}]
+    set yb1 0.25
+    set yb2 1.25
+    line4 vssr $rx1 $ry1 $x2 $ry2
+    line4 vssr $x1 $yb1 $x2 $ry2
+    line4 vssr 0 $yb1 $x2 $yb2
+    dict set tops vssr [list metal4 0 $yb1 0.6 $yb2]
 
     # route, short nets first and the supplies last
     reserve

@@ -1,7 +1,10 @@
 * reference: the dac6 reference block, 8 mirror outputs of 20 uA, VSC and VLIM
 * written by bigsteer cells from the sizes file and netlist/reference.template
 
-.subckt reference VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VSC VLIM
+* VSSR is the trim string's return: the base of the string reaches the VSS port on a line of its
+* own that carries no other current, since VREF is applied against that port
+
+.subckt reference VDD VSS VSSR VREF TRIM0 TRIM1 TRIM2 TRIM3 IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VSC VLIM
 
 * op-amp bias; nbias is ten units, so one unit copies 1 uA
 xpnb nbias g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=47 l=3
@@ -58,7 +61,7 @@ xseg14 t14 t15 VSS sky130_fd_pr__res_high_po_2p85 l=1
 xbase0 t15 b1 VSS sky130_fd_pr__res_high_po_2p85 l=36.84
 xbase1 b1 b2 VSS sky130_fd_pr__res_high_po_2p85 l=36.84
 xbase2 b2 b3 VSS sky130_fd_pr__res_high_po_2p85 l=36.84
-xbase3 b3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=36.84
+xbase3 b3 VSSR VSS sky130_fd_pr__res_high_po_2p85 l=36.84
 
 * trim bits and their complements
 xip0 trimb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
@@ -211,7 +214,10 @@ xa3lb VLIM a3l VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 xdvlim VSS VLIM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10
 
 * PTAT current: cascoded beta multiplier, m1 against eight units over rp; two units of m3 sink
-* it from the mirror's input, which cancels the string's temperature coefficient
+* it from the mirror's input, which cancels the string's temperature coefficient. The NMOS
+* cascodes' gate ptcn is a copy of m1 under a cascode of half width, so the cascodes keep a little
+* more than their saturation voltage and hold m2's drain at every supply; the PMOS side is wide
+* enough that its diode leaves the cascode that room at 1.35 V
 xm1 pt1 pt1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=4
 xm2_0 pt2c pt1 ptr VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=4
 xm2_1 pt2c pt1 ptr VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=4
@@ -224,16 +230,16 @@ xm2_7 pt2c pt1 ptr VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=4
 xmc1 pt1c ptcn pt1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=1
 xmc2 pt2 ptcn pt2c VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=1
 xrp ptr VSS VSS sky130_fd_pr__res_high_po_0p35 l=38.61
-xpp1 pa1 pt2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+xpp1 pa1 pt2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4
 xptc1 pt2 ptcp pa1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xpp2 pa2 pt2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+xpp2 pa2 pt2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4
 xptc2 pt1c ptcp pa2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xpp3 pa3 pt2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+xpp3 pa3 pt2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4
 xptc3 ptcn ptcp pa3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 xpcb ptcp ptcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 xmcbn ptcp pt1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=4
-xmcb ptcn ptcn ptcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
-xmcb2 ptcm ptcm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+xmcb ptcn ptcn ptcm VSS sky130_fd_pr__nfet_01v8_lvt w=3.78 l=1
+xmcb2 ptcm ptcm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=4
 xm3_0 d0 pt1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=4
 xm3_1 d0 pt1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=4
 

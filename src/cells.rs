@@ -112,12 +112,15 @@ fn size_of(sizes: &HashMap<String, f64>, key: &str) -> Result<f64> {
 }
 
 /// Sizes of the reference that follow from others: the op-amp's bias copies at half the mirror
-/// output, and the nbias diode split into ten units so that one unit is a tenth of its current.
+/// output, the nbias diode split into ten units so that one unit is a tenth of its current, and
+/// the upper device of the PTAT cascodes' bias at half the cascodes' width.
 pub fn derive_reference_sizes(sizes: &mut HashMap<String, f64>) -> Result<()> {
     let half = size_of(sizes, "mirror_output.w")? / 2.0;
     let unit = size_of(sizes, "opamp_nbias.w")? / 10.0;
+    let bias = (size_of(sizes, "ptat.w")? / 2.0 * 100.0).round() / 100.0;
     sizes.insert("reference.mirror_half_w".into(), half);
     sizes.insert("reference.nbias_unit_w".into(), unit);
+    sizes.insert("reference.ptat_bias_w".into(), bias);
     Ok(())
 }
 
@@ -156,9 +159,9 @@ pub fn string_below(sizes: &HashMap<String, f64>, code: usize) -> Result<f64> {
 }
 
 /// The trim string and its multiplexer, which are regular: fifteen res_high_po_2p85 segments from
-/// the pass device's source t0 down to t15, the base below t15 in four parts, and a tree of
-/// transmission gates that connects tap t(code) to the op-amp's sense input. Code 0 senses the top
-/// of the string (the least current), code 15 the top of the base (the most).
+/// the pass device's source t0 down to t15, the base below t15 in four parts down to the return
+/// VSSR, and a tree of transmission gates that connects tap t(code) to the op-amp's sense input.
+/// Code 0 senses the top of the string (the least current), code 15 the top of the base (the most).
 pub fn trim_block(segments_l: &[f64], base_l: f64, source: &str) -> String {
     let round = |x: f64| (x * 100.0).round() / 100.0;
     let mut text = String::new();
@@ -172,7 +175,7 @@ pub fn trim_block(segments_l: &[f64], base_l: f64, source: &str) -> String {
     }
     for k in 0..BASE_PARTS {
         let top = if k == 0 { format!("t{}", TAPS - 1) } else { format!("b{k}") };
-        let bottom = if k + 1 == BASE_PARTS { "VSS".to_string() } else { format!("b{}", k + 1) };
+        let bottom = if k + 1 == BASE_PARTS { "VSSR".to_string() } else { format!("b{}", k + 1) };
         text.push_str(&format!("xbase{k} {top} {bottom} VSS sky130_fd_pr__res_high_po_2p85 l={}\n", round(base_l)));
     }
     text.push_str("\n* trim bits and their complements\n");
@@ -318,7 +321,7 @@ mod tests {
         let base = block.lines().filter(|line| line.starts_with("xbase")).count();
         assert_eq!((segments, base), (15, 4));
         assert!(block.contains("xseg0 t0 t1 VSS sky130_fd_pr__res_high_po_2p85 l=1.72"));
-        assert!(block.contains("xbase3 b3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=36.37"));
+        assert!(block.contains("xbase3 b3 VSSR VSS sky130_fd_pr__res_high_po_2p85 l=36.37"));
     }
 
     #[test]
@@ -342,7 +345,7 @@ mod tests {
         assert!(reference.contains(&format!("segments from {}", trim.display())));
         assert!(reference.contains("xseg0 t0 t1 VSS sky130_fd_pr__res_high_po_2p85 l=1.5\n"));
         assert!(reference.contains("xseg14 t14 t15 VSS sky130_fd_pr__res_high_po_2p85 l=1.64\n"));
-        assert!(reference.contains("xbase3 b3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=35.1\n"));
+        assert!(reference.contains("xbase3 b3 VSSR VSS sky130_fd_pr__res_high_po_2p85 l=35.1\n"));
         let (sizes, _) = sizes_with_trim(Path::new("design/sizes.toml"), &trim).unwrap();
         let below8: f64 = 16500.0 + (8..15).map(|k| 300.0 + k as f64).sum::<f64>();
         assert!((string_below(&sizes, 8).unwrap() - below8).abs() < 1e-9);
@@ -363,11 +366,18 @@ mod tests {
 
     #[test]
     fn reference_sizes_need_the_mirror_and_the_bias() {
-        let mut sizes = HashMap::from([("mirror_output.w".to_string(), 94.0), ("opamp_nbias.w".to_string(), 6.4)]);
+        let mut sizes = HashMap::from([
+            ("mirror_output.w".to_string(), 94.0),
+            ("opamp_nbias.w".to_string(), 6.4),
+            ("ptat.w".to_string(), 7.55),
+        ]);
         derive_reference_sizes(&mut sizes).unwrap();
         assert_eq!(sizes["reference.mirror_half_w"], 47.0);
         assert!((sizes["reference.nbias_unit_w"] - 0.64).abs() < 1e-9);
+        assert!((sizes["reference.ptat_bias_w"] - 3.78).abs() < 1e-9);
         let mut missing = HashMap::from([("mirror_output.w".to_string(), 94.0)]);
+        assert!(derive_reference_sizes(&mut missing).is_err());
+        let mut missing = HashMap::from([("mirror_output.w".to_string(), 94.0), ("opamp_nbias.w".to_string(), 6.4)]);
         assert!(derive_reference_sizes(&mut missing).is_err());
     }
 

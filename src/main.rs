@@ -24,6 +24,7 @@ const USAGE: &str = "usage: bigsteer tables [--out design/tables] [--device NAME
        bigsteer tile [--order design/order.toml] [--cells build/gds] [--out build/gds/matrix.gds] [--lef build/lef/matrix.lef]
        bigsteer bench linearity [--out benches]
        bigsteer measure linearity [--raw $SIGNOFF_DIR/linearity.raw] [--against FILE]
+       bigsteer measure wiring --c spec/values.csv --rc spec/values.csv
        bigsteer bench fullscale [--out benches]
        bigsteer bench spread [--seeds 200] [--out build/spread/process]
        bigsteer spread [--process build/spread/process] [--signoff build/spread] [--out design]

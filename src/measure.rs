@@ -1,5 +1,6 @@
 use crate::error::{Error, Result};
-use crate::files::{path_options, read_text, write_text};
+use crate::files::{path_options, read_csv, read_text, write_text};
+use serde::Deserialize;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
@@ -117,11 +118,12 @@ fn pwl_source(name: &str, node: &str, steps: &[bool], staircase: &Staircase) -> 
     format!("{name} {node} 0 pwl({})", points.join(" "))
 }
 
-/// Ground, supply, reference, trim code 8 and the outputs held at VOUT through the sense sources.
-fn bench_sources(text: &mut String, staircase: &Staircase) {
+/// Supply, reference, trim code 8 and the outputs held at VOUT through the 0 V sense sources,
+/// after a .param line of VREF, VOUT and `params`: what every bench of the steered current shares.
+pub fn held_sources(text: &mut String, params: &str) {
     let _ = write!(
         text,
-        ".param vref=0.3 vout=0.9 tr={}
+        ".param vref={} vout=0.9{params}
 
 vdd vdd 0 {{vdd}}
 vref vref 0 {{vref}}
@@ -137,8 +139,13 @@ vhold hold 0 {{vout}}
 vholdb holdb 0 {{vout}}
 
 ",
-        nanoseconds(staircase.edge)
+        crate::opamp::VREF_V
     );
+}
+
+/// The held sources and the 20 MS/s clock.
+fn bench_sources(text: &mut String, staircase: &Staircase) {
+    held_sources(text, &format!(" tr={}", nanoseconds(staircase.edge)));
     let half = nanoseconds(staircase.period / 2.0);
     let _ = writeln!(
         text,
@@ -181,8 +188,10 @@ pub fn check_deck(staircase: &Staircase, settings: &Settings) -> String {
     let _ = writeln!(text, "let lsb = (diff{last} - diff0) / {last}");
     let _ = writeln!(text, "let level_code{CHECK_CODE}_lsb = (diff{CHECK_CODE} - diff0) / lsb");
     let _ = writeln!(text, "let inl_code{CHECK_CODE}_lsb = level_code{CHECK_CODE}_lsb - {CHECK_CODE}");
+    let _ = writeln!(text, "let full_scale_ma = -out{last} * 1e3");
     let _ = writeln!(text, "print level_code{CHECK_CODE}_lsb");
     let _ = writeln!(text, "print inl_code{CHECK_CODE}_lsb");
+    let _ = writeln!(text, "print full_scale_ma");
     let _ = writeln!(text, ".endc");
     let _ = writeln!(text, ".end");
     text
@@ -449,11 +458,99 @@ fn run_folder_raw() -> Result<PathBuf> {
     Ok(Path::new(&folder).join("linearity.raw"))
 }
 
-/// `bigsteer measure linearity [--raw FILE] [--against FILE]`
+// the wiring check of design review R20
+
+/// The row, in both runs' spec/values.csv, of dac6's current into IOUT at code 63 in the held-code
+/// check deck.
+pub const BLOCK_FULL_SCALE: &str = "linearity_check_full_scale";
+const BLOCK_INL: &str = "linearity_check_inl";
+/// The corner at which the two extractions are compared.
+const WIRING_CORNER: &str = "tt";
+/// Full scale on the extraction with wire resistance must stay within this fraction of the figure
+/// with capacitances only (design review R20).
+pub const WIRING_LIMIT: f64 = 0.005;
+
+const VALUES_HEADER: [&str; 5] = ["row", "where", "value", "unit", "netlist"];
+
+/// One line of signoff's spec/values.csv.
+#[derive(Debug, Deserialize)]
+struct Value {
+    row: String,
+    #[serde(rename = "where")]
+    place: String,
+    value: String,
+    #[allow(dead_code)]
+    unit: String,
+    #[allow(dead_code)]
+    netlist: String,
+}
+
+/// The one figure of `row` at `place`; a missing, repeated or unreadable one is an error.
+fn value_at(values: &[Value], row: &str, place: &str, source: &str) -> Result<f64> {
+    let found: Vec<&Value> = values.iter().filter(|value| value.row == row && value.place == place).collect();
+    match found.as_slice() {
+        [one] => one
+            .value
+            .parse::<f64>()
+            .ok()
+            .filter(|number| number.is_finite())
+            .ok_or_else(|| Error::Parse(format!("{source}: {row} at {place} reads '{}', not a number", one.value))),
+        [] => Err(Error::Parse(format!("{source} has no figure of {row} at {place}"))),
+        _ => Err(Error::Parse(format!("{source} has {row} at {place} {} times", found.len()))),
+    }
+}
+
+/// The change of full scale from the extraction with capacitances only (`c`) to the one with wire
+/// resistance (`rc`), as a fraction of the first.
+pub fn wiring_change(c: f64, rc: f64) -> Result<f64> {
+    if !(c > 0.0) || !(rc > 0.0) {
+        return Err(Error::Design(format!("full scale reads {c} mA and {rc} mA; both must be positive")));
+    }
+    Ok(rc / c - 1.0)
+}
+
+/// Fails when the change is beyond the limit, in either direction.
+pub fn wiring_check(change: f64) -> Result<()> {
+    if change.abs() > WIRING_LIMIT {
+        return Err(Error::Design(format!(
+            "full scale on the extraction with wire resistance is {:+.3} % from the figure with capacitances only, beyond {} % (design review R20)",
+            change * 100.0,
+            WIRING_LIMIT * 100.0
+        )));
+    }
+    Ok(())
+}
+
+/// `bigsteer measure wiring --c VALUES --rc VALUES`: the two runs' full scale at tt, their change
+/// and the change of the code-32 INL, failing when full scale moves by more than the limit.
+fn wiring(args: &[String]) -> Result<()> {
+    let paths = path_options(args, &[("--c", ""), ("--rc", "")])?;
+    if paths.iter().any(|path| path.as_os_str().is_empty()) {
+        return Err(Error::Usage("usage: bigsteer measure wiring --c spec/values.csv --rc spec/values.csv".into()));
+    }
+    let c: Vec<Value> = read_csv(&paths[0], &VALUES_HEADER)?;
+    let rc: Vec<Value> = read_csv(&paths[1], &VALUES_HEADER)?;
+    let (c_name, rc_name) = (paths[0].display().to_string(), paths[1].display().to_string());
+    let c_full = value_at(&c, BLOCK_FULL_SCALE, WIRING_CORNER, &c_name)?;
+    let rc_full = value_at(&rc, BLOCK_FULL_SCALE, WIRING_CORNER, &rc_name)?;
+    let c_inl = value_at(&c, BLOCK_INL, WIRING_CORNER, &c_name)?;
+    let rc_inl = value_at(&rc, BLOCK_INL, WIRING_CORNER, &rc_name)?;
+    let change = wiring_change(c_full, rc_full)?;
+    println!("full_scale_c_ma = {c_full:.6}\nfull_scale_rc_ma = {rc_full:.6}\nfull_scale_wiring_change_pct = {:.4}", change * 100.0);
+    println!("inl_code32_wiring_change_lsb = {:.6}", rc_inl - c_inl);
+    wiring_check(change)
+}
+
+/// `bigsteer measure linearity [--raw FILE] [--against FILE]` or `bigsteer measure wiring`
 pub fn run(args: &[String]) -> Result<()> {
     match args.first().map(String::as_str) {
         Some("linearity") => {}
-        _ => return Err(Error::Usage("usage: bigsteer measure linearity [--raw FILE] [--against FILE]".into())),
+        Some("wiring") => return wiring(&args[1..]),
+        _ => {
+            return Err(Error::Usage(
+                "usage: bigsteer measure linearity [--raw FILE] [--against FILE] | wiring --c FILE --rc FILE".into(),
+            ))
+        }
     }
     let given = args[1..].iter().any(|arg| arg == "--raw");
     let default = if given { PathBuf::new() } else { run_folder_raw()? };
@@ -626,6 +723,67 @@ mod tests {
         assert_eq!(change.level.code, 0);
         assert!((change.level.value - 0.046 * 31.5).abs() < 1e-6, "{}", change.level.value);
         assert!(change.error.value.abs() < 1e-9, "{}", change.error.value);
+    }
+
+    fn values(lines: &[&str]) -> Vec<Value> {
+        let text = format!("row,where,value,unit,netlist\n{}\n", lines.join("\n"));
+        csv::Reader::from_reader(text.as_bytes()).deserialize().collect::<std::result::Result<_, _>>().unwrap()
+    }
+
+    #[test]
+    fn wiring_limit_holds_in_both_directions() {
+        assert!(wiring_check(0.00499).is_ok());
+        assert!(wiring_check(-0.00499).is_ok());
+        assert!(wiring_check(0.00501).is_err());
+        assert!(wiring_check(-0.00501).is_err());
+    }
+
+    /// By hand: 1.208716 mA with wire resistance against 1.267988 mA without is 1.208716 / 1.267988
+    /// - 1 = -4.6745 %; the wiring lowers full scale, so the change is negative, and the two figures
+    /// swapped give the opposite sign.
+    #[test]
+    fn wiring_change_keeps_its_sense() {
+        let change = wiring_change(1.267988, 1.208716).unwrap();
+        assert!((change * 100.0 + 4.6745).abs() < 1e-3, "{change}");
+        assert!(wiring_change(1.208716, 1.267988).unwrap() > 0.049);
+        assert!(wiring_change(0.0, 1.2).is_err());
+        assert!(wiring_change(1.2, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn a_missing_repeated_or_garbled_figure_fails() {
+        let good = values(&["linearity_check_full_scale,tt,1.2679,mA,layout", "linearity_check_full_scale,ss,1.27,mA,layout"]);
+        assert_eq!(value_at(&good, BLOCK_FULL_SCALE, "tt", "test").unwrap(), 1.2679);
+        assert!(value_at(&good, BLOCK_FULL_SCALE, "ff", "test").is_err());
+        let twice = values(&["linearity_check_full_scale,tt,1.2679,mA,layout", "linearity_check_full_scale,tt,1.2,mA,layout"]);
+        assert!(value_at(&twice, BLOCK_FULL_SCALE, "tt", "test").is_err());
+        for bad in ["nan", "1.2x", ""] {
+            let garbled = values(&[&format!("linearity_check_full_scale,tt,{bad},mA,layout")]);
+            assert!(value_at(&garbled, BLOCK_FULL_SCALE, "tt", "test").is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn wiring_files_must_exist_and_read() {
+        let folder = std::env::temp_dir().join(format!("bigsteer_wiring_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let write = |name: &str, text: &str| {
+            let path = folder.join(name);
+            std::fs::write(&path, text).unwrap();
+            path.display().to_string()
+        };
+        let rows = "linearity_check_full_scale,tt,{fs},mA,layout\nlinearity_check_inl,tt,0.01,LSB,layout\n";
+        let c = write("c.csv", &format!("row,where,value,unit,netlist\n{}", rows.replace("{fs}", "1.26")));
+        let near = write("near.csv", &format!("row,where,value,unit,netlist\n{}", rows.replace("{fs}", "1.255")));
+        let far = write("far.csv", &format!("row,where,value,unit,netlist\n{}", rows.replace("{fs}", "1.2")));
+        let header = write("header.csv", &format!("row,place,value,unit,netlist\n{}", rows.replace("{fs}", "1.26")));
+        let run = |c: &str, rc: &str| wiring(&["--c".to_string(), c.to_string(), "--rc".to_string(), rc.to_string()]);
+        assert!(run(&c, &near).is_ok());
+        assert!(run(&c, &far).is_err());
+        assert!(run(&c, &header).is_err());
+        assert!(run(&c, &folder.join("none.csv").display().to_string()).is_err());
+        assert!(wiring(&["--c".to_string(), c.clone()]).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

@@ -28,7 +28,8 @@ pub fn matrix(order: &Order, order_source: &str) -> String {
 }
 
 /// The block: D5..D3 select the row through one decoder and D2..D0 the column through the
-/// other, and mirror output k of the reference feeds the bias cell of row line k.
+/// other, and mirror output k of the reference feeds the bias cell of row line k. The trim
+/// string's return VSSR is VSS here; the layout joins the two only at the VSS port.
 pub fn dac6(order_source: &str) -> String {
     let lines = |prefix: &str| (0..ROWS - 1).map(|line| format!("{prefix}{line}")).collect::<Vec<_>>().join(" ");
     let biases = (0..ROWS).map(|line| format!("VBC{line}")).collect::<Vec<_>>().join(" ");
@@ -39,7 +40,7 @@ pub fn dac6(order_source: &str) -> String {
     let _ = writeln!(text, ".subckt dac6 {}", dac6_ports().join(" "));
     let _ = writeln!(text, "xrows VDD VSS CLK D3 D4 D5 {} therm3", lines("R"));
     let _ = writeln!(text, "xcolumns VDD VSS CLK D0 D1 D2 {} therm3", lines("C"));
-    let _ = writeln!(text, "xref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 {biases} VSC VLIM reference");
+    let _ = writeln!(text, "xref VDD VSS VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 {biases} VSC VLIM reference");
     let matrix_ports = matrix_ports();
     let _ = writeln!(text, "xmatrix {} matrix", matrix_ports.join(" "));
     let _ = writeln!(text, ".ends");
@@ -75,8 +76,10 @@ mod tests {
         assert_eq!(nets("xcolumns")[4..7], ["D0", "D1", "D2"]);
         assert_eq!(nets("xrows")[7..14], ["R0", "R1", "R2", "R3", "R4", "R5", "R6"]);
         let reference = nets("xref");
-        assert_eq!(reference[8..16], ["VBC0", "VBC1", "VBC2", "VBC3", "VBC4", "VBC5", "VBC6", "VBC7"]);
-        assert_eq!(reference[16..18], ["VSC", "VLIM"]);
+        // the trim string's return joins VSS only at the block's port
+        assert_eq!(reference[1..5], ["VDD", "VSS", "VSS", "VREF"]);
+        assert_eq!(reference[9..17], ["VBC0", "VBC1", "VBC2", "VBC3", "VBC4", "VBC5", "VBC6", "VBC7"]);
+        assert_eq!(reference[17..19], ["VSC", "VLIM"]);
         let matrix = nets("xmatrix");
         assert_eq!(matrix[1..matrix.len() - 1], matrix_ports().iter().map(String::as_str).collect::<Vec<_>>()[..]);
         assert!(text.contains(".subckt dac6 VDD VSS D0 D1 D2 D3 D4 D5 CLK TRIM0 TRIM1 TRIM2 TRIM3 VREF IOUT IOUTB\n"));

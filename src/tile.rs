@@ -626,8 +626,19 @@ pub fn dac6(parts: &Parts) -> Result<Top> {
     let vdd_bus = Rect::new(SPINE.0, bus_vdd.0, bus_end, bus_vdd.1);
     top.draw(Layer::Metal3, vss_bus, "VSS");
     top.draw(Layer::Metal3, vdd_bus, "VDD");
-    top.label("VSS", Layer::Metal3, Rect::new(SPINE.0, bus_vss.0, SPINE.0 + 2000, bus_vss.1));
     top.label("VDD", Layer::Metal3, Rect::new(SPINE.0, bus_vdd.0, SPINE.0 + 2000, bus_vdd.1));
+
+    // the VSS port is the bus's right end, beside VREF, where the trim string's return (VSSR) comes
+    // down from the reference on metal 4 across the reference's inputs; no other current shares
+    // that line, so the string's base is held at the port against which VREF is applied
+    let port_vss = Rect::new(bus_end - 2000, bus_vss.0, bus_end, bus_vss.1);
+    let string_return = in_reference("VSSR")?;
+    let down = Rect::new(string_return.x0, bus_vss.0, string_return.x1, string_return.y0 + OVERLAP);
+    let across = Rect::new(port_vss.x0, bus_vss.0, string_return.x1, bus_vss.1);
+    top.draw(Layer::Metal4, down, "VSS");
+    top.draw(Layer::Metal4, across, "VSS");
+    top.join(port_vss, across, "VSS")?;
+    top.label("VSS", Layer::Metal3, port_vss);
 
     // the matrix's supply straps down to the buses and up to the row decoder
     let matrix_vss = in_matrix("VSS")?;
@@ -1143,6 +1154,7 @@ mod tests {
         }
         reference.ports.insert("VDD".into(), (Layer::Metal1, Rect::new(1000, 38600, 258800, 39200)));
         reference.ports.insert("VSS".into(), (Layer::Metal1, Rect::new(100, 300, 259700, 700)));
+        reference.ports.insert("VSSR".into(), (Layer::Metal4, Rect::new(0, 250, 600, 1250)));
         let mut decoder = Leaf { width: 124400, height: 5760, ports: BTreeMap::new() };
         for (line, x) in [(1, 26000), (2, 42800), (3, 59600), (4, 73600), (5, 90400), (6, 107200), (7, 124000)] {
             decoder.ports.insert(format!("T{line}"), (Layer::Metal2, Rect::new(x - 140, 0, x + 140, 1195)));
@@ -1178,6 +1190,34 @@ mod tests {
         let mut missing = reference.clone();
         missing.ports.remove("IB3");
         assert!(dac6(&Parts { matrix: &matrix, matrix_top: &matrix_top, reference: &missing, decoder: &decoder }).is_err());
+        let mut missing = reference.clone();
+        missing.ports.remove("VSSR");
+        assert!(dac6(&Parts { matrix: &matrix, matrix_top: &matrix_top, reference: &missing, decoder: &decoder }).is_err());
+    }
+
+    /// The trim string's return comes down from the reference on metal 4 alone and lands on the
+    /// supply bus under the VSS port's label, with cuts only there.
+    #[test]
+    fn the_string_returns_to_the_vss_port() {
+        let matrix_top = matrix(&order(), &leaf()).unwrap();
+        let matrix = matrix_leaf(&matrix_top);
+        let (reference, decoder) = blocks();
+        let top = dac6(&Parts { matrix: &matrix, matrix_top: &matrix_top, reference: &reference, decoder: &decoder }).unwrap();
+        let (_, x, y, orient) = top.instances.iter().find(|(name, _, _, _)| name == "reference").unwrap().clone();
+        let pin = orient.rect(x, y, reference.ports["VSSR"].1);
+        let port = top.labels.iter().find(|(net, _, _)| net == "VSS").unwrap().2;
+        let metal4: Vec<Rect> =
+            top.shapes.iter().filter(|shape| shape.layer == Layer::Metal4 && shape.net == "VSS").map(|shape| shape.rect).collect();
+        let down = metal4.iter().find(|rect| rect.overlap(pin).is_some()).expect("a metal 4 line leaves the pin");
+        let across = metal4.iter().find(|rect| rect.overlap(*down).is_some() && rect.overlap(port).is_some()).expect("it reaches the port");
+        let cuts: Vec<Rect> = top
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == Layer::Via3 && shape.net == "VSS" && (shape.rect.overlap(*down).is_some() || shape.rect.overlap(*across).is_some()))
+            .map(|shape| shape.rect)
+            .collect();
+        assert!(!cuts.is_empty());
+        assert!(cuts.iter().all(|cut| cut.x0 >= port.x0 && cut.x1 <= port.x1 && cut.y0 >= port.y0 && cut.y1 <= port.y1));
     }
 
     #[test]

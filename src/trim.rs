@@ -120,6 +120,8 @@ pub struct Trim {
     pub currents: Vec<f64>,
     /// resistance below each tap, t0 to t15, in ohms
     pub below: Vec<f64>,
+    /// sensed resistance at code 8 of the string that made the spreads, in ohms
+    pub used_ohm: f64,
     /// fraction of process samples that some code trims to within the budget
     pub coverage: f64,
     /// the same from the process spread's mean and sigma, taken as normal
@@ -262,6 +264,7 @@ pub fn design(inputs: &Inputs) -> Result<Trim> {
         resistor,
         currents,
         below,
+        used_ohm,
         coverage: 0.0,
         coverage_normal: 0.0,
         covered: (0.0, 0.0),
@@ -365,11 +368,9 @@ fn fullscale_body() -> String {
     let rows: Vec<String> = (0..LINES).map(|_| "on".to_string()).collect();
     let biases: Vec<String> = (0..BIAS_LINES).map(|line| format!("vbc{line}")).collect();
     let mut text = String::new();
-    text.push_str("vdd vdd 0 {vdd}\nvref vref 0 0.3\n");
-    text.push_str("vt0 trim0 0 0\nvt1 trim1 0 0\nvt2 trim2 0 0\nvt3 trim3 0 {vdd}\n");
-    text.push_str("von on 0 {vdd}\nvclk clk 0 0\n");
-    text.push_str("vsense iout hold 0\nvsenseb ioutb holdb 0\nvhold hold 0 0.9\nvholdb holdb 0 0.9\n\n");
-    text.push_str(&format!("xref vdd 0 vref trim0 trim1 trim2 trim3 {} vsc vlim reference\n", biases.join(" ")));
+    crate::measure::held_sources(&mut text, "");
+    text.push_str("von on 0 {vdd}\nvclk clk 0 0\n\n");
+    text.push_str(&format!("xref vdd 0 0 vref trim0 trim1 trim2 trim3 {} vsc vlim reference\n", biases.join(" ")));
     text.push_str(&format!(
         "xmatrix vdd 0 {} {} clk vlim vsc {} iout ioutb matrix\n",
         rows.join(" "),
@@ -584,13 +585,12 @@ pub fn run(args: &[String]) -> Result<()> {
     )?;
     let inputs = read_inputs(&paths)?;
     let trim = design(&inputs)?;
-    let used_ohm = used_string(&inputs)?;
     for corner in &inputs.corners {
         println!(
             "{}: untrimmed {:+.2} %, trimmed {:+.3} % against the aim",
             corner.corner,
             error_of(corner.full_scale_ma) * 100.0,
-            residual(&trim, used_ohm, error_of(corner.full_scale_ma)) * 100.0
+            residual(&trim, trim.used_ohm, error_of(corner.full_scale_ma)) * 100.0
         );
     }
     let fit = crate::size::resistor_fit(STRING_DEVICE, Path::new(RUN_BASE))?;

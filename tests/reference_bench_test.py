@@ -31,7 +31,7 @@ TRIM = tomllib.loads(Path("design/trim.toml").read_text())["trim"]
 AIM = 20 * (1 + TRIM["aim_pct"] / 100)
 TRIM_STEP = TRIM["step_pct"] / 100
 
-PORTS = "VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VSC VLIM"
+PORTS = "VDD VSS VSSR VREF TRIM0 TRIM1 TRIM2 TRIM3 IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 VSC VLIM"
 CODE = ("bcode code VSS v=8*u(v(TRIM3,VSS)-0.75)+4*u(v(TRIM2,VSS)-0.75)"
         "+2*u(v(TRIM1,VSS)-0.75)+u(v(TRIM0,VSS)-0.75)")
 BIAS_CELL = """.subckt bias_cell VDD VSS ROW ROWP COL CLK VLIM VSC VBN VBC IOUT IOUTB
