@@ -24,19 +24,19 @@ xb7 vdd 0 0 0 0 0 vlim vsc vbn7 ib7 iout iout bias_cell
 * copies of the trim string's base and of a segment of the mean length, near their voltages in the
 * block, for the uncompensated current VREF / R (design review R12)
 vbase sb 0 0.25
-xsb0 sb sb1 0 sky130_fd_pr__res_high_po_2p85 l=36.84
-xsb1 sb1 sb2 0 sky130_fd_pr__res_high_po_2p85 l=36.84
-xsb2 sb2 sb3 0 sky130_fd_pr__res_high_po_2p85 l=36.84
-xsb3 sb3 0 0 sky130_fd_pr__res_high_po_2p85 l=36.84
+xsb0 sb sb1 0 sky130_fd_pr__res_high_po_2p85 l=35.64
+xsb1 sb1 sb2 0 sky130_fd_pr__res_high_po_2p85 l=35.64
+xsb2 sb2 sb3 0 sky130_fd_pr__res_high_po_2p85 l=35.64
+xsb3 sb3 0 0 sky130_fd_pr__res_high_po_2p85 l=35.64
 vseg ss 0 0.02
-xss ss 0 0 sky130_fd_pr__res_high_po_2p85 l=1.31
+xss ss 0 0 sky130_fd_pr__res_high_po_2p85 l=1.98
 
 .options klu
 
 .control
 * trim at 27 C and 1.5 V: the code whose output is nearest the aim, the unit current moved to the
 * middle of the held code's drift band
-let aim = 20u * (1 + 0.17 / 100)
+let aim = 20u * (1 + 0.13 / 100)
 set aim = "$&aim"
 option temp=27.0
 alter vdd dc = 1.5
@@ -150,10 +150,10 @@ alter vref dc = 0.29
 op
 let lowered = i(vm0)
 let slope = ($held - lowered) / 0.01
-let target = $aim * (1 - 1.17 / 200)
+let target = $aim * (1 - 1.48 / 200)
 let level = 0.3 + (target - $held) / slope
 set vref_low = "$&level"
-let target = $aim * (1 + 1.17 / 200)
+let target = $aim * (1 + 1.48 / 200)
 let level = 0.3 + (target - $held) / slope
 set vref_high = "$&level"
 destroy all

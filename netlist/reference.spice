@@ -43,25 +43,25 @@ xcomp pg VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xpass d0 pg t0 VSS sky130_fd_pr__nfet_03v3_nvt w=3.15 l=0.9
 
 * trim string, segments from design/trim.toml
-xseg0 t0 t1 VSS sky130_fd_pr__res_high_po_2p85 l=1.66
-xseg1 t1 t2 VSS sky130_fd_pr__res_high_po_2p85 l=1.6
-xseg2 t2 t3 VSS sky130_fd_pr__res_high_po_2p85 l=1.55
-xseg3 t3 t4 VSS sky130_fd_pr__res_high_po_2p85 l=1.5
-xseg4 t4 t5 VSS sky130_fd_pr__res_high_po_2p85 l=1.45
-xseg5 t5 t6 VSS sky130_fd_pr__res_high_po_2p85 l=1.4
-xseg6 t6 t7 VSS sky130_fd_pr__res_high_po_2p85 l=1.35
-xseg7 t7 t8 VSS sky130_fd_pr__res_high_po_2p85 l=1.3
-xseg8 t8 t9 VSS sky130_fd_pr__res_high_po_2p85 l=1.25
-xseg9 t9 t10 VSS sky130_fd_pr__res_high_po_2p85 l=1.21
-xseg10 t10 t11 VSS sky130_fd_pr__res_high_po_2p85 l=1.16
-xseg11 t11 t12 VSS sky130_fd_pr__res_high_po_2p85 l=1.12
-xseg12 t12 t13 VSS sky130_fd_pr__res_high_po_2p85 l=1.08
-xseg13 t13 t14 VSS sky130_fd_pr__res_high_po_2p85 l=1.04
-xseg14 t14 t15 VSS sky130_fd_pr__res_high_po_2p85 l=1
-xbase0 t15 b1 VSS sky130_fd_pr__res_high_po_2p85 l=36.84
-xbase1 b1 b2 VSS sky130_fd_pr__res_high_po_2p85 l=36.84
-xbase2 b2 b3 VSS sky130_fd_pr__res_high_po_2p85 l=36.84
-xbase3 b3 VSSR VSS sky130_fd_pr__res_high_po_2p85 l=36.84
+xseg0 t0 t1 VSS sky130_fd_pr__res_high_po_2p85 l=2.54
+xseg1 t1 t2 VSS sky130_fd_pr__res_high_po_2p85 l=2.45
+xseg2 t2 t3 VSS sky130_fd_pr__res_high_po_2p85 l=2.36
+xseg3 t3 t4 VSS sky130_fd_pr__res_high_po_2p85 l=2.28
+xseg4 t4 t5 VSS sky130_fd_pr__res_high_po_2p85 l=2.19
+xseg5 t5 t6 VSS sky130_fd_pr__res_high_po_2p85 l=2.11
+xseg6 t6 t7 VSS sky130_fd_pr__res_high_po_2p85 l=2.04
+xseg7 t7 t8 VSS sky130_fd_pr__res_high_po_2p85 l=1.96
+xseg8 t8 t9 VSS sky130_fd_pr__res_high_po_2p85 l=1.89
+xseg9 t9 t10 VSS sky130_fd_pr__res_high_po_2p85 l=1.82
+xseg10 t10 t11 VSS sky130_fd_pr__res_high_po_2p85 l=1.75
+xseg11 t11 t12 VSS sky130_fd_pr__res_high_po_2p85 l=1.68
+xseg12 t12 t13 VSS sky130_fd_pr__res_high_po_2p85 l=1.61
+xseg13 t13 t14 VSS sky130_fd_pr__res_high_po_2p85 l=1.55
+xseg14 t14 t15 VSS sky130_fd_pr__res_high_po_2p85 l=1.49
+xbase0 t15 b1 VSS sky130_fd_pr__res_high_po_2p85 l=35.64
+xbase1 b1 b2 VSS sky130_fd_pr__res_high_po_2p85 l=35.64
+xbase2 b2 b3 VSS sky130_fd_pr__res_high_po_2p85 l=35.64
+xbase3 b3 VSSR VSS sky130_fd_pr__res_high_po_2p85 l=35.64
 
 * trim bits and their complements
 xip0 trimb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
