@@ -36,7 +36,7 @@ xss ss 0 0 sky130_fd_pr__res_high_po_2p85 l=1.98
 .control
 * trim at 27 C and 1.5 V: the code whose output is nearest the aim, the unit current moved to the
 * middle of the held code's drift band
-let aim = 20u * (1 + 0.13 / 100)
+let aim = 20u * (1 + 0.132 / 100)
 set aim = "$&aim"
 option temp=27.0
 alter vdd dc = 1.5

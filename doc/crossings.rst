@@ -157,6 +157,11 @@ The held code still sits at the end of the range at the resistor crossings, whic
 14 to 19 %, so the same rows miss there, and the part at a step's midpoint misses its 0.9 % at both.
 The branch sum at ss_fast_rc falls to 1.2498 V, inside its 1.25 V, and at ss_cold to 1.292 V.
 
+Both tables predate the PTAT cascodes' new bias and the string of 1.48 % steps (-10.43 to +11.65 %)
+that ``design/trim.toml`` now sets (Trim range, in the design document). The crossings were not run
+again with them, and the three crossings rows of ``signoff/pending`` keep these figures with that
+note.
+
 The held bench sets its own temperature and supply, so ss_cold and ff_hot_low repeat the figures of ss
 and ff. Four bound rows miss at the crossings, and each stands in ``signoff/pending``. The trim range of
 +-10 % of full scale, the sizing step's default until the trim-range step sets it from the spread,

@@ -287,6 +287,7 @@ port         direction  use
 ===========  =========  ==========================================================================
 VDD          supply     1.5 V nominal
 VSS          ground     the only ground, also the guard ring
+VSSR         ground     the trim string's return; dac6 joins it to VSS at its VSS port only
 VREF         input      0.3 V, the op-amp's non-inverting input
 TRIM0-TRIM3  input      static trim code, TRIM3 is the MSB
 IB0-IB7      output     20 uA each into a bias cell's VBC
@@ -298,19 +299,20 @@ Trim
 ~~~~
 
 The string runs from the pass device's source (tap t0) through fifteen segments to tap t15 and then
-through the base to VSS. Code c connects tap t(c) to the op-amp's inverting input through a
+through the base to its own return, VSSR. Code c connects tap t(c) to the op-amp's inverting input through a
 four-level tree of transmission gates, so the sensed resistance falls and the current rises with the
 code, and no switch carries the reference current. This is the Kelvin sensing of the reference design
 (A 6-bit fully segmented current-steering DAC in a 2 um process, section Reference Block), whose
 op-amp senses the resistor on a wire apart from the one that carries the current. The segments follow
 ``design/trim.toml``, which ``bigsteer trim`` writes (Trim range, below). The taps are geometric: with
-the PTAT current included, each code raises the reference current by the same 1.17 %, from 18.30 uA
-at code 0 to 21.79 uA at code 15 at tt. The segments are res_high_po_2p85 of 332.2 ohm at the top
-(L = 1.66 um) down to 256.7 ohm at the bottom (L = 1.00 um), and the base is four res_high_po_2p85 in
-series (17.36 kohm, L = 36.84 um each), with lengths from two operating points of the width. The top
-of the string reaches 0.38 V at code 15. The sizing step's own string, fifteen equal segments over
+the PTAT current included, each code raises the reference current by the same 1.48 %, from 17.93 uA
+at code 0 to 22.35 uA at code 15 at tt. The segments are res_high_po_2p85 of 433.0 ohm at the top
+(L = 2.54 um) down to 312.7 ohm at the bottom (L = 1.49 um), and the base is four res_high_po_2p85 in
+series (16.81 kohm, L = 35.64 um each), with lengths from two operating points of the width. The top
+of the string reaches 0.40 V at code 15. The sizing step's own string, fifteen equal segments over
 +-10 % of full scale, stays in ``design/sizes.toml`` (tables ``ptat``, ``trim`` and ``reference``) as
-the default that the spreads below were made with.
+the default until ``bigsteer trim`` has written one. The spreads below were made with the string
+that the previous ``design/trim.toml`` gave (step 1.17 %, 19.2524 kohm below tap 8).
 
 Trim range
 ~~~~~~~~~~
@@ -318,12 +320,15 @@ Trim range
 A part is trimmed once, at 27 C and 1.5 V, and must then keep full scale within 1 % from 0 to 70 C
 and from 1.35 to 1.65 V. Half a step, the search's measurement error of 0.1 % and the held code's
 drift must fit in that 1 %, so the step is at most 2 x (1 % - 0.1 % - drift) (design review R18).
-The held-code bench's 24 cases at tt, ss and ff (``design/held.csv``) read from -0.482 % (ss at 0 C
-and 1.35 V) to +0.142 % (ss at 27 C and 1.65 V) of the code's own output at 27 C and 1.5 V. The
-search aims at the middle of that band, 0.17 % above 20 uA, which leaves a drift of 0.312 % either
-way and a step of 1.17 %, rounded down to 0.01 %. Aimed at 20 uA itself, the same band would leave a
-drift of 0.482 % and a step of 0.83 %. Fifteen steps of 1.17 % span -8.35 to +9.12 % about the centre,
-and the centre, between codes 7 and 8, corrects the process spread's mean error onto the aim.
+The held-code bench's 24 cases at tt, ss and ff (``design/held.csv``, from ``make spread`` on a clean
+clone of commit 8be1957) read from -0.290 % (ff at 70 C and 1.35 V) to +0.027 % (ss at 27 C and
+1.65 V) of the code's own output at 27 C and 1.5 V. The search aims at the middle of that band,
+0.13 % above 20 uA, which leaves a drift of 0.159 % either way and a step of 1.48 %, rounded down to
+0.01 %. Aimed at 20 uA itself, the same band would leave a drift of 0.290 % and a step of 1.22 %.
+Fifteen steps of 1.48 % span -10.43 to +11.65 % about the centre, and the centre corrects the
+process spread's mean error onto the aim. Before the PTAT cascodes' bias was mended (section
+Temperature compensation) the band ran from -0.482 % (ss at 0 C and 1.35 V) to +0.142 %, a drift of
+0.312 % and a step of 1.17 %.
 
 ``make spread`` writes the spreads that ``bigsteer trim`` reads. Every set is of the untrimmed full
 scale at code 63 and trim code 8, from an operating point of the reference and the matrix with CLK
@@ -332,15 +337,15 @@ low, where the cell latches are transparent (``benches/fullscale.sp``).
 =========================  ====  ================================  =========  ============================
 set                        runs  mean                              sigma      made by
 =========================  ====  ================================  =========  ============================
-process and mismatch       200   1.2564 mA                         3.74 %     ngspice on the schematic
+process and mismatch       200   1.2660 mA                         3.73 %     ngspice on the schematic
                                                                               netlists, seeds 1 to 200
-mismatch                   40    1.2535 mA                         1.21 %     signoff's full-scale bench
+mismatch                   40    1.2659 mA                         1.28 %     signoff's full-scale bench
                                                                               at tt
-corners                    3     1.2541 (tt), 1.2645 (ss),                    signoff's full-scale bench
-                                 1.2390 (ff) mA
-res_high_po alone          200   4.327 kohm                        3.43 %     a base segment's copy in the
+corners                    3     1.2636 (tt), 1.2760 (ss),                    signoff's full-scale bench
+                                 1.2484 (ff) mA
+res_high_po alone          200   4.334 kohm                        3.43 %     a base segment's copy in the
                                                                               process runs
-PTAT current, one copy     200   2.263 uA                          5.81 %     the process runs
+PTAT current, one copy     200   2.234 uA                          5.79 %     the process runs
 =========================  ====  ================================  =========  ============================
 
 The process set uses the mc section of the combined model library with MC_MM_SWITCH=1. Two faults of
@@ -355,34 +360,32 @@ therefore gives the sheet resistance a number drawn by the tool for each seed wi
 written as such .params too, so in ngspice they act on each device separately, as extra mismatch, and
 the corners tt, ss and ff bound the transistors' global process instead. The full scale follows the
 resistor (correlation -0.93), and the PTAT current, whose resistor is res_high_po as well, adds to it.
-The schematic runs omit the extracted devices' junctions, which do not move a DC current. The
-full-scale bench reads 1.2541 mA at tt on the extracted cells against 1.2546 mA for code 63 of the
-staircase (-0.04 %), and its mismatch sigma of 1.21 % compares with the staircase's 1.10 % over its
-own 40 samples.
+The schematic runs omit the extracted devices' junctions, which do not move a DC current. In the CI
+of e41025e the full-scale bench read 1.2541 mA at tt on the extracted cells against 1.2546 mA for
+code 63 of the staircase (-0.04 %), and ``tests/recompute.py`` holds the two within 0.1 % in every CI.
 
 The range must reach the mean error at each corner, 4 sigma of the mismatch set and 4 sigma of the
-PTAT current's share of full scale (5.29 %), or ``bigsteer trim`` refuses. At tt, ss and ff the
-untrimmed errors are -0.47, +0.36 and -1.66 %, and the codes that the search picks leave +0.40, +0.06
-and +0.36 % against the aim. A part is trimmed within the budget when its untrimmed error lies from
--8.9 to +9.8 %, which holds 0.995 of the 200 process samples. A normal distribution with the set's
-mean and sigma gives 0.987, since that band spans -2.39 to +2.62 sigma about the mean.
+PTAT current's share of full scale (5.16 %), or ``bigsteer trim`` refuses. At tt, ss and ff the
+untrimmed errors are +0.29, +1.27 and -0.92 %, and the codes that the search picks leave +0.55, +0.06
+and -0.66 % against the aim, each within the budget of 0.74 %. Every one of the 200 process samples
+lies where some code trims it within the budget, and a normal distribution with the set's mean and
+sigma gives 0.998.
 
-==========  ==========  ======================  ================
-drift       step        range                   coverage, normal
-==========  ==========  ======================  ================
-0.17 %      1.46 %      -10.30 to +11.48 %      0.998
-0.27 %      1.26 %      -8.96 to +9.85 %        0.992
-0.31 %      1.17 %      -8.35 to +9.12 %        0.987
-0.48 %      0.83 %      -6.01 to +6.40 %        0.924
-==========  ==========  ======================  ================
+==========  ==========  ======================  ==================  ===============================
+drift       step        range                   coverage, normal    design
+==========  ==========  ======================  ==================  ===============================
+0.159 %     1.48 %      -10.43 to +11.65 %      0.998               this one
+0.312 %     1.17 %      -8.35 to +9.12 %        0.987               before the PTAT cascode bias
+0.482 %     0.83 %      -6.01 to +6.40 %        0.924               that band aimed at 20 uA
+==========  ==========  ======================  ==================  ===============================
 
-The third row is the design. Each 0.1 % of drift removed widens the range by about 1.5 % of full
-scale either way and lifts the coverage by about half a per cent. Aiming at 20 uA, as the bench did
-before, would cost 6 % of the parts. The worst case is ss at 0 C and 1.35 V, where the PTAT current's
-own supply sensitivity (1.0 % from 1.5 to 1.35 V at ss on the schematic) adds to the bow of its
-temperature fit, so a PTAT source with less supply sensitivity is the next way to lower the drift. No
-range of these covers the resistor crossings, which move full scale by 14 to 19 % (Crossings,
-section Reference block).
+Each 0.1 % of drift removed widens the range by about 1.9 % of full scale either way. The PTAT
+cascodes' bias (section Temperature compensation) removed most of the supply drift: the worst case
+moved from ss at 0 C and 1.35 V (-0.48 %) to ff at 70 C and 1.35 V (-0.29 %), and the hot cases now
+lead (tt -0.22 %, ff -0.26 % at 70 C and 1.5 V against -0.08 % and -0.01 % at 0 C), so the PTAT
+current's share is a little short of the fit and a slightly larger share is the next way to lower the
+drift. No range of these covers the resistor crossings, which moved full scale by 14 to 19 % with the
+previous string (Crossings, section Reference block).
 
 The held-code bench also holds a part whose best code lies half a step from the aim, below and above,
 at 0 C (rows ``ref_held_mid_low_cold`` and ``ref_held_mid_high_cold``, within 0.9 %, the full-scale
@@ -431,7 +434,18 @@ between one unit and eight at the same current, with the eight units' source rai
 because the devices sit in moderate inversion.
 
 Each PMOS pair of the multiplier is cascoded, because an uncascoded mirror moved the PTAT current
-3 % between 1.35 and 1.65 V, which alone moved full scale 0.46 %.
+3 % between 1.35 and 1.65 V, which alone moved full scale 0.46 %. The NMOS pair is cascoded as well,
+and those cascodes need room: their drains sit on the PMOS side's diode, V_SG below VDD, and their
+sources at the core device's V_GS. With the first cascode bias (two 2 / 4 um diodes in series, which
+put their gate 1.28 to 1.41 V above VSS at ss) and 8 / 4 um PMOS, the eight units' cascode had 12 mV
+of V_DS at 1.35 V and 104 mV at 1.65 V, so it sat in triode and passed the supply to the eight
+units' drains. The PTAT current then moved -0.97 and +0.56 % at 1.35 and 1.65 V (ss, 27 C, schematic),
+and full scale -0.24 and +0.14 %, most of the held code's supply drift. The gate bias is now a copy of
+the core device under a cascode device of half width (``reference.ptat_bias_w``, 3.78 / 1 um), a
+little more than the cascodes' own V_GS above the core's, and the PMOS devices are 16 / 4 um, so
+their V_SG leaves the cascode its room at 1.35 V. On the schematic at ss and 27 C, full scale then
+moves -0.044 and +0.026 % at 1.35 and 1.65 V (-0.053 and +0.028 % at 0 C); 24 / 4 and 32 / 4 um PMOS
+gain less than 0.01 % more, and the bias alone with 8 / 4 um PMOS leaves -0.074 %.
 
 VSC and VLIM
 ~~~~~~~~~~~~
@@ -583,14 +597,25 @@ Layout
 ~~~~~~
 
 ``layout/reference.tcl`` draws the block in one Magic run of about 15 s and reads every size from the
-schematic. The block is 259.8 by 58.2 um (15120 um2). The mirror row runs along the top edge, each
+schematic. The block is 257.7 by 58.2 um (14998 um2, from ``signoff run --only drc,lvs,lef`` on the
+working tree of the commit that gives the PTAT resistor its own ground line). The mirror row runs along the top edge, each
 94 / 3 um device in six fingers on a 21 um pitch, with IB0 to IB7 leaving on met2 from each device's own
 drain straight up to the top edge, which will face the matrix. VSC and VLIM leave the top edge near
 the right end, VREF and TRIM0 to TRIM3 enter on met3 at the left. Below the mirror are one PMOS row and two NMOS
 rows, the natives in the middle one, and the input pair in its own well tied to its tail. The
 resistors lie flat, and the trim string sits under the multiplexer. Both MIM capacitors sit over the
 mirror, drawn in units of at most 25 um a side. The script routes every net itself on met2 to met4
-over a 0.7 um grid. A p+ guard ring tied to VSS surrounds the block, and ``layout/guard_ring.py``
+over a 0.7 um grid, except the string's own current path, which it draws before routing and keeps
+from the router. The ladder's lowest lane ends in t15 level with the base's first head, and a met4
+line 2.8 um wide joins the two heads through via arrays; the base's two lanes meet in met1 at their
+right ends. The return VSSR leaves the base's last head on met4, drops past the lower lane and runs
+along the bottom ring, 1 um wide, to the left edge, where dac6 takes it on met4 across the
+reference's inputs to the end of the VSS bus, which is the block's VSS port (section Wire resistance
+of the design review). The PTAT resistor's ground end reaches the ring only at the core device's
+source, on a met2 and met3 line owned by a name of its own so that the router joins nothing to it, and
+the two copies that feed the mirror's input flank the core device. A met2 strap 2.9 um wide runs
+across the mirror's source fingers beside the met1 rail. Four routed nodes of one net in a square are
+filled, since the ring they would draw holds a hole under KLayout's least hole area (m3.7). A p+ guard ring tied to VSS surrounds the block, and ``layout/guard_ring.py``
 passes on it in ``make check``. The extraction has 334 devices against the schematic's 209, because
 every finger and capacitor unit is a device of its own, and LVS matches them once parallel and series
 parts are merged.
@@ -867,7 +892,8 @@ the metal under its labels.
 ===========  =========  ======================================================================
 port         direction  use
 ===========  =========  ======================================================================
-VDD, VSS     supply     metal 3 buses along the bottom edge
+VDD, VSS     supply     metal 3 buses along the bottom edge; VDD labelled at the left end, VSS at the
+                        right end beside VREF, where the trim string's return joins the bus
 D0-D5        input      code, D5 the MSB, metal 3 at the left edge beside each decoder's inputs
 CLK          input      a metal 4 spine up the left edge to both decoders and over to the matrix
 TRIM0-TRIM3  input      static trim code, metal 3 at the bottom edge under the reference
@@ -887,8 +913,8 @@ matrix                            x 1.3, y 10.16       159.4 x 199.4
 channel of row lines and clock    y 210.16 to 216.16   8 tracks of met3
 row decoder                       x 9.3, y 216.76      124.4 x 5.76
 channel of mirror outputs         x 161.0 to 167.0     8 tracks of met4
-reference, turned 90 degrees      x 167.3, y 4.0       58.2 x 259.8
-block                             225.7 x 264          59585 um2
+reference, turned 90 degrees      x 167.3, y 4.0       58.2 x 257.7
+block                             225.7 x 261.9        59111 um2
 ================================  ===================  ==================
 
 The reference lies along the right edge with its p+ guard ring, and its top edge, where the mirror
@@ -897,10 +923,15 @@ VBC stub of its row. VSC and VLIM leave the reference at its far end and drop on
 tracks over its right channel. The column decoder sits under the matrix with its outputs rising
 straight to the column tracks, and the row decoder above it with its outputs in the channel that
 carries them to the row tracks. The supplies of the matrix, the decoders and the reference meet on
-the buses along the bottom edge, the reference's VSS from its ring and its VDD rail on met2.
+the buses along the bottom edge, the reference's VSS from its ring and its VDD rail on met2. The
+reference's VSSR comes down on met4 at the far right, crosses over the reference's inputs and lands
+through a via array on the VSS bus's right end, under the VSS label: VREF is applied against that
+port, so the base of the trim string sits at the port's own level whatever the DAC's current does to
+the rest of the bus.
 
-The box is 225.7 by 264 um (59585 um2, ``dac6.area_um2``), under the 60000 um2 of the area row but
-well over the 41000 um2 that the architecture budgets. The reference sets it: it is 259.8 um long, so
+The box is 225.7 by 261.9 um (59111 um2, ``dac6.area_um2`` of ``signoff run --only drc,lvs,lef`` on
+the same working tree), under the 60000 um2 of the area row but well over the 41000 um2 that the
+architecture budgets. The reference sets it: it is 257.7 um long, so
 the box is as tall as the reference, and the 35 um that the matrix column leaves above its row decoder
 are empty. A reference drawn to the matrix's height (about 200 um, the mirror's fingers halved in
 number) would bring the box to about 51000 um2. The extracted block holds 3534 devices: 2736 in the

@@ -101,9 +101,11 @@ R18    medium    a 1.6 % step breaks the held-code row:      the step is at most
                  the step towards the high end                                                           largest step against its bound
 R19    medium    the search has no rule at the top of the    the last comparison only where the next     calibration tests beyond each end of the    no
                  range and asks for code 16                  code exists, the end of range reported      range, and the inverted_trim_sign fault
-R20    high      wire resistance moves full scale 4.6 %:     a current-free return from the string's     full scale on the rc extraction within      no
-                 the trim string returns through VSS         base to the VSS port                        0.5 % of the c figure at tt
-                 wiring that carries the DAC's current
+R20    high      wire resistance moves full scale 4.6 %:     a current-free return from the string's     full scale on the rc extraction within      yes
+                 the trim string returns through VSS         base to the VSS port                        0.5 % of the c figure at tt: the held-code
+                 wiring that carries the DAC's current                                                   check deck on signoff/rc.toml beside the
+                                                                                                         sign-off in ``make test`` (``bigsteer
+                                                                                                         measure wiring``), and ``make wiring``
 R21    high      the study's output stage does not hold at   the common-mode loop designed and measured  the ota bench's common-mode loop and        no
                  transistor level: 26 to 34 degrees of       with its own break and a supply-ramp        start-up rows, the dip row with the stack
                  phase margin, a 248 to 313 mV dip, a        start; the dip judged by the DAC's stack    margin at ss, and the step bench
@@ -347,5 +349,51 @@ The full scale falls by the 4.6 % of review R20, which the trim string's Kelvin 
 The code errors, each run against its own end points, move by more than the 0.02 LSB that the plan
 allows. Codes 1 to 31 read 0.012 to 0.057 LSB lower on the rc extraction and codes 32 to 63 within
 0.007 LSB, so rows 0 to 3 in code order carry a little less current than rows 4 to 7 once the wiring
-has resistance. This is a layout fault (rail widths or the bias lines' returns), and it stays listed
-with its figure under review R20 until it is mended.
+has resistance. This is a layout fault (rail widths or the bias lines' returns). That run was made
+before the changes below and has not been repeated; the code errors stay listed with its figure
+under ``bigsteer:rc:code_errors`` in ``signoff/pending``.
+
+The string's return and the reference's grounds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Review R20 is mended in three steps, each measured by the held-code check deck (code 63 held for two
+periods, ``benches/linearity_check.sp``) at tt on the rc and the c extraction of dac6. Those runs were
+made on the working tree at each step, with probes of inner nets added to the deck; their folders
+were not kept. The figure that gates is ``bigsteer measure wiring`` in ``make test`` (below).
+
+==============================================================  ============  ============  ========
+layout                                                          c (mA)        rc (mA)       change
+==============================================================  ============  ============  ========
+string base on the shared VSS (e41025e)                         1.267988      1.208716      -4.67 %
+return VSSR on a line of its own, t15 on a met4 line            1.267994      1.257830      -0.80 %
+and the PTAT cascodes' new bias                                 1.264184      1.254007      -0.81 %
+and a met2 strap across the mirror's sources                    1.264181      1.254146      -0.79 %
+and the PTAT resistor's ground at the core's source, the new    1.269330      1.265567      -0.30 %
+string of ``design/trim.toml``
+==============================================================  ============  ============  ========
+
+With the return on its own line, the string's base sat 0.24 mV above the VSS port. The rest of the
+0.8 % came from inside the reference, found by probing the rc run's nets and by runs of the
+full-scale bench with the reference alone extracted with resistance, one net's wiring at a time set
+to zero. The reference's VSS wiring sits 5.7 to 6.6 mV above the port, and the PTAT core's parts
+joined it at different places: the two copies that feed the mirror's input 0.65 and 0.71 mV above the
+core device's source, and the PTAT resistor's ground end, 130 um away in the resistor block, 0.91 mV
+above it. The copies then carry about 1 % less, and the core's current, which is the V_GS difference
+across that resistor, about 1 % less again, some -0.5 % of full scale together. The junctions of the
+string's heads, 5 to 20 ohm each in the extraction, add about 100 ohm below tap 8 (-0.4 %), and the
+op-amp read 0.8 mV of offset on the rc netlist against 0.07 mV on the c one (+0.2 %). With the
+reference alone, the VSS wiring accounted for 0.68 %, VDD's for 0.25 % and the string's for 0.43 % of
+that bench's -1.53 %.
+
+The mend: the copies flank the core device in the row, and the PTAT resistor's ground end reaches the
+ring only at the core device's source, on a line of met2 and met3 that the router may not join. The
+strap across the mirror's sources (met2, 2.9 um) moved the block's figure by 0.01 % only, since with
+VDD entering at the rail's left end the outputs on either side of the input move in opposite
+directions; it stays, because by the sheet resistances it cuts the rail's resistance along the
+mirror to about a sixth. The remaining -0.3 % is mostly the heads' junctions, which no wiring
+removes: the kit's model of res_high_po holds a contact resistance of its own (rcon), and the
+extraction adds the resistance of each head's contacts and metal as well.
+
+``make test`` runs the check deck on ``signoff/rc.toml`` beside the sign-off (``build/rc_check``) and
+``bigsteer measure wiring`` compares its full scale with the sign-off's own figure at tt (row
+``linearity_check_full_scale``), failing beyond 0.5 %. ``make wiring`` runs both decks outside CI.

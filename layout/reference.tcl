@@ -457,18 +457,23 @@ proc stacks {columns x row} {
     return $x
 }
 
+# two pins of a net that a drawn wire joins become one
+proc mergepins {net nodes1 nodes2} {
+    global pins
+    set list [dict get $pins $net]
+    set list [lsearch -all -inline -not -exact $list $nodes1]
+    set list [lsearch -all -inline -not -exact $list $nodes2]
+    dict set pins $net [concat $list [list [concat $nodes1 $nodes2]]]
+}
+
 # two bars of one net on neighbouring rows become one pin
 proc joinbars {a b} {
-    global pins
     lassign $a net x1 x2 j1 nodes1
     lassign $b - x3 x4 j2 nodes2
     set left [expr {max($x1, $x3)}]
     set right [expr {min($x2, $x4)}]
     rect metal1 $left [expr {min([gy $j1], [gy $j2])}] $right [expr {max([gy $j1], [gy $j2])}]
-    set list [dict get $pins $net]
-    set list [lsearch -all -inline -not -exact $list $nodes1]
-    set list [lsearch -all -inline -not -exact $list $nodes2]
-    dict set pins $net [concat $list [list [concat $nodes1 $nodes2]]]
+    mergepins $net $nodes1 $nodes2
 }
 
 # trim string, three lanes from t0 to t15; t15 ends the lowest lane on the right, level with the
@@ -822,6 +827,12 @@ proc draw {} {
         if {[info exists used($north)] && $used($north) eq $net} {
             rect $type [expr {[gx $i] - $half}] [expr {[gy $j] - $half}] [expr {[gx $i] + $half}] [expr {[gy [expr {$j + 1}]] + $half}]
         }
+        # four nodes of one net in a square would ring a hole under the metal's least hole area
+        set corner $layer,[expr {$i + 1}],[expr {$j + 1}]
+        if {[info exists used($east)] && [info exists used($north)] && [info exists used($corner)]
+            && $used($east) eq $net && $used($north) eq $net && $used($corner) eq $net} {
+            rect $type [gx $i] [gy $j] [gx [expr {$i + 1}]] [gy [expr {$j + 1}]]
+        }
     }
 }
 
@@ -852,7 +863,7 @@ set rowB {
 }
 set rowC {
     {@ ladder} 0.6
-    xdvsc xm1 xm2_0 xm2_1 xm2_2 xm2_3 xm2_4 xm2_5 xm2_6 xm2_7 xmc1 xmc2 xm3_0 xm3_1 xm4_0 xm4_1 xmcbn
+    xdvsc xm3_0 xm1 xm3_1 xm2_0 xm2_1 xm2_2 xm2_3 xm2_4 xm2_5 xm2_6 xm2_7 xmc1 xmc2 xm4_0 xm4_1 xmcbn
     {xsun xsus xsun2 xsus2 xsus3}
     xmcr xmsr xsk xscsk xmsva xmsvb xmcv xsw 1.0 {@ resistors}
 }
@@ -966,6 +977,28 @@ if {[catch {
     block 2 [expr {$xfirst - 0.16}] [expr {[gy 56] - 0.13}] [expr {$xlast + 0.16}] [expr {[gy 56] + 0.13}] g
     pin g $nodes
 
+    # a met2 strap across the mirror, joined to every source finger, in parallel with the vdd rail:
+    # with the rail alone (met1, 0.6 um) the supply fell along the row by millivolts, and each
+    # output's V_SG with it (section Wire resistance of the design review)
+    set first [dict get $geometry [lindex $mirror 0]]
+    set last [dict get $geometry [lindex $mirror end]]
+    set sx1 [expr {[dict get $first x0] - 0.2}]
+    set sx2 [expr {[dict get $last xlast] + 0.2}]
+    set sy1 [expr {[gy 56] + 0.7}]
+    set sy2 [expr {$sy1 + 2.9}]
+    if {$sy2 > [dict get $first difftop] - 0.3} {error "the mirror's strap reaches past its fingers"}
+    rect metal2 $sx1 $sy1 $sx2 $sy2
+    block 2 $sx1 $sy1 $sx2 $sy2 vdd
+    foreach name $mirror {
+        set g [dict get $geometry $name]
+        for {set i 0} {$i <= [dict get $g nf]} {incr i 2} {
+            set x [expr {[dict get $g x0] + $i * [dict get $g pitch]}]
+            for {set y [expr {$sy1 + 0.4}]} {$y < $sy2 - 0.3} {set y [expr {$y + 0.7}]} {
+                via1 $x $y
+            }
+        }
+    }
+
     # caps over the mirror, clear of the drains that leave it through met3 at both ends
     set capy 49.0
     set caph 8.2
@@ -1071,9 +1104,7 @@ if {[catch {
     lassign $base bx1 by1 bx2 by2
     if {abs($ly1 - $by1) > 1e-6} {error "the ladder's t15 head and the base's are not level"}
     line4 t15 $lx2 $ly1 $bx1 $ly2
-    set list [dict get $pins t15]
-    foreach head $t15 {set list [lsearch -all -inline -not -exact $list [lindex $head 4]]}
-    dict set pins t15 [concat $list [list [concat [lindex $ladder 4] [lindex $base 4]]]]
+    mergepins t15 [lindex $ladder 4] [lindex $base 4]
 
     # the base's two lanes meet at their right ends, joined in met1 across the gap
     set b2 [lsort -real -index 1 [dict get $heads b2]]
@@ -1081,9 +1112,7 @@ if {[catch {
     lassign $b2 lower upper
     rect metal1 [expr {max([lindex $lower 0], [lindex $upper 0])}] [lindex $lower 3] \
         [expr {min([lindex $lower 2], [lindex $upper 2])}] [lindex $upper 1]
-    set list [dict get $pins b2]
-    foreach head $b2 {set list [lsearch -all -inline -not -exact $list [lindex $head 4]]}
-    dict set pins b2 [concat $list [list [concat [lindex $lower 4] [lindex $upper 4]]]]
+    mergepins b2 [lindex $lower 4] [lindex $upper 4]
 
     lassign [lindex [dict get $heads vssr] 0] rx1 ry1 rx2 ry2
     if {abs($rx1 - $bx1) > 1e-6 || $ry1 < $by2} {error "the base's VSSR head is not above its t15 head"}
@@ -1096,6 +1125,28 @@ if {[catch {
     line4 vssr $x1 $yb1 $x2 $ry2
     line4 vssr 0 $yb1 $x2 $yb2
     dict set tops vssr [list metal4 0 $yb1 0.6 $yb2]
+
+    # the PTAT resistor's ground end reaches the ring only where the core device's source does,
+    # on a line that no other current shares: the ring rises millivolts along the block, and the
+    # core's current follows any difference between the two (section Wire resistance of the design
+    # review). The line is owned by a name of its own, so that the router joins nothing else to it.
+    set found {}
+    foreach head [dict get $heads vss] {
+        if {abs(([lindex $head 1] + [lindex $head 3]) / 2.0 - [gy 16]) < 1e-6} {lappend found $head}
+    }
+    if {[llength $found] != 1} {error "[llength $found] VSS heads in the PTAT resistor's lane rather than one"}
+    set head [lindex $found 0]
+    dict set pins vss [lsearch -all -inline -not -exact [dict get $pins vss] [lindex $head 4]]
+    set xh [gx [column [expr {([lindex $head 0] + [lindex $head 2]) / 2.0 - 0.35}]]]
+    set xs [dict get [dict get $geometry xm1] x0]
+    via1 $xs [gy 0]
+    vwire metal2 $xs [gy 0] [gy 16] 0.14
+    via2 $xs [gy 16]
+    hwire metal3 $xs $xh [gy 16] 0.15
+    stack2 $xh [gy 16]
+    block 2 [expr {$xs - 0.14}] [expr {[gy 0] - 0.19}] [expr {$xs + 0.14}] [expr {[gy 16] + 0.19}] ptg
+    block 3 [expr {$xs - 0.19}] [expr {[gy 16] - 0.165}] [expr {$xh + 0.19}] [expr {[gy 16] + 0.165}] ptg
+    block 2 [expr {$xh - 0.16}] [expr {[gy 16] - 0.19}] [expr {$xh + 0.16}] [expr {[gy 16] + 0.19}] ptg
 
     # route, short nets first and the supplies last
     reserve

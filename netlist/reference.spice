@@ -229,7 +229,7 @@ xm2_6 pt2c pt1 ptr VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=4
 xm2_7 pt2c pt1 ptr VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=4
 xmc1 pt1c ptcn pt1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=1
 xmc2 pt2 ptcn pt2c VSS sky130_fd_pr__nfet_01v8_lvt w=7.55 l=1
-xrp ptr VSS VSS sky130_fd_pr__res_high_po_0p35 l=38.61
+xrp VSS ptr VSS sky130_fd_pr__res_high_po_0p35 l=38.61
 xpp1 pa1 pt2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4
 xptc1 pt2 ptcp pa1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 xpp2 pa2 pt2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4

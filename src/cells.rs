@@ -21,7 +21,8 @@ pub fn read_sizes(path: &Path) -> Result<HashMap<String, f64>> {
 }
 
 /// Replaces every <table.key> of a template with its size. Angle brackets are used because SPICE
-/// decks already give braces and square brackets a meaning.
+/// decks already give braces and square brackets a meaning. Sizes are written to 0.01, the grid
+/// of the layout's lengths; percentages (keys ending in _pct) to 0.001, as the trim step gives them.
 pub fn fill(template: &str, sizes: &HashMap<String, f64>) -> Result<String> {
     let mut out = String::new();
     let mut rest = template;
@@ -35,7 +36,8 @@ pub fn fill(template: &str, sizes: &HashMap<String, f64>) -> Result<String> {
             .get(key)
             .ok_or_else(|| Error::Parse(format!("no size {key} in the sizes file")))?;
         out.push_str(&rest[..start]);
-        out.push_str(&format!("{}", (value * 100.0).round() / 100.0));
+        let scale = if key.ends_with("_pct") { 1000.0 } else { 100.0 };
+        out.push_str(&format!("{}", (value * scale).round() / scale));
         rest = &rest[end + 1..];
     }
     out.push_str(rest);
@@ -260,6 +262,8 @@ mod tests {
     fn fill_takes_sizes_and_refuses_unknown_ones() {
         let sizes = HashMap::from([("source.w".to_string(), 5.004), ("source.l".to_string(), 2.6)]);
         assert_eq!(fill("x w=<source.w> l=<source.l> v={vdd}", &sizes).unwrap(), "x w=5 l=2.6 v={vdd}");
+        let trim = HashMap::from([("trim.aim_pct".to_string(), 0.132), ("trim.base_l".to_string(), 35.644)]);
+        assert_eq!(fill("<trim.aim_pct> <trim.base_l>", &trim).unwrap(), "0.132 35.64");
         assert!(fill("x w=<source.x>", &sizes).is_err());
         assert!(fill("x w=<source.w", &sizes).is_err());
     }

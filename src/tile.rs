@@ -1172,6 +1172,14 @@ mod tests {
         Leaf { width: top.width, height: top.height, ports }
     }
 
+    /// dac6 tiled from the test's matrix, reference and decoder.
+    fn block_of_blocks() -> Top {
+        let matrix_top = matrix(&order(), &leaf()).unwrap();
+        let matrix = matrix_leaf(&matrix_top);
+        let (reference, decoder) = blocks();
+        dac6(&Parts { matrix: &matrix, matrix_top: &matrix_top, reference: &reference, decoder: &decoder }).unwrap()
+    }
+
     #[test]
     fn the_block_keeps_its_nets_apart_and_labels_every_port() {
         let matrix_top = matrix(&order(), &leaf()).unwrap();
@@ -1199,10 +1207,8 @@ mod tests {
     /// supply bus under the VSS port's label, with cuts only there.
     #[test]
     fn the_string_returns_to_the_vss_port() {
-        let matrix_top = matrix(&order(), &leaf()).unwrap();
-        let matrix = matrix_leaf(&matrix_top);
-        let (reference, decoder) = blocks();
-        let top = dac6(&Parts { matrix: &matrix, matrix_top: &matrix_top, reference: &reference, decoder: &decoder }).unwrap();
+        let (reference, _) = blocks();
+        let top = block_of_blocks();
         let (_, x, y, orient) = top.instances.iter().find(|(name, _, _, _)| name == "reference").unwrap().clone();
         let pin = orient.rect(x, y, reference.ports["VSSR"].1);
         let port = top.labels.iter().find(|(net, _, _)| net == "VSS").unwrap().2;

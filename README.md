@@ -20,7 +20,7 @@ are listed in `signoff/pending`.
 
     make          # builds the DAC views (build/gds/unit_cell.gds, dummy_cell.gds, bias_cell.gds, the logic cells, therm3.gds,
                   # reference.gds, matrix.gds and dac6.gds, with build/lef/matrix.lef and dac6.lef)
-    make test     # runs the tests and then the sign-off, signoff run signoff/dac6.toml
+    make test     # runs the tests and then the sign-off, signoff run signoff/dac6.toml, with the rc check of design review R20 beside it
 
 `make clean` removes the build. The committed design data is rebuilt on request:
 
@@ -32,6 +32,7 @@ are listed in `signoff/pending`.
 | `make spread` | `design/spread_process.csv`, `spread_mismatch.csv`, `spread_corners.csv` and `held.csv`: the untrimmed full scale of 200 samples of the kit's process-and-mismatch Monte Carlo (seeds 1 to 200, ngspice on the schematic netlists), of signoff's full-scale bench at tt with its 40 mismatch samples and at ss and ff, and the held-code bench's cases at tt, ss and ff; about 6 CPU-hours |
 | `make trim` | `design/trim.toml`: the trim step, range, aim and geometric string from the spreads (`bigsteer trim`), then the netlists that follow it |
 | `make linearity-rc` | the staircase at tt on dac6 extracted with wire resistance (`signoff/rc.toml`) and with capacitance only, and the largest change of any code between the two; about 50 CPU-minutes |
+| `make wiring` | the held-code check deck at tt on dac6 extracted with wire resistance and with capacitance only, and the change of full scale between the two against the 0.5 % of design review R20 (`bigsteer measure wiring`); `make test` runs the rc deck beside the sign-off and compares it with the sign-off's own figure |
 
 `make test` checks that the committed sizes, trim, netlists and generated decks equal freshly built ones.
 After the sign-off, `.ci/run` recomputes the staircase figures from the kept raw files with numpy
