@@ -158,9 +158,31 @@ The held code still sits at the end of the range at the resistor crossings, whic
 The branch sum at ss_fast_rc falls to 1.2498 V, inside its 1.25 V, and at ss_cold to 1.292 V.
 
 Both tables predate the PTAT cascodes' new bias and the string of 1.48 % steps (-10.43 to +11.65 %)
-that ``design/trim.toml`` now sets (Trim range, in the design document). The crossings were not run
-again with them, and the three crossings rows of ``signoff/pending`` keep these figures with that
-note.
+that ``design/trim.toml`` now sets (Trim range, in the design document). With them, the held and
+opamp benches were run again at the crossings on the build of commit 041593d (``signoff sim
+signoff/crossings.toml held`` and ``opamp``, each crossing corner), and tt, ss and ff are from the CI
+of the same commit:
+
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+row                           tt           ss           ff           ss_cold      ff_hot_low   ss_fast_rc   ff_slow_rc   unit
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+ref_current_code0             17.90        18.16        17.63        18.07        17.67        21.51        15.41        uA
+ref_current_code15            22.34        22.49        22.13        22.60        21.97        26.60        19.35        uA
+ref_branch                    1.207        1.245        1.154        1.321        1.078        1.280        1.132        V
+ref_held_code                 8            7            8            7            8            0            15       
+ref_held                      20.15        20.10        19.90        20.10        19.90        21.46        19.31        uA
+ref_held_cold                 -0.072       -0.152       -0.027       -0.152       -0.027       -0.439       0.189        %
+ref_held_hot                  -0.228       -0.126       -0.234       -0.126       -0.234       0.288        -0.558       %
+ref_held_cold_low             -0.111       -0.207       -0.059       -0.207       -0.059       -0.515       0.156        %
+ref_held_mid_low_cold         -0.699       -0.775       -0.637       -0.775       -0.637       -1.175       -0.391       %
+ref_held_mid_high_cold        0.801        0.726        0.863        0.726        0.863        0.325        1.109        %
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+
+The held code still sits at the end of the range at the resistor crossings, which move full scale by
+about 20 % (code 0 gives 21.51 uA with low resistors, code 15 19.35 uA with high ones), so the same
+four rows miss there. The branch sum rose with the string's top (0.40 V at code 15 against 0.38 V):
+1.321 V at ss_cold and 1.280 V at ss_fast_rc, which now misses its 1.25 V as well. The transistor
+crossings hold every held row, since the held bench sets its own temperature and supply.
 
 The held bench sets its own temperature and supply, so ss_cold and ff_hot_low repeat the figures of ss
 and ff. Four bound rows miss at the crossings, and each stands in ``signoff/pending``. The trim range of

@@ -384,8 +384,10 @@ cascodes' bias (section Temperature compensation) removed most of the supply dri
 moved from ss at 0 C and 1.35 V (-0.48 %) to ff at 70 C and 1.35 V (-0.29 %), and the hot cases now
 lead (tt -0.22 %, ff -0.26 % at 70 C and 1.5 V against -0.08 % and -0.01 % at 0 C), so the PTAT
 current's share is a little short of the fit and a slightly larger share is the next way to lower the
-drift. No range of these covers the resistor crossings, which moved full scale by 14 to 19 % with the
-previous string (Crossings, section Reference block).
+drift. No range of these covers the resistor crossings, which move full scale by about 20 % (code 0
+gives 21.51 uA at ss_fast_rc, code 15 19.35 uA at ff_slow_rc; Crossings, section Reference block).
+The larger step also raises the string's top at code 15 from 0.38 to 0.40 V, so the branch sum reads
+1.245 V at ss (1.25 V allowed) and 1.321 V at ss_cold.
 
 The held-code bench also holds a part whose best code lies half a step from the aim, below and above,
 at 0 C (rows ``ref_held_mid_low_cold`` and ``ref_held_mid_high_cold``, within 0.9 %, the full-scale
@@ -580,16 +582,39 @@ ref_vlim_error                11.8         -17.0        34.9         mV
 ref_vsc                       0.668        0.685        0.650        V
 ============================  ===========  ===========  ===========  ======
 
-The table is of the sizing step's string. The string of ``design/trim.toml`` moves the code currents,
-the held code and the held figures a little, and its rows at tt, ss and ff stand in the second table of
-Crossings, section Reference block: every bound row still holds, the held code keeps within 0.47 % over
-the range, and the part at a step's midpoint reads -0.63 to +0.73 % at 0 C.
+The table is of the sizing step's string and the first PTAT cascode bias. With the new bias and the
+string of ``design/trim.toml`` (1.48 % steps) the rows that move read, in the CI of 041593d:
 
-The compensation holds the output within 0.25 % at each single condition and within 0.48 % at the
-corners of the range (ss at 0 C and 1.35 V), where the drift of the uncompensated string is +1.2 % cold
-and -2.2 % hot. The residual is bowed, because the string current falls faster than linearly with
-temperature and the PTAT current rises slower than linearly. Most of the supply term is the PTAT current's own, which
-still falls 1.0 % from 1.5 to 1.35 V at ss on the schematic (0.23 % of full scale). The PTAT current (both copies) is 4.54,
+============================  ===========  ===========  ===========  ======
+row                           tt           ss           ff           unit
+============================  ===========  ===========  ===========  ======
+ref_current_code0             17.90        18.16        17.63        uA
+ref_current_code15            22.34        22.49        22.13        uA
+ref_branch                    1.207        1.245        1.154        V
+ref_held_code                 8            7            8
+ref_held                      20.15        20.10        19.90        uA
+ref_held_cold                 -0.072       -0.152       -0.027       %
+ref_held_hot                  -0.228       -0.126       -0.234       %
+ref_held_low                  -0.037       -0.047       -0.032       %
+ref_held_high                 0.024        0.027        0.022        %
+ref_held_cold_low             -0.111       -0.207       -0.059       %
+ref_held_cold_high            -0.047       -0.123       -0.004       %
+ref_held_hot_low              -0.265       -0.169       -0.267       %
+ref_held_hot_high             -0.206       -0.102       -0.212       %
+ref_held_mid_low_cold         -0.699       -0.775       -0.638       %
+ref_held_mid_high_cold        0.802        0.726        0.863        %
+ref_vsc                       0.683        0.701        0.665        V
+============================  ===========  ===========  ===========  ======
+
+Every bound row holds; the branch sum at ss comes within 5 mV of its 1.25 V, because the string's top
+rose from 0.38 to 0.40 V with the larger step.
+
+The compensation now holds the output within 0.27 % at every case of the range (ff at 70 C and
+1.35 V), against 0.48 % before the PTAT cascodes' bias was mended, where the drift of the
+uncompensated string is +1.2 % cold and -2.2 % hot. The residual is bowed, because the string current falls faster than linearly with
+temperature and the PTAT current rises slower than linearly. The supply term was mostly the PTAT current's own, which
+fell 1.0 % from 1.5 to 1.35 V at ss on the schematic (0.23 % of full scale) until its cascodes' bias
+was mended; the held cases now move at most 0.05 % with the supply. The PTAT current (both copies) is 4.54,
 4.72 and 4.36 uA at 27 C and 1.5 V at tt, ss and ff on the schematic, so its spread over the corners is
 within 4 %, and the held code differs by one step between the corners.
 

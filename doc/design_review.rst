@@ -349,9 +349,13 @@ The full scale falls by the 4.6 % of review R20, which the trim string's Kelvin 
 The code errors, each run against its own end points, move by more than the 0.02 LSB that the plan
 allows. Codes 1 to 31 read 0.012 to 0.057 LSB lower on the rc extraction and codes 32 to 63 within
 0.007 LSB, so rows 0 to 3 in code order carry a little less current than rows 4 to 7 once the wiring
-has resistance. This is a layout fault (rail widths or the bias lines' returns). That run was made
-before the changes below and has not been repeated; the code errors stay listed with its figure
-under ``bigsteer:rc:code_errors`` in ``signoff/pending``.
+has resistance. This is a layout fault (rail widths or the bias lines' returns). After the changes
+below, ``make linearity-rc`` was run again on a build whose cells and decks equal those of commit
+041593d: full scale moves -0.237 % (1.266162 mA on the rc extraction at code 63), the levels by up
+to -0.089 LSB (code 63, the gain), and the end-point errors by up to 0.0233 LSB (code 32), against
+0.057 LSB before. That is still a little over the 0.02 LSB, and it is recorded here only: no row of
+``signoff/pending`` carries it, since the locked list has none for it and review R20's own test,
+full scale within 0.5 %, now holds.
 
 The string's return and the reference's grounds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -370,6 +374,7 @@ and the PTAT cascodes' new bias                                 1.264184      1.
 and a met2 strap across the mirror's sources                    1.264181      1.254146      -0.79 %
 and the PTAT resistor's ground at the core's source, the new    1.269330      1.265567      -0.30 %
 string of ``design/trim.toml``
+the same, committed (CI of 041593d, ``make test``)                1.269330      1.265816      -0.28 %
 ==============================================================  ============  ============  ========
 
 With the return on its own line, the string's base sat 0.24 mV above the VSS port. The rest of the
@@ -397,3 +402,5 @@ extraction adds the resistance of each head's contacts and metal as well.
 ``make test`` runs the check deck on ``signoff/rc.toml`` beside the sign-off (``build/rc_check``) and
 ``bigsteer measure wiring`` compares its full scale with the sign-off's own figure at tt (row
 ``linearity_check_full_scale``), failing beyond 0.5 %. ``make wiring`` runs both decks outside CI.
+In the CI of 041593d the rc deck took 6.4 CPU-minutes beside the sign-off, read -0.2768 %, and moved
+the INL at code 32 by 0.0076 LSB; the whole CI took 37.7 minutes.
