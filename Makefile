@@ -115,21 +115,20 @@ check: all
 # (signoff/rc.toml), against the same deck on the capacitance-only extraction. The test target runs
 # the rc deck beside the sign-off and compares it with the sign-off's own figure; make wiring runs
 # both. signoff sim exits non-zero while rows of other benches have no figure, so each run must
-# leave its values. A change beyond the limit fails unless review R20 is still in signoff/pending.
+# leave its values; a change beyond the limit, or a figure missing, fails.
 RC_CHECK = signoff sim signoff/rc.toml linearity_check --corner tt --samples 0 --out build/rc_check
-R20_OPEN = grep -q '^bigsteer:review:R20 ' signoff/pending
 
 test: check
 	rm -rf build/rc_check
 	{ $(RC_CHECK) > build/rc_check.out 2>&1 & }; signoff run signoff/dac6.toml 2>&1 | tee build/signoff.out; wait
 	@tail -n 1 build/signoff.out | grep -q '^SIGNOFF \(PASS\|OPEN\)'
-	$(BIGSTEER) measure wiring --c build/signoff/dac6/spec/values.csv --rc build/rc_check/spec/values.csv || $(R20_OPEN)
+	$(BIGSTEER) measure wiring --c build/signoff/dac6/spec/values.csv --rc build/rc_check/spec/values.csv
 
 wiring: all
 	rm -rf build/rc_check build/c_check
 	$(RC_CHECK) || test -s build/rc_check/spec/values.csv
 	signoff sim signoff/dac6.toml linearity_check --corner tt --samples 0 --out build/c_check || test -s build/c_check/spec/values.csv
-	$(BIGSTEER) measure wiring --c build/c_check/spec/values.csv --rc build/rc_check/spec/values.csv || $(R20_OPEN)
+	$(BIGSTEER) measure wiring --c build/c_check/spec/values.csv --rc build/rc_check/spec/values.csv
 
 # the staircase at tt on dac6 extracted with wire resistance, against the capacitance-only extraction
 # that CI uses; outside CI, because the rc netlist costs about ten times as much a run. signoff sim

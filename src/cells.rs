@@ -119,7 +119,7 @@ fn size_of(sizes: &HashMap<String, f64>, key: &str) -> Result<f64> {
 pub fn derive_reference_sizes(sizes: &mut HashMap<String, f64>) -> Result<()> {
     let half = size_of(sizes, "mirror_output.w")? / 2.0;
     let unit = size_of(sizes, "opamp_nbias.w")? / 10.0;
-    let bias = (size_of(sizes, "ptat.w")? / 2.0 * 100.0).round() / 100.0;
+    let bias = size_of(sizes, "ptat.w")? / 2.0;
     sizes.insert("reference.mirror_half_w".into(), half);
     sizes.insert("reference.nbias_unit_w".into(), unit);
     sizes.insert("reference.ptat_bias_w".into(), bias);
@@ -378,7 +378,7 @@ mod tests {
         derive_reference_sizes(&mut sizes).unwrap();
         assert_eq!(sizes["reference.mirror_half_w"], 47.0);
         assert!((sizes["reference.nbias_unit_w"] - 0.64).abs() < 1e-9);
-        assert!((sizes["reference.ptat_bias_w"] - 3.78).abs() < 1e-9);
+        assert!((sizes["reference.ptat_bias_w"] - 3.775).abs() < 1e-9);
         let mut missing = HashMap::from([("mirror_output.w".to_string(), 94.0)]);
         assert!(derive_reference_sizes(&mut missing).is_err());
         let mut missing = HashMap::from([("mirror_output.w".to_string(), 94.0), ("opamp_nbias.w".to_string(), 6.4)]);

@@ -472,17 +472,13 @@ pub const WIRING_LIMIT: f64 = 0.005;
 
 const VALUES_HEADER: [&str; 5] = ["row", "where", "value", "unit", "netlist"];
 
-/// One line of signoff's spec/values.csv.
+/// One line of signoff's spec/values.csv; read_csv holds the whole header, unit and netlist too.
 #[derive(Debug, Deserialize)]
 struct Value {
     row: String,
     #[serde(rename = "where")]
     place: String,
     value: String,
-    #[allow(dead_code)]
-    unit: String,
-    #[allow(dead_code)]
-    netlist: String,
 }
 
 /// The one figure of `row` at `place`; a missing, repeated or unreadable one is an error.

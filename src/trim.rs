@@ -137,8 +137,8 @@ impl Trim {
     }
 
     /// Correction of each code against the string that made the spreads, as a factor on its output.
-    pub fn corrections(&self, used_ohm: f64) -> Vec<f64> {
-        let untrimmed = VREF_V / used_ohm + PTAT_COPIES * PTAT_A;
+    pub fn corrections(&self) -> Vec<f64> {
+        let untrimmed = VREF_V / self.used_ohm + PTAT_COPIES * PTAT_A;
         self.currents.iter().map(|current| current / untrimmed).collect()
     }
 
@@ -271,7 +271,7 @@ pub fn design(inputs: &Inputs) -> Result<Trim> {
     };
 
     // what the range must hold
-    let corrections = trim.corrections(used_ohm);
+    let corrections = trim.corrections();
     let (least, most) = (corrections[0], corrections[CODES - 1]);
     for corner in &inputs.corners {
         let needed = (1.0 + aim) / (1.0 + error_of(corner.full_scale_ma));
@@ -308,8 +308,8 @@ pub fn design(inputs: &Inputs) -> Result<Trim> {
 }
 
 /// The residual of a part with untrimmed error `error` at its best code, against the aim.
-pub fn residual(trim: &Trim, used_ohm: f64, error: f64) -> f64 {
-    trim.corrections(used_ohm)
+pub fn residual(trim: &Trim, error: f64) -> f64 {
+    trim.corrections()
         .iter()
         .map(|correction| (1.0 + error) * correction / (1.0 + trim.aim) - 1.0)
         .fold(f64::INFINITY, |best, value| if value.abs() < best.abs() { value } else { best })
@@ -590,7 +590,7 @@ pub fn run(args: &[String]) -> Result<()> {
             "{}: untrimmed {:+.2} %, trimmed {:+.3} % against the aim",
             corner.corner,
             error_of(corner.full_scale_ma) * 100.0,
-            residual(&trim, trim.used_ohm, error_of(corner.full_scale_ma)) * 100.0
+            residual(&trim, error_of(corner.full_scale_ma)) * 100.0
         );
     }
     let fit = crate::size::resistor_fit(STRING_DEVICE, Path::new(RUN_BASE))?;
@@ -736,7 +736,8 @@ mod tests {
         let errors = normal_errors(200, 0.0, 0.03);
         let mut given = inputs(&errors, 0.002, &[-0.48, 0.06]);
         let trim = design(&given).unwrap();
-        let corrections = trim.corrections(USED_KOHM * 1e3);
+        assert_eq!(trim.used_ohm, USED_KOHM * 1e3);
+        let corrections = trim.corrections();
         // the error that code 15 just corrects onto the aim, and just beyond it
         let edge = (1.0 + trim.aim) / corrections[CODES - 1] - 1.0;
         given.corners[1].full_scale_ma = FULL_SCALE_MA * (1.0 + edge + 1e-4);
@@ -778,14 +779,13 @@ mod tests {
     fn every_covered_part_trims_within_the_budget() {
         let errors = normal_errors(500, 0.0, 0.04);
         let trim = design(&inputs(&errors, 0.002, &[-0.48, 0.06])).unwrap();
-        let used = USED_KOHM * 1e3;
         for error in &errors {
             let inside = (trim.covered.0..=trim.covered.1).contains(error);
-            let left = residual(&trim, used, *error).abs();
+            let left = residual(&trim, *error).abs();
             assert_eq!(inside, left <= trim.budget() + 1e-12, "error {error}: residual {left}");
         }
         // the process mean lands within half a step of the aim
-        assert!(residual(&trim, used, trim.process.mean).abs() <= trim.step / 2.0 + 1e-12);
+        assert!(residual(&trim, trim.process.mean).abs() <= trim.step / 2.0 + 1e-12);
     }
 
     #[test]
