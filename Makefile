@@ -6,7 +6,8 @@ BIGSTEER = target/release/bigsteer
 PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS = unit_cell bias_cell dummy_cell
 LOGIC = cell_inv cell_nand2 cell_nor2 cell_dff therm3
-GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) build/gds/reference.gds build/gds/matrix.gds build/gds/dac6.gds
+GDS = $(CELLS:%=build/gds/%.gds) $(LOGIC:%=build/gds/%.gds) build/gds/reference.gds build/gds/matrix.gds build/gds/dac6.gds \
+	build/gds/ota.gds build/gds/tia_fb.gds build/gds/tia.gds
 
 .PHONY: all test check clean tables sizes netlists linearity-rc wiring spread trim
 
@@ -22,6 +23,7 @@ tables: $(BIGSTEER)
 sizes: $(BIGSTEER)
 	$(BIGSTEER) size unit
 	$(BIGSTEER) size opamp
+	$(BIGSTEER) size ota
 
 netlists: $(BIGSTEER)
 	$(BIGSTEER) cells
@@ -35,8 +37,9 @@ build/design/sizes.toml: $(BIGSTEER) design/tables/*.csv signoff/dac6.limits.tom
 	cp design/sizes.toml $@
 	$(BIGSTEER) size unit --out $@ > /dev/null
 	$(BIGSTEER) size opamp --out $@ > /dev/null
+	$(BIGSTEER) size ota --out $@ > /dev/null
 
-build/netlist/unit_cell.spice build/netlist/dummy_cell.spice &: $(BIGSTEER) build/design/sizes.toml $(wildcard design/trim.toml) netlist/unit_cell.template netlist/bias_cell.template netlist/reference.template benches/unit.template benches/opamp.template benches/held.template benches/refunit.template
+build/netlist/unit_cell.spice build/netlist/dummy_cell.spice &: $(BIGSTEER) build/design/sizes.toml $(wildcard design/trim.toml) netlist/unit_cell.template netlist/bias_cell.template netlist/reference.template netlist/ota.template netlist/tia_fb.template benches/unit.template benches/opamp.template benches/held.template benches/refunit.template benches/ota.template benches/dip.template
 	$(BIGSTEER) cells --sizes build/design/sizes.toml --out build/netlist --benches build/benches
 
 build/gds/%.gds: layout/cell.tcl layout/common.tcl netlist/%.spice
@@ -50,10 +53,26 @@ $(LOGIC:%=build/gds/%.gds) &: layout/logic.tcl layout/common.tcl $(LOGIC:%=netli
 	$(MAGIC) layout/logic.tcl > build/magic/logic.out 2>&1 || { cat build/magic/logic.out; exit 1; }
 	@for cell in $(LOGIC); do test -s build/gds/$$cell.gds || { echo "build/gds/$$cell.gds was not written"; exit 1; }; done
 
-build/gds/reference.gds: layout/reference.tcl layout/common.tcl netlist/reference.spice
+build/gds/reference.gds: layout/reference.tcl layout/common.tcl layout/place.tcl netlist/reference.spice
 	@mkdir -p build/gds build/magic
 	$(MAGIC) layout/reference.tcl > build/magic/reference.out 2>&1 || { cat build/magic/reference.out; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; cat build/magic/reference.out; exit 1; }
+
+build/gds/ota.gds: layout/ota.tcl layout/common.tcl layout/place.tcl netlist/ota.spice
+	@mkdir -p build/gds build/magic
+	$(MAGIC) layout/ota.tcl > build/magic/ota.out 2>&1 || { cat build/magic/ota.out; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; cat build/magic/ota.out; exit 1; }
+
+build/gds/tia_fb.gds: layout/tia_fb.tcl layout/common.tcl layout/place.tcl netlist/tia_fb.spice
+	@mkdir -p build/gds build/magic
+	$(MAGIC) layout/tia_fb.tcl > build/magic/tia_fb.out 2>&1 || { cat build/magic/tia_fb.out; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; cat build/magic/tia_fb.out; exit 1; }
+
+# the tia reads its two blocks' GDS and finds their ports by label
+build/gds/tia.gds: layout/tia.tcl layout/common.tcl netlist/tia.spice build/gds/ota.gds build/gds/tia_fb.gds
+	@mkdir -p build/gds build/magic
+	$(MAGIC) layout/tia.tcl > build/magic/tia.out 2>&1 || { cat build/magic/tia.out; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; cat build/magic/tia.out; exit 1; }
 
 build/netlist/matrix.spice build/netlist/dac6.spice &: $(BIGSTEER) design/order.toml
 	$(BIGSTEER) netlist --out build/netlist

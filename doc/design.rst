@@ -1055,25 +1055,29 @@ Linearity bench
 ``bigsteer bench linearity`` writes it and ``benches/linearity_check.sp`` from one description of the
 staircase in ``src/measure.rs``, the same one that the measurement reads, and CI checks that the
 committed decks equal freshly written ones. The sources are those of the block bench: VREF at 0.3 V,
-trim code 8, the code changing on the falling CLK edges with 0.3 ns edges, and IOUT and IOUTB held at
-0.9 V. Each output reaches its hold source through a 0 V source (``vsense``, ``vsenseb``), and the
-figures come from the currents through these, so they keep their meaning when the TIA replaces the
-hold sources.
+trim code 8 and the code changing on the falling CLK edges with 0.3 ns edges. The load is the tia,
+with VOCM at 0.9 V and the specification's 1 pF on each output. IOUT and IOUTB reach the tia's inputs
+through 0 V sources (``vsense``, ``vsenseb``), and the DAC's figures come from the currents through
+these, so they keep the meaning they had with the outputs held at 0.9 V by ideal sources. The
+held-code check deck keeps those ideal sources.
 
 Code 0 is presented for one lead-in period. Code k is captured at 50 k + 50 ns, latched by the cells
 at 50 k + 75 ns and read as the mean over the 5 ns before 50 k + 125 ns, the falling edge that latches
 code k + 1, so every code has a whole period to settle. The run ends at 3275 ns, when the window of
 code 63 closes, and a PWL source with a corner at each window edge puts a time point there. The deck
-writes the two sense currents to ``linearity.raw`` in the run folder. The deck has no nodesets. The
-operating point of dac6 needs ngspice's gmin stepping, which drops nodesets, so they did not hold the
-latches (an operating point with nodesets for code 0 still put 1.254 mA into IOUT) and they made each
-Newton iteration about seven times as costly. The lead-in period resolves the latches instead.
+writes the two sense currents and V(OUTP) and V(OUTN) to ``linearity.raw`` in the run folder. The
+deck has no nodesets. The operating point of dac6 needs ngspice's gmin stepping, which drops
+nodesets, so they did not hold the latches (an operating point with nodesets for code 0 still put
+1.254 mA into IOUT) and they made each Newton iteration about seven times as costly. The lead-in
+period resolves the latches instead.
 
 ``bigsteer measure linearity`` runs after each run (signoff's ``post``). It reads the raw file, takes
 each code's mean over its window by the trapezoidal rule with the window's ends interpolated, and
 forms the differential current I(IOUT) - I(IOUTB), each the negative of its sense current. With the
 LSB as (I63 - I0) / 63, DNL(k) is the step from code k - 1 in LSB less one and INL(k) the end-point
-error, and each figure is the largest absolute value over the codes.
+error, and each figure is the largest absolute value over the codes. The tia's figures come from
+V(OUTP) - V(OUTN) over the same windows by the same code, with the LSB from codes 0 and 63 of that
+voltage, and a raw file without the two outputs is refused.
 
 =========================  ==================================================================
 figure                     meaning
@@ -1082,6 +1086,9 @@ dnl_lsb, dnl_code          largest absolute DNL and the code whose step it is
 inl_lsb, inl_code          largest absolute end-point INL and its code
 lsb_ua                     (I63 - I0) / 63 of the differential current
 untrimmed_full_scale_ma    current into IOUT at code 63, trim code 8
+tia_dnl_lsb, tia_dnl_code  largest absolute DNL of V(OUTP) - V(OUTN) and the code whose step it is
+tia_inl_lsb, tia_inl_code  largest absolute end-point INL of V(OUTP) - V(OUTN) and its code
+tia_lsb_mv                 (V63 - V0) / 63 of V(OUTP) - V(OUTN)
 =========================  ==================================================================
 
 The figures of the sign-off of commit acde94a on a clean clone (``.ci/run``), extracted dac6 with
@@ -1111,17 +1118,19 @@ window that holds fewer than two time points, a vector that is missing, a value 
 and a staircase that does not rise. Its cargo tests put a DNL and an INL 0.0001 LSB either side of
 each limit, unequal errors in both orders for each largest value, INL peaks of either sign, a file
 cut short inside code 63's window and one cut short in the middle of its values, an empty window and
-seven kinds of garbled file.
+seven kinds of garbled file. The tia's figures have the same limit and order cases, and a raw file
+without v(outp), with a garbled value of it or with flat or swapped outputs must fail.
 
 Checks of the figures
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/recompute.py`` runs after the sign-off in ``.ci/run``. It reads every raw file that the run
-kept, recomputes DNL, INL and the untrimmed full scale with numpy, and compares them with each run's
-value in ``spec/values.csv`` and with the worst values in ``report.json`` within 1e-6 LSB. It fails
-when a raw file is missing or unreadable, and ``.ci/run`` shows that by removing the ss raw file in a
-copy of the run. ``tests/recompute_test.py`` (in ``make check``) runs it on small run folders written
-for the test, consistent and broken in twelve ways.
+kept, recomputes DNL, INL, the tia's DNL and INL and the untrimmed full scale with numpy, and compares
+them with each run's value in ``spec/values.csv`` and with the worst values in ``report.json`` within
+1e-6 LSB. It fails when a raw file is missing or unreadable or holds a value that is not finite, and
+``.ci/run`` shows that by removing the ss raw file in a copy of the run. ``tests/recompute_test.py``
+(in ``make check``) runs it on small run folders written for the test, consistent and broken in 24
+ways.
 
 Two figures are also held against a second calculation in every run of the recompute. The LSB must
 lie within 1 % of 2 I63 / 63, because code 63 puts every unit into IOUT and code 0 every unit into
@@ -1154,3 +1163,176 @@ inl_extremum_max     the measurement's smallest INL is taken as a largest       
 
 A half-width source gives that code half a unit's current, so its step is short by half an LSB of
 the differential current.
+
+Output stage
+------------
+
+The tia turns the DAC's output currents into a differential voltage. It is a fully differential
+two-stage OTA (cell ``ota``) wired as a transimpedance stage by its feedback network (cell
+``tia_fb``), and the top cell ``tia`` places and joins the two. IOUT and IOUTB sink their current
+from INP and INN. A PMOS source of I_FS/2 feeds each input, so the average current in each feedback
+resistor is zero and the input and output common modes are equal. Each output returns to its own
+input through R_f = 150 ohm with C_f = 20 pF across it (R_f C_f = 3 ns), so OUTP - OUTN = 2 R_f
+(I(IOUT) - I_FS/2) and one LSB at the output is 2 x 20 uA x R_f, 5.84 mV in the linearity run at tt.
+The output swings 95 mV either side of VOCM, which leaves the class-A output stage more than 0.1 V
+of V_DS above V_dsat at ss.
+
+====  =========  ================================================
+port  direction  use
+====  =========  ================================================
+VDD   supply     1.5 V, shared with dac6
+VSS   ground     shared with dac6
+INP   input      virtual ground, tied to IOUT
+INN   input      virtual ground, tied to IOUTB
+OUTP  output     rises with the code, VOCM + R_f (I(IOUT) - I_FS/2)
+OUTN  output     VOCM + R_f (I(IOUTB) - I_FS/2)
+VOCM  input      output common mode, 0.9 V
+====  =========  ================================================
+
+Circuit
+~~~~~~~
+
+A res_high_po resistor from VDD into an NMOS diode sets a 20 uA bias, and every other current is a
+copy of it, so the tia needs no bias port. The first stage is an NMOS pair on a 300 uA tail. Its
+PMOS loads come in two halves: 75 % of each load sits on the common-mode line cmg, and 25 % is a copy
+of the output driver at the driver's length whose gate is the mid-point lg of the stage's outputs
+through two 50 kohm resistors. The driver's quiescent current then follows the first stage's current
+by the ratio of widths at every corner. The common-mode amplifier compares the mid-point of the sense
+resistors in ``tia_fb`` (CMS) with VOCM and drives cmg through a PMOS diode. The second stage is a
+class-A PMOS driver over an NMOS sink of 1.2 mA, compensated by a MIM Miller capacitor with a
+208 ohm resistor in series.
+
+The mid-point half of the loads is what keeps the common-mode loop sound. With current-source loads
+only, the input common mode follows the output common mode through R_f, the tail's output
+conductance turns that into a change of the first stage's current, and the first stage's high
+common-mode output impedance turns that into the output again. That positive loop's gain exceeded
+one at tt on the schematic, so the loop broken at the sense resistors started at 180 degrees, and the
+operating point with the pair off was reachable. The mid-point loads lower that impedance. Of the
+shares tried on the common-mode line, 85 % left the schematic's plant unstable and 60 % raised the
+common-mode error at ss to 34 mV, so the share is 75 %. A class-AB output, with each sink's gate
+AC-coupled to its driver's through two MIM units and fed its bias through 50 kohm, lowered the dip
+of the schematic with an ideal current step from 125 to 81 mV at tt, but the common-mode loop's
+phase then rose from 0 to 120 degrees below 1 MHz, the mark of an unstable plant, and fell as it
+should once the coupling was removed. The output stage is therefore class A.
+
+A start-up circuit holds two clamps on the first stage's outputs while CMS is below about 0.57 V: a
+1 uA pull-up against a long NMOS whose gate is CMS. With the DAC attached, the operating point
+otherwise found a solution with the input pair off (inputs near 0.4 V, outputs near 0.45 V), from
+which the tia recovered only 75 to 100 ns into the staircase. The threshold lies below the 0.9 V of
+normal operation, where the clamps' gate sits at about 25 mV.
+
+Sizes
+~~~~~
+
+``bigsteer size ota`` sizes the OTA by gm/ID from ``design/tables`` and writes its chunk of
+``design/sizes.toml``. Each device's current is a ratio of the bias, its length is fixed by its role,
+and its width follows from its gm/ID. The Miller capacitor is gm1 / (2 pi x 250 MHz), grown until the
+differential phase margin reaches 60 degrees at every corner. C_f is a count of 30 x 30 um MIM units
+(11, 20.05 pF). The step then checks the loops on the schematic at tt, ss and ff by double injection
+(Middlebrook: a voltage run and a current run at each break, at the OTA's outputs for the
+differential loop and at CMS for the common-mode loop). It refuses a design whose phase margins fall
+below 60 degrees (differential) or 45 degrees (common mode), whose loop starts at 180 degrees, or
+whose output or input devices leave saturation, and it reports the gain against the 60 dB stretch
+row. Its test holds the gain that it predicts from the tables (44.6 dB at tt) against the simulated
+one within 3 dB.
+
+================  =================  ===========  =========  ======
+device            type               W/L (um)     I (uA)     gm/ID
+================  =================  ===========  =========  ======
+xmb, xmpb         nfet_01v8_lvt      8.95 / 2     20         10.0
+xmt               nfet_01v8_lvt      134.25 / 2   300        10.0
+xm1p, xm1n        nfet_01v8_lvt      36.25 / 0.5  150        14.0
+xmlp, xmln        pfet_01v8_lvt      37.7 / 1     112.5      6.0
+xmmp, xmmn        pfet_01v8_lvt      10.4 / 0.35  37.5       8.0
+xmct              nfet_01v8_lvt      100.7 / 2    225        10.0
+xmc1, xmc2        nfet_01v8_lvt      36.3 / 1     112.5      12.0
+xmcd, xmce        pfet_01v8_lvt      37.7 / 1     112.5      6.0
+xmdp, xmdn        pfet_01v8_lvt      333 / 0.35   1200       8.0
+xmsp, xmsn        nfet_01v8_lvt      124.95 / 0.5 1200       10.1
+xmip, xmin        pfet_01v8_lvt      211.05 / 1   630        6.0
+xccp, xccn        cap_mim_m3_1       26 / 26      1.34 pF
+xrb               res_high_po_0p35   0.35 / 42.5  43.3 kohm
+xrcp, xrcn        res_high_po_0p35   0.35 / 49.3  50 kohm
+xrzp, xrzn        res_high_po_5p73   5.73 / 2.39  208 ohm
+xrfp, xrfn        res_high_po_5p73   5.73 / 1.36  150 ohm
+xcfp*, xcfn*      cap_mim_m3_1       11 x 30 / 30 20.05 pF
+xrsp, xrsn        res_high_po_0p35   0.35 / 19.1  20 kohm
+================  =================  ===========  =========  ======
+
+Layout
+~~~~~~
+
+``layout/ota.tcl``, ``layout/tia_fb.tcl`` and ``layout/tia.tcl`` draw the three cells with the kit's
+device generators and the placement and grid router that ``layout/place.tcl`` shares with the
+reference block. The OTA has a p row on a VDD rail, an n row under a VSS rail and, between them, a
+band with the input pair split into halves in common centroid; the two halves of the circuit are
+placed mirror-symmetric with one orientation. Each output's driver and sink are joined by a wide
+met1 sheet and a 4 um met4 strap. ``tia_fb`` holds a block of MIM units per side on one met3 sheet
+(OUTP or OUTN), with the top plates chained on met4 to the input bus. The tia puts ``tia_fb`` on the
+DAC's edge (INP and INN at the bottom) and the OTA above it (OUTP and OUTN at the top).
+
+=======  ================  =======
+cell     size (um)         devices
+=======  ================  =======
+ota      222.00 x 72.40    34
+tia_fb   201.16 x 135.40   28
+tia      222.00 x 224.80   62
+=======  ================  =======
+
+Extraction adds about 0.92 pF of wiring between each input and its output in ``tia_fb``, 4.6 % of
+C_f.
+
+Benches
+~~~~~~~
+
+``benches/ota.sp`` (written by ``bigsteer cells`` from ``benches/ota.template``) runs on the
+extracted cells. The loops are read on ``ota`` and ``tia_fb`` placed apart, with the breaks between
+them, at code 0 with ideal DAC stand-ins and the DAC's largest output capacitance (0.83 pF) on each
+input and the specification's 1 pF on each output. The closed tia gives the common-mode error and
+the output devices' margins at codes 0 and 63 (through replicas that copy their terminal voltages),
+and the output noise from 1 kHz to 10 MHz at code 63 on ngspice's own solver, since its noise
+analysis does not run on KLU. A second tia on a supply that ramps from zero in 10 us, fed at
+mid-scale by stand-ins whose current collapses near VSS as the DAC's does, gives the distance of its
+outputs from VOCM 5 us after the ramp. ``benches/dip.sp`` steps the extracted dac6 into the tia from
+code 0 to 63 and back and reads the dip of each virtual ground and the switch cascode of unit 0_0 at
+the dip's lowest point, again through a replica.
+
+Where the broken common-mode plant still holds the positive loop through the tail (its loop gain
+starts at 180 degrees, which happens at ss, ss_cold and ss_fast_rc after extraction), the margin is
+read from the wrapped phase at the crossing, and the deck says so in its log. The closed loop is
+stable there: the supply-ramp start settles and the step settles.
+
+=========================  ==============  ==============  ==============  ======
+row                        tt              ss              ff              unit
+=========================  ==============  ==============  ==============  ======
+ota_gain                   44.7            42.1            45.1            dB
+ota_phase_margin           73.8            73.6            74.3            deg
+ota_cm_error               3.3             21.8            11.7            mV
+ota_noise                  22.3            26.4            19.7            uV
+tia_out_margin_code0       260.6           103.2           409.1           mV
+tia_out_margin_code63      260.6           103.2           409.1           mV
+tia_cm_gain                40.7            42.1            35.6            dB
+tia_cm_phase_margin        60.2            57.5            62.1            deg
+tia_start_error            8.2             28.3            7.8             mV
+tia_dip                    63.2            68.4            62.6            mV
+tia_stack_margin           48.3            -18.3           88.8            mV
+=========================  ==============  ==============  ==============  ======
+
+The figures are from ``signoff sim`` of the working tree before the commit that adds the tia. The
+gain misses the 60 dB stretch row by 15 to 18 dB: the class-A output stage at 1.2 mA and L = 0.35 um
+gives a second-stage gain of about 7. The common-mode error misses its 10 mV at ss and ff. It is the
+current that the common-mode line must take from its nominal share when the driver and its
+mid-point copy see different V_DS (0.45 V against 0.58 V at ss), over the common-mode pair's gm. At
+ss the virtual grounds rest 38 mV below 0.9 V, 22 mV from that error and 12 mV because the resistor
+bias sets the input sources 15 % low, and with the 68 mV dip that leaves the switch cascode 18 mV in
+triode at the dip's lowest point. tia_start_error and tia_stack_margin are stretch rows until that is
+mended (design review R21), and the dip row, design review R5's 0.1 V, holds at every corner.
+
+Linearity through the tia
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The linearity bench's load is the tia (section Linearity bench). At tt, in a ``signoff sim`` run of
+the working tree, the DAC's DNL and INL read 0.038 and 0.041 LSB and the tia's 0.065 and 0.062 LSB.
+One run on the schematic tia took 191 CPU-seconds against 185 with the holding sources, and the
+settled step options held: the largest level difference against a 1 ns step cap was 0.0075 LSB for
+the DAC and 0.0096 LSB for the tia.

@@ -25,8 +25,10 @@ R3     high      row-wide mismatch dominates the             row sigma budget in
 R4     high      the reference branch has no headroom at ss  native pass device, VREF at 0.3 V, the      opamp bench at ss (CI) and ss_cold          yes
                                                              1.25 V branch rule                          (crossings): I_ref and the op-amp output
                                                                                                          level at codes 0 and 15
-R5     high      the TIA clips at full scale at ss           rail-to-rail output stage, feedback         ota bench at ss, linearity and step         no
-                                                             capacitor
+R5     high      the TIA clips at full scale at ss           rail-to-rail output stage, feedback         ota bench rows tia_out_margin_code0 and     part
+                                                             capacitor                                   tia_out_margin_code63, dip bench row
+                                                                                                         tia_dip, linearity through the tia; the
+                                                                                                         step bench is not built
 R6     high      LVS compared the tiler with itself          netlister apart from the tiler              dropped_bias_cell fault fails lvs of the    yes
                                                                                                          matrix (signoff's faults check)
 R7     high      CI did not fit 60 minutes on 2 cores        calibration folded into linearity, cost     CI's printed times held against the table   part
@@ -106,7 +108,7 @@ R20    high      wire resistance moves full scale 4.6 %:     a current-free retu
                  wiring that carries the DAC's current                                                   check deck on signoff/rc.toml beside the
                                                                                                          sign-off in ``make test`` (``bigsteer
                                                                                                          measure wiring``), and ``make wiring``
-R21    high      the study's output stage does not hold at   the common-mode loop designed and measured  the ota bench's common-mode loop and        no
+R21    high      the study's output stage does not hold at   the common-mode loop designed and measured  the ota bench's common-mode loop and        part
                  transistor level: 26 to 34 degrees of       with its own break and a supply-ramp        start-up rows, the dip row with the stack
                  phase margin, a 248 to 313 mV dip, a        start; the dip judged by the DAC's stack    margin at ss, and the step bench
                  common mode that oscillates after a         margin at its lowest point
@@ -166,8 +168,9 @@ span 0.65 of the strip rather than all of it. The sequential-column case
 worst at code 4 under the x gradient, which agrees with the hand calculation in the test and passes
 the limit. It stays in the test as a listed miss: column order alone cannot reach 0.25 LSB at 6 %.
 
-Output stage. The TIA is not built. A study of the plan's output stage on the schematic, in scratch
-decks with the combined model library, set these rules for it. With VOCM at 0.9 V, the input common
+Output stage. The tia is built (``doc/design.rst``, section Output stage). Before it was, a study of
+the plan's output stage on the schematic, in scratch decks with the combined model library, set
+these rules for it. With VOCM at 0.9 V, the input common
 mode that the matrix's headroom needs, and 0.2 V of headroom at 1.35 V, the feedback resistor can be
 at most about 396 ohm. At 300 ohm a class-A output stage with a 600/0.35 um PMOS driver over a 0.79
 mA NMOS sink keeps the sourcing driver 32 mV above V_dsat at ss and code 63. Such a driver sits in
@@ -189,8 +192,8 @@ and ff and codes 0 and 63, a loop gain as wired of 63.2, 60.2 and 62.2 dB, phase
 ss, for 5.1 mA from the supply. Its noise and its virtual-ground dip were not run. The sizing step
 can start from this point, with the gain and the common-mode error at ss as its thin rows.
 
-A first schematic and bench of the plan's two-stage TIA, on hand sizes, are kept on the branch
-``tia`` and not merged, because their sizes must come from the sizing step. A capacitance deck on
+A first schematic and bench of the plan's two-stage TIA, on hand sizes, were kept on a branch and
+not merged, because their sizes had to come from the sizing step. A capacitance deck on
 the extracted dac6 at tt measured the DAC's output capacitance at 0.48 pF on each output with its
 cells off and 0.83 pF with them on, from a 20 mV triangle on the held outputs. On the TIA's
 schematic at tt, ss and ff the loop was read by double injection (voltage and current), because
@@ -198,6 +201,35 @@ voltage injection alone read a stand-in's phase margin 4.4 degrees high. The vir
 full-scale step at ss fell with the feedback capacitor to a floor of about 160 mV from 80 pF up (157
 mV at 180 pF), where the output stage's speed sets it, against the 0.1 V of R5, so the output stage
 must also be faster, not only given a larger capacitor.
+
+The built tia's dip (R5's 0.1 V) was worked in these recorded steps, on the schematic with an ideal
+1.26 mA current step of 1 ns edges on each input:
+
+=========================================================  ============================================
+attempt                                                    dip
+=========================================================  ============================================
+the two-stage loop at R_f 150 ohm, C_f 40 pF, 200 uA tail  230 mV at tt; C_f from 15 to 40 pF moved it
+                                                           only from 265 to 230 mV, because the input
+                                                           and output move together through C_f and
+                                                           their only capacitance to ground is about
+                                                           2 pF
+a 20 pF capacitor between the inputs                       106 mV at tt, but settling to 0.5 LSB took
+                                                           80 ns, so it was dropped
+each sink's gate AC-coupled to its driver's (class AB)     81 to 127 mV over tt, ss and ff; dropped for
+                                                           the common-mode loop (doc/design.rst,
+                                                           section Output stage)
+the unity-gain frequency from 250 to 400 MHz               148 against 148 mV at ss: the dip is set by
+                                                           how far the first stage must be driven to
+                                                           slew, not by its small-signal speed
+the tail from 200 to 400 uA                                99 mV at tt and 86 mV at ff, but the tia did
+                                                           not start from the supply ramp at ss
+the tail at 300 uA (the design)                            109, 130 and 95 mV at tt, ss and ff
+=========================================================  ============================================
+
+With the extracted dac6 as the source, whose edges are not ideal steps, the design's dip reads 63.2,
+68.4 and 62.6 mV at tt, ss and ff (dip bench), within R5's bound. What is left at ss is the level on
+which the dip sits: the virtual grounds rest 38 mV below 0.9 V there, and the switch cascode is 18 mV
+into triode at the dip's lowest point (R21).
 
 CI time. Before the linearity bench lands, a 64-code staircase on a full-size array of extracted unit
 cells is timed, the trim search runs on DC operating points, and the solver and time-step options are

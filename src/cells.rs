@@ -44,6 +44,31 @@ pub fn fill(template: &str, sizes: &HashMap<String, f64>) -> Result<String> {
     Ok(out)
 }
 
+/// Repeats each template line that holds {k} once for every unit of its device, k from 0, the
+/// count being the "count" entry of the first size table that the line reads.
+pub fn expand_units(template: &str, sizes: &HashMap<String, f64>) -> Result<String> {
+    let mut out = String::new();
+    for line in template.split_inclusive('\n') {
+        if !line.contains("{k}") {
+            out.push_str(line);
+            continue;
+        }
+        let table = line
+            .split('<')
+            .nth(1)
+            .and_then(|rest| rest.split('.').next())
+            .ok_or_else(|| Error::Parse(format!("a repeated line reads no size: {}", line.trim_end())))?;
+        let count = size_of(sizes, &format!("{table}.count"))?;
+        if !(count >= 1.0 && count.fract() == 0.0) {
+            return Err(Error::Parse(format!("{table}.count is {count}, not a whole number of units")));
+        }
+        for unit in 0..count as usize {
+            out.push_str(&line.replace("{k}", &unit.to_string()));
+        }
+    }
+    Ok(out)
+}
+
 /// The sizing step that wrote a chunk, from its "# written by bigsteer STEP" line.
 fn step(chunk: &str) -> Option<String> {
     let rest = chunk.strip_prefix(STEP_MARK)?;
@@ -226,15 +251,19 @@ pub fn run(args: &[String]) -> Result<()> {
     let (sizes_path, out, benches) = (&paths[0], &paths[1], &paths[2]);
     let (mut sizes, trim_source) = sizes_with_trim(sizes_path, &paths[3])?;
     derive_reference_sizes(&mut sizes)?;
-    let outputs: [(&str, PathBuf, Option<fn(&str) -> Result<String>>); 8] = [
+    let outputs: [(&str, PathBuf, Option<fn(&str) -> Result<String>>); 12] = [
         ("netlist/unit_cell.template", out.join("unit_cell.spice"), None),
         ("netlist/unit_cell.template", out.join("dummy_cell.spice"), Some(dummy_cell)),
         ("netlist/bias_cell.template", out.join("bias_cell.spice"), None),
         ("netlist/reference.template", out.join("reference.spice"), None),
+        ("netlist/ota.template", out.join("ota.spice"), None),
+        ("netlist/tia_fb.template", out.join("tia_fb.spice"), None),
         ("benches/unit.template", benches.join("unit.sp"), None),
         ("benches/opamp.template", benches.join("opamp.sp"), None),
         ("benches/held.template", benches.join("held.sp"), None),
         ("benches/refunit.template", benches.join("refunit.sp"), None),
+        ("benches/ota.template", benches.join("ota.sp"), None),
+        ("benches/dip.template", benches.join("dip.sp"), None),
     ];
     for (template_path, path, derive) in outputs {
         let mut template = files::read_text(Path::new(template_path))?;
@@ -242,7 +271,7 @@ pub fn run(args: &[String]) -> Result<()> {
             template = derive(&template)?;
         }
         let (title, body) = template.split_once('\n').unwrap_or((&template, ""));
-        let mut body = fill(body, &sizes)?;
+        let mut body = fill(&expand_units(body, &sizes)?, &sizes)?;
         if body.contains(TRIM_MARK) {
             let base_l = size_of(&sizes, "trim.base_l")?;
             body = body.replacen(TRIM_MARK, &trim_block(&segment_lengths(&sizes)?, base_l, &trim_source), 1);

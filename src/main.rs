@@ -6,6 +6,7 @@ mod measure;
 mod netlist;
 mod opamp;
 mod order;
+mod ota;
 #[cfg(test)]
 mod proof;
 mod size;
@@ -19,6 +20,7 @@ use std::process::ExitCode;
 const USAGE: &str = "usage: bigsteer tables [--out design/tables] [--device NAME]... [--jobs 1|2]
        bigsteer size unit [--tables design/tables] [--out design/sizes.toml]
        bigsteer size opamp [--tables design/tables] [--out design/sizes.toml]
+       bigsteer size ota [--tables design/tables] [--out design/sizes.toml]
        bigsteer cells [--sizes design/sizes.toml] [--out netlist]
        bigsteer netlist [--order design/order.toml] [--out build/netlist]
        bigsteer tile [--order design/order.toml] [--cells build/gds] [--out build/gds/matrix.gds] [--lef build/lef/matrix.lef]
@@ -35,6 +37,7 @@ fn main() -> ExitCode {
     let result = match args.first().map(String::as_str) {
         Some("tables") => tables::run(&args[1..]),
         Some("size") if args.get(1).map(String::as_str) == Some("opamp") => opamp::run(&args[1..]),
+        Some("size") if args.get(1).map(String::as_str) == Some("ota") => ota::run(&args[1..]),
         Some("size") => size::run(&args[1..]),
         Some("cells") => cells::run(&args[1..]),
         Some("netlist") => netlist::run(&args[1..]),

@@ -49,14 +49,18 @@ fn nanoseconds(seconds: f64) -> String {
     format!("{:.1}n", seconds * 1e9)
 }
 
-/// The linearity bench: dac6 at trim code 8 through the rising staircase, its outputs held at
-/// VOUT through 0 V sources whose currents are written to linearity.raw.
+/// Vectors that the linearity deck writes to linearity.raw.
+const SAVED: &str = "i(vsense) i(vsenseb) v(outp) v(outn)";
+const SENSE_CURRENTS: &str = "i(vsense) i(vsenseb)";
+
+/// The linearity bench: dac6 at trim code 8 through the rising staircase into the tia, its output
+/// currents read through 0 V sources and written to linearity.raw with the tia's outputs.
 pub fn linearity_deck(staircase: &Staircase, settings: &Settings) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "bigsteer linearity bench: dac6 through the 64-code staircase at 20 MS/s, trim code 8");
+    let _ = writeln!(text, "bigsteer linearity bench: dac6 through the 64-code staircase at 20 MS/s into the tia, trim code 8");
     let _ = writeln!(text, "* written by bigsteer bench linearity");
     let _ = writeln!(text);
-    bench_sources(&mut text, staircase);
+    bench_sources(&mut text, staircase, tia_sources);
     for bit in 0..BITS {
         let levels: Vec<bool> = (0..CODES).map(|code| code >> bit & 1 == 1).collect();
         let _ = writeln!(text, "{}", pwl_source(&format!("vd{bit}"), &format!("d{bit}"), &levels, staircase));
@@ -69,24 +73,24 @@ pub fn linearity_deck(staircase: &Staircase, settings: &Settings) -> String {
         corners.push(format!("{} 0", nanoseconds(start)));
         corners.push(format!("{} 0", nanoseconds(end)));
     }
-    transient(&mut text, &corners, staircase.stop(), settings);
+    transient(&mut text, &corners, staircase.stop(), settings, SAVED);
     let _ = writeln!(text, "set filetype=ascii");
-    let _ = writeln!(text, "write linearity.raw i(vsense) i(vsenseb)");
+    let _ = writeln!(text, "write linearity.raw {SAVED}");
     let _ = writeln!(text, ".endc");
     let _ = writeln!(text, ".end");
     text
 }
 
-/// The window source, dac6, the saved sense currents and the transient up to `stop`, opening the
-/// control block with its run.
-fn transient(text: &mut String, corners: &[String], stop: f64, settings: &Settings) {
+/// The window source, dac6, the saved vectors and the transient up to `stop`, opening the control
+/// block with its run.
+fn transient(text: &mut String, corners: &[String], stop: f64, settings: &Settings, saved: &str) {
     let _ = write!(
         text,
         "vwindow window 0 pwl({})
 
 xdut vdd 0 d0 d1 d2 d3 d4 d5 clk trim0 trim1 trim2 trim3 vref iout ioutb dac6
 
-.save i(vsense) i(vsenseb)
+.save {saved}
 .options {}
 .tran 0.1n {} 0 {}n
 
@@ -118,12 +122,11 @@ fn pwl_source(name: &str, node: &str, steps: &[bool], staircase: &Staircase) -> 
     format!("{name} {node} 0 pwl({})", points.join(" "))
 }
 
-/// Supply, reference, trim code 8 and the outputs held at VOUT through the 0 V sense sources,
-/// after a .param line of VREF, VOUT and `params`: what every bench of the steered current shares.
-pub fn held_sources(text: &mut String, params: &str) {
+/// Supply, reference and trim code 8, after a .param line of VREF and `params`.
+fn supplies(text: &mut String, params: &str) {
     let _ = write!(
         text,
-        ".param vref={} vout=0.9{params}
+        ".param vref={}{params}
 
 vdd vdd 0 {{vdd}}
 vref vref 0 {{vref}}
@@ -132,20 +135,48 @@ vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 {{vdd}}
 
-* the figures are the currents through the 0 V sources, whatever holds the outputs
-vsense iout hold 0
-vsenseb ioutb holdb 0
-vhold hold 0 {{vout}}
-vholdb holdb 0 {{vout}}
-
 ",
         crate::opamp::VREF_V
     );
 }
 
-/// The held sources and the 20 MS/s clock.
-fn bench_sources(text: &mut String, staircase: &Staircase) {
-    held_sources(text, &format!(" tr={}", nanoseconds(staircase.edge)));
+/// The supplies and the outputs held at VOUT through the 0 V sense sources, after a .param line
+/// of VREF, VOUT and `params`: what every bench of the steered current shares.
+pub fn held_sources(text: &mut String, params: &str) {
+    supplies(text, &format!(" vout=0.9{params}"));
+    let _ = write!(
+        text,
+        "* the figures are the currents through the 0 V sources, whatever holds the outputs
+vsense iout hold 0
+vsenseb ioutb holdb 0
+vhold hold 0 {{vout}}
+vholdb holdb 0 {{vout}}
+
+"
+    );
+}
+
+/// The supplies and the tia on the outputs through the same 0 V sources, each of its outputs
+/// loaded with the specification's 1 pF.
+fn tia_sources(text: &mut String, params: &str) {
+    supplies(text, &format!(" vocm=0.9{params}"));
+    let _ = write!(
+        text,
+        "* the figures are the currents through the 0 V sources, whatever the load
+vsense iout inp 0
+vsenseb ioutb inn 0
+vocm vocm 0 {{vocm}}
+xload vdd 0 inp inn outp outn vocm tia
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+"
+    );
+}
+
+/// The sources of `load` and the 20 MS/s clock.
+fn bench_sources(text: &mut String, staircase: &Staircase, load: fn(&mut String, &str)) {
+    load(text, &format!(" tr={}", nanoseconds(staircase.edge)));
     let half = nanoseconds(staircase.period / 2.0);
     let _ = writeln!(
         text,
@@ -162,7 +193,7 @@ pub fn check_deck(staircase: &Staircase, settings: &Settings) -> String {
     let _ = writeln!(text, "bigsteer linearity check: dac6 held at codes 0, {CHECK_CODE} and 63 for two periods each, trim code 8");
     let _ = writeln!(text, "* written by bigsteer bench linearity");
     let _ = writeln!(text);
-    bench_sources(&mut text, staircase);
+    bench_sources(&mut text, staircase, held_sources);
     for bit in 0..BITS {
         let levels: Vec<bool> = steps.iter().map(|code| code >> bit & 1 == 1).collect();
         let _ = writeln!(text, "{}", pwl_source(&format!("vd{bit}"), &format!("d{bit}"), &levels, staircase));
@@ -177,7 +208,7 @@ pub fn check_deck(staircase: &Staircase, settings: &Settings) -> String {
     }
     let _ = writeln!(text, "* a time point at each edge of every window");
     let stop = windows.last().expect("three codes").1 .1;
-    transient(&mut text, &corners, stop, settings);
+    transient(&mut text, &corners, stop, settings, SENSE_CURRENTS);
     let _ = writeln!(text, "* currents into IOUT and IOUTB are the negatives of the sense currents");
     for (code, (start, end)) in &windows {
         let _ = writeln!(text, "meas tran out{code} avg i(vsense) from={} to={}", nanoseconds(*start), nanoseconds(*end));
@@ -322,24 +353,36 @@ pub fn window_mean(time: &[f64], values: &[f64], start: f64, end: f64) -> Result
     Ok(area / (end - start))
 }
 
-/// Currents into IOUT and IOUTB at each code, read through the 0 V sources, whose own current
-/// flows from the hold source into the block and so is negative.
+/// The two sides of a differential output at each code: the currents into IOUT and IOUTB, or the
+/// voltages of OUTP and OUTN.
+#[derive(Debug)]
 pub struct Levels {
+    pub name: &'static str,
     pub out: Vec<f64>,
     pub outb: Vec<f64>,
 }
 
 impl Levels {
-    pub fn read(raw: &Raw, staircase: &Staircase) -> Result<Levels> {
+    /// Currents into IOUT and IOUTB, read through the 0 V sources, whose own current flows from the
+    /// load into the block and so is negative.
+    pub fn currents(raw: &Raw, staircase: &Staircase) -> Result<Levels> {
+        Levels::means(raw, staircase, "IOUT - IOUTB", ["i(vsense)", "i(vsenseb)"], -1.0)
+    }
+
+    pub fn outputs(raw: &Raw, staircase: &Staircase) -> Result<Levels> {
+        Levels::means(raw, staircase, "OUTP - OUTN", ["v(outp)", "v(outn)"], 1.0)
+    }
+
+    fn means(raw: &Raw, staircase: &Staircase, name: &'static str, vectors: [&str; 2], sign: f64) -> Result<Levels> {
         let time = raw.time();
-        let sense = raw.vector("i(vsense)")?;
-        let senseb = raw.vector("i(vsenseb)")?;
-        let mut levels = Levels { out: Vec::new(), outb: Vec::new() };
+        let out = raw.vector(vectors[0])?;
+        let outb = raw.vector(vectors[1])?;
+        let mut levels = Levels { name, out: Vec::new(), outb: Vec::new() };
         for code in 0..CODES {
             let (start, end) = staircase.window_of(code);
-            let failed = |e: Error| Error::Parse(format!("code {code}: {e}"));
-            levels.out.push(-window_mean(time, sense, start, end).map_err(failed)?);
-            levels.outb.push(-window_mean(time, senseb, start, end).map_err(failed)?);
+            let failed = |e: Error| Error::Parse(format!("{name} at code {code}: {e}"));
+            levels.out.push(sign * window_mean(time, out, start, end).map_err(failed)?);
+            levels.outb.push(sign * window_mean(time, outb, start, end).map_err(failed)?);
         }
         Ok(levels)
     }
@@ -357,18 +400,18 @@ pub struct Linearity {
     pub lsb: f64,
     pub dnl: Extremum,
     pub inl: Extremum,
-    pub full_scale: f64,
 }
 
-/// The differential current of each code and its LSB, (I63 - I0) / 63.
+/// The differential level of each code and its LSB, (level 63 - level 0) / 63.
 fn differential(levels: &Levels) -> Result<(Vec<f64>, f64)> {
+    let name = levels.name;
     if levels.out.len() != CODES || levels.outb.len() != CODES {
-        return Err(Error::Parse(format!("{} codes where {CODES} were expected", levels.out.len())));
+        return Err(Error::Parse(format!("{name}: {} codes where {CODES} were expected", levels.out.len())));
     }
     let differential: Vec<f64> = levels.out.iter().zip(&levels.outb).map(|(out, outb)| out - outb).collect();
     let lsb = (differential[CODES - 1] - differential[0]) / (CODES - 1) as f64;
     if !(lsb > 0.0) {
-        return Err(Error::Design(format!("the staircase does not rise: (I63 - I0) / 63 is {lsb:e} A")));
+        return Err(Error::Design(format!("the staircase of {name} does not rise: (level 63 - level 0) / 63 is {lsb:e}")));
     }
     Ok((differential, lsb))
 }
@@ -377,8 +420,8 @@ fn end_point_errors(differential: &[f64], lsb: f64) -> Vec<f64> {
     differential.iter().enumerate().map(|(code, level)| (level - differential[0]) / lsb - code as f64).collect()
 }
 
-/// DNL and end-point INL of the differential current I(IOUT) - I(IOUTB), in LSB of
-/// (I63 - I0) / 63, each the largest absolute value over the codes.
+/// DNL and end-point INL of a differential output, in LSB of (level 63 - level 0) / 63, each the
+/// largest absolute value over the codes.
 pub fn linearity(levels: &Levels) -> Result<Linearity> {
     let (differential, lsb) = differential(levels)?;
 
@@ -408,19 +451,48 @@ pub fn linearity(levels: &Levels) -> Result<Linearity> {
         largest
     };
 
-    Ok(Linearity { lsb, dnl, inl, full_scale: levels.out[CODES - 1] })
+    Ok(Linearity { lsb, dnl, inl })
 }
 
-pub fn figures(result: &Linearity) -> String {
-    format!(
-        "dnl_lsb = {:.6}\ndnl_code = {}\ninl_lsb = {:.6}\ninl_code = {}\nlsb_ua = {:.6}\nuntrimmed_full_scale_ma = {:.6}\n",
+/// The staircase's figures: the DAC's from the currents into IOUT and IOUTB, and the tia's from
+/// OUTP and OUTN over the same windows.
+#[derive(Debug)]
+pub struct Reading {
+    pub currents: Levels,
+    pub dac: Linearity,
+    pub tia: Linearity,
+}
+
+impl Reading {
+    pub fn read(raw: &Raw, staircase: &Staircase) -> Result<Reading> {
+        let currents = Levels::currents(raw, staircase)?;
+        let outputs = Levels::outputs(raw, staircase)?;
+        Ok(Reading { dac: linearity(&currents)?, tia: linearity(&outputs)?, currents })
+    }
+
+    pub fn full_scale(&self) -> f64 {
+        self.currents.out[CODES - 1]
+    }
+}
+
+fn figure_lines(text: &mut String, prefix: &str, result: &Linearity, lsb_name: &str, scale: f64) {
+    let _ = write!(
+        text,
+        "{prefix}dnl_lsb = {:.6}\n{prefix}dnl_code = {}\n{prefix}inl_lsb = {:.6}\n{prefix}inl_code = {}\n{prefix}{lsb_name} = {:.6}\n",
         result.dnl.value,
         result.dnl.code,
         result.inl.value,
         result.inl.code,
-        result.lsb * 1e6,
-        result.full_scale * 1e3
-    )
+        result.lsb * scale
+    );
+}
+
+pub fn figures(reading: &Reading) -> String {
+    let mut text = String::new();
+    figure_lines(&mut text, "", &reading.dac, "lsb_ua", 1e6);
+    let _ = writeln!(text, "untrimmed_full_scale_ma = {:.6}", reading.full_scale() * 1e3);
+    figure_lines(&mut text, "tia_", &reading.tia, "lsb_mv", 1e3);
+    text
 }
 
 /// How far one run moves from another: the largest change of any code's differential level, in the
@@ -552,12 +624,12 @@ pub fn run(args: &[String]) -> Result<()> {
     let default = if given { PathBuf::new() } else { run_folder_raw()? };
     let default = default.display().to_string();
     let paths = path_options(&args[1..], &[("--raw", default.as_str()), ("--against", "")])?;
-    let levels = Levels::read(&Raw::read(&paths[0])?, &STAIRCASE)?;
-    let result = linearity(&levels)?;
-    print!("{}", figures(&result));
+    let reading = Reading::read(&Raw::read(&paths[0])?, &STAIRCASE)?;
+    print!("{}", figures(&reading));
     if !paths[1].as_os_str().is_empty() {
-        let against = Levels::read(&Raw::read(&paths[1])?, &STAIRCASE)?;
-        let change = difference(&levels, &against)?;
+        let levels = &reading.currents;
+        let against = Levels::currents(&Raw::read(&paths[1])?, &STAIRCASE)?;
+        let change = difference(levels, &against)?;
         let full_scale = (levels.out[CODES - 1] / against.out[CODES - 1] - 1.0) * 100.0;
         println!(
             "level_change_lsb = {:.6}\nlevel_change_code = {}\nerror_change_lsb = {:.6}\nerror_change_code = {}\nfull_scale_change_pct = {full_scale:.4}",
@@ -587,7 +659,7 @@ mod tests {
     /// Levels whose differential current is k LSB plus `errors` (in LSB), with I(IOUT) carrying k
     /// units and I(IOUTB) the rest; the ends carry no error, so the LSB stays 2 units.
     fn levels(errors: &[(usize, f64)]) -> Levels {
-        let mut levels = Levels { out: Vec::new(), outb: Vec::new() };
+        let mut levels = Levels { name: "IOUT - IOUTB", out: Vec::new(), outb: Vec::new() };
         for code in 0..CODES {
             let error: f64 = errors.iter().filter(|(at, _)| *at == code).map(|(_, e)| e).sum();
             levels.out.push(code as f64 * UNIT + error * UNIT);
@@ -601,10 +673,32 @@ mod tests {
         (from..to).map(|code| (code, error)).collect()
     }
 
+    /// The outputs of an ideal tia of `ohms` on `currents`: each input's source takes half of full
+    /// scale, so each output moves about VOCM by its current's share less that half.
+    fn tia(currents: &Levels, ohms: f64) -> Levels {
+        let half = (CODES - 1) as f64 * UNIT / 2.0;
+        let output = |current: &f64| 0.9 + (current - half) * ohms;
+        Levels {
+            name: "OUTP - OUTN",
+            out: currents.out.iter().map(output).collect(),
+            outb: currents.outb.iter().map(output).collect(),
+        }
+    }
+
+    /// The staircase's vectors as the deck writes them, the sense currents negative.
+    fn vectors(currents: &Levels, outputs: &Levels) -> Vec<(&'static str, Vec<f64>)> {
+        vec![
+            ("i(vsense)", currents.out.iter().map(|current| -current).collect()),
+            ("i(vsenseb)", currents.outb.iter().map(|current| -current).collect()),
+            ("v(outp)", outputs.out.clone()),
+            ("v(outn)", outputs.outb.clone()),
+        ]
+    }
+
     /// An ASCII raw file of the staircase as ngspice writes it: a point at each window's edges and
-    /// a few between, the sense currents negative.
-    fn raw_text(levels: &Levels, stop: f64, skip: Option<usize>) -> String {
-        let mut points = vec![(0.0, -levels.out[0], -levels.outb[0])];
+    /// a few between, each vector at its code's level.
+    fn raw_file(vectors: &[(&str, Vec<f64>)], stop: f64, skip: Option<usize>) -> String {
+        let mut points = vec![(0.0, 0)];
         for code in 0..CODES {
             if Some(code) == skip {
                 continue;
@@ -612,32 +706,165 @@ mod tests {
             let (start, end) = STAIRCASE.window_of(code);
             for time in [start - 20e-9, start - 3e-9, start, start + 2e-9, end] {
                 if time > points.last().unwrap().0 && time <= stop {
-                    points.push((time, -levels.out[code], -levels.outb[code]));
+                    points.push((time, code));
                 }
             }
         }
         let mut text = format!(
-            "Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: {}\nVariables:\n\t0\ttime\ttime\n\t1\ti(vsense)\tcurrent\n\t2\ti(vsenseb)\tcurrent\nValues:\n",
+            "Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {}\nNo. Points: {}\nVariables:\n\t0\ttime\ttime\n",
+            vectors.len() + 1,
             points.len()
         );
-        for (index, (time, out, outb)) in points.iter().enumerate() {
-            let _ = write!(text, " {index}\t{time:.15e}\n\t{out:.15e}\n\t{outb:.15e}\n\n");
+        for (index, (name, _)) in vectors.iter().enumerate() {
+            let kind = if name.starts_with("i(") { "current" } else { "voltage" };
+            let _ = writeln!(text, "\t{}\t{name}\t{kind}", index + 1);
+        }
+        text.push_str("Values:\n");
+        for (index, (time, code)) in points.iter().enumerate() {
+            let _ = writeln!(text, " {index}\t{time:.15e}");
+            for (_, levels) in vectors {
+                let _ = writeln!(text, "\t{:.15e}", levels[*code]);
+            }
+            text.push('\n');
         }
         text
     }
 
-    fn measured(text: &str) -> Result<Linearity> {
-        linearity(&Levels::read(&Raw::parse(text, "test")?, &STAIRCASE)?)
+    /// The staircase into an ideal tia of 150 ohm.
+    fn raw_text(levels: &Levels, stop: f64, skip: Option<usize>) -> String {
+        raw_file(&vectors(levels, &tia(levels, 150.0)), stop, skip)
+    }
+
+    fn measured(text: &str) -> Result<Reading> {
+        Reading::read(&Raw::parse(text, "test")?, &STAIRCASE)
+    }
+
+    /// The tia's figures of outputs with `errors` (in LSB) beside ideal currents.
+    fn tia_measured(errors: &[(usize, f64)]) -> Linearity {
+        let text = raw_file(&vectors(&levels(&[]), &tia(&levels(errors), 150.0)), STAIRCASE.stop(), None);
+        measured(&text).unwrap().tia
     }
 
     #[test]
     fn an_ideal_staircase_reads_zero() {
         let result = measured(&raw_text(&levels(&[]), STAIRCASE.stop(), None)).unwrap();
-        assert!(result.dnl.value < 1e-9 && result.inl.value < 1e-9);
+        assert!(result.dac.dnl.value < 1e-9 && result.dac.inl.value < 1e-9);
+        assert!(result.tia.dnl.value < 1e-9 && result.tia.inl.value < 1e-9);
         // differential LSB: one unit leaves IOUTB as one joins IOUT
-        assert!((result.lsb - 2.0 * UNIT).abs() < 1e-15);
+        assert!((result.dac.lsb - 2.0 * UNIT).abs() < 1e-15);
         // by hand, 63 units of 20 uA into IOUT at code 63
-        assert!((result.full_scale - 1.26e-3).abs() < 1e-12);
+        assert!((result.full_scale() - 1.26e-3).abs() < 1e-12);
+    }
+
+    /// By hand: two units of 20 uA through 150 ohm make 6 mV a code. The outputs rise by 0.04 LSB a
+    /// code from code 10 to 0.44 LSB at code 20 and fall back by 0.04 a code to zero at code 31, and
+    /// codes 50 and 51 sit 0.2 and 0.05 LSB low, so the step into code 50 reads a DNL of 0.2 and the
+    /// INL is 0.44 at code 20. The currents carry errors of their own at codes 5 and 6, which the
+    /// tia's figures must not see.
+    #[test]
+    fn the_tia_figures_come_from_its_outputs() {
+        let mut errors: Vec<(usize, f64)> = (10..=20).map(|code| (code, 0.04 * (code - 9) as f64)).collect();
+        errors.extend((21..=30).map(|code| (code, 0.44 - 0.04 * (code - 20) as f64)));
+        errors.extend([(50, -0.2), (51, -0.05)]);
+        let currents = levels(&[(5, 0.1), (6, 0.03)]);
+        let text = raw_file(&vectors(&currents, &tia(&levels(&errors), 150.0)), STAIRCASE.stop(), None);
+        let reading = measured(&text).unwrap();
+        assert!((reading.tia.lsb - 6e-3).abs() < 1e-12, "{}", reading.tia.lsb);
+        assert_eq!((reading.tia.dnl.code, reading.tia.inl.code), (50, 20));
+        assert!((reading.tia.dnl.value - 0.2).abs() < 1e-9, "{}", reading.tia.dnl.value);
+        assert!((reading.tia.inl.value - 0.44).abs() < 1e-9, "{}", reading.tia.inl.value);
+        assert_eq!((reading.dac.dnl.code, reading.dac.inl.code), (5, 5));
+        assert!((reading.dac.dnl.value - 0.1).abs() < 1e-9 && (reading.dac.inl.value - 0.1).abs() < 1e-9);
+
+        let printed = figures(&reading);
+        for line in [
+            "dnl_lsb = 0.100000",
+            "dnl_code = 5",
+            "tia_dnl_lsb = 0.200000",
+            "tia_dnl_code = 50",
+            "tia_inl_lsb = 0.440000",
+            "tia_inl_code = 20",
+            "tia_lsb_mv = 6.000000",
+        ] {
+            assert!(printed.lines().any(|printed| printed == line), "no line '{line}' in\n{printed}");
+        }
+    }
+
+    #[test]
+    fn a_raw_file_without_the_tia_outputs_fails() {
+        let currents = levels(&[]);
+        let mut without = vectors(&currents, &tia(&currents, 150.0));
+        without.retain(|(name, _)| *name != "v(outp)");
+        let error = measured(&raw_file(&without, STAIRCASE.stop(), None)).unwrap_err();
+        assert!(error.to_string().contains("v(outp)"), "{error}");
+        let renamed = raw_text(&currents, STAIRCASE.stop(), None).replacen("v(outn)", "v(out)", 1);
+        assert!(measured(&renamed).unwrap_err().to_string().contains("v(outn)"));
+    }
+
+    #[test]
+    fn a_garbled_tia_output_fails() {
+        let good = raw_text(&levels(&[]), STAIRCASE.stop(), None);
+        // the first value of v(outp), 0.9 V less 31.5 units through 150 ohm
+        let first = format!("\t{:.15e}\n", 0.9 - 31.5 * UNIT * 150.0);
+        assert!(good.find(&first).unwrap() < good.find("\n 1\t").unwrap(), "no v(outp) in the first point");
+        for bad in ["nan", "inf", "8.055x-01", "", "0.9.1"] {
+            let text = good.replacen(&first, &format!("\t{bad}\n"), 1);
+            assert!(measured(&text).is_err(), "'{bad}' was read");
+        }
+    }
+
+    #[test]
+    fn flat_tia_outputs_fail() {
+        let currents = levels(&[]);
+        let text = raw_file(&vectors(&currents, &tia(&currents, 0.0)), STAIRCASE.stop(), None);
+        assert!(measured(&text).unwrap_err().to_string().contains("OUTP - OUTN does not rise"));
+        let swapped = tia(&currents, 150.0);
+        let swapped = Levels { name: swapped.name, out: swapped.outb, outb: swapped.out };
+        assert!(measured(&raw_file(&vectors(&currents, &swapped), STAIRCASE.stop(), None)).is_err());
+    }
+
+    #[test]
+    fn tia_dnl_just_past_its_limit() {
+        let past = tia_measured(&[(29, -0.2501)]);
+        assert!(past.dnl.value > 0.25 && (past.dnl.value - 0.2501).abs() < 1e-9, "{}", past.dnl.value);
+        assert!(tia_measured(&[(29, -0.2499)]).dnl.value < 0.25);
+    }
+
+    #[test]
+    fn tia_inl_just_past_its_limit() {
+        let past = tia_measured(&plateau(20, 40, 0.5001));
+        assert!(past.inl.value > 0.5 && (past.inl.value - 0.5001).abs() < 1e-9, "{}", past.inl.value);
+        assert!(tia_measured(&plateau(20, 40, -0.4999)).inl.value < 0.5);
+        assert!(tia_measured(&plateau(20, 40, -0.5001)).inl.value > 0.5);
+    }
+
+    #[test]
+    fn tia_dnl_picks_the_largest_step_error_in_either_order() {
+        let mut errors = plateau(20, 30, 0.1);
+        errors.extend(plateau(30, 40, 0.3));
+        let late = tia_measured(&errors);
+        assert_eq!(late.dnl.code, 40);
+        assert!((late.dnl.value - 0.3).abs() < 1e-9);
+        let mut errors = plateau(20, 30, 0.3);
+        errors.extend(plateau(30, 40, 0.1));
+        let early = tia_measured(&errors);
+        assert_eq!(early.dnl.code, 20);
+        assert!((early.dnl.value - 0.3).abs() < 1e-9);
+    }
+
+    #[test]
+    fn tia_inl_extremum_finds_the_larger_peak_of_either_sign_and_order() {
+        let cases = [
+            ([(10, 0.3), (40, -0.45)], 40),
+            ([(10, -0.45), (40, 0.3)], 10),
+            ([(10, 0.45), (40, -0.3)], 10),
+            ([(10, -0.3), (40, 0.45)], 40),
+        ];
+        for (errors, code) in cases {
+            let result = tia_measured(&errors);
+            assert_eq!(result.inl.code, code, "the INL extremum missed the peak of {errors:?}");
+            assert!((result.inl.value - 0.45).abs() < 1e-9, "the INL extremum missed the peak of {errors:?}");
+        }
     }
 
     #[test]
@@ -873,6 +1100,27 @@ mod tests {
             assert!(windows.contains(&format!(" {} 0", nanoseconds(end))));
         }
         assert!(deck.contains(".tran 0.1n 3275.0n 0 "));
-        assert!(deck.contains("write linearity.raw i(vsense) i(vsenseb)"));
+        assert!(deck.contains("write linearity.raw i(vsense) i(vsenseb) v(outp) v(outn)"));
+    }
+
+    #[test]
+    fn the_tia_is_the_staircase_load_and_the_check_keeps_its_hold_sources() {
+        let deck = linearity_deck(&STAIRCASE, &SETTINGS);
+        for line in [
+            "vsense iout inp 0",
+            "vsenseb ioutb inn 0",
+            "vocm vocm 0 {vocm}",
+            "xload vdd 0 inp inn outp outn vocm tia",
+            "cloadp outp 0 1p",
+            "cloadn outn 0 1p",
+            ".save i(vsense) i(vsenseb) v(outp) v(outn)",
+        ] {
+            assert!(deck.lines().any(|found| found == line), "no line '{line}'");
+        }
+        assert!(deck.contains(".param vref=0.3 vocm=0.9 tr=0.3n\n"));
+        assert!(!deck.contains("vhold"));
+        let check = check_deck(&STAIRCASE, &SETTINGS);
+        assert!(check.contains("vsense iout hold 0\nvsenseb ioutb holdb 0\nvhold hold 0 {vout}\nvholdb holdb 0 {vout}\n"));
+        assert!(!check.contains("tia") && check.contains(".save i(vsense) i(vsenseb)\n"));
     }
 }

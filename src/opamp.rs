@@ -378,7 +378,7 @@ fn compensation(tables: &Tables, design: &Design, target_deg: f64) -> Result<f64
     )))
 }
 
-fn mim_side_um(cap_pf: f64) -> f64 {
+pub fn mim_side_um(cap_pf: f64) -> f64 {
     ((cap_pf * 1e-12 / MIM_F_UM2).sqrt() / 0.5).ceil() * 0.5
 }
 

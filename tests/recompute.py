@@ -59,6 +59,8 @@ def read_raw(path):
         table = np.array(tokens, dtype=float).reshape(points, variables + 1)
     except ValueError:
         raise Unreadable(f"{path}: a value that is not a number")
+    if not np.all(np.isfinite(table)):
+        raise Unreadable(f"{path}: a value that is not finite")
     if not np.array_equal(table[:, 0], np.arange(points)):
         raise Unreadable(f"{path}: points out of order")
     return {name: table[:, column + 1] for column, name in enumerate(names)}
@@ -81,27 +83,45 @@ def window_mean(time, values, start, end):
 
 
 def staircase(path):
-    """Differential levels and the current into IOUT at each code."""
+    """The differential current, the current into IOUT and the tia's differential output at each
+    code."""
     raw = read_raw(path)
-    for name in ("time", "i(vsense)", "i(vsenseb)"):
+    for name in ("time", "i(vsense)", "i(vsenseb)", "v(outp)", "v(outn)"):
         if name not in raw:
             raise Unreadable(f"{path}: no vector {name}")
     time = raw["time"]
-    into = np.array([-window_mean(time, raw["i(vsense)"], *window_of(code)) for code in range(CODES)])
-    intob = np.array([-window_mean(time, raw["i(vsenseb)"], *window_of(code)) for code in range(CODES)])
-    return into - intob, into
+
+    def means(name):
+        return np.array([window_mean(time, raw[name], *window_of(code)) for code in range(CODES)])
+
+    into = -means("i(vsense)")
+    intob = -means("i(vsenseb)")
+    return into - intob, into, means("v(outp)") - means("v(outn)")
 
 
-def figures(differential, into):
+def linearity(differential, name):
+    """LSB, DNL and end-point INL of a differential staircase."""
     lsb = (differential[-1] - differential[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise Unreadable(f"the staircase of {name} does not rise")
     dnl = np.diff(differential) / lsb - 1
     inl = (differential - differential[0]) / lsb - np.arange(CODES)
+    return lsb, dnl, inl
+
+
+def figures(differential, into, output):
+    lsb, dnl, inl = linearity(differential, "IOUT - IOUTB")
+    tia_lsb, tia_dnl, tia_inl = linearity(output, "OUTP - OUTN")
     return {
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "inl_lsb": float(np.max(np.abs(inl))),
         "lsb_ua": float(lsb * 1e6),
         "untrimmed_full_scale_ma": float(into[-1] * 1e3),
         "inl": inl,
+        "tia_dnl_lsb": float(np.max(np.abs(tia_dnl))),
+        "tia_inl_lsb": float(np.max(np.abs(tia_inl))),
+        "tia_lsb_mv": float(tia_lsb * 1e3),
+        "tia_inl": tia_inl,
     }
 
 
@@ -125,7 +145,7 @@ def where_of(folder):
 def compare(failures, name, reported, mine, tolerance):
     if reported is None:
         failures.append(f"{name}: not in the report")
-    elif abs(reported - mine) > tolerance:
+    elif not abs(reported - mine) <= tolerance:
         failures.append(f"{name}: {reported} in the report, {mine:.7f} recomputed")
 
 
@@ -158,7 +178,7 @@ def main():
             continue
         sample = " sample " in where
         (samples if sample else corners)[where] = mine
-        for row in ("dnl", "inl"):
+        for row in ("dnl", "inl", "tia_dnl", "tia_inl"):
             key = (f"{row}_mismatch" if sample else row, where)
             compare(failures, f"{key[0]} at {where}", values.get(key), mine[f"{row}_lsb"], FIGURE_TOLERANCE)
         if not sample:
@@ -169,15 +189,18 @@ def main():
             failures.append(f"{where}: LSB {mine['lsb_ua']:.4f} uA against 2 I63 / 63 = {by_hand:.4f} uA")
         print(f"{where}: dnl {mine['dnl_lsb']:.4f} LSB at code {1 + int(np.argmax(np.abs(np.diff(mine['inl']))))}, "
               f"inl {mine['inl_lsb']:.4f} LSB at code {int(np.argmax(np.abs(mine['inl'])))}, "
-              f"untrimmed full scale {mine['untrimmed_full_scale_ma']:.5f} mA")
+              f"untrimmed full scale {mine['untrimmed_full_scale_ma']:.5f} mA, "
+              f"tia dnl {mine['tia_dnl_lsb']:.4f} LSB at code {1 + int(np.argmax(np.abs(np.diff(mine['tia_inl']))))}, "
+              f"tia inl {mine['tia_inl_lsb']:.4f} LSB at code {int(np.argmax(np.abs(mine['tia_inl'])))}")
 
     # the rows' worst values in report.json
-    for row, group in (("dnl", corners), ("inl", corners), ("dnl_mismatch", samples), ("inl_mismatch", samples)):
-        if not group:
-            failures.append(f"no runs for the row {row}")
-            continue
-        worst = max(mine[f"{row.split('_')[0]}_lsb"] for mine in group.values())
-        compare(failures, f"worst {row}", report.get(f"spec.{row}"), worst, FIGURE_TOLERANCE)
+    for row in ("dnl", "inl", "tia_dnl", "tia_inl"):
+        for name, group in ((row, corners), (f"{row}_mismatch", samples)):
+            if not group:
+                failures.append(f"no runs for the row {name}")
+                continue
+            worst = max(mine[f"{row}_lsb"] for mine in group.values())
+            compare(failures, f"worst {name}", report.get(f"spec.{name}"), worst, FIGURE_TOLERANCE)
 
     # the held-code check, a second simulation of each corner
     for where, mine in sorted(corners.items()):

@@ -12,14 +12,17 @@ reference block (`reference`) that sets full scale and biases the matrix, tiled 
 in a strip floorplan. The linearity bench steps the extracted block through the 64-code staircase at
 20 MS/s at every corner and in 40 mismatch samples, and `bigsteer measure linearity` reads DNL and
 INL from its raw files. `bigsteer trim` sets the trim step, range and string from the untrimmed
-full-scale spreads of `make spread`. The output stage (`tia`), the step, glitch and sine benches, the
-calibration and the views are not built yet. They, and every row of the specification not met yet,
-are listed in `signoff/pending`.
+full-scale spreads of `make spread`. The output stage (`tia`: the OTA `ota` sized by `bigsteer size
+ota` and its feedback network `tia_fb`) is the linearity bench's load, and its own benches read its
+loops, noise, start-up and the virtual-ground dip with the extracted dac6 as its source. The step,
+glitch and sine benches, the calibration and the views are not built yet. They, and every row of the
+specification not met yet, are listed in `signoff/pending`.
 
 ## Set-up
 
     make          # builds the DAC views (build/gds/unit_cell.gds, dummy_cell.gds, bias_cell.gds, the logic cells, therm3.gds,
-                  # reference.gds, matrix.gds and dac6.gds, with build/lef/matrix.lef and dac6.lef)
+                  # reference.gds, matrix.gds and dac6.gds, with build/lef/matrix.lef and dac6.lef) and the tia's
+                  # (build/gds/ota.gds, tia_fb.gds and tia.gds)
     make test     # runs the tests and then the sign-off, signoff run signoff/dac6.toml, with the rc check of design review R20 beside it
 
 `make clean` removes the build. The committed design data is rebuilt on request:
@@ -27,8 +30,8 @@ are listed in `signoff/pending`.
 | command | writes |
 |---|---|
 | `make tables` | `design/tables/*.csv`: gm/ID tables and Pelgrom A_VT from ngspice (about 1.5 minutes on one core) |
-| `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits, the reference op-amp, its PTAT source, trim string and bias-line resistors |
-| `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp` from their templates and the sizes, `netlist/matrix.spice` and `dac6.spice` from the switching order, `benches/linearity.sp`, `linearity_check.sp` and `fullscale.sp` |
+| `make sizes` | `design/sizes.toml`: the unit-cell stack, bias resistor and mirror output from the tables and the INL and DNL limits, the reference op-amp, its PTAT source, trim string and bias-line resistors, and the tia's OTA and feedback network |
+| `make netlists` | `netlist/unit_cell.spice`, `dummy_cell.spice`, `bias_cell.spice`, `reference.spice`, `ota.spice`, `tia_fb.spice` and the benches `unit.sp`, `opamp.sp`, `held.sp`, `refunit.sp`, `ota.sp`, `dip.sp` from their templates and the sizes, `netlist/matrix.spice` and `dac6.spice` from the switching order, `benches/linearity.sp`, `linearity_check.sp` and `fullscale.sp` |
 | `make spread` | `design/spread_process.csv`, `spread_mismatch.csv`, `spread_corners.csv` and `held.csv`: the untrimmed full scale of 200 samples of the kit's process-and-mismatch Monte Carlo (seeds 1 to 200, ngspice on the schematic netlists), of signoff's full-scale bench at tt with its 40 mismatch samples and at ss and ff, and the held-code bench's cases at tt, ss and ff; about 6 CPU-hours |
 | `make trim` | `design/trim.toml`: the trim step, range, aim and geometric string from the spreads (`bigsteer trim`), then the netlists that follow it |
 | `make linearity-rc` | the staircase at tt on dac6 extracted with wire resistance (`signoff/rc.toml`) and with capacitance only, and the largest change of any code between the two; about 50 CPU-minutes |
