@@ -223,4 +223,35 @@ dac6_supply_code63   0.457        0.496        0.532        0.404        mA
 Every bound row holds at the crossings. The untrimmed full scale follows the reference resistor, 19 %
 high with low resistors and 14 % low with high ones, which is the trim-range miss above.
 
-The crossings of the remaining blocks (the TIA) are not run yet and stay in ``signoff/pending``.
+Output stage
+------------
+
+The ota and dip benches ran once outside CI on the extracted ``ota``, ``tia_fb``, ``tia`` and dac6,
+on the build of commit 3253b60. The commands, from the project's root, were::
+
+    signoff sim signoff/crossings.toml ota --samples 0
+    signoff sim signoff/crossings.toml dip --samples 0
+
+=========================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+row                        tt        ss        ff        ss_cold     ff_hot_low   ss_fast_rc   ff_slow_rc   unit
+=========================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+ota_gain                   44.7      42.1      45.1      43.8        36.6         41.7         45.4         dB
+ota_phase_margin           73.8      73.6      74.3      75.4        72.8         69.5         78.8         deg
+ota_cm_error               3.3       21.8      11.7      26.1        0.1          17.3         8.5          mV
+ota_noise                  22.3      26.4      19.7      22.2        26.7         25.3         20.5         uV
+tia_out_margin_code0       260.6     103.2     409.1     159.6       58.1         107.4        403.8        mV
+tia_out_margin_code63      260.6     103.2     409.1     159.6       58.1         107.4        403.8        mV
+tia_cm_gain                40.7      42.1      35.6      38.3        22.1         33.6         34.6         dB
+tia_cm_phase_margin        60.2      57.5      62.1      57.0        66.5         52.8         65.4         deg
+tia_start_error            8.2       28.3      7.8       32.0        9.0          22.9         4.1          mV
+tia_dip                    63.2      68.4      62.6      76.1        96.4         75.0         61.1         mV
+tia_stack_margin           48.3      -18.3     88.8      -33.3       -31.2        -92.8        97.8         mV
+=========================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+
+The bound rows (the output devices' margins, the common-mode margin and the dip) hold at every
+crossing; the dip comes closest to its 0.1 V at ff_hot_low. At ss, ss_cold and ss_fast_rc the
+broken common-mode plant starts at 180 degrees, and the margin there is read from the wrapped phase
+(``doc/design.rst``, section Output stage). The stack margin misses wherever the virtual grounds rest
+low: 0.857 V at ss_cold, 0.855 V at ss_fast_rc, where the low resistors also lower the input
+sources' current, and at ff_hot_low, where the dip is largest. Those misses and the common-mode
+error stay in ``signoff/pending`` under review R21.

@@ -1318,7 +1318,7 @@ tia_dip                    63.2            68.4            62.6            mV
 tia_stack_margin           48.3            -18.3           88.8            mV
 =========================  ==============  ==============  ==============  ======
 
-The figures are from ``signoff sim`` of the working tree before the commit that adds the tia. The
+The figures are from ``signoff sim`` on the build of commit 3253b60. The
 gain misses the 60 dB stretch row by 15 to 18 dB: the class-A output stage at 1.2 mA and L = 0.35 um
 gives a second-stage gain of about 7. The common-mode error misses its 10 mV at ss and ff. It is the
 current that the common-mode line must take from its nominal share when the driver and its
@@ -1331,8 +1331,8 @@ mended (design review R21), and the dip row, design review R5's 0.1 V, holds at 
 Linearity through the tia
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The linearity bench's load is the tia (section Linearity bench). At tt, in a ``signoff sim`` run of
-the working tree, the DAC's DNL and INL read 0.038 and 0.041 LSB and the tia's 0.065 and 0.062 LSB.
+The linearity bench's load is the tia (section Linearity bench). At tt, in a ``signoff sim`` run on
+the build of commit 3253b60, the DAC's DNL and INL read 0.038 and 0.041 LSB and the tia's 0.065 and 0.062 LSB.
 One run on the schematic tia took 191 CPU-seconds against 185 with the holding sources, and the
 settled step options held: the largest level difference against a 1 ns step cap was 0.0075 LSB for
 the DAC and 0.0096 LSB for the tia.

@@ -137,3 +137,16 @@ proc finish {cellname width height} {
     file mkdir build/gds
     gds write build/gds/$cellname.gds
 }
+
+# each port labelled on its shape and numbered in the order of the schematic; tops maps the
+# lower-case port name to {layer x1 y1 x2 y2}
+proc label_ports {ports tops} {
+    set index 1
+    foreach port $ports {
+        lassign [dict get $tops [string tolower $port]] layer x1 y1 x2 y2
+        box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
+        label $port c $layer
+        port make $index
+        incr index
+    }
+}

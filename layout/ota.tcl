@@ -307,14 +307,7 @@ if {[catch {
     draw
     dict set tops vdd [list metal1 0.4 [expr {[gy [expr {$vddrail - 1}]] - 0.16}] [expr {$width - 0.4}] [expr {[gy [expr {$vddrail + 1}]] + 0.16}]]
     dict set tops vss [list metal1 0.4 [expr {[gy [expr {$vssrail - 1}]] - 0.16}] [expr {$width - 0.4}] [expr {[gy [expr {$vssrail + 1}]] + 0.16}]]
-    set index 1
-    foreach port $ports {
-        lassign [dict get $tops [string tolower $port]] layer x1 y1 x2 y2
-        box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
-        label $port c $layer
-        port make $index
-        incr index
-    }
+    label_ports $ports $tops
 
     puts "$cellname: [format %.2f $width] x [format %.2f $height] um"
     finish $cellname $width $height

@@ -864,3 +864,4 @@ proc negotiate {} {
         error "routing failed: [dict keys $failed] unrouted, [llength $shared] nodes shared"
     }
 }
+

@@ -351,14 +351,7 @@ if {[catch {
     # ports, in the order of the schematic
     dict set tops vdd [list metal1 1.0 [expr {[gy 55] - 0.3}] [expr {$xr - 0.6}] [expr {[gy 55] + 0.3}]]
     dict set tops vss [list metal1 [gx 0] [expr {[gy 0] - 0.3}] $xr [expr {[gy 0] + 0.3}]]
-    set index 1
-    foreach port $ports {
-        lassign [dict get $tops [string tolower $port]] layer x1 y1 x2 y2
-        box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
-        label $port c $layer
-        port make $index
-        incr index
-    }
+    label_ports $ports $tops
 
     puts "$cellname: [format %.2f $width] x [format %.2f $height] um"
     finish $cellname $width $height

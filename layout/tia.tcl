@@ -126,15 +126,12 @@ if {[catch {
         incr track
     }
 
-    set index 1
+    set shapes [dict create]
     foreach port $ports {
-        lassign [dict get $tops $port] x1 y1 x2 y2
         set layer [expr {$port in {VDD VSS} ? "metal1" : "metal4"}]
-        box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
-        label $port c $layer
-        port make $index
-        incr index
+        dict set shapes [string tolower $port] [list $layer {*}[dict get $tops $port]]
     }
+    label_ports $ports $shapes
 
     puts "$cellname: [format %.2f $width] x [format %.2f $height] um"
     finish $cellname $width $height

@@ -208,14 +208,7 @@ if {[catch {
     strap psubdiff psubdiffcont 1.0 [expr {$width - 1.0}] 1.5 0.3
     dict set tops vss [list metal1 1.0 1.2 [expr {$width - 1.0}] 1.8]
 
-    set index 1
-    foreach port $ports {
-        lassign [dict get $tops [string tolower $port]] layer x1 y1 x2 y2
-        box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
-        label $port c $layer
-        port make $index
-        incr index
-    }
+    label_ports $ports $tops
 
     puts "$cellname: [format %.2f $width] x [format %.2f $height] um"
     finish $cellname $width $height

@@ -124,6 +124,27 @@ pub fn parse_number(flag: &str, value: &str) -> Result<f64> {
         .ok_or_else(|| Error::Parse(format!("{flag} wants a positive number, not {value}")))
 }
 
+/// The "--flag value" pairs of a command line, refusing a flag without its value.
+pub fn option_pairs(args: &[String]) -> Result<Vec<(&str, &str)>> {
+    let mut pairs = Vec::new();
+    let mut rest = args.iter();
+    while let Some(flag) = rest.next() {
+        let value = rest
+            .next()
+            .ok_or_else(|| Error::Usage(format!("{flag} needs a value")))?;
+        pairs.push((flag.as_str(), value.as_str()));
+    }
+    Ok(pairs)
+}
+
+pub fn parse_steps(flag: &str, value: &str) -> Result<usize> {
+    value
+        .parse()
+        .ok()
+        .filter(|count| *count > 0)
+        .ok_or_else(|| Error::Parse(format!("{flag} wants a positive count, not {value}")))
+}
+
 const TRIM_FILE: &str = "design/trim.toml";
 const TRIM_MARK: &str = "*@trim";
 const TAPS: usize = 16;

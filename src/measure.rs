@@ -839,35 +839,6 @@ mod tests {
     }
 
     #[test]
-    fn tia_dnl_picks_the_largest_step_error_in_either_order() {
-        let mut errors = plateau(20, 30, 0.1);
-        errors.extend(plateau(30, 40, 0.3));
-        let late = tia_measured(&errors);
-        assert_eq!(late.dnl.code, 40);
-        assert!((late.dnl.value - 0.3).abs() < 1e-9);
-        let mut errors = plateau(20, 30, 0.3);
-        errors.extend(plateau(30, 40, 0.1));
-        let early = tia_measured(&errors);
-        assert_eq!(early.dnl.code, 20);
-        assert!((early.dnl.value - 0.3).abs() < 1e-9);
-    }
-
-    #[test]
-    fn tia_inl_extremum_finds_the_larger_peak_of_either_sign_and_order() {
-        let cases = [
-            ([(10, 0.3), (40, -0.45)], 40),
-            ([(10, -0.45), (40, 0.3)], 10),
-            ([(10, 0.45), (40, -0.3)], 10),
-            ([(10, -0.3), (40, 0.45)], 40),
-        ];
-        for (errors, code) in cases {
-            let result = tia_measured(&errors);
-            assert_eq!(result.inl.code, code, "the INL extremum missed the peak of {errors:?}");
-            assert!((result.inl.value - 0.45).abs() < 1e-9, "the INL extremum missed the peak of {errors:?}");
-        }
-    }
-
-    #[test]
     fn window_mean_weights_by_time() {
         let time = [0.0, 1.0, 2.0, 4.0];
         let values = [0.0, 2.0, 2.0, 6.0];
@@ -892,20 +863,27 @@ mod tests {
         assert!(within.inl.value < 0.5);
     }
 
+    /// The figures of the currents and of an ideal tia's outputs on the same code errors.
+    fn both(errors: &[(usize, f64)]) -> [Linearity; 2] {
+        [linearity(&levels(errors)).unwrap(), tia_measured(errors)]
+    }
+
     #[test]
     fn dnl_picks_the_largest_step_error_in_either_order() {
         // steps of +0.1, +0.2 and -0.3 LSB at codes 20, 30 and 40
         let mut errors = plateau(20, 30, 0.1);
         errors.extend(plateau(30, 40, 0.3));
-        let late = linearity(&levels(&errors)).unwrap();
-        assert_eq!(late.dnl.code, 40);
-        assert!((late.dnl.value - 0.3).abs() < 1e-9);
+        for late in both(&errors) {
+            assert_eq!(late.dnl.code, 40);
+            assert!((late.dnl.value - 0.3).abs() < 1e-9);
+        }
         // steps of +0.3, -0.2 and -0.1 LSB
         let mut errors = plateau(20, 30, 0.3);
         errors.extend(plateau(30, 40, 0.1));
-        let early = linearity(&levels(&errors)).unwrap();
-        assert_eq!(early.dnl.code, 20);
-        assert!((early.dnl.value - 0.3).abs() < 1e-9);
+        for early in both(&errors) {
+            assert_eq!(early.dnl.code, 20);
+            assert!((early.dnl.value - 0.3).abs() < 1e-9);
+        }
     }
 
     #[test]
@@ -917,9 +895,10 @@ mod tests {
             ([(10, -0.3), (40, 0.45)], 40),
         ];
         for (errors, code) in cases {
-            let result = linearity(&levels(&errors)).unwrap();
-            assert_eq!(result.inl.code, code, "the INL extremum missed the peak of {errors:?}");
-            assert!((result.inl.value - 0.45).abs() < 1e-9, "the INL extremum missed the peak of {errors:?}");
+            for result in both(&errors) {
+                assert_eq!(result.inl.code, code, "the INL extremum missed the peak of {errors:?}");
+                assert!((result.inl.value - 0.45).abs() < 1e-9, "the INL extremum missed the peak of {errors:?}");
+            }
         }
     }
 

@@ -1,4 +1,4 @@
-use crate::cells::parse_number;
+use crate::cells::{option_pairs, parse_number, parse_steps};
 use crate::error::{Error, Result};
 use crate::files::TomlChunk;
 use crate::spice;
@@ -124,23 +124,13 @@ pub fn run(args: &[String]) -> Result<()> {
 
 pub fn parse_options(args: &[String]) -> Result<Options> {
     let mut options = Options::default();
-    let mut rest = args.iter();
-    while let Some(flag) = rest.next() {
-        let value = rest
-            .next()
-            .ok_or_else(|| Error::Usage(format!("{flag} needs a value")))?;
-        match flag.as_str() {
+    for (flag, value) in option_pairs(args)? {
+        match flag {
             "--tables" => options.tables = PathBuf::from(value),
             "--out" => options.out = PathBuf::from(value),
             "--gain-db" => options.gain_db = parse_number(flag, value)?,
             "--phase-margin" => options.phase_margin_deg = parse_number(flag, value)?,
-            "--steps" => {
-                options.steps = value
-                    .parse()
-                    .ok()
-                    .filter(|count| *count > 0)
-                    .ok_or_else(|| Error::Parse(format!("{flag} wants a positive count, not {value}")))?
-            }
+            "--steps" => options.steps = parse_steps(flag, value)?,
             _ => return Err(Error::Usage(format!("unknown option {flag}"))),
         }
     }
