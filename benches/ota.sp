@@ -27,7 +27,8 @@ vac ljc lcs 0
 izc 0 ljc dc 0 ac 0
 
 * the tia closed, for its levels and noise; the stand-ins are set to codes 0 and 63 below
-xt vdd 0 tinp tinn toutp toutn vocm tia
+vdt vdt 0 {vdd}
+xt vdt 0 tinp tinn toutp toutn vocm tia
 itp tinp 0 dc 0 ac 1
 itn tinn 0 {ifs}
 ctip tinp 0 {cdac}
@@ -37,11 +38,11 @@ cton toutn 0 {cload}
 
 * replicas that copy the terminal voltages of the output devices and report their V_dsat,
 * because device parameters of an extracted cell cannot be probed by name
-erdp_g rdp_g 0 xt.xota_xp vdd 1
-erdp_d rdp_d 0 toutp vdd 1
+erdp_g rdp_g 0 xt.xota_xp vdt 1
+erdp_d rdp_d 0 toutp vdt 1
 xrdp rdp_d rdp_g 0 0 sky130_fd_pr__pfet_01v8_lvt w=333 l=0.35
-erdn_g rdn_g 0 xt.xota_xn vdd 1
-erdn_d rdn_d 0 toutn vdd 1
+erdn_g rdn_g 0 xt.xota_xn vdt 1
+erdn_d rdn_d 0 toutn vdt 1
 xrdn rdn_d rdn_g 0 0 sky130_fd_pr__pfet_01v8_lvt w=333 l=0.35
 ersp_g rsp_g 0 xt.xota_nbs 0 1
 ersp_d rsp_d 0 toutp 0 1
@@ -65,7 +66,7 @@ cson soutn 0 {cload}
 .nodeset v(tinp)=0.9 v(tinn)=0.9 v(toutp)=0.9 v(toutn)=0.9
 .options klu
 * only what the figures read
-.save v(vocm) v(toutp) v(toutn) v(rdp_d) v(rdn_d) v(rsp_d) v(rsn_d)
+.save v(vocm) v(toutp) v(toutn) v(rdp_d) v(rdn_d) v(rsp_d) v(rsn_d) i(vdt)
 .save @m.xrdp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrdn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xrsp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save v(lap) v(lan) v(lbp) v(lbn) v(lcs) v(lcg) i(vap) i(van) i(vzp) i(vzn) i(vac) i(vzc)
@@ -89,6 +90,8 @@ foreach code 0 63
   let sink_n = v(rsn_d) - @m.xrsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let margin = min(min(driver_p, driver_n), min(sink_p, sink_n)) * 1e3
   set margin_$code = "$&margin"
+  let supply = -i(vdt) * 1e3
+  set supply_$code = "$&supply"
   destroy all
 end
 
@@ -180,6 +183,7 @@ let phase_margin_deg = $dm_margin
 let tia_cm_gain_db = $cm_gain
 let tia_cm_phase_margin_deg = $cm_margin
 let tia_start_error_mv = $start
+let tia_supply_ma = max($supply_0, $supply_63)
 * one print each, so that a figure left out does not take the others with it
 print gain_db
 print phase_margin_deg
@@ -190,5 +194,6 @@ print tia_out_margin_code63_mv
 print tia_cm_gain_db
 print tia_cm_phase_margin_deg
 print tia_start_error_mv
+print tia_supply_ma
 .endc
 .end

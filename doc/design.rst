@@ -1314,6 +1314,7 @@ tia_out_margin_code63      260.6           103.2           409.1           mV
 tia_cm_gain                40.7            42.1            35.6            dB
 tia_cm_phase_margin        60.2            57.5            62.1            deg
 tia_start_error            8.2             28.3            7.8             mV
+tia_supply                 4.71            4.18            5.23            mA
 tia_dip                    63.2            68.4            62.6            mV
 tia_stack_margin           48.3            -18.3           88.8            mV
 =========================  ==============  ==============  ==============  ======
@@ -1326,13 +1327,16 @@ mid-point copy see different V_DS (0.45 V against 0.58 V at ss), over the common
 ss the virtual grounds rest 38 mV below 0.9 V, 22 mV from that error and 12 mV because the resistor
 bias sets the input sources 15 % low, and with the 68 mV dip that leaves the switch cascode 18 mV in
 triode at the dip's lowest point. tia_start_error and tia_stack_margin are stretch rows until that is
-mended (design review R21), and the dip row, design review R5's 0.1 V, holds at every corner.
+mended (design review R21), and the dip row, design review R5's 0.1 V, holds at every corner. The
+tia draws 4.2 to 5.2 mA, 1.26 mA of it for the input sources, so the specification's stretch row for
+the DAC and the tia together (3.0 mA, read by the step bench once it exists) will miss by about
+2 mA. The supply figure is from a later run of the bench than the others, on the same cells.
 
 Linearity through the tia
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The linearity bench's load is the tia (section Linearity bench). At tt, in a ``signoff sim`` run on
 the build of commit 3253b60, the DAC's DNL and INL read 0.038 and 0.041 LSB and the tia's 0.065 and 0.062 LSB.
-One run on the schematic tia took 191 CPU-seconds against 185 with the holding sources, and the
-settled step options held: the largest level difference against a 1 ns step cap was 0.0075 LSB for
-the DAC and 0.0096 LSB for the tia.
+With the schematic tia of an earlier sizing, one run took 191 CPU-seconds against 185 with the
+holding sources, and the settled step options held: the largest level difference against a 1 ns
+step cap was 0.0075 LSB for the DAC and 0.0096 LSB for the tia.

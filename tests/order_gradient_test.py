@@ -415,7 +415,7 @@ tiled(DAC6, lambda source, target: cut_output(source, target, "IB3"), "top-level
 # fixture and tiled into dac6
 with tempfile.TemporaryDirectory() as folder:
     folder = Path(folder)
-    for name in ("layout/reference.tcl", "layout/common.tcl", "netlist/reference.spice"):
+    for name in ("layout/reference.tcl", "layout/common.tcl", "layout/place.tcl", "netlist/reference.spice"):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(root / name, folder / name)
     built = folder / "build" / "gds"
