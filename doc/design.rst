@@ -1227,7 +1227,9 @@ Sizes
 ``bigsteer size ota`` sizes the OTA by gm/ID from ``design/tables`` and writes its chunk of
 ``design/sizes.toml``. Each device's current is a ratio of the bias, its length is fixed by its role,
 and its width follows from its gm/ID. The Miller capacitor is gm1 / (2 pi x 250 MHz), grown until the
-differential phase margin reaches 60 degrees at every corner. C_f is a count of 30 x 30 um MIM units
+differential phase margin reaches 60 degrees at every corner. The step refuses a first stage that
+slews more slowly than a full-scale step needs across C_f: 300 uA into 1.34 pF is 224 V/us, against
+1.26 mA into 20.05 pF, 63 V/us. C_f is a count of 30 x 30 um MIM units
 (11, 20.05 pF). The step then checks the loops on the schematic at tt, ss and ff by double injection
 (Middlebrook: a voltage run and a current run at each break, at the OTA's outputs for the
 differential loop and at CMS for the common-mode loop). It refuses a design whose phase margins fall

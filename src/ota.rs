@@ -193,6 +193,7 @@ pub fn size_ota(options: &Options) -> Result<String> {
         design.miller_pf = (design.miller_pf * CAP_GROWTH * 100.0).round() / 100.0;
     }
     judge(&outcome, options)?;
+    slew_check(&design)?;
 
     let predicted = predict(&tables, &design)?;
     report(options, &design, &fits, predicted, &outcome)?.finish()
@@ -211,6 +212,26 @@ pub fn judge(outcome: &[(Corner, Simulated)], options: &Options) -> Result<()> {
     )?;
     for (corner, simulated) in outcome {
         in_saturation(corner.name, &simulated.margins)?;
+    }
+    Ok(())
+}
+
+/// The first stage's slew rate into the Miller capacitor, and the rate at which a full-scale step
+/// must move the output across C_f, both in V/us.
+pub fn slew_rates(design: &Design) -> (f64, f64) {
+    let unit_f = MIM_AREA_F_UM2 * MIM_UNIT_UM * MIM_UNIT_UM + MIM_EDGE_F_UM * 4.0 * MIM_UNIT_UM;
+    let stage = TAIL_A / (design.miller_pf * 1e-12) * 1e-6;
+    let needed = FULL_SCALE_A / (unit_f * design.feedback_units as f64) * 1e-6;
+    (stage, needed)
+}
+
+/// Refuses a first stage that slews slower than a full-scale step needs across C_f.
+pub fn slew_check(design: &Design) -> Result<()> {
+    let (stage, needed) = slew_rates(design);
+    if !(stage >= needed) {
+        return Err(Error::Design(format!(
+            "the first stage slews at {stage:.0} V/us, below the {needed:.0} V/us of I_FS / C_f"
+        )));
     }
     Ok(())
 }
@@ -527,7 +548,14 @@ fn report(options: &Options, design: &Design, fits: &Fits, predicted_db: f64, ou
         chunk.table(name).number("w", w, 2).number("l", l, 2);
     }
     let miller = mim_side_um(d.miller_pf);
-    chunk.table("ota_miller").number("c_pf", d.miller_pf, 2).number("w", miller, 1).number("l", miller, 1);
+    let (stage, needed) = slew_rates(d);
+    chunk
+        .table("ota_miller")
+        .number("c_pf", d.miller_pf, 2)
+        .number("w", miller, 1)
+        .number("l", miller, 1)
+        .number("slew_v_us", stage, 0)
+        .number("slew_needed_v_us", needed, 0);
     let resistors = [
         ("ota_bias_resistor", &fits.narrow, d.bias_ohm),
         ("ota_mid_resistor", &fits.narrow, MID_OHM),
@@ -633,6 +661,22 @@ mod tests {
         assert!(judge(&[(CORNERS[0], simulated(59.9, 60.0, 0.1))], &options).is_err());
         assert!(judge(&[(CORNERS[0], simulated(60.0, 44.9, 0.1))], &options).is_err());
         assert!(judge(&[(CORNERS[0], simulated(60.0, 45.0, 0.001))], &options).is_ok());
+    }
+
+    #[test]
+    fn slew_check_refuses_a_slow_first_stage() {
+        let tables = load_tables(Path::new("design/tables")).unwrap();
+        let mut design = design(&tables, 250e6).unwrap();
+        // 300 uA into 1.34 pF against 1.26 mA into 20 pF, by hand: 224 and 63 V/us
+        design.miller_pf = 1.34;
+        let (stage, needed) = slew_rates(&design);
+        assert!((stage - 223.9).abs() < 1.0 && (needed - 62.8).abs() < 1.0, "{stage} {needed}");
+        assert!(slew_check(&design).is_ok());
+        // just past the limit: a Miller capacitor that brings the stage under the step's rate
+        design.miller_pf = TAIL_A / (needed * 1e6) * 1e12 * 1.001;
+        assert!(slew_check(&design).unwrap_err().to_string().contains("V/us of I_FS / C_f"));
+        design.miller_pf = TAIL_A / (needed * 1e6) * 1e12 * 0.999;
+        assert!(slew_check(&design).is_ok());
     }
 
     #[test]
