@@ -1337,8 +1337,14 @@ the DAC and the tia together (3.0 mA, read by the step bench once it exists) wil
 Linearity through the tia
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The linearity bench's load is the tia (section Linearity bench). At tt, in a ``signoff sim`` run on
-the build of commit 3253b60, the DAC's DNL and INL read 0.038 and 0.041 LSB and the tia's 0.065 and 0.062 LSB.
+The linearity bench's load is the tia (section Linearity bench). In the CI of commit 8b9428d the
+DAC's DNL and INL read 0.031 to 0.039 and 0.031 to 0.041 LSB at tt, ss and ff, and the tia's 0.057
+to 0.065 and 0.049 to 0.062 LSB. Over the 40 mismatch samples the worst are 0.062 and 0.306 LSB for
+the DAC and 0.092 and 0.321 LSB for the tia (sample 35 for both INL figures). The tia's own devices
+draw mismatch of their own, so each sample's draw differs from that of the CIs before it. The 43
+runs took 221.5 CPU-minutes (largest 6.14) against 143.0 (largest 3.53) with the holding sources in
+the CI of 3c8969c, and the whole CI 52.1 minutes of wall time.
+
 With the schematic tia of an earlier sizing, one run took 191 CPU-seconds against 185 with the
 holding sources, and the settled step options held: the largest level difference against a 1 ns
 step cap was 0.0075 LSB for the DAC and 0.0096 LSB for the tia.
