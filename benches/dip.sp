@@ -30,14 +30,18 @@ erb_d rb_d 0 dinn xdac.xmatrix_xu0_0_dn 1
 erb_b rb_b 0 0 xdac.xmatrix_xu0_0_dn 1
 xrb rb_d rb_g 0 rb_b sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5
 
+* every node is kept from 190 ns, after the latches have left the metastable state of the operating
+* point, and written for bigsteer measure voltages
 .nodeset v(dinp)=0.9 v(dinn)=0.9 v(doutp)=0.9 v(doutn)=0.9
 .options klu method=gear
-.save v(dinp) v(dinn) v(rc_d) v(rb_d)
+.save all
 .save @m.xrc.msky130_fd_pr__nfet_03v3_nvt[vdsat] @m.xrb.msky130_fd_pr__nfet_03v3_nvt[vdsat]
-.tran 0.1n 450n 0 1n
+.tran 0.1n 450n 190n 1n
 
 .control
 run
+set filetype=binary
+write voltages.raw
 meas tran rest_p avg v(dinp) from=200n to=220n
 meas tran low_p min v(dinp) from=225n to=325n
 meas tran low_p_at min_at v(dinp) from=225n to=325n

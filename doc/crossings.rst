@@ -3,6 +3,7 @@ Crossings
 
 Each block's shortest bench runs once outside CI on its extracted cells at the three corners of the
 specification and at the four crossings, which ``signoff/crossings.toml`` adds as corners of its own.
+A fifth, ff_hot, has run only with the dip bench (section Output stage).
 Resistors and capacitors are at the opposite extreme of the transistors in the last two columns: slow
 transistors with low resistors and capacitors (ss_fast_rc), and fast transistors with high ones
 (ff_slow_rc).
@@ -247,6 +248,11 @@ tia_start_error            8.2       28.3      7.8       32.0        9.0        
 tia_dip                    63.2      68.4      62.6      76.1        96.4         75.0         61.1         mV
 tia_stack_margin           48.3      -18.3     88.8      -33.3       -31.2        -92.8        97.8         mV
 =========================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+
+The device voltage of dac6 (section Output stage of ``doc/design.rst``) was added later and ran with
+the dip bench at ff_hot_low and at ff_hot, a crossing of its own (ff, 1.65 V, 70 C) on which no other
+bench has run, on the build of the commit that adds it: 1.719 V at ff_hot_low and 2.061 V at ff_hot,
+against 1.95 V.
 
 The bound rows (the output devices' margins, the common-mode margin and the dip) hold at every
 crossing; the dip comes closest to its 0.1 V at ff_hot_low. At ss, ss_cold and ss_fast_rc the

@@ -1297,7 +1297,10 @@ analysis does not run on KLU. A second tia on a supply that ramps from zero in 1
 mid-scale by stand-ins whose current collapses near VSS as the DAC's does, gives the distance of its
 outputs from VOCM 5 us after the ramp. ``benches/dip.sp`` steps the extracted dac6 into the tia from
 code 0 to 63 and back and reads the dip of each virtual ground and the switch cascode of unit 0_0 at
-the dip's lowest point, again through a replica.
+the dip's lowest point, again through a replica. It also writes every node from 190 ns, after the
+latches have left the operating point's metastable state, and ``bigsteer measure voltages`` reads
+from that file and from the extracted netlist the largest voltage across any two terminals of every
+1.8 V device of dac6 (``dac6_device_voltage``), against the kit's operating range of 1.95 V.
 
 Where the broken common-mode plant still holds the positive loop through the tail (its loop gain
 starts at 180 degrees, which happens at ss, ss_cold and ss_fast_rc after extraction), the margin is
@@ -1319,9 +1322,12 @@ tia_start_error            8.2             28.3            7.8             mV
 tia_supply                 4.71            4.18            5.23            mA
 tia_dip                    63.2            68.4            62.6            mV
 tia_stack_margin           48.3            -18.3           88.8            mV
+dac6_device_voltage        1.864           1.723           2.043           V
 =========================  ==============  ==============  ==============  ======
 
-The figures are from ``signoff sim`` on the build of commit 3253b60. The
+The figures are from ``signoff sim`` on the build of commit 3253b60, and the device voltage from the
+build of the commit that adds it. At ff the switch gate that is high when a full-scale step is latched
+reaches 2.04 V (xmatrix_xu3_5_gn, gate to body), so that row misses. The
 gain misses the 60 dB stretch row by 15 to 18 dB: the class-A output stage at 1.2 mA and L = 0.35 um
 gives a second-stage gain of about 7. The common-mode error misses its 10 mV at ss and ff. It is the
 current that the common-mode line must take from its nominal share when the driver and its

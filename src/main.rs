@@ -27,6 +27,7 @@ const USAGE: &str = "usage: bigsteer tables [--out design/tables] [--device NAME
        bigsteer bench linearity [--out benches]
        bigsteer measure linearity [--raw $SIGNOFF_DIR/linearity.raw] [--against FILE]
        bigsteer measure wiring --c spec/values.csv --rc spec/values.csv
+       bigsteer measure voltages --cell NAME [--deck $SIGNOFF_DIR/run.sp] [--netlist $SIGNOFF_DIR/cells.spice] [--raw $SIGNOFF_DIR/voltages.raw]
        bigsteer bench fullscale [--out benches]
        bigsteer bench spread [--seeds 200] [--out build/spread/process]
        bigsteer spread [--process build/spread/process] [--signoff build/spread] [--out design]

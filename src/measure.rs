@@ -1,5 +1,7 @@
 use crate::error::{Error, Result};
-use crate::files::{path_options, read_csv, read_text, write_text};
+use crate::files::{path_options, read_csv, write_text};
+
+mod voltages;
 use serde::Deserialize;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -228,15 +230,22 @@ pub fn check_deck(staircase: &Staircase, settings: &Settings) -> String {
     text
 }
 
-/// One plot of an ASCII raw file.
+/// One real plot of a raw file, ASCII or binary.
 pub struct Raw {
     names: Vec<String>,
     columns: Vec<Vec<f64>>,
 }
 
+const BINARY: &[u8] = b"\nBinary:\n";
+
 impl Raw {
-    pub fn parse(text: &str, source: &str) -> Result<Raw> {
+    pub fn parse(bytes: &[u8], source: &str) -> Result<Raw> {
         let garbled = |what: String| Error::Parse(format!("{source}: {what}"));
+        let (header, binary) = match bytes.windows(BINARY.len()).position(|window| window == BINARY) {
+            Some(at) => (&bytes[..at + 1], Some(&bytes[at + BINARY.len()..])),
+            None => (bytes, None),
+        };
+        let text = std::str::from_utf8(header).map_err(|_| garbled("the header is not text".into()))?;
         let mut lines = text.lines();
         let mut variables = None;
         let mut points = None;
@@ -257,7 +266,7 @@ impl Raw {
         let variables = variables.filter(|&count| count >= 2).ok_or_else(|| garbled("no variable count".into()))?;
         let points = points.ok_or_else(|| garbled("no point count".into()))?;
         if !real {
-            return Err(garbled("not a real-valued ASCII plot".into()));
+            return Err(garbled("not a real-valued plot".into()));
         }
         let mut names = Vec::new();
         for index in 0..variables {
@@ -268,28 +277,49 @@ impl Raw {
             }
             names.push(fields[1].to_lowercase());
         }
-        if lines.next().map(str::trim) != Some("Values:") {
-            return Err(garbled("no values".into()));
-        }
 
         let mut columns = vec![Vec::with_capacity(points); variables];
-        let mut tokens = lines.flat_map(str::split_whitespace);
-        for point in 0..points {
-            let index = tokens.next().ok_or_else(|| garbled(format!("cut short at point {point} of {points}")))?;
-            if index.parse::<usize>() != Ok(point) {
-                return Err(garbled(format!("point {point} is numbered '{index}'")));
+        if let Some(values) = binary {
+            if let Some(line) = lines.find(|line| !line.trim().is_empty()) {
+                return Err(garbled(format!("'{line}' before the values")));
             }
-            for column in columns.iter_mut() {
-                let token = tokens.next().ok_or_else(|| garbled(format!("cut short at point {point} of {points}")))?;
-                let value = token.parse::<f64>().map_err(|_| garbled(format!("'{token}' at point {point}")))?;
+            let size = std::mem::size_of::<f64>();
+            let whole = points * variables * size;
+            if values.len() < whole {
+                return Err(garbled(format!("cut short at point {} of {points}", values.len() / (variables * size))));
+            }
+            if values.len() > whole {
+                return Err(garbled(format!("{} bytes after the last point", values.len() - whole)));
+            }
+            for (index, chunk) in values.chunks_exact(size).enumerate() {
+                let value = f64::from_le_bytes(chunk.try_into().expect("eight bytes"));
                 if !value.is_finite() {
-                    return Err(garbled(format!("'{token}' at point {point}")));
+                    return Err(garbled(format!("{value} at point {}", index / variables)));
                 }
-                column.push(value);
+                columns[index % variables].push(value);
             }
-        }
-        if let Some(token) = tokens.next() {
-            return Err(garbled(format!("'{token}' after the last point")));
+        } else {
+            if lines.next().map(str::trim) != Some("Values:") {
+                return Err(garbled("no values".into()));
+            }
+            let mut tokens = lines.flat_map(str::split_whitespace);
+            for point in 0..points {
+                let index = tokens.next().ok_or_else(|| garbled(format!("cut short at point {point} of {points}")))?;
+                if index.parse::<usize>() != Ok(point) {
+                    return Err(garbled(format!("point {point} is numbered '{index}'")));
+                }
+                for column in columns.iter_mut() {
+                    let token = tokens.next().ok_or_else(|| garbled(format!("cut short at point {point} of {points}")))?;
+                    let value = token.parse::<f64>().map_err(|_| garbled(format!("'{token}' at point {point}")))?;
+                    if !value.is_finite() {
+                        return Err(garbled(format!("'{token}' at point {point}")));
+                    }
+                    column.push(value);
+                }
+            }
+            if let Some(token) = tokens.next() {
+                return Err(garbled(format!("'{token}' after the last point")));
+            }
         }
         if names[0] != "time" {
             return Err(garbled(format!("the scale is {} and not time", names[0])));
@@ -301,7 +331,8 @@ impl Raw {
     }
 
     pub fn read(path: &Path) -> Result<Raw> {
-        Raw::parse(&read_text(path)?, &path.display().to_string())
+        let bytes = std::fs::read(path).map_err(|e| Error::Io(format!("{}: {e}", path.display())))?;
+        Raw::parse(&bytes, &path.display().to_string())
     }
 
     pub fn time(&self) -> &[f64] {
@@ -609,14 +640,15 @@ fn wiring(args: &[String]) -> Result<()> {
     wiring_check(change)
 }
 
-/// `bigsteer measure linearity [--raw FILE] [--against FILE]` or `bigsteer measure wiring`
+/// `bigsteer measure linearity [--raw FILE] [--against FILE]`, `bigsteer measure wiring` or `bigsteer measure voltages`
 pub fn run(args: &[String]) -> Result<()> {
     match args.first().map(String::as_str) {
         Some("linearity") => {}
         Some("wiring") => return wiring(&args[1..]),
+        Some("voltages") => return voltages::run(&args[1..]),
         _ => {
             return Err(Error::Usage(
-                "usage: bigsteer measure linearity [--raw FILE] [--against FILE] | wiring --c FILE --rc FILE".into(),
+                "usage: bigsteer measure linearity [--raw FILE] [--against FILE] | wiring --c FILE --rc FILE | voltages --cell NAME [--deck FILE] [--netlist FILE] [--raw FILE]".into(),
             ))
         }
     }
@@ -736,7 +768,7 @@ mod tests {
     }
 
     fn measured(text: &str) -> Result<Reading> {
-        Reading::read(&Raw::parse(text, "test")?, &STAIRCASE)
+        Reading::read(&Raw::parse(text.as_bytes(), "test")?, &STAIRCASE)
     }
 
     /// The tia's figures of outputs with `errors` (in LSB) beside ideal currents.

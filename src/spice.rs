@@ -115,9 +115,171 @@ pub fn read_wrdata(path: &Path, columns: usize) -> Result<Vec<Vec<f64>>> {
     Ok(rows)
 }
 
+/// A device of a netlist, its nets named from the top as ngspice names them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub model: String,
+    pub nets: Vec<String>,
+}
+
+struct Subckt {
+    ports: Vec<String>,
+    instances: Vec<Vec<String>>,
+}
+
+/// Lines with their continuations joined, comments and parameters dropped, in lower case.
+fn cards(text: &str) -> Vec<Vec<String>> {
+    let mut cards: Vec<Vec<String>> = Vec::new();
+    for line in text.lines() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let words = line.to_lowercase();
+        let words = words.split_whitespace().filter(|word| !word.contains('=')).map(String::from);
+        match (line.strip_prefix('+'), cards.last_mut()) {
+            (Some(_), Some(card)) => card.extend(words.skip(1)),
+            _ => cards.push(words.collect()),
+        }
+    }
+    cards
+}
+
+fn subckts(text: &str, source: &str) -> Result<HashMap<String, Subckt>> {
+    let mut found = HashMap::new();
+    let mut open: Option<(String, Subckt)> = None;
+    for card in cards(text) {
+        match card[0].as_str() {
+            ".subckt" => {
+                let name = card.get(1).ok_or_else(|| Error::Parse(format!("{source}: a .subckt without a name")))?;
+                if let Some((outer, _)) = &open {
+                    return Err(Error::Parse(format!("{source}: .subckt {name} opens inside {outer}")));
+                }
+                open = Some((name.clone(), Subckt { ports: card[2..].to_vec(), instances: Vec::new() }));
+            }
+            ".ends" => {
+                let (name, subckt) = open.take().ok_or_else(|| Error::Parse(format!("{source}: .ends outside a .subckt")))?;
+                found.insert(name, subckt);
+            }
+            first if first.starts_with('x') || first.starts_with('m') => {
+                if let Some((_, subckt)) = open.as_mut() {
+                    subckt.instances.push(card);
+                }
+            }
+            _ => {}
+        }
+    }
+    if let Some((name, _)) = open {
+        return Err(Error::Parse(format!("{source}: .subckt {name} has no .ends")));
+    }
+    Ok(found)
+}
+
+/// Every device of a model that `keep` accepts inside instance `instance` of `cell`, whose ports
+/// meet the nets `connections` of the deck, down through the subcircuits that `text` defines.
+pub fn flat_devices(
+    text: &str,
+    source: &str,
+    cell: &str,
+    instance: &str,
+    connections: &[String],
+    keep: &dyn Fn(&str) -> bool,
+) -> Result<Vec<Device>> {
+    let library = subckts(text, source)?;
+    let mut devices = Vec::new();
+    expand(&library, source, &cell.to_lowercase(), &instance.to_lowercase(), connections, keep, &mut devices)?;
+    Ok(devices)
+}
+
+fn expand(
+    library: &HashMap<String, Subckt>,
+    source: &str,
+    cell: &str,
+    path: &str,
+    connections: &[String],
+    keep: &dyn Fn(&str) -> bool,
+    devices: &mut Vec<Device>,
+) -> Result<()> {
+    let subckt = library.get(cell).ok_or_else(|| Error::Parse(format!("{source} has no .subckt {cell}")))?;
+    if subckt.ports.len() != connections.len() {
+        return Err(Error::Parse(format!(
+            "{path} meets {} nets but {cell} has {} ports",
+            connections.len(),
+            subckt.ports.len()
+        )));
+    }
+    let net = |name: &str| match subckt.ports.iter().position(|port| port == name) {
+        Some(index) => connections[index].clone(),
+        None if name == "0" => name.to_string(),
+        None => format!("{path}.{name}"),
+    };
+    for card in &subckt.instances {
+        if card.len() < 3 {
+            return Err(Error::Parse(format!("{source}: '{}' in {cell}", card.join(" "))));
+        }
+        let model = &card[card.len() - 1];
+        let nets: Vec<String> = card[1..card.len() - 1].iter().map(|name| net(name)).collect();
+        if library.contains_key(model) {
+            expand(library, source, model, &format!("{path}.{}", card[0]), &nets, keep, devices)?;
+        } else if keep(model) {
+            if nets.len() != 4 {
+                return Err(Error::Parse(format!("{source}: {} of {cell} has {} terminals", card[0], nets.len())));
+            }
+            devices.push(Device { name: format!("{path}.{}", card[0]), model: model.clone(), nets });
+        }
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const HIERARCHY: &str = "* two levels
+.subckt pair a b vss
+x1 a mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1
++ l=0.35
+x2 mid b 0 vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+c1 a 0 1f
+.ends
+.subckt top VDD VSS OUT
+xp OUT g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xu OUT g VSS pair
+.ends
+";
+
+    fn kit_low_voltage(model: &str) -> bool {
+        model.contains("_01v8")
+    }
+
+    #[test]
+    fn devices_are_named_from_the_top() {
+        let connections = vec!["vdd".to_string(), "0".to_string(), "out".to_string()];
+        let devices = flat_devices(HIERARCHY, "test", "top", "xdut", &connections, &kit_low_voltage).unwrap();
+        let named: Vec<(&str, Vec<&str>)> =
+            devices.iter().map(|device| (device.name.as_str(), device.nets.iter().map(String::as_str).collect())).collect();
+        assert_eq!(
+            named,
+            vec![
+                ("xdut.xp", vec!["out", "xdut.g", "vdd", "vdd"]),
+                ("xdut.xu.x1", vec!["out", "xdut.xu.mid", "0", "0"]),
+            ]
+        );
+        assert_eq!(devices[1].model, "sky130_fd_pr__nfet_01v8_lvt");
+    }
+
+    #[test]
+    fn netlists_that_do_not_fit_fail() {
+        let connections = vec!["vdd".to_string(), "0".to_string()];
+        assert!(flat_devices(HIERARCHY, "test", "top", "xdut", &connections, &kit_low_voltage).is_err());
+        let three = vec!["vdd".to_string(), "0".to_string(), "out".to_string()];
+        assert!(flat_devices(HIERARCHY, "test", "nokit_cell", "xdut", &three, &kit_low_voltage).is_err());
+        let open = HIERARCHY.replacen(".ends\n.subckt top", ".subckt top", 1);
+        assert!(flat_devices(&open, "test", "top", "xdut", &three, &kit_low_voltage).is_err());
+        let three_terminals = HIERARCHY.replace("x1 a mid vss vss", "x1 a mid vss");
+        assert!(flat_devices(&three_terminals, "test", "top", "xdut", &three, &kit_low_voltage).is_err());
+    }
 
     #[test]
     fn values_reads_printed_numbers() {
