@@ -1327,7 +1327,11 @@ dac6_device_voltage        1.864           1.723           2.043           V
 
 The figures are from ``signoff sim`` on the build of commit 3253b60, and the device voltage from the
 build of the commit that adds it. At ff the switch gate that is high when a full-scale step is latched
-reaches 2.04 V (xmatrix_xu3_5_gn, gate to body), so that row misses. The
+reaches 2.04 V (xmatrix_xu3_5_gn, gate to body), so that row misses. Most of that lift comes from the
+driver itself: the unit cell alone on the schematic, with an ideal VLIM at ff, lifts its high switch
+gate from 1.48 to 1.94 V when the cell turns on, as its 0.42 / 8 um pull-down's gate edge couples
+into the floating gate, and VLIM's kick through the limiters adds the rest. The attempts are under
+design review R22 and in ``signoff/pending``. The
 gain misses the 60 dB stretch row by 15 to 18 dB: the class-A output stage at 1.2 mA and L = 0.35 um
 gives a second-stage gain of about 7. The common-mode error misses its 10 mV at ss and ff. It is the
 current that the common-mode line must take from its nominal share when the driver and its

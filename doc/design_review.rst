@@ -91,7 +91,7 @@ R17    medium    the gradient test read the wrong places:    the mirror outputs 
                                                                                                          (0.065 LSB, a listed miss)
 =====  ========  ==========================================  ==========================================  ==========================================  =======
 
-Findings R18 to R21
+Findings R18 to R22
 -------------------
 
 =====  ========  ==========================================  ==========================================  ==========================================  =======
@@ -113,6 +113,8 @@ R21    high      the study's output stage does not hold at   the common-mode loo
                  phase margin, a 248 to 313 mV dip, a        start; the dip judged by the DAC's stack    margin at ss, and the step bench
                  common mode that oscillates after a         margin at its lowest point
                  supply ramp
+R22    medium    full-scale steps put 2.04 V on switch       a switched pull-down under a VSC-biased     dip bench row dac6_device_voltage at the    yes
+                 gates at ff, past 1.95 V                    limiter, left out for CI time               corners and ff_hot
 =====  ========  ==========================================  ==========================================  ==========================================  =======
 
 Cases of the second review
