@@ -3,7 +3,12 @@ Crossings
 
 Each block's shortest bench runs once outside CI on its extracted cells at the three corners of the
 specification and at the four crossings, which ``signoff/crossings.toml`` adds as corners of its own.
-A fifth, ff_hot, has run only with the dip bench (section Output stage).
+A fifth, ff_hot (ff, 1.65 V, 70 C), came with the device-voltage row, and only the dip, ota and
+refunit benches have run there (the ota bench on the build of branch driver27, whose tia is the same;
+its figures are in ``signoff/pending``). The refunit bench's VLIM reads 0.951 V at ff_hot,
+59.2 mV above the unit bench's replica level against 50 mV (``signoff sim signoff/crossings.toml
+refunit --corner ff_hot`` on the build of the commit that records the driver's mend as left out), and
+that row stands in ``signoff/pending``; every other refunit row holds there.
 Resistors and capacitors are at the opposite extreme of the transistors in the last two columns: slow
 transistors with low resistors and capacitors (ss_fast_rc), and fast transistors with high ones
 (ff_slow_rc).
@@ -250,9 +255,8 @@ tia_stack_margin           48.3      -18.3     88.8      -33.3       -31.2      
 =========================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
 
 The device voltage of dac6 (section Output stage of ``doc/design.rst``) was added later and ran with
-the dip bench at ff_hot_low and at ff_hot, a crossing of its own (ff, 1.65 V, 70 C) on which no other
-bench has run, on the build of the commit that adds it: 1.719 V at ff_hot_low and 2.061 V at ff_hot,
-against 1.95 V.
+the dip bench at ff_hot_low and ff_hot on the build of the commit that adds it: 1.719 V at ff_hot_low
+and 2.061 V at ff_hot, against 1.95 V.
 
 The bound rows (the output devices' margins, the common-mode margin and the dip) hold at every
 crossing; the dip comes closest to its 0.1 V at ff_hot_low. At ss, ss_cold and ss_fast_rc the
