@@ -114,7 +114,8 @@ R21    high      the study's output stage does not hold at   the common-mode loo
                  common mode that oscillates after a         margin at its lowest point
                  supply ramp
 R22    medium    full-scale steps put 2.04 V on switch       a switched pull-down under a VSC-biased     dip bench row dac6_device_voltage at the    yes
-                 gates at ff, past 1.95 V                    limiter, left out for CI time               corners and ff_hot
+                 gates at ff, past 1.95 V                    limiter, not landed: its fault patch is     corners and ff_hot
+                                                             stale
 =====  ========  ==========================================  ==========================================  ==========================================  =======
 
 Cases of the second review
