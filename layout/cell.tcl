@@ -175,13 +175,16 @@ proc build {cellname variant} {
         device $name [expr {$x0 + $side * ($x0 - 1.48)}] [expr {9.37 + $w / $nf / 2.0}] $nf topc 1
     }
 
-    # upright pull-downs
-    foreach {name orient edge} [list xdnp 270 2.945 xdnn 90 [expr {$mirror - 2.945}]] {
-        set size [dict get $sizes $name]
-        set w [dict get $size w]
-        set l [dict get $size l]
-        set x [expr {$orient == 270 ? $edge + $w / 2.0 : $edge - $w / 2.0}]
-        device $name $x [expr {1.205 + $l / 2.0 + 0.145}] 1 topc 1 orient $orient
+    # upright pull-downs: the switch on the VSS line, its limiter above with the drain at y 8.4
+    foreach {switch limiter orient edge} [list xdnp xdbp 270 2.945 xdnn xdbn 90 [expr {$mirror - 2.945}]] {
+        foreach {name y} [list $switch 1.205 $limiter 8.4] {
+            set size [dict get $sizes $name]
+            set w [dict get $size w]
+            set l [dict get $size l]
+            set x [expr {$orient == 270 ? $edge + $w / 2.0 : $edge - $w / 2.0}]
+            set centre [expr {$name eq $switch ? $y + $l / 2.0 + 0.145 : $y - $l / 2.0 - 0.145}]
+            device $name $x $centre 1 topc 1 orient $orient
+        }
     }
 
     # logic rows
@@ -296,7 +299,7 @@ proc build {cellname variant} {
     # the outer contacts (gp, gn) join below the device, and the middle one (pp, pn) rises
     # straight into the keeper's drain strip
     set gwire 3.75
-    set pulldown [lindex [lsort -real [get xdnp contacts]] end]
+    set pulldown [lindex [lsort -real [get xdbp contacts]] end]
     foreach {name side} {xdlp -1 xdln 1} {
         set wire [expr {$side < 0 ? $gwire : $mirror - $gwire}]
         set stack [expr {$side < 0 ? 3.0 : $mirror - 3.0}]
@@ -315,15 +318,24 @@ proc build {cellname variant} {
         via2 $stack 11.925
     }
 
-    # pull-down wiring
-    foreach {name wire} [list xdnp $gwire xdnn [expr {$mirror - $gwire}]] {
-        set left [get $name left]
-        set right [get $name right]
-        set low [lindex [lsort -real [get $name contacts]] 0]
-        set high [lindex [lsort -real [get $name contacts]] end]
+    # pull-down wiring: source on VSS, the middle node up a strip, the drain to the switch gate's
+    # wire and the limiter's gate up to the VSC line
+    foreach {switch limiter wire} [list xdnp xdbp $gwire xdnn xdbn [expr {$mirror - $gwire}]] {
+        set left [get $switch left]
+        set right [get $switch right]
+        set low [lindex [lsort -real [get $switch contacts]] 0]
         rect metal1 $left 0.35 $right [expr {$low + 0.115}]
-        hwire metal1 $left $wire $high 0.115
+        set middle [lindex [lsort -real [get $switch contacts]] end]
+        strip [expr {($left + $right) / 2.0}] $middle [lindex [lsort -real [get $limiter contacts]] 0]
+        set high [lindex [lsort -real [get $limiter contacts]] end]
+        hwire metal1 [get $limiter left] $wire $high 0.115
         via1 $wire $high
+        set gate [get $limiter gate]
+        set middle [expr {([sd $limiter 0] + [sd $limiter 1]) / 2.0}]
+        mcon $gate $middle v
+        via1 $gate $middle v
+        vwire metal2 $gate $middle 9.9
+        via2 $gate 9.9
     }
 
     # switch gates
@@ -381,7 +393,7 @@ proc build {cellname variant} {
     set middle [expr {([sd xdnp 0] + [sd xdnp 1]) / 2.0}]
     vwire metal2 $fbwire 15.1 $middle
     hwire metal2 $fbwire $gate $middle
-    via1 $gate $middle
+    via1 $gate $middle v
     mcon $gate $middle v
     extend xtfn 1 15.55
     via1 [sd xtfn 1] 15.55
@@ -407,7 +419,7 @@ proc build {cellname variant} {
     set middle [expr {([sd xdnn 0] + [sd xdnn 1]) / 2.0}]
     vwire metal2 $onrail 16.0 $middle
     hwire metal2 $onrail $gate $middle
-    via1 $gate $middle
+    via1 $gate $middle v
     mcon $gate $middle v
 
     # cross-coupled pair

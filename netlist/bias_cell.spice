@@ -35,8 +35,12 @@ xdpp pp pn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 xdpn pn pp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 xdlp pp VLIM gp VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5
 xdln pn VLIM gn VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5
-xdnp gp fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
-xdnn gn on VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
+* each pull-down is a short switch on fb or on under a long limiter whose gate is on VSC, so
+* the switch's gate edge reaches only the node between them, not a switch gate held high
+xdbp gp VSC mp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5
+xdnp mp fb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+xdbn gn VSC mn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5
+xdnn mn on VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 
 * steering switches off, their sources on the cascode drain
 xwp dp VSS VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
