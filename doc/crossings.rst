@@ -2,64 +2,61 @@ Crossings
 =========
 
 Each block's shortest bench runs once outside CI on its extracted cells at the three corners of the
-specification and at the four crossings, which ``signoff/crossings.toml`` adds as corners of its own.
-A fifth, ff_hot (ff, 1.65 V, 70 C), came with the device-voltage row, and only the dip, ota and
-refunit benches have run there (the ota bench on the build of branch driver27, whose tia is the same;
-its figures are in ``signoff/pending``). The refunit bench's VLIM reads 0.951 V at ff_hot,
-59.2 mV above the unit bench's replica level against 50 mV (``signoff sim signoff/crossings.toml
-refunit --corner ff_hot`` on the build of the commit that records the driver's mend as left out), and
-that row stands in ``signoff/pending``; every other refunit row holds there.
+specification and at the five crossings, which ``signoff/crossings.toml`` adds as corners of its own.
+The decoder, opamp and held benches have not run at ff_hot (ff, 1.65 V, 70 C), the crossing that came
+with the device-voltage row.
 Resistors and capacitors are at the opposite extreme of the transistors in the last two columns: slow
 transistors with low resistors and capacitors (ss_fast_rc), and fast transistors with high ones
 (ff_slow_rc).
 
-==========  ========  ========  ========  ==========  ===========  ===========  ===========  ======
-corner      tt        ss        ff        ss_cold     ff_hot_low   ss_fast_rc   ff_slow_rc   unit
-==========  ========  ========  ========  ==========  ===========  ===========  ===========  ======
-process     tt        ss        ff        ss          ff           ss           ff
-supply      1.50      1.35      1.65      1.35        1.35         1.35         1.65         V
-temp        27        70        0         0           70           70           0            C
-passives    typical   typical   typical   typical     typical      low          high
-==========  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+==========  ========  ========  ========  ==========  ===========  ========  ===========  ===========  ======
+corner      tt        ss        ff        ss_cold     ff_hot_low   ff_hot    ss_fast_rc   ff_slow_rc   unit
+==========  ========  ========  ========  ==========  ===========  ========  ===========  ===========  ======
+process     tt        ss        ff        ss          ff           ff        ss           ff
+supply      1.50      1.35      1.65      1.35        1.35         1.65      1.35         1.65         V
+temp        27        70        0         0           70           70        70           0            C
+passives    typical   typical   typical   typical     typical      typical   low          high
+==========  ========  ========  ========  ==========  ===========  ========  ===========  ===========  ======
 
 Unit and bias cells
 -------------------
 
-The unit bench ran on the extracted unit and bias cells. The command, from the project's root, was::
+The unit bench ran on the extracted unit and bias cells, on the build of commit c8a8435. The
+command, from the project's root, was::
 
     signoff sim signoff/crossings.toml unit
 
-==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
-row                         tt           ss           ff           ss_cold      ff_hot_low   ss_fast_rc   ff_slow_rc   unit
-==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
-unit_current                19.99        19.98        20.00        19.98        19.99        19.97        20.00        uA
-unit_src_margin             73.0         46.6         93.4         68.0         73.3         17.1         122.7        mV
-unit_casc_margin            147.2        91.0         178.3        128.2        142.0        116.2        165.5        mV
-unit_swcasc_margin          114.7        107.2        105.9        180.4        32.1         107.2        105.9        mV
-unit_high_margin            218.4        178.1        224.6        192.9        208.3        203.7        222.5        mV
-unit_tail_margin_off        76.0         61.2         70.1         95.6         64.7         69.6         73.9         mV
-unit_tail_margin_on         65.1         57.6         60.3         91.5         58.0         64.5         63.2         mV
-unit_cross_off              1.219        1.267        1.177        1.264        1.208        1.233        1.216        V
-unit_cross_on               1.200        1.251        1.164        1.246        1.195        1.215        1.201        V
-unit_cross_margin_off       -46.3        23.9         -91.1        15.8         -55.0        -6.6         -71.2        mV
-unit_cross_margin_on        -65.3        7.4          -104.3       -2.1         -67.4        -24.7        -85.9        mV
-unit_tail_excursion_off     71.2         29.8         108.2        32.6         77.3         46.6         91.6         mV
-unit_tail_excursion_on      82.1         33.4         117.9        36.8         83.9         51.7         102.3        mV
-unit_vlim                   1.062        1.104        1.016        1.208        0.947        1.063        1.055        V
-unit_switch_need            1.142        1.171        1.119        1.155        1.133        1.138        1.153        V
-bias_src_margin             75.4         50.2         95.1         71.4         74.8         20.4         124.2        mV
-bias_casc_margin            303.6        299.2        295.2        357.0        236.9        329.8        265.7        mV
-bias_vbn                    0.747        0.772        0.724        0.768        0.726        0.774        0.724        V
-bias_res_drop               240.4        237.9        245.6        229.8        254.2        203.1        279.4        mV
-==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+row                         tt           ss           ff           ss_cold      ff_hot_low   ff_hot       ss_fast_rc   ff_slow_rc   unit
+==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+unit_current                19.99        19.98        20.00        19.99        19.99        20.00        19.97        20.00        uA
+unit_src_margin             73.0         46.6         93.4         68.0         73.2         73.4         17.0         122.6        mV
+unit_casc_margin            145.0        90.2         175.4        127.3        139.9        147.9        114.5        163.4        mV
+unit_swcasc_margin          114.7        107.2        105.9        180.4        32.1         32.1         107.2        105.9        mV
+unit_high_margin            213.6        176.4        219.8        190.7        204.8        218.5        200.1        217.9        mV
+unit_tail_margin_off        102.2        71.1         106.7        109.9        73.1         64.6         82.1         107.8        mV
+unit_tail_margin_on         98.0         70.8         103.0        109.5        68.7         61.1         81.4         104.1        mV
+unit_cross_off              1.235        1.265        1.203        1.275        1.200        1.191        1.234        1.240        V
+unit_cross_on               1.228        1.258        1.198        1.268        1.193        1.185        1.226        1.234        V
+unit_cross_margin_off       -27.9        22.9         -62.0        27.5         -60.5        -77.9        -3.1         -44.8        mV
+unit_cross_margin_on        -34.4        15.7         -67.4        21.0         -67.2        -83.9        -11.2        -50.7        mV
+unit_tail_excursion_off     42.8         19.2         68.8         17.4         66.8         83.3         32.4         55.6         mV
+unit_tail_excursion_on      47.0         19.4         72.5         17.7         71.1         86.8         33.1         59.3         mV
+unit_vlim                   1.062        1.104        1.015        1.208        0.947        0.891        1.063        1.055        V
+unit_switch_need            1.142        1.171        1.119        1.155        1.133        1.133        1.138        1.153        V
+bias_src_margin             75.4         50.2         95.1         71.4         74.8         74.8         20.4         124.2        mV
+bias_casc_margin            303.6        299.2        295.2        357.0        236.9        236.9        329.8        265.7        mV
+bias_vbn                    0.747        0.772        0.724        0.768        0.726        0.726        0.774        0.724        V
+bias_res_drop               240.4        237.9        245.6        229.9        254.2        254.2        203.1        279.4        mV
+==========================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 
 Every bound row is met at every crossing. The two thinnest margins are the source at ss_fast_rc
-(17.1 mV), where the low resistor drops only 203 mV and leaves the source close to V_dsat, and the
-switch cascode at ff_hot_low (32.1 mV), where fast and hot native cascodes sit higher under VSC at
-0.7 V. Both move with the bias lines that the reference block will make (the resistor drop tracks
+(17.0 mV), where the low resistor drops only 203 mV and leaves the source close to V_dsat, and the
+switch cascode at ff_hot_low and ff_hot (32.1 mV), where fast and hot native cascodes sit higher
+under VSC at 0.7 V. Both move with the bias lines that the reference block will make (the resistor drop tracks
 the reference resistor, and VSC comes from the reference), so the reference bench must repeat these
-two crossings. The tail margin stays between 57.6 and 95.6 mV at every corner and crossing, lowest
-on the off-to-on edge at ss.
+two crossings. The tail margin stays between 61.1 and 109.9 mV at every corner and crossing, lowest
+on the off-to-on edge at ff_hot.
 
 Decoder
 -------
@@ -86,12 +83,11 @@ the fast devices leak most.
 Reference block
 ---------------
 
-The three reference benches ran once outside CI on the extracted ``reference`` and bias cells (and the
-unit cell for ``refunit``) at the same corners and crossings::
+The opamp and held benches ran once outside CI on the extracted ``reference`` and bias cells at the
+same corners and crossings::
 
     signoff sim signoff/crossings.toml opamp
     signoff sim signoff/crossings.toml held
-    signoff sim signoff/crossings.toml refunit
 
 ============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 row                           tt           ss           ff           ss_cold      ff_hot_low   ss_fast_rc   ff_slow_rc   unit
@@ -126,18 +122,6 @@ ref_held_hot_low              -0.322       -0.262       -0.344       -0.262     
 ref_held_hot_high             -0.110       0.063        -0.189       0.063        -0.189       0.510        -0.487       %
 ref_string_cold               1.213        1.207        1.219        1.207        1.219        1.165        1.263        %
 ref_string_hot                -2.202       -2.191       -2.214       -2.191       -2.214       -2.119       -2.291       %
-ref_unit_current              19.90        20.07        19.66        20.04        19.60        23.74        17.19        uA
-ref_unit_src_margin           72.1         47.1         90.4         68.6         69.4         40.2         94.0         mV
-ref_unit_casc_margin          137.8        82.4         175.0        131.9        122.9        48.8         188.4        mV
-ref_unit_swcasc_margin        143.6        120.5        150.8        151.4        103.7        103.9        155.8        mV
-ref_unit_high_margin          227.5        174.5        251.8        179.8        215.9        154.0        242.7        mV
-ref_unit_tail_margin_off      98.9         59.1         126.1        88.6         86.5         39.9         125.6        mV
-ref_unit_tail_margin_on       94.6         55.2         118.7        82.9         83.3         38.0         118.1        mV
-ref_bias_src_margin           74.7         50.9         92.2         71.9         71.4         45.4         95.5         mV
-ref_bias_casc_margin          304.4        298.4        298.2        356.5        240.5        302.9        294.6        mV
-ref_vlim                      1.073        1.089        1.045        1.167        0.959        1.142        1.019        V
-ref_vlim_error                11.8         -17.0        34.9         -41.3        18.3         12.2         23.1         mV
-ref_vsc                       0.668        0.685        0.650        0.732        0.620        0.707        0.641        V
 ============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
 
 The table above is of the sizing step's string. With the string of ``design/trim.toml`` (step 1.17 %,
@@ -197,34 +181,58 @@ does not reach the resistor crossings: code 0 still gives 21.61 uA with low resi
 code 15 only 19.10 uA with high ones (ff_slow_rc), so full scale misses there under any code, and
 the held code sits at the end of the range, where the drift reaches -0.48 % cold and -0.53 % hot.
 The branch rule's sum (design review R16) reads 1.308 V at ss_cold and 1.266 V at ss_fast_rc, where
-the mirror input's V_SG is largest, while the pass device keeps at least 434 mV above V_dsat. The
-unit cell's margins with the block's lines hold at every crossing. The source margin at ss_fast_rc
-(40.2 mV) and the switch cascode margin at ff_hot_low (103.7 mV), the two thin places of the unit
-bench's crossings, are both wider than with the unit bench's own sources, the second because VSC now
+the mirror input's V_SG is largest, while the pass device keeps at least 434 mV above V_dsat.
+
+The refunit bench ran on the build of commit c8a8435, at ff_hot as well::
+
+    signoff sim signoff/crossings.toml refunit
+
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+row                           tt           ss           ff           ss_cold      ff_hot_low   ff_hot       ss_fast_rc   ff_slow_rc   unit
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+ref_unit_current              20.13        20.33        19.89        20.34        19.84        19.85        24.06        17.40        uA
+ref_unit_src_margin           74.2         49.3         92.5         71.0         71.5         71.6         42.4         96.1         mV
+ref_unit_casc_margin          140.9        82.8         178.4        130.9        124.8        123.2        48.8         191.2        mV
+ref_unit_swcasc_margin        130.5        106.6        137.8        138.0        89.5         119.0        89.4         143.0        mV
+ref_unit_high_margin          225.9        169.7        250.4        176.7        211.9        262.7        149.6        241.4        mV
+ref_unit_tail_margin_off      119.7        70.3         157.2        100.9        103.1        113.4        45.7         163.9        mV
+ref_unit_tail_margin_on       118.5        68.7         156.4        98.1         101.9        112.4        45.2         162.7        mV
+ref_bias_src_margin           76.6         53.0         94.2         74.3         73.5         73.6         47.6         97.6         mV
+ref_bias_casc_margin          302.4        296.2        296.1        354.1        238.3        238.2        300.6        292.5        mV
+ref_vlim                      1.079        1.099        1.051        1.175        0.968        0.945        1.158        1.024        V
+ref_vlim_error                13.4         -10.8        35.9         -37.2        21.9         54.1         23.8         24.0         mV
+ref_vsc                       0.683        0.701        0.665        0.747        0.636        0.603        0.724        0.656        V
+============================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ======
+
+The unit cell's margins with the block's lines hold at every corner and crossing. The source margin at
+ss_fast_rc (42.4 mV) and the switch cascode margin at ff_hot_low (89.5 mV), the two thin places of the
+unit bench's crossings, are both wider than with the unit bench's own sources, the second because VSC
 follows the native cascodes. The thinnest is the tail margin on the off-to-on edge at ss_fast_rc
-(38.0 mV), where the bench's fixed code 8 gives the cell 23.7 uA with the low resistors.
+(45.2 mV), where the bench's fixed code 8 gives the cell 24.1 uA with the low resistors. VLIM reads
+0.945 V at ff_hot, 54.1 mV above the unit bench's replica level against 50 mV, and that row stands in
+``signoff/pending``. It holds at every other corner and crossing.
 
 Block bench
 -----------
 
 ``benches/dac6.sp`` on the extracted block at the crossings, from ``signoff sim signoff/crossings.toml
-dac6 --corner C``, with the trim code fixed at 8:
+dac6 --corner C``, with the trim code fixed at 8, on the build of commit c8a8435:
 
-===================  ===========  ===========  ===========  ===========  ======
-row                  ss_cold      ff_hot_low   ss_fast_rc   ff_slow_rc   unit
-===================  ===========  ===========  ===========  ===========  ======
-dac6_error_code1     0.051        0.236        0.203        0.098        %
-dac6_error_code7     0.048        0.022        0.003        0.071        %
-dac6_error_code8     0.157        0.205        0.148        0.229        %
-dac6_error_code21    0.004        -0.005       -0.010       0.003        %
-dac6_error_code42    -0.001       -0.009       -0.011       -0.013       %
-dac6_error_code56    0.092        0.117        0.087        0.124        %
-dac6_full_scale      1.2634       1.2357       1.4962       1.0840       mA
-dac6_sum_error       0.088        -0.112       -0.084       -0.116       %
-dac6_zero            0.007        -0.004       0.000        -0.009       uA
-dac6_supply_code0    0.444        0.485        0.519        0.388        mA
-dac6_supply_code63   0.457        0.496        0.532        0.404        mA
-===================  ===========  ===========  ===========  ===========  ======
+===================  ===========  ===========  ===========  ===========  ===========  ======
+row                  ss_cold      ff_hot_low   ff_hot       ss_fast_rc   ff_slow_rc   unit
+===================  ===========  ===========  ===========  ===========  ===========  ======
+dac6_error_code1     0.038        0.215        0.380        0.166        0.174        %
+dac6_error_code7     0.044        0.045        0.128        0.019        0.083        %
+dac6_error_code8     0.169        0.215        0.262        0.151        0.257        %
+dac6_error_code21    -0.003       -0.009       0.064        -0.009       -0.007       %
+dac6_error_code42    -0.024       -0.032       0.022        -0.025       -0.042       %
+dac6_error_code56    0.071        0.097        0.151        0.077        0.101        %
+dac6_full_scale      1.2821       1.2505       1.2516       1.5162       1.0967       mA
+dac6_sum_error       0.077        -0.103       0.176        0.078        0.114        %
+dac6_zero            -0.009       -0.016       -0.011       -0.013       -0.015       uA
+dac6_supply_code0    0.451        0.490        0.511        0.527        0.391        mA
+dac6_supply_code63   0.459        0.495        0.517        0.535        0.401        mA
+===================  ===========  ===========  ===========  ===========  ===========  ======
 
 Every bound row holds at the crossings. The untrimmed full scale follows the reference resistor, 19 %
 high with low resistors and 14 % low with high ones, which is the trim-range miss above.
@@ -238,28 +246,30 @@ on the build of commit 3253b60. The commands, from the project's root, were::
     signoff sim signoff/crossings.toml ota --samples 0
     signoff sim signoff/crossings.toml dip --samples 0
 
-=========================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
-row                        tt        ss        ff        ss_cold     ff_hot_low   ss_fast_rc   ff_slow_rc   unit
-=========================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
-ota_gain                   44.7      42.1      45.1      43.8        36.6         41.7         45.4         dB
-ota_phase_margin           73.8      73.6      74.3      75.4        72.8         69.5         78.8         deg
-ota_cm_error               3.3       21.8      11.7      26.1        0.1          17.3         8.5          mV
-ota_noise                  22.3      26.4      19.7      22.2        26.7         25.3         20.5         uV
-tia_out_margin_code0       260.6     103.2     409.1     159.6       58.1         107.4        403.8        mV
-tia_out_margin_code63      260.6     103.2     409.1     159.6       58.1         107.4        403.8        mV
-tia_cm_gain                40.7      42.1      35.6      38.3        22.1         33.6         34.6         dB
-tia_cm_phase_margin        60.2      57.5      62.1      57.0        66.5         52.8         65.4         deg
-tia_start_error            8.2       28.3      7.8       32.0        9.0          22.9         4.1          mV
-tia_dip                    63.2      68.4      62.6      76.1        96.4         75.0         61.1         mV
-tia_stack_margin           48.3      -18.3     88.8      -33.3       -31.2        -92.8        97.8         mV
-=========================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+=========================  ========  ========  ========  ========  ==========  ========  ==========  ==========  ======
+row                        tt        ss        ff        ss_cold   ff_hot_low  ff_hot    ss_fast_rc  ff_slow_rc  unit
+=========================  ========  ========  ========  ========  ==========  ========  ==========  ==========  ======
+ota_gain                   44.7      42.1      45.1      43.8      36.6        38.6      41.7        45.4        dB
+ota_phase_margin           73.8      73.6      74.3      75.4      72.8        73.0      69.5        78.8        deg
+ota_cm_error               3.3       21.8      11.7      26.1      0.1         30.2      17.3        8.5         mV
+ota_noise                  22.3      26.4      19.7      22.2      26.7        25.5      25.3        20.5        uV
+tia_out_margin_code0       260.6     103.2     409.1     159.6     58.1        339.7     107.4       403.8       mV
+tia_out_margin_code63      260.6     103.2     409.1     159.6     58.1        339.7     107.4       403.8       mV
+tia_cm_gain                40.7      42.1      35.6      38.3      22.1        28.3      33.6        34.6        dB
+tia_cm_phase_margin        60.2      57.5      62.1      57.0      66.5        65.5      52.8        65.4        deg
+tia_start_error            8.2       28.3      7.8       32.0      9.0         21.0      22.9        4.1         mV
+tia_dip                    41.4      49.7      32.8      63.4      63.3        41.2      66.8        32.7        mV
+tia_stack_margin           40.3      -10.0     102.3     -27.5     -10.2       78.6      -90.0       109.6       mV
+dac6_device_voltage        1.822     1.676     1.972     1.726     1.621       1.909     1.675       1.973       V
+=========================  ========  ========  ========  ========  ==========  ========  ==========  ==========  ======
 
-The device voltage of dac6 (section Output stage of ``doc/design.rst``) was added later and ran with
-the dip bench at ff_hot_low and ff_hot on the build of the commit that adds it: 1.719 V at ff_hot_low
-and 2.061 V at ff_hot, against 1.95 V.
+The ota rows are from the build of commit 3253b60, and at ff_hot from the build of commit c8a8435,
+whose tia is the same. The dip bench's rows are from the build of commit c8a8435.
 
 The bound rows (the output devices' margins, the common-mode margin and the dip) hold at every
-crossing; the dip comes closest to its 0.1 V at ff_hot_low. At ss, ss_cold and ss_fast_rc the
+crossing; the dip comes closest to its 0.1 V at ss_fast_rc. The device voltage misses its 1.95 V at
+ff and ff_slow_rc on the first NAND gate of each decoder (section Output stage of ``doc/design.rst``),
+and the matrix stays within 1.88 V at every corner and crossing. At ss, ss_cold and ss_fast_rc the
 broken common-mode plant starts at 180 degrees, and the margin there is read from the wrapped phase
 (``doc/design.rst``, section Output stage). The stack margin misses wherever the virtual grounds rest
 low: 0.857 V at ss_cold, 0.855 V at ss_fast_rc, where the low resistors also lower the input

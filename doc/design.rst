@@ -49,8 +49,10 @@ one gate after on).
 The driver is the level-limited level shifter of the reference design: cross-coupled PMOS loads
 (xdpp, xdpn) and native limiting devices (xdlp, xdln) whose gates sit on VLIM, so each switch gate
 rises to about VLIM less the native threshold and the driver draws no static current. Its pull-downs
-are weak (0.42/8 um) and the gate of each switch is pulled up by its own PMOS (xdup, xdun) straight
-from the latch. The pull-ups are driven by offl and on and the pull-downs by on and fb, which is
+are weak: each is a 0.42/0.35 um switch on VSS (xdnp, xdnn) under a 0.42/1.5 um limiter whose gate
+sits on VSC (xdbp, xdbn), so the switch's gate edge reaches only the node between the two and not
+the switch gate, which floats once its native has cut off. The gate of each switch is pulled up by
+its own PMOS (xdup, xdun) straight from the latch. The pull-ups are driven by offl and on and the pull-downs by on and fb, which is
 one gate later on either edge. The rising switch gate therefore starts before the falling one, and the
 slow fall holds the crossing near the high level. With the plain cross-coupled driver a gate could
 only rise after the other had fallen, the two switch gates crossed near 0.1 V and the tail collapsed
@@ -77,7 +79,8 @@ xmc         nfet_01v8_lvt      8 / 0.5      source cascode, V_dsat 0.10 V
 xwp, xwn    nfet_01v8_lvt      4 / 0.35     switches, shortest allowed L, V_dsat 0.11 V
 xcp, xcn    nfet_03v3_nvt      3 / 0.5      switch cascodes, V_dsat 0.09 V
 xdlp, xdln  nfet_03v3_nvt      10 / 0.5     limiters, wide so that the rising gate is fast
-xdnp, xdnn  nfet_01v8_lvt      0.42 / 8     slow pull-downs of the switch gates
+xdbp, xdbn  nfet_01v8_lvt      0.42 / 1.5   pull-down limiters, gate on VSC, set the slow fall
+xdnp, xdnn  nfet_01v8_lvt      0.42 / 0.35  pull-down switches on fb and on
 xdup, xdun  pfet_01v8_lvt      2 / 0.35     fast pull-ups of the switch gates
 xdpp, xdpn  pfet_01v8_lvt      0.42 / 1     cross-coupled keepers
 logic       lvt                0.5 to 1     selector, clock inverter and latch, L = 0.35 um
@@ -161,25 +164,26 @@ that the source cascode leaves saturation, because the source's drain then moves
 current is disturbed for longer than the edge. The reference design makes the same trade (section
 Current Cell): overlap spikes the tail, and a gap between the gates starves the source.
 
-The figures of the unit bench after extraction, from ``signoff run signoff/dac6.toml``:
+The figures of the unit bench after extraction, from ``signoff sim signoff/dac6.toml unit`` on the
+build of commit c8a8435:
 
 ==========================  ===========  ===========  ===========  ======
 row                         tt           ss           ff           unit
 ==========================  ===========  ===========  ===========  ======
 unit_current                19.99        19.98        20.00        uA
 unit_src_margin             73.0         46.6         93.4         mV
-unit_casc_margin            147.2        91.0         178.3        mV
+unit_casc_margin            145.0        90.2         175.4        mV
 unit_swcasc_margin          114.7        107.2        105.9        mV
-unit_high_margin            218.4        178.1        224.6        mV
-unit_tail_margin_off        76.0         61.2         70.1         mV
-unit_tail_margin_on         65.1         57.6         60.3         mV
-unit_cross_off              1.219        1.267        1.177        V
-unit_cross_on               1.200        1.251        1.164        V
-unit_cross_margin_off       -46.3        23.9         -91.1        mV
-unit_cross_margin_on        -65.3        7.4          -104.3       mV
-unit_tail_excursion_off     71.2         29.8         108.2        mV
-unit_tail_excursion_on      82.1         33.4         117.9        mV
-unit_vlim                   1.062        1.104        1.016        V
+unit_high_margin            213.6        176.4        219.8        mV
+unit_tail_margin_off        102.2        71.1         106.7        mV
+unit_tail_margin_on         98.0         70.8         103.0        mV
+unit_cross_off              1.235        1.265        1.203        V
+unit_cross_on               1.228        1.258        1.198        V
+unit_cross_margin_off       -27.9        22.9         -62.0        mV
+unit_cross_margin_on        -34.4        15.7         -67.4        mV
+unit_tail_excursion_off     42.8         19.2         68.8         mV
+unit_tail_excursion_on      47.0         19.4         72.5         mV
+unit_vlim                   1.062        1.104        1.015        V
 unit_switch_need            1.142        1.171        1.119        V
 bias_src_margin             75.4         50.2         95.1         mV
 bias_casc_margin            303.6        299.2        295.2        mV
@@ -188,7 +192,7 @@ bias_res_drop               240.4        237.9        245.6        mV
 ==========================  ===========  ===========  ===========  ======
 
 The source margin is the thinnest bound row (46.6 mV at ss). The extracted cell has less headroom
-than the schematic at ss (source margin 46.6 mV against 54.2 mV, cascode 91.0 mV against 97.1 mV),
+than the schematic at ss (source margin 46.6 mV against 54.2 mV, cascode 90.2 mV against 96.9 mV),
 because the drawn fingers carry diffusion geometry that the schematic does not. The crossings are in
 ``doc/crossings.rst``.
 
@@ -211,9 +215,10 @@ switches, the two cascodes and the tail are symmetric. The native limiters sit a
 edges beside the stack, with their pp and pn contacts rising straight into the keepers' drains. Their
 HVI keeps 0.36 um from the side edges, so cells that abut in a row keep the 0.7 um HVI spacing. The
 current source is one finger lying across the stack, and the source cascode, switches, switch
-cascodes and limiters have two fingers each, so the extracted cell holds 38 devices against 31 in the
-schematic. The matrix is simulated after extraction, and its run time follows the device count. The
-poly resistor is folded once with both heads at the bottom, and is the same in both cells. Wells and
+cascodes and limiters have two fingers each, so the extracted cell holds 40 devices against 33 in the
+schematic. The pull-downs stand upright beside the stack, each switch on the VSS strip with its
+limiter above it, whose gate reaches the VSC line on met2. The matrix is simulated after extraction,
+and its run time follows the device count. The poly resistor is folded once with both heads at the bottom, and is the same in both cells. Wells and
 substrate are tied inside the cell, and the n-well reaches the top edge so that the wells of abutting
 rows merge.
 
@@ -568,18 +573,6 @@ ref_held_hot_low              -0.322       -0.262       -0.344       %
 ref_held_hot_high             -0.110       0.063        -0.189       %
 ref_string_cold               1.213        1.207        1.219        %
 ref_string_hot                -2.202       -2.191       -2.214       %
-ref_unit_current              19.90        20.07        19.66        uA
-ref_unit_src_margin           72.1         47.1         90.4         mV
-ref_unit_casc_margin          137.8        82.4         175.0        mV
-ref_unit_swcasc_margin        143.6        120.5        150.8        mV
-ref_unit_high_margin          227.5        174.5        251.8        mV
-ref_unit_tail_margin_off      98.9         59.1         126.1        mV
-ref_unit_tail_margin_on       94.6         55.2         118.7        mV
-ref_bias_src_margin           74.7         50.9         92.2         mV
-ref_bias_casc_margin          304.4        298.4        298.2        mV
-ref_vlim                      1.073        1.089        1.045        V
-ref_vlim_error                11.8         -17.0        34.9         mV
-ref_vsc                       0.668        0.685        0.650        V
 ============================  ===========  ===========  ===========  ======
 
 The table is of the sizing step's string and the first PTAT cascode bias. With the new bias and the
@@ -603,11 +596,31 @@ ref_held_hot_low              -0.265       -0.169       -0.267       %
 ref_held_hot_high             -0.206       -0.102       -0.212       %
 ref_held_mid_low_cold         -0.699       -0.775       -0.638       %
 ref_held_mid_high_cold        0.802        0.726        0.863        %
-ref_vsc                       0.683        0.701        0.665        V
 ============================  ===========  ===========  ===========  ======
 
 Every bound row holds; the branch sum at ss comes within 5 mV of its 1.25 V, because the string's top
 rose from 0.38 to 0.40 V with the larger step.
+
+The refunit bench's rows, on the build of commit c8a8435:
+
+============================  ===========  ===========  ===========  ======
+row                           tt           ss           ff           unit
+============================  ===========  ===========  ===========  ======
+ref_unit_current              20.13        20.33        19.89        uA
+ref_unit_src_margin           74.2         49.3         92.5         mV
+ref_unit_casc_margin          140.9        82.8         178.4        mV
+ref_unit_swcasc_margin        130.5        106.6        137.8        mV
+ref_unit_high_margin          225.9        169.7        250.4        mV
+ref_unit_tail_margin_off      119.7        70.3         157.2        mV
+ref_unit_tail_margin_on       118.5        68.7         156.4        mV
+ref_bias_src_margin           76.6         53.0         94.2         mV
+ref_bias_casc_margin          302.4        296.2        296.1        mV
+ref_vlim                      1.079        1.099        1.051        V
+ref_vlim_error                13.4         -10.8        35.9         mV
+ref_vsc                       0.683        0.701        0.665        V
+============================  ===========  ===========  ===========  ======
+
+The crossings are in ``doc/crossings.rst``, where VLIM misses its 50 mV at ff_hot (ff, 1.65 V, 70 C).
 
 The compensation now holds the output within 0.27 % at every case of the range (ff at 70 C and
 1.35 V), against 0.48 % before the PTAT cascodes' bias was mended, where the drift of the
@@ -641,7 +654,7 @@ source, on a met2 and met3 line owned by a name of its own so that the router jo
 the two copies that feed the mirror's input flank the core device. A met2 strap 2.9 um wide runs
 across the mirror's source fingers beside the met1 rail. Four routed nodes of one net in a square are
 filled, since the ring they would draw holds a hole under KLayout's least hole area (m3.7). A p+ guard ring tied to VSS surrounds the block, and ``layout/guard_ring.py``
-passes on it in ``make check``. The extraction has 334 devices against the schematic's 209, because
+passes on it in ``make check``. The extraction has 337 devices against the schematic's 209, because
 every finger and capacitor unit is a device of its own, and LVS matches them once parallel and series
 parts are merged.
 
@@ -959,8 +972,8 @@ the same working tree), under the 60000 um2 of the area row but well over the 41
 architecture budgets. The reference sets it: it is 257.7 um long, so
 the box is as tall as the reference, and the 35 um that the matrix column leaves above its row decoder
 are empty. A reference drawn to the matrix's height (about 200 um, the mirror's fingers halved in
-number) would bring the box to about 51000 um2. The extracted block holds 3534 devices: 2736 in the
-matrix, 232 in each decoder and 334 in the reference.
+number) would bring the box to about 51000 um2. The extracted block holds 3681 devices: 2880 in the
+matrix, 232 in each decoder and 337 in the reference.
 
 Block bench
 ~~~~~~~~~~~
@@ -1019,34 +1032,34 @@ code fails the sum row, and 0.4 % passes. A run cut short before the last window
 
 The figures below are after extraction, from ``signoff sim signoff/dac6.toml dac6 --corner C``,
 which runs the deck as CI does. CPU time is the user time of the whole command, one ngspice thread,
-with seven such runs side by side. On the schematic every row read within 0.04 %.
+with three such runs side by side, on the build of commit c8a8435. On the schematic every row read within 0.04 %.
 
 ===================  ===========  ===========  ===========  ======
 row                  tt           ss           ff           unit
 ===================  ===========  ===========  ===========  ======
-dac6_error_code1     0.138        0.266        0.087        %
-dac6_error_code7     0.037        0.017        0.053        %
-dac6_error_code8     0.192        0.208        0.172        %
-dac6_error_code21    -0.005       -0.011       0.003        %
-dac6_error_code42    -0.015       -0.016       -0.007       %
-dac6_error_code56    0.106        0.124        0.096        %
-dac6_full_scale      1.2546       1.2651       1.2395       mA
-dac6_sum_error       0.098        0.118        0.088        %
-dac6_zero            -0.009       -0.001       -0.010       uA
-dac6_supply_code0    0.438        0.443        0.438        mA
-dac6_supply_code63   0.454        0.457        0.453        mA
-CPU time             99           88           101          s
+dac6_error_code1     0.209        0.339        0.115        %
+dac6_error_code7     0.071        0.092        0.045        %
+dac6_error_code8     0.219        0.232        0.194        %
+dac6_error_code21    -0.004       0.009        -0.011       %
+dac6_error_code42    -0.042       -0.036       -0.032       %
+dac6_error_code56    0.087        0.102        0.072        %
+dac6_full_scale      1.2690       1.2815       1.2538       mA
+dac6_sum_error       0.099        0.119        0.089        %
+dac6_zero            -0.016       -0.011       -0.017       uA
+dac6_supply_code0    0.442        0.450        0.442        mA
+dac6_supply_code63   0.453        0.458        0.452        mA
+CPU time             90           88           90           s
 ===================  ===========  ===========  ===========  ======
 
-The corners carry no mismatch, so the error rows stay within 0.27 %. The largest are at codes 1, 8
+The corners carry no mismatch, so the error rows stay within 0.34 %. The largest are at codes 1, 8
 and 56, whose windows follow the rise of five to seven column lines for the next code, which couple
 into VBN (section Matrix). They show that every decoder line, latch and cell on the path of these codes steers
-its current to the right output at the right edge. As a hand check, the full scale at tt is 0.42 %
-below 63 x 19.99 uA = 1.2594 mA, the unit bench's current with an ideal 20 uA bias. The reference
-gives 19.91 uA at trim code 8 at tt (``ref_held``, like the unit bench's figure from the extracted
-bench), and 63 x 19.99 x 19.91 / 20 uA = 1.2537 mA agrees with the bench within 0.03 %. At ff the
-untrimmed full scale lies below the full_scale row's range, which holds after the calibration picks
-the trim code.
+its current to the right output at the right edge. As a hand check, the full scale at tt is 0.76 %
+above 63 x 19.99 uA = 1.2594 mA, the unit bench's current with an ideal 20 uA bias. The reference
+gives 20.15 uA at trim code 8 at tt (``ref_held`` in the CI of commit 041593d, like the unit bench's
+figure from the extracted bench), and 63 x 19.99 x 20.15 / 20 uA = 1.2688 mA agrees with the bench
+within 0.02 %. At ss the untrimmed full scale lies above the full_scale row's range, which holds
+after the calibration picks the trim code.
 
 Linearity bench
 ---------------
@@ -1320,24 +1333,24 @@ tia_cm_gain                40.7            42.1            35.6            dB
 tia_cm_phase_margin        60.2            57.5            62.1            deg
 tia_start_error            8.2             28.3            7.8             mV
 tia_supply                 4.71            4.18            5.23            mA
-tia_dip                    63.2            68.4            62.6            mV
-tia_stack_margin           48.3            -18.3           88.8            mV
-dac6_device_voltage        1.864           1.723           2.043           V
+tia_dip                    41.4            49.7            32.8            mV
+tia_stack_margin           40.3            -10.0           102.3           mV
+dac6_device_voltage        1.822           1.676           1.972           V
 =========================  ==============  ==============  ==============  ======
 
-The figures are from ``signoff sim`` on the build of commit 3253b60, and the device voltage from the
-build of the commit that adds it. At ff the switch gate that is high when a full-scale step is latched
-reaches 2.04 V (xmatrix_xu3_5_gn, gate to body), so that row misses. Most of that lift comes from the
-driver itself: the unit cell alone on the schematic, with an ideal VLIM at ff, lifts its high switch
-gate from 1.48 to 1.94 V when the cell turns on, as its 0.42 / 8 um pull-down's gate edge couples
-into the floating gate, and VLIM's kick through the limiters adds the rest. The attempts are under
-design review R22 and in ``signoff/pending``. The
+The ota rows are from ``signoff sim`` on the build of commit 3253b60 and the dip bench's rows from the
+build of commit c8a8435. The device voltage misses at ff on the first NAND gate of the row decoder
+(xrows_xnand10, 1.972 V from drain to source). When both of its inputs fall at once, both series
+NMOS dump channel charge into the node between them. It falls 0.39 V below VSS and climbs back only
+slowly through the lower device, so the upper one holds VDD plus about 0.32 V once the output has
+risen. The matrix's devices stay
+within 1.88 V at every corner and crossing (1.86 V at ff, on a selector NMOS). The
 gain misses the 60 dB stretch row by 15 to 18 dB: the class-A output stage at 1.2 mA and L = 0.35 um
 gives a second-stage gain of about 7. The common-mode error misses its 10 mV at ss and ff. It is the
 current that the common-mode line must take from its nominal share when the driver and its
 mid-point copy see different V_DS (0.45 V against 0.58 V at ss), over the common-mode pair's gm. At
 ss the virtual grounds rest 38 mV below 0.9 V, 22 mV from that error and 12 mV because the resistor
-bias sets the input sources 15 % low, and with the 68 mV dip that leaves the switch cascode 18 mV in
+bias sets the input sources 15 % low, and with the 50 mV dip that leaves the switch cascode 10 mV in
 triode at the dip's lowest point. tia_start_error and tia_stack_margin are stretch rows until that is
 mended (design review R21), and the dip row, design review R5's 0.1 V, holds at every corner. The
 tia draws 4.2 to 5.2 mA, 1.26 mA of it for the input sources, so the specification's stretch row for
