@@ -3,8 +3,10 @@ Crossings
 
 Each block's shortest bench runs once outside CI on its extracted cells at the three corners of the
 specification and at the five crossings, which ``signoff/crossings.toml`` adds as corners of its own.
-The decoder, opamp and held benches have not run at ff_hot (ff, 1.65 V, 70 C), the crossing that came
-with the device-voltage row.
+The fifth, ff_hot (ff, 1.65 V, 70 C), came with the device-voltage row. On the build of commit c8a8435
+the decoder, opamp and held benches hold every bound row there, the least margin being the op-amp's
+output NMOS cascode (13.6 mV). At the other corners and crossings the opamp and held benches repeat
+the figures of the last reference table below.
 Resistors and capacitors are at the opposite extreme of the transistors in the last two columns: slow
 transistors with low resistors and capacitors (ss_fast_rc), and fast transistors with high ones
 (ff_slow_rc).

@@ -46,17 +46,18 @@ is low, so the switches follow the code on the falling CLK edge, half a period a
 capture it. Its outputs are offl (the stored off level), on, and fb (the feedback inverter's output,
 one gate after on).
 
-The driver is the level-limited level shifter of the reference design: cross-coupled PMOS loads
-(xdpp, xdpn) and native limiting devices (xdlp, xdln) whose gates sit on VLIM, so each switch gate
-rises to about VLIM less the native threshold and the driver draws no static current. Its pull-downs
-are weak: each is a 0.42/0.35 um switch on VSS (xdnp, xdnn) under a 0.42/1.5 um limiter whose gate
-sits on VSC (xdbp, xdbn), so the switch's gate edge reaches only the node between the two and not
-the switch gate, which floats once its native has cut off. The gate of each switch is pulled up by
-its own PMOS (xdup, xdun) straight from the latch. The pull-ups are driven by offl and on and the pull-downs by on and fb, which is
-one gate later on either edge. The rising switch gate therefore starts before the falling one, and the
-slow fall holds the crossing near the high level. With the plain cross-coupled driver a gate could
-only rise after the other had fallen, the two switch gates crossed near 0.1 V and the tail collapsed
-by 300 to 490 mV at every edge (schematic runs at tt with the driver devices swept from 0.42 to 2 um).
+The driver is the level-limited level shifter of the reference design: cross-coupled PMOS loads (xdpp,
+xdpn) and native limiting devices (xdlp, xdln) whose gates sit on VLIM, so each switch gate rises to
+about VLIM less the native threshold and the driver draws no static current. Its pull-downs are weak:
+each is a 0.42/0.35 um switch on VSS (xdnp, xdnn) under a 0.42/1.5 um limiter whose gate sits on VSC
+(xdbp, xdbn), so the switch's gate edge reaches only the node between the two and not the switch gate,
+which floats once its native has cut off. The gate of each switch is pulled up by its own PMOS (xdup,
+xdun) straight from the latch. The pull-ups are driven by offl and on and the pull-downs by on and fb,
+which is one gate later on either edge. The rising switch gate therefore starts before the falling
+one, and the slow fall holds the crossing near the high level. With the plain cross-coupled driver a
+gate could only rise after the other had fallen, the two switch gates crossed near 0.1 V and the tail
+collapsed by 300 to 490 mV at every edge (schematic runs at tt with the driver devices swept from 0.42
+to 2 um).
 
 The analog stack from each output down to VSS is the native switch cascode (VSC), the steering switch,
 the source cascode (VBC) and the current source (VBN). The dummy poly resistor keeps the bias cell's
@@ -218,9 +219,9 @@ current source is one finger lying across the stack, and the source cascode, swi
 cascodes and limiters have two fingers each, so the extracted cell holds 40 devices against 33 in the
 schematic. The pull-downs stand upright beside the stack, each switch on the VSS strip with its
 limiter above it, whose gate reaches the VSC line on met2. The matrix is simulated after extraction,
-and its run time follows the device count. The poly resistor is folded once with both heads at the bottom, and is the same in both cells. Wells and
-substrate are tied inside the cell, and the n-well reaches the top edge so that the wells of abutting
-rows merge.
+and its run time follows the device count. The poly resistor is folded once with both heads at the
+bottom, and is the same in both cells. Wells and substrate are tied inside the cell, and the n-well
+reaches the top edge so that the wells of abutting rows merge.
 
 Every line that the tiler joins runs straight across the cell from edge to edge, at the same place
 in both cells, and carries its port label on the whole strip.
@@ -1030,9 +1031,10 @@ within 0.01 points of a hand calculation and the currents within 0.5 uA, and pas
 code fails the sum row, and 0.4 % passes. A run cut short before the last window, and a deck with no
 ``dac6``, print no figure.
 
-The figures below are after extraction, from ``signoff sim signoff/dac6.toml dac6 --corner C``,
-which runs the deck as CI does. CPU time is the user time of the whole command, one ngspice thread,
-with three such runs side by side, on the build of commit c8a8435. On the schematic every row read within 0.04 %.
+The figures below are after extraction, from ``signoff sim signoff/dac6.toml dac6 --corner C``, which
+runs the deck as CI does. CPU time is the user time of the whole command, one ngspice thread, with
+three such runs side by side, on the build of commit c8a8435. On the schematic every row read within
+0.04 %.
 
 ===================  ===========  ===========  ===========  ======
 row                  tt           ss           ff           unit
@@ -1313,7 +1315,10 @@ code 0 to 63 and back and reads the dip of each virtual ground and the switch ca
 the dip's lowest point, again through a replica. It also writes every node from 190 ns, after the
 latches have left the operating point's metastable state, and ``bigsteer measure voltages`` reads
 from that file and from the extracted netlist the largest voltage across any two terminals of every
-1.8 V device of dac6 (``dac6_device_voltage``), against the kit's operating range of 1.95 V.
+1.8 V device of dac6 (``dac6_device_voltage``), against the kit's operating range of 1.95 V. The dip
+bench's operating point converges by dynamic gmin stepping only at ss_cold and ss_fast_rc. It needs
+source stepping at ff, ff_hot and ff_slow_rc, and ngspice's transient operating point at tt, ss and
+ff_hot_low, where a run at tt takes 233 CPU-seconds. Every figure is read from 190 ns on.
 
 Where the broken common-mode plant still holds the positive loop through the tail (its loop gain
 starts at 180 degrees, which happens at ss, ss_cold and ss_fast_rc after extraction), the margin is
@@ -1360,13 +1365,17 @@ the DAC and the tia together (3.0 mA, read by the step bench once it exists) wil
 Linearity through the tia
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The linearity bench's load is the tia (section Linearity bench). In the CI of commit 8b9428d the
-DAC's DNL and INL read 0.031 to 0.039 and 0.031 to 0.041 LSB at tt, ss and ff, and the tia's 0.057
-to 0.065 and 0.049 to 0.062 LSB. Over the 40 mismatch samples the worst are 0.062 and 0.306 LSB for
-the DAC and 0.092 and 0.321 LSB for the tia (sample 35 for both INL figures). The tia's own devices
-draw mismatch of their own, so each sample's draw differs from that of the CIs before it. The 43
-runs took 221.5 CPU-minutes (largest 6.14) against 143.0 (largest 3.53) with the holding sources in
-the CI of 3c8969c, and the whole CI 52.1 minutes of wall time.
+The linearity bench's load is the tia (section Linearity bench). In the CI of commit 64a4bc8 the DAC's
+DNL and INL read 0.029 to 0.039 and 0.027 to 0.049 LSB at tt, ss and ff, and the tia's 0.059 to 0.065
+and 0.042 to 0.057 LSB. Over the 40 mismatch samples the worst are 0.069 and 0.331 LSB for the DAC and
+0.099 and 0.351 LSB for the tia (sample 22 for both DNL figures and sample 7 for both INL figures).
+The split pull-downs add two devices to every cell, and every device draws mismatch of its own, so
+each sample's draw differs from that of the CIs before it. The 43 runs took 290.1 CPU-minutes (largest
+7.89) and the whole CI 72.1 minutes of wall time on a machine of 8 cores on which one run at tt of the
+design before the split pull-downs took 373 CPU-seconds against 300 (side by side, ``signoff sim
+signoff/dac6.toml linearity --corner tt``). On an earlier, faster machine the CI of commit 8b9428d
+took 221.5 CPU-minutes for the 43 runs (largest 6.14), against 143.0 with the holding sources in the
+CI of 3c8969c.
 
 With the schematic tia of an earlier sizing, one run took 191 CPU-seconds against 185 with the
 holding sources, and the settled step options held: the largest level difference against a 1 ns
