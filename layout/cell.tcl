@@ -325,8 +325,8 @@ proc build {cellname variant} {
         set right [get $switch right]
         set low [lindex [lsort -real [get $switch contacts]] 0]
         rect metal1 $left 0.35 $right [expr {$low + 0.115}]
-        set middle [lindex [lsort -real [get $switch contacts]] end]
-        strip [expr {($left + $right) / 2.0}] $middle [lindex [lsort -real [get $limiter contacts]] 0]
+        set joint [lindex [lsort -real [get $switch contacts]] end]
+        strip [expr {($left + $right) / 2.0}] $joint [lindex [lsort -real [get $limiter contacts]] 0]
         set high [lindex [lsort -real [get $limiter contacts]] end]
         hwire metal1 [get $limiter left] $wire $high 0.115
         via1 $wire $high
