@@ -1169,9 +1169,10 @@ Faults
 ===================  ===========================================================  ==================
 fault                patch                                                        must fail
 ===================  ===========================================================  ==================
-half_width_source    the cell of R3 and C4 (code 29) becomes ``half_cell``, the   spec:dnl
-                     unit cell with a 2.725 um current source, in the netlister,
-                     the tiler, the committed matrix netlist and the leaf build
+half_width_source    the cell of R3 and C4 (code 29) becomes ``half_cell``,       spec:dnl
+                     which make writes from the unit cell with its current
+                     source at half width (2.725 um), in the netlister, the
+                     tiler, the committed matrix netlist and the leaf build
 inl_extremum_max     the measurement's smallest INL is taken as a largest         cargo test
                                                                                   inl_extremum
 ===================  ===========================================================  ==================
