@@ -23,8 +23,8 @@ set rows(cell_inv) {
     n {vss xn y}
 }
 set rows(cell_nand2) {
-    p {vdd xpa y xpb vdd}
-    n {vss xna x xnb y}
+    p {y xpc vdd xpa y xpb vdd}
+    n {vss xnc vss xna x xnb y}
 }
 set rows(cell_nor2) {
     p {vdd xpa x xpb y}
@@ -38,7 +38,7 @@ set rows(cell_dff) {
 # li tracks between the rows, numbered from the bottom; where the clock gates are split,
 # a net takes its n gates on its lower track and its p gates on its upper one
 set routes(cell_inv) {a 4}
-set routes(cell_nand2) {a 3 b 5 y 4}
+set routes(cell_nand2) {x 1 a 3 b 5 y 4}
 set routes(cell_nor2) {a 3 b 5 y 4}
 set routes(cell_dff) {clkn {1 7} clkp {2 6} clk 3 d 3 mb 3 m 4 sb 4 s 5}
 
