@@ -4,9 +4,9 @@ Crossings
 Each block's shortest bench runs once outside CI on its extracted cells at the three corners of the
 specification and at the five crossings, which ``signoff/crossings.toml`` adds as corners of its own.
 The fifth, ff_hot (ff, 1.65 V, 70 C), came with the device-voltage row. On the build of commit c8a8435
-the decoder, opamp and held benches hold every bound row there, the least margin being the op-amp's
-output NMOS cascode (13.6 mV). At the other corners and crossings the opamp and held benches repeat
-the figures of the last reference table below.
+the opamp and held benches hold every bound row there, the least margin being the op-amp's output
+NMOS cascode (13.6 mV). At the other corners and crossings they repeat the figures of the last
+reference table below. The decoder's table has a column of its own for ff_hot.
 Resistors and capacitors are at the opposite extreme of the transistors in the last two columns: slow
 transistors with low resistors and capacitors (ss_fast_rc), and fast transistors with high ones
 (ff_slow_rc).
@@ -63,24 +63,25 @@ on the off-to-on edge at ff_hot.
 Decoder
 -------
 
-The decoder bench ran once outside CI on the extracted ``therm3`` at the same corners and crossings::
+The decoder bench ran once outside CI on the extracted ``therm3`` at the same corners and crossings,
+on the build of commit f9296c6::
 
     signoff sim signoff/crossings.toml therm
 
-==================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
-row                 tt        ss        ff        ss_cold     ff_hot_low   ss_fast_rc   ff_slow_rc   unit
-==================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
-therm_wrong         0         0         0         0           0            0            0
-therm_clk_q         1.48      2.19      1.08      2.04        1.60         2.19         1.08         ns
-therm_clk_q_min     1.41      2.04      1.02      1.95        1.42         2.04         1.02         ns
-therm_setup_margin  24.12     23.63     24.32     23.73       24.02        23.63        24.32        ns
-therm_supply        14.4      12.6      16.5      12.0        20.4         12.6         16.5         uA
-==================  ========  ========  ========  ==========  ===========  ===========  ===========  ======
+==================  ========  ========  ========  ==========  ===========  ========  ===========  ===========  ======
+row                 tt        ss        ff        ss_cold     ff_hot_low   ff_hot    ss_fast_rc   ff_slow_rc   unit
+==================  ========  ========  ========  ==========  ===========  ========  ===========  ===========  ======
+therm_wrong         0         0         0         0           0            0         0            0
+therm_clk_q         1.48      2.19      1.08      2.03        1.59         1.24      2.19         1.08         ns
+therm_clk_q_min     1.42      2.04      1.02      1.95        1.43         1.11      2.04         1.02         ns
+therm_setup_margin  24.02     23.54     24.32     23.63       23.93        24.22     23.54        24.32        ns
+therm_supply        14.3      12.5      16.6      12.1        20.6         25.3      12.5         16.6         uA
+==================  ========  ========  ========  ==========  ===========  ========  ===========  ===========  ======
 
 Every bound row is met at every crossing. The decoder holds no kit resistor or capacitor, and its
 wiring capacitance is extracted as fixed values, so the two crossings of the passives give exactly
-the figures of their process corners. The highest supply current is at ff_hot_low (20.4 uA), where
-the fast devices leak most.
+the figures of their process corners. The highest supply current is at ff_hot (25.3 uA), where the
+fast devices leak most.
 
 Reference block
 ---------------
@@ -218,22 +219,22 @@ Block bench
 -----------
 
 ``benches/dac6.sp`` on the extracted block at the crossings, from ``signoff sim signoff/crossings.toml
-dac6 --corner C``, with the trim code fixed at 8, on the build of commit c8a8435:
+dac6 --corner C``, with the trim code fixed at 8, on the build of commit f9296c6:
 
 ===================  ===========  ===========  ===========  ===========  ===========  ======
 row                  ss_cold      ff_hot_low   ff_hot       ss_fast_rc   ff_slow_rc   unit
 ===================  ===========  ===========  ===========  ===========  ===========  ======
 dac6_error_code1     0.038        0.215        0.380        0.166        0.174        %
-dac6_error_code7     0.044        0.045        0.128        0.019        0.083        %
-dac6_error_code8     0.169        0.215        0.262        0.151        0.257        %
-dac6_error_code21    -0.003       -0.009       0.064        -0.009       -0.007       %
-dac6_error_code42    -0.024       -0.032       0.022        -0.025       -0.042       %
-dac6_error_code56    0.071        0.097        0.151        0.077        0.101        %
+dac6_error_code7     0.045        0.045        0.129        0.019        0.083        %
+dac6_error_code8     0.169        0.216        0.263        0.152        0.258        %
+dac6_error_code21    -0.003       -0.009       0.064        -0.008       -0.008       %
+dac6_error_code42    -0.024       -0.032       0.022        -0.026       -0.043       %
+dac6_error_code56    0.073        0.097        0.151        0.077        0.106        %
 dac6_full_scale      1.2821       1.2505       1.2516       1.5162       1.0967       mA
-dac6_sum_error       0.077        -0.103       0.176        0.078        0.114        %
+dac6_sum_error       0.077        -0.103       0.176        0.077        0.119        %
 dac6_zero            -0.009       -0.016       -0.011       -0.013       -0.015       uA
-dac6_supply_code0    0.451        0.490        0.511        0.527        0.391        mA
-dac6_supply_code63   0.459        0.495        0.517        0.535        0.401        mA
+dac6_supply_code0    0.451        0.491        0.513        0.526        0.391        mA
+dac6_supply_code63   0.459        0.496        0.517        0.535        0.401        mA
 ===================  ===========  ===========  ===========  ===========  ===========  ======
 
 Every bound row holds at the crossings. The untrimmed full scale follows the reference resistor, 19 %
@@ -260,20 +261,21 @@ tia_out_margin_code63      260.6     103.2     409.1     159.6     58.1        3
 tia_cm_gain                40.7      42.1      35.6      38.3      22.1        28.3      33.6        34.6        dB
 tia_cm_phase_margin        60.2      57.5      62.1      57.0      66.5        65.5      52.8        65.4        deg
 tia_start_error            8.2       28.3      7.8       32.0      9.0         21.0      22.9        4.1         mV
-tia_dip                    41.4      49.7      32.8      63.4      63.3        41.2      66.8        32.7        mV
-tia_stack_margin           40.3      -10.0     102.3     -27.5     -10.2       78.6      -90.0       109.6       mV
-dac6_device_voltage        1.822     1.676     1.972     1.726     1.621       1.909     1.675       1.973       V
+tia_dip                    41.4      49.1      32.9      63.1      63.2        40.2      66.3        32.7        mV
+tia_stack_margin           40.3      -10.2     102.3     -27.0     -10.2       79.7      -88.0       109.6       mV
+dac6_device_voltage        1.789     1.659     1.930     1.709     1.588       1.879     1.659       1.921       V
 =========================  ========  ========  ========  ========  ==========  ========  ==========  ==========  ======
 
 The ota rows are from the build of commit 3253b60, and at ff_hot from the build of commit c8a8435,
-whose tia is the same. The dip bench's rows are from the build of commit c8a8435.
+whose tia is the same. The dip bench's rows are from the build of commit f9296c6.
 
 The bound rows (the output devices' margins, the common-mode margin and the dip) hold at every
-crossing; the dip comes closest to its 0.1 V at ss_fast_rc. The device voltage misses its 1.95 V at
-ff and ff_slow_rc on the first NAND gate of each decoder (section Output stage of ``doc/design.rst``),
-and the matrix stays within 1.88 V at every corner and crossing. At ss, ss_cold and ss_fast_rc the
+crossing; the dip comes closest to its 0.1 V at ss_fast_rc. The device voltage comes closest to its
+1.95 V at ff, on the upper pull-down of the row decoder's first NAND gate (1.930 V, with the capacitor
+on its stack node; section Logic cells and decoder of ``doc/design.rst``). The matrix
+stays within 1.88 V at every corner and crossing. At ss, ss_cold and ss_fast_rc the
 broken common-mode plant starts at 180 degrees, and the margin there is read from the wrapped phase
 (``doc/design.rst``, section Output stage). The stack margin misses wherever the virtual grounds rest
 low: 0.857 V at ss_cold, 0.855 V at ss_fast_rc, where the low resistors also lower the input
-sources' current, and at ff_hot_low, where the dip is largest. Those misses and the common-mode
+sources' current, and at ff_hot_low, where the dip is the second largest. Those misses and the common-mode
 error stay in ``signoff/pending`` under review R21.

@@ -669,14 +669,21 @@ Every device is an nfet_01v8_lvt of W = 0.65 um or a pfet_01v8_lvt of W = 1 um, 
 schematics in ``netlist/`` are hand-written, and ``layout/logic.tcl`` draws the cells and the decoder
 strip in one Magic run.
 
+The NAND's stack node x, between its two pull-downs, carries xnc: an NMOS with its gate on x and its
+source and drain on VSS, about 1.9 fF of gate in inversion (0.65 by 0.35 um at 8.3 fF/um2). When A and
+B fall together, both pull-downs turn off while their falling gates pull x below VSS, and x climbs back
+only through the lower device's subthreshold current, so once Y has risen the upper device holds VDD
+plus that undershoot. The capacitor shares the charge. The slot above it in the p row holds xpc, a
+second pull-up finger for A.
+
 ==========  ===================================  =======  ==============
 cell        function                             devices  size (um)
 ==========  ===================================  =======  ==============
 cell_inv    Y = not A                            2        2.0 x 5.76
-cell_nand2  Y = not (A B)                        4        2.8 x 5.76
+cell_nand2  Y = not (A B)                        6        3.6 x 5.76
 cell_nor2   Y = not (A + B)                      4        2.8 x 5.76
 cell_dff    Q takes D at the rising CLK edge     28       14.0 x 5.76
-therm3      3-bit binary to 7-line thermometer   232      124.4 x 5.76
+therm3      3-bit binary to 7-line thermometer   240      127.6 x 5.76
 ==========  ===================================  =======  ==============
 
 The flip-flop is a master-slave pair of clocked inverters with its own clock buffers (clkn and clkp).
@@ -736,7 +743,7 @@ track stops the build with a message.
 The strip places the cells by abutment in the order of the table above: the shared terms, then each
 output's gate beside its flop. Every net of two or more pins, and every input, gets a met3 track over
 the cells (eight tracks 0.63 um apart, taken left edge first), with a met2 stub from each pin to its
-track. At 124.4 by 5.76 um (716.5 um2) the strip is less than half the 12 um height that the
+track. At 127.6 by 5.76 um (735.0 um2) the strip is less than half the 12 um height that the
 floorplan budgets.
 
 Decoder bench
@@ -784,12 +791,12 @@ row                 tt           ss           ff           unit
 ==================  ===========  ===========  ===========  ======
 therm_wrong         0            0            0
 therm_clk_q         1.48         2.19         1.08         ns
-therm_clk_q_min     1.41         2.04         1.02         ns
-therm_setup_margin  24.12        23.63        24.32        ns
-therm_supply        14.4         12.6         16.5         uA
+therm_clk_q_min     1.42         2.04         1.02         ns
+therm_setup_margin  24.02        23.54        24.32        ns
+therm_supply        14.3         12.5         16.6         uA
 ==================  ===========  ===========  ===========  ======
 
-The setup margin at ss leaves an input setup of 1.4 ns before the rising edge. About 4.7 uA of the
+The setup margin at ss leaves an input setup of 1.5 ns before the rising edge. About 4.7 uA of the
 supply current is the loads (seven 0.2 pF lines that each rise once in the 450 ns window at 1.5 V),
 and the rest is the clock buffers and the flops' inner nodes.
 
@@ -947,10 +954,10 @@ Floorplan
 part                              place (um)           size (um)
 ================================  ===================  ==================
 supply buses                      y 0.2 to 3.6         two of 1.5
-column decoder, mirrored in y     x 11.3, y 4.0        124.4 x 5.76
+column decoder, mirrored in y     x 11.3, y 4.0        127.6 x 5.76
 matrix                            x 1.3, y 10.16       159.4 x 199.4
 channel of row lines and clock    y 210.16 to 216.16   8 tracks of met3
-row decoder                       x 9.3, y 216.76      124.4 x 5.76
+row decoder                       x 9.3, y 216.76      127.6 x 5.76
 channel of mirror outputs         x 161.0 to 167.0     8 tracks of met4
 reference, turned 90 degrees      x 167.3, y 4.0       58.2 x 257.7
 block                             225.7 x 261.9        59111 um2
@@ -973,8 +980,8 @@ the same working tree), under the 60000 um2 of the area row but well over the 41
 architecture budgets. The reference sets it: it is 257.7 um long, so
 the box is as tall as the reference, and the 35 um that the matrix column leaves above its row decoder
 are empty. A reference drawn to the matrix's height (about 200 um, the mirror's fingers halved in
-number) would bring the box to about 51000 um2. The extracted block holds 3681 devices: 2880 in the
-matrix, 232 in each decoder and 337 in the reference.
+number) would bring the box to about 51000 um2. The extracted block holds 3697 devices: 2880 in the
+matrix, 240 in each decoder and 337 in the reference.
 
 Block bench
 ~~~~~~~~~~~
@@ -1033,27 +1040,29 @@ code fails the sum row, and 0.4 % passes. A run cut short before the last window
 
 The figures below are after extraction, from ``signoff sim signoff/dac6.toml dac6 --corner C``, which
 runs the deck as CI does. CPU time is the user time of the whole command, one ngspice thread, with
-three such runs side by side, on the build of commit c8a8435. On the schematic every row read within
+three such runs side by side, on the build of commit f9296c6. On the schematic every row read within
 0.04 %.
 
 ===================  ===========  ===========  ===========  ======
 row                  tt           ss           ff           unit
 ===================  ===========  ===========  ===========  ======
-dac6_error_code1     0.209        0.339        0.115        %
-dac6_error_code7     0.071        0.092        0.045        %
+dac6_error_code1     0.208        0.338        0.115        %
+dac6_error_code7     0.071        0.093        0.046        %
 dac6_error_code8     0.219        0.232        0.194        %
 dac6_error_code21    -0.004       0.009        -0.011       %
-dac6_error_code42    -0.042       -0.036       -0.032       %
-dac6_error_code56    0.087        0.102        0.072        %
+dac6_error_code42    -0.041       -0.037       -0.030       %
+dac6_error_code56    0.086        0.101        0.078        %
 dac6_full_scale      1.2690       1.2815       1.2538       mA
-dac6_sum_error       0.099        0.119        0.089        %
+dac6_sum_error       0.099        0.118        0.089        %
 dac6_zero            -0.016       -0.011       -0.017       uA
-dac6_supply_code0    0.442        0.450        0.442        mA
+dac6_supply_code0    0.443        0.449        0.442        mA
 dac6_supply_code63   0.453        0.458        0.452        mA
-CPU time             90           88           90           s
+CPU time             115          114          118          s
 ===================  ===========  ===========  ===========  ======
 
-The corners carry no mismatch, so the error rows stay within 0.34 %. The largest are at codes 1, 8
+The same three runs on the build of commit 040c9a6, before the capacitor on the decoder NAND's stack
+node, took 105, 102 and 106 s on this machine. The corners carry no mismatch, so the error rows stay
+within 0.34 %. The largest are at codes 1, 8
 and 56, whose windows follow the rise of five to seven column lines for the next code, which couple
 into VBN (section Matrix). They show that every decoder line, latch and cell on the path of these codes steers
 its current to the right output at the right edge. As a hand check, the full scale at tt is 0.76 %
@@ -1339,18 +1348,17 @@ tia_cm_gain                40.7            42.1            35.6            dB
 tia_cm_phase_margin        60.2            57.5            62.1            deg
 tia_start_error            8.2             28.3            7.8             mV
 tia_supply                 4.71            4.18            5.23            mA
-tia_dip                    41.4            49.7            32.8            mV
-tia_stack_margin           40.3            -10.0           102.3           mV
-dac6_device_voltage        1.822           1.676           1.972           V
+tia_dip                    41.4            49.1            32.9            mV
+tia_stack_margin           40.3            -10.2           102.3           mV
+dac6_device_voltage        1.789           1.659           1.930           V
 =========================  ==============  ==============  ==============  ======
 
 The ota rows are from ``signoff sim`` on the build of commit 3253b60 and the dip bench's rows from the
-build of commit c8a8435. The device voltage misses at ff on the first NAND gate of the row decoder
-(xrows_xnand10, 1.972 V from drain to source). When both of its inputs fall at once, both series
-NMOS dump channel charge into the node between them. It falls 0.39 V below VSS and climbs back only
-slowly through the lower device, so the upper one holds VDD plus about 0.32 V once the output has
-risen. The matrix's devices stay
-within 1.88 V at every corner and crossing (1.86 V at ff, on a selector NMOS). The
+build of commit f9296c6. The device voltage comes closest to its bound at ff, on the upper pull-down
+of the row decoder's first NAND gate (xrows_xnand10, 1.930 V from drain to source): when both of its
+inputs fall at once, the node between the two pull-downs falls 0.31 V below VSS, against 0.39 V
+without the capacitor on it (section Logic cells and decoder). The matrix's devices stay within
+1.88 V at every corner and crossing (1.86 V at ff, on a selector NMOS). The
 gain misses the 60 dB stretch row by 15 to 18 dB: the class-A output stage at 1.2 mA and L = 0.35 um
 gives a second-stage gain of about 7. The common-mode error misses its 10 mV at ss and ff. It is the
 current that the common-mode line must take from its nominal share when the driver and its

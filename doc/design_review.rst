@@ -113,9 +113,9 @@ R21    high      the study's output stage does not hold at   the common-mode loo
                  phase margin, a 248 to 313 mV dip, a        start; the dip judged by the DAC's stack    margin at ss, and the step bench
                  common mode that oscillates after a         margin at its lowest point
                  supply ramp
-R22    medium    full-scale steps put 2.04 V on switch       each pull-down a short switch under a       dip bench row dac6_device_voltage at the    yes
-                 gates at ff, past 1.95 V                    limiter on VSC, and a decoder NAND still    corners and crossings
-                                                             reads 1.97 V
+R22    medium    full-scale steps put 2.04 V on switch       each pull-down a short switch under a       dip bench row dac6_device_voltage, corners  yes
+                 gates at ff                                 limiter on VSC; a capacitor on the          and crossings
+                                                             decoder NAND's stack node
 =====  ========  ==========================================  ==========================================  ==========================================  =======
 
 Cases of the second review
@@ -230,7 +230,7 @@ the tail at 300 uA (the design)                            109, 130 and 95 mV at
 =========================================================  ============================================
 
 With the extracted dac6 as the source, whose edges are not ideal steps, the design's dip reads 41.4,
-49.7 and 32.8 mV at tt, ss and ff (dip bench, on the build of commit c8a8435), within R5's bound.
+49.1 and 32.9 mV at tt, ss and ff (dip bench, on the build of commit f9296c6), within R5's bound.
 What is left at ss is the level on which the dip sits: the virtual grounds rest 38 mV below 0.9 V
 there, and the switch cascode is 10 mV into triode at the dip's lowest point (R21).
 
@@ -291,9 +291,9 @@ from step to step after extraction, and Gear integration at a 10 ns step cap was
 Linearity run cost
 ------------------
 
-The linearity bench (``doc/design.rst``, section Linearity bench) runs the whole extracted dac6: 3681
-devices (1698 nfet_01v8_lvt, 1289 pfet_01v8_lvt, 588 nfet_03v3_nvt, 100 resistors and 6 MIM
-capacitors) and 19907 coupling capacitors. Its options were settled against a run at a 0.2 ns step
+The linearity bench (``doc/design.rst``, section Linearity bench) runs the whole extracted dac6: 3697
+devices (1706 nfet_01v8_lvt, 1297 pfet_01v8_lvt, 588 nfet_03v3_nvt, 100 resistors and 6 MIM
+capacitors) and 19941 coupling capacitors. Its options were settled against a run at a 0.2 ns step
 cap with Gear integration and the default tolerances, which took 2109 CPU-seconds at tt. Each row
 below is the same deck run by ngspice with one thread and KLU at tt, on a machine that ran six to ten
 such runs side by side, and the difference is that of any code's differential level from the
@@ -360,7 +360,7 @@ runs take 171 to 200 against 172. The faults check runs the half_width_source
 fault's three staircases one after another, so it adds about 14 minutes of wall time while one core
 works. CI fits the 60 minutes on this machine's 8 cores. On 2 cores the same work would take about
 110 to 124 minutes (review R7). The lever that remains for S3 is the device count: the matrix's 72 cells
-extract to 40 devices each, 2880 of the block's 3681.
+extract to 40 devices each, 2880 of the block's 3697.
 
 Wire resistance
 ---------------
