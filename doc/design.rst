@@ -669,12 +669,16 @@ Every device is an nfet_01v8_lvt of W = 0.65 um or a pfet_01v8_lvt of W = 1 um, 
 schematics in ``netlist/`` are hand-written, and ``layout/logic.tcl`` draws the cells and the decoder
 strip in one Magic run.
 
-The NAND's stack node x, between its two pull-downs, carries xnc: an NMOS with its gate on x and its
-source and drain on VSS, about 1.9 fF of gate in inversion (0.65 by 0.35 um at 8.3 fF/um2). When A and
-B fall together, both pull-downs turn off while their falling gates pull x below VSS, and x climbs back
-only through the lower device's subthreshold current, so once Y has risen the upper device holds VDD
-plus that undershoot. The capacitor shares the charge. The slot above it in the p row holds xpc, a
-second pull-up finger for A.
+The NAND's stack node x, between its two pull-downs, carries xnc: an NMOS of 0.65 by 0.35 um with
+its gate on x and its source and drain on VSS. When A and B fall together, both pull-downs turn off
+while their falling gates pull x below VSS, and x climbs back only through the lower device's
+subthreshold current, so once Y has risen the upper device holds VDD plus that undershoot. xnc adds
+to the capacitance of x, so the charge that the gates couple in moves it less. Where x then swings,
+from 0 to 0.3 V below VSS, xnc is depleted and gives 0.77 to 0.83 fF at ff (0.75 to 0.81 fF at tt);
+inverted at 1.5 V it gives 1.91 fF at ff and 1.82 fF at tt, against 1.89 fF from the kit's nominal
+4.148 nm oxide (8.3 fF/um2) over its gate (ac run of the lone device at 1 MHz, gate from -0.4 to 1.5
+V). The row script puts a device in both rows of every gate slot, so the slot above xnc in the p row
+holds xpc, a second pull-up finger for A.
 
 ==========  ===================================  =======  ==============
 cell        function                             devices  size (um)
@@ -1060,17 +1064,15 @@ dac6_supply_code63   0.453        0.458        0.452        mA
 CPU time             115          114          118          s
 ===================  ===========  ===========  ===========  ======
 
-The same three runs on the build of commit 040c9a6, before the capacitor on the decoder NAND's stack
-node, took 105, 102 and 106 s on this machine. The corners carry no mismatch, so the error rows stay
-within 0.34 %. The largest are at codes 1, 8
+The corners carry no mismatch, so the error rows stay within 0.34 %. The largest are at codes 1, 8
 and 56, whose windows follow the rise of five to seven column lines for the next code, which couple
-into VBN (section Matrix). They show that every decoder line, latch and cell on the path of these codes steers
-its current to the right output at the right edge. As a hand check, the full scale at tt is 0.76 %
-above 63 x 19.99 uA = 1.2594 mA, the unit bench's current with an ideal 20 uA bias. The reference
-gives 20.15 uA at trim code 8 at tt (``ref_held`` in the CI of commit 041593d, like the unit bench's
-figure from the extracted bench), and 63 x 19.99 x 20.15 / 20 uA = 1.2688 mA agrees with the bench
-within 0.02 %. At ss the untrimmed full scale lies above the full_scale row's range, which holds
-after the calibration picks the trim code.
+into VBN (section Matrix). They show that every decoder line, latch and cell on the path of these
+codes steers its current to the right output at the right edge. As a hand check, the full scale at
+tt is 0.76 % above 63 x 19.99 uA = 1.2594 mA, the unit bench's current with an ideal 20 uA bias. The
+reference gives 20.15 uA at trim code 8 at tt (``ref_held`` in the CI of commit 041593d, like the
+unit bench's figure from the extracted bench), and 63 x 19.99 x 20.15 / 20 uA = 1.2688 mA agrees
+with the bench within 0.02 %. At ss the untrimmed full scale lies above the full_scale row's range,
+which holds after the calibration picks the trim code.
 
 Linearity bench
 ---------------
